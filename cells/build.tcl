@@ -1,0 +1,14 @@
+lappend auto_path [file join [pwd] lib]
+package require framematch
+
+# start from an empty folder, so that no stale cell is read back
+set fm::out build/mag
+file delete -force $fm::out
+file mkdir $fm::out
+addpath $fm::out
+drc off
+
+foreach cell {fm_tap_strip fm_tcam_cell fm_half_tile fm_stack_tile fm_tcam_tile} {
+    source [file join cells $cell.tcl]
+}
+quit -noprompt

@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan for fm_tcam16x16 was reviewed before any design work, by working concrete cases through it at the worst corner and recomputing its budgets. Each finding below changed the plan, and the frame-match architecture holds the fixed version. No limit of the specification was eased.
+
+Where a part is not built yet, the last column names the step of the order of work (the frame-match architecture, section 8) that will cover it. Until then the row that holds it stands in signoff/pending.
+
+First review
+------------
+
+The findings are those of "Design review of the first plan".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Search energy came to 4 to 7 fJ/bit against the 3 fJ/bit row. With C_SL near 21 fF, eight rising search lines cost about 2 fJ/bit. All 17 matchlines draw I_ML up to a sense trip of 0.55 to 0.76 V, which is another 2 fJ/bit, and the control nets add about 0.8.
+     - high
+     - A term-by-term budget is computed from extracted capacitances before any periphery is laid out. Search-line equalisation, the early replica, small control-net loads and a flat bias are the baseline. If the sum still exceeds 3 fJ/bit, the row stays pending and its out-of-reach record is started.
+     - Budget test of tools/size_ml.tcl (step 2). Energy bench on spec:energy (step 10).
+   * - 2
+     - CI could not finish in 60 minutes. The first short form cost 112 to 194 CPU-minutes, which is 73 to 104 minutes on 8 cores and 123 to 171 minutes on 2.
+     - high
+     - The short form has three corners (tt_nom, ss_1v62_m40c, sf_1v62_125c), 8 Monte Carlo samples and short decks. The macro short form is held to 80 CPU-minutes with faults, and the signoff job count follows free memory.
+     - Wall time of .ci/run on every landing, which stops make test before the 60-minute limit. Bench costs in doc/budget.rst, entered by each step that adds a bench (steps 7 to 12).
+   * - 3
+     - The pattern bench with 0, 1 and X in every cell needs 48 writes and about 96 searches (about 580 ns). That is 44 to 78 minutes per run, past the 30-minute limit of a bench run.
+     - high
+     - tools/pattern.tcl writes two decks. The CI deck writes each cell once with 0, 1 and X spread over rows and columns (about 80 ns). The whole form runs three passes (about 250 ns). The generator prints the single-cell fault coverage of each deck.
+     - spec:pattern and the coverage test of tools/pattern.tcl (step 11).
+   * - 4
+     - The shortened replica-delay fault could not fail. A replica equal to a data word trips together with every matched word, so even a zero delay leaves matched lines near 0.9 V against a 0.65 V trip and search_correct stays 1.
+     - high
+     - The replica's source leg is 1.5 to 2 times I_ML, so it trips early by design. The MLOFF delay covers the replica's lead plus the spread to the slowest matched word, which tools/size_ml.tcl checks at all 21 corners.
+     - Corner check in tools/size_ml.tcl (step 2). Fault replica_delay_short on spec:search_correct (step 5).
+   * - 5
+     - The doubled compare-stack L escaped the margin row. Two series W=0.42 nfets at twice the length raise the 1-bit-mismatch line only from 0.12 to 0.15 V to 0.2 to 0.29 V, while the trip is 0.55 to 0.76 V. The margin row would catch it only with I_ML of 34 uA or more, which is a weaker design.
+     - high
+     - The margin is read at the static trip. Our own row v1mm holds the 1-bit-mismatch level to the worst-corner prediction of tools/size_ml.tcl plus 25%, and the fault is aimed at it. If the fault still escapes, it is kept as a listed miss with the figure it reached.
+     - Fault stack_l_double on spec:v1mm (step 7).
+   * - 6
+     - The quadrupled-mirror fault was aimed only at the energy row, which already fails on the clean design (finding 1). signoff refuses a fault whose row fails without it.
+     - medium
+     - A second named entry on spec:margin. The entry on spec:energy stays a listed miss while the energy row is unmet.
+     - Faults mirror_x4_margin and mirror_x4_energy (step 10).
+   * - 7
+     - Reading the margin at the MLSO edge adds the sense amplifier's lag (0.15 to 0.2 V at tt) and overstates the margin.
+     - medium
+     - The trip is read when SN has fallen 10% below its precharge level. The locked text of the margin row says the same.
+     - Margin bench on spec:margin (step 7).
+   * - 8
+     - A 3 pF VBP capacitor returned to VDDP rides up at wake-up, and VBP then falls on the reference current alone (about 90 ns against the 50 ns row).
+     - medium
+     - C_VBP returns to VSS and is sized from the wake bench at ss_1v62_m40c. The kick that the 17 legs give VBP at each search is accepted, because it repeats identically and the replica sees it too. Case 2 of the second review below shows that the start-up behaviour the plan gives for this fix is wrong.
+     - spec:wakeup at ss_1v62_m40c (step 9).
+   * - 9
+     - The order of work did not fit issues of about three hours. One step held eight parts and three faults, a macro iteration costs over an hour of CI, and the whole form is 8 to 13 CPU-hours.
+     - medium
+     - Sixteen steps of one part each. The whole form is a background run of its own before a release.
+     - The issue list. No test applies.
+
+The review also worked out figures that close: standby near 14 nA at tt 27 C, search time at ss_1v62_m40c with I_ML near 12 uA, wake-up in 15 to 25 ns with VBP decoupled to VSS, and a 12 um2 cell just within reach under logic rules. The stretch standby row at ff 125 C needs latch L near 0.25 um.
+
+Second review
+-------------
+
+The cases of "Cases from a second review of the plan" were found by reading the plan and the specification, and nothing was simulated. We checked each against the text of the plan, by reading only, and each holds for it. All three concern parts that are not built yet, so none could be simulated here. Each rule below goes into the description of its part, and the case stays in signoff/pending until that part is built and the case is run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 32 20
+
+   * - #
+     - Case
+     - Status
+     - Rule for the part
+     - Pending row
+   * - 1
+     - The word-line drivers are gated only by sleep. A host that leaves WL[3] high after a write and then raises WL[4] with WE low copies word 3 into word 4 through the bit lines. After sleep, PG_EN releases a held word line while VDDP is still rising and the bit lines sit near 0 V, so the word can lose its data. Neither bench would see it, because the pattern bench pulses WL only during writes and the wake bench keeps WL low.
+     - not built yet (write path, step 11)
+     - A word line is driven high only while WL, WE and PG_EN are all high, through always-on gates, so nothing is written while WE is low. The pattern decks add searches after WL changes with WE low and after a sleep and wake-up with WL held high.
+     - fm_tcam16x16_cases:wl_gated_by_we
+   * - 2
+     - After sleep VBP sits at 0 V and its capacitor to VSS holds it there while VDDP rises. The MSRC pfets then see their full gate drive and carry several times I_ML until the diode has charged VBP, so the legs start hard on, not off. At 4 times I_ML a 1-bit-mismatch line heads for 0.6 V, above a 0.55 V trip, and the word matches falsely. A wake bench with all-ones words and keys of all ones and all zeros holds every mismatched line near 0.04 V and cannot see this.
+     - not built yet (bias and wake bench, step 9)
+     - The start-up description of the bias says that the legs start hard on until VBP has settled. Every search of the wake bench holds a matched word and words with a single mismatch at bit 0 and at bit 15, and all their outputs must be right before a search counts as correct for t_wake_ns.
+     - fm_tcam16x16_cases:bias_startup
+   * - 3
+     - No bench loads MLSO or DMLSO, so the search bench can pass at ss_1v62_m40c with an edge that a real load would push past 3 ns. MKEEP's gate is on MLSO itself, so a slow output edge also keeps the keeper fighting MSNS for longer. The host's designer is given no load to keep to.
+     - not built yet (sense amplifier in step 3, search bench in step 7, output isolation in step 8)
+     - The port table states a maximum load for MLSO and DMLSO, and every bench places that load on each output. MKEEP is driven from MLSO_INT, ahead of the isolation gate. The load value is chosen with the sense amplifier in step 3 (the case suggests 20 to 50 fF of wire and host gate).
+     - fm_tcam16x16_cases:mlso_load

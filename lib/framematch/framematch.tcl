@@ -1,0 +1,9 @@
+namespace eval fm {
+    variable home [file dirname [file normalize [info script]]]
+}
+
+foreach part {rules sizes draw plan storage_half compare_stack tap_strip cell} {
+    source [file join $fm::home $part.tcl]
+}
+
+package provide framematch 0.1
