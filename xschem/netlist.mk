@@ -15,10 +15,11 @@ netlist: $(SCHEMATIC_NETLISTS)
 $(SCHEMATIC_NETLISTS) &: $(wildcard xschem/*.sch xschem/*.sym) lib/framematch/sizes.tcl xschem/netlist.mk
 	mkdir -p build/spice "$$HOME/.xschem"
 	for cell in $(SCHEMATIC_CELLS); do \
+	  rm -f build/spice/$$cell.spice; \
 	  xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl '$(XSCHEM_SETUP)' -o build/spice xschem/$$cell.sch \
 	    > build/spice/$$cell.log 2>&1 || { cat build/spice/$$cell.log; exit 1; }; \
 	  test -s build/spice/$$cell.spice || { echo "xschem wrote no netlist for $$cell"; exit 1; }; \
 	done
 
 	@# A size that sizes.tcl lacks comes out as W=? or L=?, and xschem does not fail on it.
-	@if grep -En '(^|[ +])[WL]=[^0-9. ]' $(SCHEMATIC_NETLISTS); then echo "netlist: a device size did not resolve"; exit 1; fi
+	@if grep -En '(^|[ +])[WL]=[^0-9. ]' $(SCHEMATIC_NETLISTS); then echo "netlist: a device size did not resolve"; rm -f $(SCHEMATIC_NETLISTS); exit 1; fi

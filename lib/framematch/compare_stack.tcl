@@ -25,13 +25,18 @@ namespace eval fm {
         set yc [expr {($yn0 + $yn1) / 2.0}]
 
         # COLUMNS
-        # gate pitches keep each poly pad a poly space from the next gate line
+        # each poly pad keeps a poly space from the next gate line, and the
+        # pads on the SL1 and D levels, which are close in height, keep it
+        # sideways too
+        set space [rule poly_space]
+        set pad_d [expr {max(0.165, $d_l / 2.0)}]
+        set pad_sl [expr {max(0.165, $sl_l / 2.0)}]
         set v0 0.28
         set g_d1 [expr {$v0 + 0.14 + $d_l / 2.0}]
-        set g_sl2 [expr {$g_d1 + max(0.45, $d_l / 2.0 + 0.21 + $sl_l / 2.0)}]
-        set g_sl1 [expr {$g_sl2 + max(0.45, $sl_l + 0.28)}]
+        set g_sl2 [expr {$g_d1 + $pad_d + $space + $sl_l / 2.0}]
+        set g_sl1 [expr {$g_sl2 + max($pad_sl + $space + $sl_l / 2.0, $sl_l + 0.28)}]
+        set g_d2 [expr {$g_sl1 + max($pad_d + $space + $sl_l / 2.0, $pad_sl + $space + $pad_d)}]
         set ml [expr {($g_sl2 + $g_sl1) / 2.0}]
-        set g_d2 [expr {$g_sl1 + max(0.54, $sl_l / 2.0 + 0.21 + $d_l / 2.0)}]
         set v1 [expr {$g_d2 + $d_l / 2.0 + 0.14}]
         set width [up [expr {$v1 + 0.145 + [rule diff_space] / 2.0}]]
 

@@ -15,8 +15,9 @@ namespace eval fm {
         return [expr {round($value * 200.0)}]
     }
 
-    proc on_grid {value} {
-        set steps [expr {$value / [rule grid]}]
+    proc on_grid {value {grid ""}} {
+        if {$grid eq ""} { set grid [rule grid] }
+        set steps [expr {$value / $grid}]
         return [expr {abs($steps - round($steps)) < 1e-6}]
     }
 
@@ -101,8 +102,8 @@ namespace eval fm {
         if {$value > $max + 1e-9} {
             error "$caller: $name = $value um is above the kit's maximum of $max um"
         }
-        if {![on_grid $value]} {
-            error "$caller: $name = $value um is off the [rule grid] um grid"
+        if {![on_grid $value [rule size_grid]]} {
+            error "$caller: $name = $value um is off the [rule size_grid] um grid"
         }
     }
 
@@ -121,11 +122,12 @@ namespace eval fm {
     }
 
     proc check_point {caller name value} {
-        if {[llength $value] != 2} {
+        if {[llength $value] != 2
+                || ![string is double -strict [lindex $value 0]]
+                || ![string is double -strict [lindex $value 1]]} {
             error "$caller: $name = '$value' is not an x y pair"
         }
         foreach coordinate $value {
-            check_number $caller $name $coordinate
             if {![on_grid $coordinate]} {
                 error "$caller: $name = '$value' is off the [rule grid] um grid"
             }

@@ -1,10 +1,12 @@
 # Kit rules used by the primitives, in um. Via sizes are Magic's contact
-# sizes, which include the via's own metal overlap.
+# sizes, which include the via's own metal overlap. Device sizes sit on a
+# 0.01 um grid because devices and their contacts are drawn about centres.
 
 namespace eval fm {
     variable rules
     array set rules {
         grid            0.005
+        size_grid       0.01
 
         fet_w_min       0.42
         fet_w_max       100

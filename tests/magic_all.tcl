@@ -1,0 +1,5 @@
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname $here] lib]
+source [file join $here runner.tcl]
+drc off
+exit [unit::run [file join $here magic] magic]
