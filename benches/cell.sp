@@ -5,7 +5,9 @@
 .param t_wl0=0.2n t_wl1=1.6n t_pulse=1n
 .param t_row1=1.4n t_hold=2.8n
 .param t_cmp=3n t_phase=1.5n t_avg=0.5n
-.param t_end={t_cmp+4*t_phase}
+.param t_leak=100n t_leak_avg=10n
+.param t_match={t_cmp+2*t_phase+t_leak}
+.param t_end={t_match+t_leak}
 
 .options klu
 
@@ -35,11 +37,13 @@ vbl2b_1 bl2b_1 0 pwl(0 0 {t_row1} 0 {t_row1+edge} {vdd} {t_hold} {vdd} {t_hold+e
 
 * SEARCH LINES
 * Keys per phase (column 0, column 1): 0 0, then 1 1, then 1 0, then both masked.
-vsl1_0 sl1_0 0 pwl(0 0 {t_cmp+t_phase} 0 {t_cmp+t_phase+edge} {vdd} {t_cmp+3*t_phase} {vdd} {t_cmp+3*t_phase+edge} 0)
+* The last two phases are long, so that the stacks' inner nodes settle and the
+* matchline current read at their ends is leakage, not charging current.
+vsl1_0 sl1_0 0 pwl(0 0 {t_cmp+t_phase} 0 {t_cmp+t_phase+edge} {vdd} {t_match} {vdd} {t_match+edge} 0)
 vsl2_0 sl2_0 0 pwl(0 0 {t_cmp} 0 {t_cmp+edge} {vdd} {t_cmp+t_phase} {vdd} {t_cmp+t_phase+edge} 0)
 vsl1_1 sl1_1 0 pwl(0 0 {t_cmp+t_phase} 0 {t_cmp+t_phase+edge} {vdd} {t_cmp+2*t_phase} {vdd} {t_cmp+2*t_phase+edge} 0)
 vsl2_1 sl2_1 0 pwl(0 0 {t_cmp} 0 {t_cmp+edge} {vdd} {t_cmp+t_phase} {vdd} {t_cmp+t_phase+edge} 0
-+ {t_cmp+2*t_phase} 0 {t_cmp+2*t_phase+edge} {vdd} {t_cmp+3*t_phase} {vdd} {t_cmp+3*t_phase+edge} 0)
++ {t_cmp+2*t_phase} 0 {t_cmp+2*t_phase+edge} {vdd} {t_match} {vdd} {t_match+edge} 0)
 
 * STARTING DATA
 * Each cell starts opposite to what is written, so that every write flips a node.
@@ -62,13 +66,14 @@ vsl2_1 sl2_1 0 pwl(0 0 {t_cmp} 0 {t_cmp+edge} {vdd} {t_cmp+t_phase} {vdd} {t_cmp
 .meas tran t_writex_ps param='max(writex_d1, writex_d2)*1e12'
 
 * MATCHLINE CURRENTS
-* Each figure is the mean over the last t_avg of its phase. Leakage is given per cell,
+* Each figure is the mean over the last t_avg (mismatch) or t_leak_avg (leakage) of its
+* phase. Leakage is given per cell,
 * because both cells of the row are in the same case.
 .meas tran ml0_key00 avg i(vml0) from={t_cmp+t_phase-t_avg} to={t_cmp+t_phase}
 .meas tran ml0_key11 avg i(vml0) from={t_cmp+2*t_phase-t_avg} to={t_cmp+2*t_phase}
-.meas tran ml0_key10 avg i(vml0) from={t_cmp+3*t_phase-t_avg} to={t_cmp+3*t_phase}
-.meas tran ml1_key10 avg i(vml1) from={t_cmp+3*t_phase-t_avg} to={t_cmp+3*t_phase}
-.meas tran ml0_masked avg i(vml0) from={t_end-t_avg} to={t_end}
+.meas tran ml0_key10 avg i(vml0) from={t_match-t_leak_avg} to={t_match}
+.meas tran ml1_key10 avg i(vml1) from={t_match-t_leak_avg} to={t_match}
+.meas tran ml0_masked avg i(vml0) from={t_end-t_leak_avg} to={t_end}
 .meas tran i_mis1_ua param='-ml0_key00*1e6'
 .meas tran i_mis0_ua param='-ml0_key11*1e6'
 .meas tran i_leak_match_na param='-ml0_key10/2*1e9'
