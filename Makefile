@@ -3,6 +3,7 @@ PDK ?= sky130A
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 SIGNOFF_JOBS ?= 2
+SIGNOFF_FULL_JOBS ?= 4
 
 LIB := $(wildcard lib/framematch/*.tcl)
 CELL_SCRIPTS := $(wildcard cells/*.tcl)
@@ -27,16 +28,17 @@ unit: layout
 	tclsh tests/all.tcl
 	$(MAGIC) tests/magic_all.tcl </dev/null
 
+# both configurations run even when the first fails, so that CI shows both
 signoff: all
-	signoff run signoff/fm_cells.toml -j $(SIGNOFF_JOBS)
-	signoff run signoff/fm_tcam16x16_ci.toml -j $(SIGNOFF_JOBS)
+	status=0; \
+	signoff run signoff/fm_cells.toml -j $(SIGNOFF_JOBS) || status=1; \
+	signoff run signoff/fm_tcam16x16_ci.toml -j $(SIGNOFF_JOBS) || status=1; \
+	exit $$status
 
 test: unit signoff
-	@echo "signoff/pending:"
-	@cat signoff/pending
 
 signoff-full: all
-	signoff run signoff/fm_tcam16x16.toml -j $(SIGNOFF_JOBS)
+	signoff run signoff/fm_tcam16x16.toml -j $(SIGNOFF_FULL_JOBS)
 
 clean:
 	rm -rf build
