@@ -3,30 +3,30 @@ Run-time budget
 
 CI must end within 60 minutes on a 2-core machine. About 15 minutes go to make, the unit tests and fm_cells, and the rest to the macro short form, which is held to 80 CPU-minutes of ngspice with its planted faults included. Each step that adds a bench enters its cost here, measured on the extracted netlist.
 
-Every figure below says where it was measured. A line that reads "not measured yet" has no figure behind it.
+Every figure below names the run that made it. A line that reads "not measured yet" has no figure behind it.
 
 CI wall time
 ------------
 
-.ci/run stops make test when the 60-minute limit comes close, and prints its own wall time at the end.
+.ci/run stops make test when the 60-minute limit comes close, and prints its own wall time at the end. Both runs were made on a clean clone of commit 02d0880 with an empty HOME. The 2-core run was pinned to two cores with ``taskset -c 0,1``, which sets SIGNOFF_JOBS to 2.
 
 .. list-table::
    :header-rows: 1
 
    * - Machine
-     - Commit
      - Wall time of .ci/run
-   * - 2 cores
-     -
-     - not measured yet
-   * - 8 cores
-     -
-     - not measured yet
+     - What ran
+   * - 8 cores, 24 GB
+     - 9 s
+     - make, 67 unit tests, fm_cells (SIGNOFF PASS), fm_tcam16x16_ci (SIGNOFF OPEN)
+   * - 2 cores of the same machine
+     - 15 s (23 s CPU)
+     - the same
 
 Sign-off run costs
 ------------------
 
-signoff 1.6c, on a machine with 8 cores and 24 GB (MemTotal 24729968 kB), uncommitted work tree, ``-j 2``:
+signoff 1.6c, commit 02d0880, pinned to two cores, ``-j 2``:
 
 .. list-table::
    :header-rows: 1
@@ -36,32 +36,28 @@ signoff 1.6c, on a machine with 8 cores and 24 GB (MemTotal 24729968 kB), uncomm
      - CPU (user + sys)
      - Verdict
      - What ran
-   * - fm_tcam16x16_ci
-     - 0.44 s
-     - 1.3 s
-     - SIGNOFF OPEN
-     - lock passed. spec stopped at the missing bench decks, and drc, lvs, pex and lef were not applicable because no cell has a layout. No simulation was run.
-   * - fm_tcam16x16
-     - 0.42 s
-     - 1.3 s
-     - SIGNOFF OPEN
-     - as for fm_tcam16x16_ci
    * - fm_cells
-     - not measured yet
-     - not measured yet
-     -
-     -
+     - 13.6 s
+     - 21.8 s
+     - SIGNOFF PASS
+     - drc, lvs and pex of three tiles, the cell bench at three corners (about 5 s of ngspice each), and the ml_sl_short fault
+   * - fm_tcam16x16_ci
+     - 0.4 s
+     - 1.3 s
+     - SIGNOFF OPEN
+     - lock and the configuration only; spec stops at the missing bench decks and no simulation runs
 
-These figures only show that the configurations and signoff/pending are read. They say nothing about the cost of the macro, which starts with the first bench in step 7.
-
-CPU-minutes per corner of each bench on the extracted macro:
+CPU-minutes per corner of each bench:
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Simulated time per corner (short deck)
-     - CPU-minutes per corner
+     - Simulated time per corner
+     - CPU per corner
+   * - cell (fm_cells, extracted fm_tcam_tile)
+     - 206 ns
+     - 4.8 s
    * - search
      - 20 ns
      - not measured yet
@@ -78,16 +74,34 @@ CPU-minutes per corner of each bench on the extracted macro:
      - 80 ns (CI), about 250 ns (whole form)
      - not measured yet
 
-Planted faults each re-run their row at every corner of their configuration, on max(1, j / faults) cores, after the other checks.
-
-- Planted faults, CPU-minutes in the short form: not measured yet.
-- Whole form at ``-j 4`` on 8 cores: not measured yet.
+Planted faults each re-run their row at every corner of their configuration, on max(1, j / faults) cores, after the other checks. The ml_sl_short fault of fm_cells re-runs lvs only and takes about 1 s. The faults of the macro short form and the whole form at ``-j 4`` are not measured yet.
 
 ngspice rate
 ------------
 
-These rates set the cost of every macro bench. They are measured on the extracted tile of fm_cells and later on the extracted macro.
+Measured on the extracted fm_tcam_tile (64 devices, "rc" parasitics) with the tt_nom deck that signoff wrote for commit 02d0880, run again with plain ngspice-45, one thread, the kit's combined models and ``set ngbehavior=hsa``, under ``/usr/bin/time``:
 
-- Model loading: not measured yet.
-- Seconds per simulated ns: not measured yet.
-- Memory per device: not measured yet.
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall
+     - Peak memory
+   * - the deck without the tile (models read, no device)
+     - 0.10 s
+     - 19 MB
+   * - the deck with a 10 ps transient
+     - 0.27 s
+     - 74 MB
+   * - the first 20 ns (writes and mismatch phases)
+     - 0.76 s
+     - 74 MB
+   * - the whole 206 ns
+     - 4.78 s
+     - 75 MB
+
+- Model loading and set-up of the tile: 0.27 s.
+- Seconds per simulated ns: 0.025 over the busy first 20 ns, 0.021 over the quiet leakage phases. Per device that is about 0.4 ms per simulated ns.
+- Memory per device: (74 - 19) MB / 64 = 0.86 MB, close to the 0.75 MB of the field notes for the schematic array.
+
+Scaled by device count alone, the 6,200-device macro would take about 2.4 s per simulated ns and 5.3 GB. The macro's own rate must be measured on its extracted netlist, because the solver's cost grows faster than the device count once the parasitic network is large.
