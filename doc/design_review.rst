@@ -67,6 +67,8 @@ The findings are those of "Design review of the first plan".
 
 The review also worked out figures that close: standby near 14 nA at tt 27 C, search time at ss_1v62_m40c with I_ML near 12 uA, wake-up in 15 to 25 ns with VBP decoupled to VSS, and a 12 um2 cell just within reach under logic rules. The stretch standby row at ff 125 C needs latch L near 0.25 um.
 
+The first drawn cell is 7.23 x 3.04 um (21.98 um2, see the TCAM cell notes), so the 12 um2 stretch row is not met. The cell's height goes to the word-line contacts under the nfet row and the cross-coupling tracks, and its width to the metal1 jumpers that bring D1, D2, SL1 and SL2 to the stack.
+
 Second review
 -------------
 
