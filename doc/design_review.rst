@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan for fm_tcam16x16 was reviewed before any design work, by working concrete cases through it at the worst corner and recomputing its budgets. Each finding below changed the plan, and the frame-match architecture holds the fixed version. No limit of the specification was eased.
+Before any design work, the plan for fm_tcam16x16 went through the design review recorded in "Design review of the first plan", which worked concrete cases through it at the worst corner and recomputed its budgets. Each finding below changed the plan, and the frame-match architecture holds the fixed version. No limit of the specification was eased.
 
 Where a part is not built yet, the last column names the step of the order of work (the frame-match architecture, section 8) that will cover it. Until then the row that holds it stands in signoff/pending.
 
