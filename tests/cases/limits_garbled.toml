@@ -1,0 +1,5 @@
+[[corner]]
+name = "tt_nom"
+process = "tt"
+vdd = "high"
+temp = 27

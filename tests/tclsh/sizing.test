@@ -1,0 +1,160 @@
+package require tcltest 2
+namespace import -force ::tcltest::*
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root tools sizing.tcl]
+set cases [file join $root tests cases]
+set three [sizing::read_table [file join $cases devices_three.tsv]]
+set corners [sizing::read_corners [file join $cases limits_three.toml]]
+
+proc round3 {value} { format %.3f $value }
+
+# INPUT FILES
+test table-1 {a missing table} -body {
+    sizing::read_table [file join $cases no_such.tsv]
+} -returnCodes error -match glob -result {sizing: no figure table at *no_such.tsv (run make figures)}
+
+test table-2 {a value that is no number} -body {
+    sizing::read_table [file join $cases devices_garbled.tsv]
+} -returnCodes error -match glob -result {*devices_garbled.tsv:2: the value of pair_ua@0.10 at tt_nom is not a number: 'ten'}
+
+test table-3 {a figure given twice} -body {
+    sizing::read_table [file join $cases devices_twice.tsv]
+} -returnCodes error -match glob -result {*devices_twice.tsv:3: pair_ua@0.10 at tt_nom is given twice}
+
+test table-4 {fields split by spaces, not tabs} -body {
+    sizing::read_table [file join $cases devices_spaces.tsv]
+} -returnCodes error -match glob -result {*devices_spaces.tsv:1: expected the header 'corner figure value'*}
+
+test table-5 {a figure that the table lacks} -body {
+    sizing::figure $three tt_nom no_such_figure
+} -returnCodes error -result {sizing: the table has no no_such_figure at tt_nom}
+
+test corners-1 {corners come in the file's order with their supplies} -body {
+    lmap corner $corners { list [dict get $corner name] [dict get $corner vdd] }
+} -result {{tt_nom 1.8} {ss_1v62_m40c 1.62} {sf_1v62_125c 1.62}}
+
+test corners-2 {a missing limits file} -body {
+    sizing::read_corners [file join $cases no_such.toml]
+} -returnCodes error -match glob -result {sizing: no limits file at *no_such.toml}
+
+test corners-3 {a garbled supply} -body {
+    sizing::read_corners [file join $cases limits_garbled.toml]
+} -returnCodes error -match glob -result {*corner tt_nom has vdd 'high'}
+
+# EQUATIONS WORKED BY HAND
+test v1mm-1 {15 uA on a pair that carries 10 uA at 0.1 V and 20 uA at 0.2 V settles at 0.15 V} -body {
+    round3 [sizing::v1mm {0 0 0.1 10 0.2 20} 15]
+} -result 0.150
+
+test v1mm-2 {a current past the curve lifts the line past it} -body {
+    sizing::v1mm {0 0 0.1 10 0.2 20} 25
+} -result Inf
+
+test v1mm-3 {the curve read from the table starts at 0 V} -body {
+    lrange [sizing::pair_curve $three tt_nom] 0 3
+} -result {0.0 0.0 0.05 10.000}
+
+test tml-1 {30 fF charged to 0.6 V by 12 uA takes 1.5 ns} -body {
+    round3 [sizing::t_ml_ns 30 0.6 12]
+} -result 1.500
+
+test lead-1 {a replica 1.5 times stronger leads by a third of t_ml} -body {
+    round3 [sizing::t_lead_ns 1.5 1.5]
+} -result 0.500
+
+# 3 x sqrt(2) x hypot(0.03, 0.015 / 0.6) x 1 ns = 0.1657 ns
+test spread-1 {spread from 3% current and 15 mV trip sigma} -body {
+    round3 [sizing::spread_ns 1.0 0.03 0.6 0.015 3]
+} -result 0.166
+
+# 20 ns / ln(100) = 4.343 ns, times 10 V^-1 x 2.8 uA = 28 uS
+test cvbp-1 {VBP capacitor for 1% settling in 20 ns at 2.8 uA} -body {
+    round3 [sizing::c_vbp_pf 2.8]
+} -result 0.122
+
+# LIMITS
+test margin-1 {149.9 mV misses the 150 mV margin} -body {
+    sizing::margin_met 0.1499 0.150
+} -result 0
+
+test margin-2 {150.1 mV meets it} -body {
+    sizing::margin_met 0.1501 0.150
+} -result 1
+
+test delay-1 {a delay equal to lead plus spread is not enough} -body {
+    sizing::delay_met 0.5 0.3 0.2
+} -result 0
+
+test delay-2 {a delay just over lead plus spread is enough} -body {
+    sizing::delay_met 0.501 0.3 0.2
+} -result 1
+
+# WORST CORNER
+test worst-1 {greatest, larger value second} -body {
+    sizing::worst {a 1 b 2} max
+} -result {b 2}
+
+test worst-2 {greatest, larger value first} -body {
+    sizing::worst {b 2 a 1} max
+} -result {b 2}
+
+test worst-3 {least, in both orders} -body {
+    list [sizing::worst {a 1 b 2} min] [sizing::worst {b 2 a 1} min]
+} -result {{a 1} {a 1}}
+
+test worst-4 {nothing to pick from} -body {
+    sizing::worst {} max
+} -returnCodes error -result {sizing: no value to pick the worst of}
+
+# ENERGY
+# C_SL = 17 x 1.0 + 0.8 x (0.84 + 0.84) + 0.9 x 1.68 = 19.856 fF;
+# 8 x 19.856 fF x 1.8^2 / 2 = 257.33 fJ
+test energy-1 {search-line term of the synthetic table at tt_nom} -body {
+    set design {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15 stages 6}
+    set terms [dict get [sizing::energy $three [lindex $corners 0] $design] terms]
+    format %.2f [lindex [lsearch -inline -index 0 $terms search_lines] 1]
+} -result 257.33
+
+test energy-2 {matchline term is VDD x charge drawn until MLOFF} -body {
+    set design {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15 stages 6}
+    set row [sizing::predict $three [lindex $corners 0] $design]
+    set expected [expr {1.8 * (16 * 20.0 + 30.0) * ([dict get $row t_off_ns] - [dict get $row t_en_ns])}]
+    set terms [dict get [sizing::energy $three [lindex $corners 0] $design] terms]
+    expr {abs([lindex [lsearch -inline -index 0 $terms matchlines] 1] - $expected) < 1e-6}
+} -result 1
+
+# CHOICE
+test choose-1 {every corner of the chosen design meets time and margin with their guards} -body {
+    set design [sizing::choose $three $corners]
+    sizing::feasible [sizing::predict_all $three $corners $design]
+} -result 1
+
+test choose-2 {the replica is 1.5 to 2 times a word's source} -body {
+    set design [sizing::choose $three $corners]
+    set k [expr {double([dict get $design replica_legs]) / [dict get $design legs]}]
+    expr {$k >= 1.5 && $k <= 2.0}
+} -result 1
+
+test choose-3 {the chain covers lead plus spread everywhere} -body {
+    set design [sizing::choose $three $corners]
+    lsort -unique [lmap row [sizing::predict_all $three $corners $design] { dict get $row delay_ok }]
+} -result 1
+
+# COMMAND
+test command-1 {size_ml.tcl fails on a missing table} -body {
+    set status [catch {exec tclsh [file join $root tools size_ml.tcl] -figures [file join $cases no_such.tsv] \
+        -limits [file join $cases limits_three.toml] -sizes [file join [temporaryDirectory] s.tcl] \
+        -tables [file join [temporaryDirectory] t.rst]} output]
+    list $status [string match "*no figure table*" $output]
+} -result {1 1}
+
+test command-2 {size_ml.tcl fails on a garbled table and writes nothing} -body {
+    set sizes [file join [temporaryDirectory] garbled_sizes.tcl]
+    file delete $sizes
+    set status [catch {exec tclsh [file join $root tools size_ml.tcl] -figures [file join $cases devices_garbled.tsv] \
+        -limits [file join $cases limits_three.toml] -sizes $sizes -tables [file join [temporaryDirectory] t.rst]} output]
+    list $status [file exists $sizes]
+} -result {1 0}
+
+cleanupTests

@@ -1,0 +1,176 @@
+#!/usr/bin/env tclsh
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here sizing.tcl]
+
+proc usage {} {
+    puts stderr "usage: tclsh tools/size_ml.tcl ?-figures FILE? ?-limits FILE? ?-sizes FILE? ?-tables FILE?"
+    exit 2
+}
+
+array set option [list \
+    -figures [file join $root doc figures devices.tsv] \
+    -limits [file join $root signoff fm_tcam16x16.limits.toml] \
+    -sizes [file join $root lib framematch sense_sizes.tcl] \
+    -tables [file join $root doc sizing_tables.rst]]
+if {[llength $argv] % 2} usage
+foreach {key value} $argv {
+    if {![info exists option($key)]} usage
+    set option($key) $value
+}
+
+proc f {format value} { format $format $value }
+
+if {[catch {
+    set table [sizing::read_table $option(-figures)]
+    set corners [sizing::read_corners $option(-limits)]
+    foreach corner $corners {
+        if {![dict exists $table [dict get $corner name]]} {
+            error "sizing: the figure table has no corner [dict get $corner name]"
+        }
+    }
+    set nominal [lindex $corners [lsearch -exact [lmap corner $corners {dict get $corner name}] tt_nom]]
+    set design [sizing::choose $table $corners]
+    set rows [sizing::predict_all $table $corners $design]
+    set energy [sizing::energy $table $nominal $design]
+} message]} {
+    puts stderr $message
+    exit 1
+}
+dict with design {}
+
+# SIZES
+set worst_1mm [sizing::worst [concat {*}[lmap row $rows {list [dict get $row corner] [dict get $row v_1mm]}]] max]
+set v1mm_limit [expr {1.25 * [lindex $worst_1mm 1]}]
+set tt [lindex $rows [lsearch -exact [lmap row $rows {dict get $row corner}] tt_nom]]
+set slow [sizing::worst [concat {*}[lmap corner $corners {list [dict get $corner name] [sizing::figure $table [dict get $corner name] iref_ua]}]] min]
+set c_vbp [sizing::c_vbp_pf [lindex $slow 1]]
+
+puts "Chosen sizes"
+puts "  MSNS           W [f %.2f $sense_w] um, L $sizing::fixed(sns_l) um"
+puts "  MKEEP          W $sizing::fixed(keep_w) um, L [f %.2f $keeper_l] um"
+puts "  source legs    $legs units of $sizing::fixed(src_w)/$sizing::fixed(src_l) um per word, $sizing::target(ref_legs) in the reference (ratio [expr {double($legs) / $sizing::target(ref_legs)}])"
+puts "  replica legs   $replica_legs units (k = [f %.3f [expr {double($replica_legs) / $legs}]])"
+puts "  MLOFF chain    $stages stages"
+if {![sizing::chain_timed $rows]} {
+    puts "  note: even the strongest replica leads by less than its own sense and gate delay at some corner"
+}
+puts "  C_VBP          [f %.3f $c_vbp] pF to VSS (iref [f %.2f [lindex $slow 1]] uA at [lindex $slow 0])"
+puts "  v1mm limit     [f %.1f [expr {1000 * $v1mm_limit}]] mV (worst [f %.1f [expr {1000 * [lindex $worst_1mm 1]}]] mV at [lindex $worst_1mm 0], plus 25%)"
+puts ""
+
+# PER CORNER
+set columns {corner I_ML(uA) C_ML(fF) V_trip t_ml t_sa t_search V_1mm margin lead spread delay ok}
+set format "%-14s %8s %8s %7s %7s %7s %8s %7s %7s %7s %7s %7s %3s"
+puts [format $format {*}$columns]
+foreach row $rows {
+    dict with row {}
+    puts [format $format $corner [f %.2f $i_ml_ua] [f %.1f $c_ml_ff] [f %.3f $v_trip] [f %.3f $t_ml_ns] \
+        [f %.3f $t_sa_ns] [f %.3f $t_search_ns] [f %.3f $v_1mm] [f %.3f $margin_v] [f %.3f $t_lead_ns] \
+        [f %.3f $spread_ns] [f %.3f $t_delay_ns] [expr {$delay_ok ? "yes" : "NO"}]]
+}
+puts "(times in ns, voltages in V; ok: MLOFF delay > lead + spread)"
+puts ""
+
+# ENERGY
+puts "Energy per search at tt_nom, 50% search-line activity"
+foreach term [dict get $energy terms] {
+    lassign $term name fj source
+    puts [format "  %-14s %7.1f fJ  %5.2f fJ/bit  %s" $name $fj [expr {$fj / 256.0}] $source]
+}
+set total [dict get $energy total_fj_bit]
+puts [format "  %-14s %7.1f fJ  %5.2f fJ/bit  against 3 fJ/bit: %s" total [dict get $energy total_fj] $total \
+    [expr {$total <= 3.0 ? "met" : "NOT MET"}]]
+puts ""
+
+# FAULTS
+set faults {}
+foreach corner $corners {
+    lappend faults [list [dict get $corner name] [sizing::fault_stack_l $table $corner $design $v1mm_limit] \
+        [sizing::fault_mirror $table $corner $design] [sizing::fault_replica $table $corner $design]]
+}
+proc verdict {flag} { expr {$flag ? "caught" : "escapes"} }
+
+puts "Planted faults on paper"
+set format "%-14s %10s %8s %10s %8s %10s %8s"
+puts [format $format corner L2:v1mm row x4:margin row delay0:stop row]
+set caught {stack_l 0 mirror 0 replica 0}
+foreach fault $faults {
+    lassign $fault name stack mirror replica
+    dict incr caught stack_l [dict get $stack caught_v1mm]
+    dict incr caught mirror [dict get $mirror caught_margin]
+    dict incr caught replica [dict get $replica caught]
+    puts [format $format $name [f %.3f [dict get $stack v_1mm]] [verdict [dict get $stack caught_v1mm]] \
+        [f %.3f [dict get $mirror margin_v]] [verdict [dict get $mirror caught_margin]] \
+        [f %.3f [dict get $replica v_stop]] [verdict [dict get $replica caught]]]
+}
+dict for {name count} $caught {
+    puts "  $name: fails its row at $count of [llength $corners] corners"
+}
+
+# GENERATED FILES
+set header "# Generated by tools/size_ml.tcl from [file tail $option(-figures)]; do not edit."
+set channel [open $option(-sizes) w]
+puts $channel $header
+puts $channel ""
+puts $channel "namespace eval fm {"
+puts $channel "    variable sense"
+puts $channel "    array set sense {"
+foreach {key value} [list \
+    sns_w $sense_w sns_l $sizing::fixed(sns_l) keep_w $sizing::fixed(keep_w) keep_l $keeper_l \
+    src_w $sizing::fixed(src_w) src_l $sizing::fixed(src_l) src_legs $legs ref_legs $sizing::target(ref_legs) \
+    replica_legs $replica_legs mloff_stages $stages c_vbp_pf [f %.3f $c_vbp] \
+    v1mm_limit_mv [f %.1f [expr {1000 * $v1mm_limit}]]] {
+    puts $channel [format "        %-14s %s" $key $value]
+}
+puts $channel "    }"
+puts $channel "}"
+close $channel
+
+# TABLES FOR THE NOTES
+proc list_table {channel header rows} {
+    puts $channel ".. list-table::"
+    puts $channel "   :header-rows: 1"
+    puts $channel ""
+    foreach row [linsert $rows 0 $header] {
+        set first 1
+        foreach cell $row {
+            puts $channel [expr {$first ? "   * - $cell" : "     - $cell"}]
+            set first 0
+        }
+    }
+    puts $channel ""
+}
+
+set channel [open $option(-tables) w]
+puts $channel ".. Generated by tools/size_ml.tcl from [file tail $option(-figures)]; do not edit."
+puts $channel ""
+puts $channel "Per-corner predictions"
+puts $channel "~~~~~~~~~~~~~~~~~~~~~~"
+puts $channel ""
+list_table $channel {Corner {I_ML (uA)} {C_ML (fF)} {V_trip (V)} {t_ml (ns)} {t_search (ns)} {V_1mm (V)} {Margin (V)} {Lead (ns)} {Spread (ns)} {Delay (ns)}} \
+    [lmap row $rows {
+        dict with row {}
+        list $corner [f %.2f $i_ml_ua] [f %.1f $c_ml_ff] [f %.3f $v_trip] [f %.3f $t_ml_ns] [f %.3f $t_search_ns] \
+            [f %.3f $v_1mm] [f %.3f $margin_v] [f %.3f $t_lead_ns] [f %.3f $spread_ns] [f %.3f $t_delay_ns]
+    }]
+puts $channel "Energy at tt_nom"
+puts $channel "~~~~~~~~~~~~~~~~"
+puts $channel ""
+list_table $channel {Term {Energy (fJ)} {fJ/bit} {Capacitance or current used}} \
+    [concat [lmap term [dict get $energy terms] {
+        lassign $term name fj source
+        list $name [f %.1f $fj] [f %.2f [expr {$fj / 256.0}]] $source
+    }] [list [list total [f %.1f [dict get $energy total_fj]] [f %.2f [dict get $energy total_fj_bit]] {against 3 fJ/bit}]]]
+puts $channel "Planted faults"
+puts $channel "~~~~~~~~~~~~~~"
+puts $channel ""
+set fault_rows {}
+foreach fault $faults {
+    lassign $fault name stack mirror replica
+    lappend fault_rows [list $name [f %.3f [dict get $stack v_1mm]] [verdict [dict get $stack caught_v1mm]] \
+        [f %.3f [dict get $mirror margin_v]] [verdict [dict get $mirror caught_margin]] \
+        [f %.3f [dict get $replica v_stop]] [verdict [dict get $replica caught]]]
+}
+list_table $channel {Corner {Stack L doubled: V_1mm (V)} {v1mm row} {Mirror x4: margin (V)} {margin row} {No delay chain: line stops at (V)} {search_correct row}} $fault_rows
+close $channel
