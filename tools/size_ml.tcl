@@ -3,8 +3,11 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here sizing.tcl]
 
+# The levers -candidate, -bias flat and -cell_scale change the figures on
+# paper for the energy attempts; a run with any of them writes no file.
 proc usage {} {
-    puts stderr "usage: tclsh tools/size_ml.tcl ?-figures FILE? ?-limits FILE? ?-sizes FILE? ?-tables FILE?"
+    puts stderr "usage: tclsh tools/size_ml.tcl ?-figures FILE? ?-limits FILE? ?-sizes FILE? ?-tables FILE?\
+        ?-candidate W_L? ?-bias measured|flat? ?-cell_scale FACTOR?"
     exit 2
 }
 
@@ -12,7 +15,8 @@ array set option [list \
     -figures [file join $root doc figures devices.tsv] \
     -limits [file join $root signoff fm_tcam16x16.limits.toml] \
     -sizes [file join $root lib framematch sense_sizes.tcl] \
-    -tables [file join $root doc sizing_tables.rst]]
+    -tables [file join $root doc sizing_tables.rst] \
+    -candidate {} -bias measured -cell_scale 1]
 if {[llength $argv] % 2} usage
 foreach {key value} $argv {
     if {![info exists option($key)]} usage
@@ -23,6 +27,13 @@ proc f {format value} { format $format $value }
 
 if {[catch {
     set table [sizing::read_table $option(-figures)]
+    switch -- $option(-bias) {
+        measured {}
+        flat { set table [sizing::flat_bias $table] }
+        default { error "sizing: -bias is measured or flat, not '$option(-bias)'" }
+    }
+    set table [sizing::scale_cell $table $option(-cell_scale)]
+    set attempt [expr {$option(-candidate) ne {} || $option(-bias) ne "measured" || $option(-cell_scale) != 1}]
     set corners [sizing::read_corners $option(-limits)]
     foreach corner $corners {
         if {![dict exists $table [dict get $corner name]]} {
@@ -30,7 +41,7 @@ if {[catch {
         }
     }
     set nominal [lindex $corners [lsearch -exact [lmap corner $corners {dict get $corner name}] tt_nom]]
-    set design [sizing::choose $table $corners]
+    set design [sizing::choose $table $corners $option(-candidate)]
     set rows [sizing::predict_all $table $corners $design]
     set energy [sizing::energy $table $nominal $design]
 } message]} {
@@ -106,6 +117,11 @@ foreach fault $faults {
 }
 dict for {name count} $caught {
     puts "  $name: fails its row at $count of [llength $corners] corners"
+}
+
+if {$attempt} {
+    puts "\nA paper attempt: no file written."
+    exit 0
 }
 
 # GENERATED FILES

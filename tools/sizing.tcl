@@ -12,7 +12,6 @@ namespace eval sizing {
         t_search_ns      3.0
         t_search_guard   0.9
         margin_v         0.150
-        margin_guard_v   0.050
         k_replica_min    1.5
         k_replica_max    2.0
         delay_guard      1.2
@@ -183,11 +182,12 @@ namespace eval sizing {
         expr {$t_ml * (1.0 - 1.0 / $k_replica)}
     }
 
-    # replica against the slowest matched word: source and trip mismatch on
-    # both, taken at the given number of sigmas
-    proc spread_ns {t_ml sigma_current v_trip sigma_trip_v sigmas} {
-        set relative [expr {hypot($sigma_current, $sigma_trip_v / $v_trip)}]
-        expr {$sigmas * sqrt(2.0) * $relative * $t_ml}
+    # replica against the slowest matched word: the source mismatch of each
+    # (relative, already divided down by its leg count) and the trip mismatch
+    # of both, taken at the given number of sigmas
+    proc spread_ns {t_ml sigma_word sigma_replica v_trip sigma_trip_v sigmas} {
+        set relative [expr {hypot(hypot($sigma_word, $sigma_replica), sqrt(2.0) * $sigma_trip_v / $v_trip)}]
+        expr {$sigmas * $relative * $t_ml}
     }
 
     proc worst {values {sense max}} {
@@ -219,7 +219,7 @@ namespace eval sizing {
                 set everywhere 1
                 foreach corner $corners {
                     set c [dict get $corner name]
-                    if {![dict exists $table $c $name] || ![dict exists $table $c tsa_ps@${sense}_$keeper]} {
+                    if {![dict exists $table $c $name] || ![dict exists $table $c tsa_ps@${sense}_$keeper@0.4]} {
                         set everywhere 0
                     }
                 }
@@ -227,6 +227,19 @@ namespace eval sizing {
             }
         }
         return $found
+    }
+
+    # Sense delay at a matchline slope in V/ns, from the delays measured at
+    # 0.4 and 1.2 V/ns, linear in 1/slope; a faster slope keeps the 1.2 V/ns
+    # figure. kind is tsa (to the loaded MLSO) or tsai (to MLSO_INT).
+    proc sense_delay_ns {table corner tag kind slope} {
+        set slow [figure $table $corner ${kind}_ps@$tag@0.4]
+        set fast [figure $table $corner ${kind}_ps@$tag@1.2]
+        if {$slope >= 1.2} {
+            return [expr {$fast / 1000.0}]
+        }
+        set weight [expr {(1.0 / $slope - 1.0 / 1.2) / (1.0 / 0.4 - 1.0 / 1.2)}]
+        expr {($fast + $weight * ($slow - $fast)) / 1000.0}
     }
 
     proc c_ml_ff {table corner sense_w} {
@@ -246,7 +259,6 @@ namespace eval sizing {
         set vdd [dict get $corner vdd]
         set c_ml [c_ml_ff $table $c $sense_w]
         set v_trip [figure $table $c trip_v@${sense_w}_$keeper_l]
-        set t_sa [expr {[figure $table $c tsa_ps@${sense_w}_$keeper_l] / 1000.0}]
         set t_inv [expr {[figure $table $c t_inv_ps] / 1000.0}]
         set leg [figure $table $c ileg_ua]
         set i_ml [expr {$legs * $leg}]
@@ -255,22 +267,32 @@ namespace eval sizing {
 
         set t_en [expr {2.0 * $t_inv}]
         set t_ml [t_ml_ns $c_ml $v_trip $i_ml]
+        set slope [expr {$v_trip / $t_ml}]
+        set tag ${sense_w}_$keeper_l
+        set t_sa [sense_delay_ns $table $c $tag tsa $slope]
+        set t_replica_sense [sense_delay_ns $table $c $tag tsai [expr {$k * $slope}]]
         set t_search [expr {$t_en + $t_ml + $t_sa}]
         set v_1mm [v1mm [pair_curve $table $c] $i_ml]
         set margin [expr {$v_trip - $v_1mm}]
 
         set t_lead [t_lead_ns $t_ml $k]
-        set sigma_i [expr {[figure $table tt_nom sigma_ileg_pct] / 100.0}]
+        set sigma_unit [expr {[figure $table tt_nom sigma_ileg_pct] / 100.0}]
+        set sigma_word [expr {$sigma_unit / sqrt($legs)}]
+        set sigma_replica [expr {$sigma_unit / sqrt($replica_legs)}]
         set sigma_trip [expr {[figure $table tt_nom sigma_trip_mv@${sense_w}_$keeper_l] / 1000.0}]
-        set spread [spread_ns $t_ml $sigma_i $v_trip $sigma_trip $target(sigmas)]
-        # replica sense, chain, and the gate that raises EN_B
-        set t_intrinsic [expr {$t_sa + $t_inv}]
+        set spread [spread_ns $t_ml $sigma_word $sigma_replica $v_trip $sigma_trip $target(sigmas)]
+        # the margin must hold in every mismatch sample, so it keeps a guard
+        # of the trip's and the mismatch level's sigmas
+        set margin_need [expr {$target(margin_v) + $target(sigmas) * hypot($sigma_trip, $v_1mm * $sigma_word)}]
+        # MLOFF starts from the replica's MLSO_INT, not from the loaded DMLSO;
+        # then the chain and the gate that raises EN_B
+        set t_intrinsic [expr {$t_replica_sense + $t_inv}]
         set t_delay [expr {$t_intrinsic + $stages * $t_inv}]
         set t_off [expr {$t_en + $t_ml / $k + $t_delay}]
 
         return [dict create corner $c vdd $vdd c_ml_ff $c_ml v_trip $v_trip \
-            i_ml_ua $i_ml i_rep_ua $i_rep t_en_ns $t_en t_ml_ns $t_ml t_sa_ns $t_sa \
-            t_search_ns $t_search v_1mm $v_1mm margin_v $margin k_replica $k \
+            i_ml_ua $i_ml i_rep_ua $i_rep t_en_ns $t_en t_ml_ns $t_ml slope_v_ns $slope t_sa_ns $t_sa \
+            t_search_ns $t_search v_1mm $v_1mm margin_v $margin margin_need_v $margin_need k_replica $k \
             t_lead_ns $t_lead spread_ns $spread t_intrinsic_ns $t_intrinsic t_delay_ns $t_delay t_off_ns $t_off \
             delay_ok [delay_met $t_delay $t_lead $spread]]
     }
@@ -288,7 +310,7 @@ namespace eval sizing {
         variable target
         foreach row $rows {
             if {[dict get $row t_search_ns] > $target(t_search_ns) * $target(t_search_guard)} { return 0 }
-            if {[dict get $row margin_v] < $target(margin_v) + $target(margin_guard_v)} { return 0 }
+            if {[dict get $row margin_v] < [dict get $row margin_need_v]} { return 0 }
         }
         return 1
     }
@@ -332,7 +354,7 @@ namespace eval sizing {
         error "sizing: no delay chain of up to 40 stages covers the replica's lead and spread"
     }
 
-    proc choose {table corners} {
+    proc choose {table corners {only {}}} {
         variable target
         set best {}
         set nominal [lsearch -inline -index 1 [lmap corner $corners {list $corner [dict get $corner name]}] tt_nom]
@@ -342,6 +364,7 @@ namespace eval sizing {
         set nominal [lindex $nominal 0]
         foreach candidate [candidates $table $corners] {
             lassign $candidate sense keeper
+            if {$only ne {} && "${sense}_$keeper" ne $only} continue
             for {set legs 1} {$legs <= 40} {incr legs} {
                 set design [dict create sense_w $sense keeper_l $keeper legs $legs replica_legs $legs stages 0]
                 set rows [predict_all $table $corners $design]
@@ -420,6 +443,43 @@ namespace eval sizing {
         foreach term $terms { set total [expr {$total + [lindex $term 1]}] }
         set bits [expr {$target(words) * $target(bits)}]
         return [dict create terms $terms total_fj $total total_fj_bit [expr {$total / $bits}]]
+    }
+
+    # LEVERS
+    # Paper changes to the figures, for the energy attempts: a reference
+    # whose leg current stays at its least value over the corners, and a
+    # cell whose matchline and search-line capacitances are scaled.
+    proc flat_bias {table} {
+        set least {}
+        dict for {corner figures} $table {
+            if {[dict exists $figures ileg_ua]} {
+                set value [dict get $figures ileg_ua]
+                if {$least eq {} || $value < $least} { set least $value }
+            }
+        }
+        if {$least eq {}} {
+            error "sizing: the table has no ileg_ua"
+        }
+        dict for {corner figures} $table {
+            if {[dict exists $figures ileg_ua]} {
+                dict set table $corner ileg_ua $least
+            }
+        }
+        return $table
+    }
+
+    proc scale_cell {table factor} {
+        if {![string is double -strict $factor] || $factor <= 0} {
+            error "sizing: the cell scale must be a positive number, not '$factor'"
+        }
+        dict for {corner figures} $table {
+            foreach name {cml_match_ff csl_ff} {
+                if {[dict exists $figures $name]} {
+                    dict set table $corner $name [expr {$factor * [dict get $figures $name]}]
+                }
+            }
+        }
+        return $table
     }
 
     # FAULTS ON PAPER

@@ -63,15 +63,31 @@ test lead-1 {a replica 1.5 times stronger leads by a third of t_ml} -body {
     round3 [sizing::t_lead_ns 1.5 1.5]
 } -result 0.500
 
-# 3 x sqrt(2) x hypot(0.03, 0.015 / 0.6) x 1 ns = 0.1657 ns
-test spread-1 {spread from 3% current and 15 mV trip sigma} -body {
-    round3 [sizing::spread_ns 1.0 0.03 0.6 0.015 3]
-} -result 0.166
+# 3 x hypot(hypot(0.03, 0.04), sqrt(2) x 0.015 / 0.6) x 1 ns
+#   = 3 x hypot(0.05, 0.035355) = 3 x 0.061237 = 0.1837 ns
+test spread-1 {spread from 3% and 4% source sigmas and 15 mV trip sigma} -body {
+    round3 [sizing::spread_ns 1.0 0.03 0.04 0.6 0.015 3]
+} -result 0.184
 
 # 20 ns / ln(100) = 4.343 ns, times 10 V^-1 x 2.8 uA = 28 uS
 test cvbp-1 {VBP capacitor for 1% settling in 20 ns at 2.8 uA} -body {
     round3 [sizing::c_vbp_pf 2.8]
 } -result 0.122
+
+# 0.8 V/ns lies at (1/0.8 - 1/1.2) / (1/0.4 - 1/1.2) = 0.25 of the way
+# from the fast figure: 180 + 0.25 x (300 - 180) = 210 ps at tt_nom
+test sense-1 {sense delay between the two measured slopes} -body {
+    round3 [sizing::sense_delay_ns $three tt_nom 0.84_2 tsa 0.8]
+} -result 0.210
+
+test sense-2 {a faster slope keeps the fast figure} -body {
+    round3 [sizing::sense_delay_ns $three tt_nom 0.84_2 tsa 3.0]
+} -result 0.180
+
+# 0.2 V/ns: (5 - 0.833) / (2.5 - 0.833) = 2.5, so 180 + 2.5 x 120 = 480 ps
+test sense-3 {a slower slope extends the line} -body {
+    round3 [sizing::sense_delay_ns $three tt_nom 0.84_2 tsa 0.2]
+} -result 0.480
 
 # LIMITS
 test margin-1 {149.9 mV misses the 150 mV margin} -body {

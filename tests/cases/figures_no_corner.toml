@@ -1,0 +1,5 @@
+kind = "analog"
+
+[[spec]]
+name = "search_time"
+max = 3

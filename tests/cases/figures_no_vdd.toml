@@ -1,0 +1,4 @@
+[[corner]]
+name = "tt_nom"
+process = "tt"
+temp = 27

@@ -1,0 +1,162 @@
+package require tcltest 2
+namespace import -force ::tcltest::*
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root tools figures.tcl]
+set cases [file join $root tests cases]
+
+proc includes {header} {
+    set names {}
+    foreach line [split $header \n] {
+        if {[regexp {^\.include (\S+)$} $line -> path]} {
+            lappend names [file tail [file dirname $path]]/[file tail $path]
+        }
+    }
+    return $names
+}
+
+# OUTPUT PARSING
+test parse-1 {figures are read from name = value lines, other lines are left alone} -body {
+    figures::parse "Circuit: * probe\npair_1 = 1.0e-05\npair_ua@0.15 = 30.0247\n  t_inv_ps = 5.31647E+01\n" \
+        {pair_ua@0.15 t_inv_ps}
+} -result {pair_ua@0.15 30.0247 t_inv_ps 53.1647}
+
+test parse-2 {a garbled value fails} -body {
+    figures::parse "pair_ua@0.15 = 30.02.47\n" {pair_ua@0.15}
+} -returnCodes error -result {figure pair_ua@0.15 has the unparsable value '30.02.47'}
+
+test parse-3 {a vector that ngspice could not make fails} -body {
+    figures::parse "pair_ua@0.15 = \$&pair_ua_0p15\n" {pair_ua@0.15}
+} -returnCodes error -result {figure pair_ua@0.15 has the unparsable value '$&pair_ua_0p15'}
+
+test parse-4 {nan fails} -body {
+    figures::parse "iref_ua = nan\n" {iref_ua}
+} -returnCodes error -result {figure iref_ua has the unparsable value 'nan'}
+
+test parse-5 {a missing figure fails} -body {
+    figures::parse "iref_ua = 3.96\nvbp_v = 0.61\n" {iref_ua vbp_v ileg_ua}
+} -returnCodes error -result {figure ileg_ua is missing}
+
+test parse-6 {a figure printed twice fails} -body {
+    figures::parse "iref_ua = 3.96\niref_ua = 3.97\n" {iref_ua}
+} -returnCodes error -result {figure iref_ua is printed twice}
+
+test parse-7 {a candidate without a trip states so} -body {
+    figures::parse "notrip_sn_v@0.42_0.5 = 1.71\ntrip_v@0.84_2 = 0.67\n" \
+        {{trip_v@0.42_0.5 notrip_sn_v@0.42_0.5} {trip_v@0.84_2 notrip_sn_v@0.84_2}}
+} -result {notrip_sn_v@0.42_0.5 1.71 trip_v@0.84_2 0.67}
+
+test parse-8 {a candidate with neither a trip nor its SN level fails} -body {
+    figures::parse "trip_v@0.84_2 = 0.67\n" \
+        {{trip_v@0.42_0.5 notrip_sn_v@0.42_0.5} {trip_v@0.84_2 notrip_sn_v@0.84_2}}
+} -returnCodes error -result {exactly one of trip_v@0.42_0.5, notrip_sn_v@0.42_0.5 must be printed}
+
+test parse-9 {a candidate with both a trip and its SN level fails} -body {
+    figures::parse "trip_v@0.84_2 = 0.67\nnotrip_sn_v@0.84_2 = 1.7\n" \
+        {{trip_v@0.84_2 notrip_sn_v@0.84_2}}
+} -returnCodes error -result {exactly one of trip_v@0.84_2, notrip_sn_v@0.84_2 must be printed}
+
+# CORNER HEADER
+test header-1 {a corner with resistor and capacitor corners} -body {
+    includes [figures::corner_header {name ss_1v62_m40c process ss vdd 1.62 temp -40 res high cap high}]
+} -result {continuous/parameters_fet_ss.spice continuous/parameters_res_high.spice continuous/parameters_cap_high.spice continuous/models_global.spice continuous/models_fet.spice continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice continuous/models_capacitors.spice corners/ss.spice ss/specialized_cells.spice rescap/res_high__cap_high.spice rescap/res_high__cap_high__lin.spice}
+
+test header-2 {a corner without them takes the nominal passives} -body {
+    includes [figures::corner_header {name sf_1v98_125c process sf vdd 1.98 temp 125 res {} cap {}}]
+} -result {continuous/parameters_fet_sf.spice continuous/parameters_res_nom.spice continuous/parameters_cap_nom.spice continuous/models_global.spice continuous/models_fet.spice continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice continuous/models_capacitors.spice corners/sf.spice sf/specialized_cells.spice rescap/res_typical__cap_typical.spice rescap/res_typical__cap_typical__lin.spice}
+
+test header-3 {temperature, supply, seed and the Monte Carlo switches} -body {
+    set header [figures::corner_header {name ss_1v62_m40c process ss vdd 1.62 temp -40 res high cap high}]
+    list [regexp -all -line {^\.param (MC_MM_SWITCH|MC_PR_SWITCH)=0$} $header] \
+        [regexp -all -line {^\.param (corner_factor|process_mc_factor|mismatch_factor)=1$} $header] \
+        [regexp -line {^\.temp -40$} $header] [regexp -line {^\.param vdd=1.62$} $header] \
+        [regexp -line {^\.option seed=1$} $header]
+} -result {2 3 1 1 1}
+
+test header-4 {a process that the kit lacks fails} -body {
+    figures::corner_header {name nokit_nom process nokit vdd 1.8 temp 27 res {} cap {}}
+} -returnCodes error -match glob -result {figures: corner nokit_nom: the kit has no */parameters_fet_nokit.spice}
+
+# LIMITS FILE
+test corners-1 {corners are read in order, spec tables are skipped} -body {
+    set corners [figures::read_corners [file join $cases figures_corners.toml]]
+    lmap corner $corners {list [dict get $corner name] [dict get $corner vdd] [dict get $corner temp] \
+        [dict get $corner res] [dict get $corner cap]}
+} -result {{tt_nom 1.8 27 {} {}} {ss_1v62_m40c 1.62 -40 high high}}
+
+test corners-2 {the locked limits file holds 21 corners} -body {
+    set corners [figures::read_corners [file join $root signoff fm_tcam16x16.limits.toml]]
+    list [llength $corners] [dict get [lindex $corners 0] name] [dict get [lindex $corners end] name]
+} -result {21 tt_nom fs_1v98_125c}
+
+test corners-3 {a missing file fails} -body {
+    figures::read_corners [file join $cases figures_none.toml]
+} -returnCodes error -match glob -result {figures: cannot read the limits file */figures_none.toml}
+
+test corners-4 {a garbled line fails with its number} -body {
+    figures::read_corners [file join $cases figures_garbled.toml]
+} -returnCodes error -match glob -result {figures: */figures_garbled.toml:4: cannot parse 'vdd 1.8'}
+
+test corners-5 {a value that is no number fails} -body {
+    figures::read_corners [file join $cases figures_bad_number.toml]
+} -returnCodes error -match glob -result {figures: */figures_bad_number.toml:4: 'vdd' has the unparsable value '1.8V'}
+
+test corners-6 {a corner without a supply fails} -body {
+    figures::read_corners [file join $cases figures_no_vdd.toml]
+} -returnCodes error -match glob -result {figures: */figures_no_vdd.toml:1: the corner lacks 'vdd'}
+
+test corners-7 {an unknown process fails} -body {
+    figures::read_corners [file join $cases figures_nokit.toml]
+} -returnCodes error -match glob -result {figures: */figures_nokit.toml:1: unknown process 'nokit'}
+
+test corners-8 {a file without corners fails} -body {
+    figures::read_corners [file join $cases figures_no_corner.toml]
+} -returnCodes error -match glob -result {figures: */figures_no_corner.toml holds no \[\[corner\]\] entry}
+
+# TEMPLATES
+test expand-1 {blocks repeat per item and tokens are replaced} -body {
+    figures::expand "* title\nv1 a 0 %VDD%\n*%each volt\nm%ID% at=%V%\n*%end\n.end" \
+        {VDD 1.8} {volt {{ID 0p05 V 0.05} {ID 0p10 V 0.10}}}
+} -result "* title\nv1 a 0 1.8\nm0p05 at=0.05\nm0p10 at=0.10\n.end"
+
+test expand-2 {an inline list gives each word as ID} -body {
+    figures::expand "*%each instance = match mask\nx%ID%\n*%end" {} {}
+} -result "xmatch\nxmask"
+
+test expand-3 {a token left over fails} -body {
+    figures::expand "v1 a 0 %VDD%" {} {}
+} -returnCodes error -result {figures: the template leaves %VDD% unreplaced}
+
+test expand-4 {a block over an unknown list fails} -body {
+    figures::expand "*%each corner\nx\n*%end" {} {}
+} -returnCodes error -result {figures: the template repeats over an unknown list 'corner'}
+
+test expand-5 {a block without its end fails} -body {
+    figures::expand "*%each volt\nx" {} {volt {{ID 1}}}
+} -returnCodes error -result {figures: the template's block over 'volt' has no *%end}
+
+# DECK FIGURES
+test wanted-1 {the pair deck asks for every voltage with two decimals} -body {
+    set names [figures::wanted pair [figures::lists pair]]
+    list [llength $names] [lrange $names 0 3] [lindex $names end]
+} -result {32 {pair_ua@0.05 pair2l_ua@0.05 pair_ua@0.10 pair2l_ua@0.10} pair2l_ua@0.80}
+
+test wanted-2 {the trip deck asks for each of 16 candidates} -body {
+    set names [figures::wanted trip [figures::lists trip]]
+    list [llength $names] [lindex $names 5]
+} -result {16 {trip_v@0.84_1 notrip_sn_v@0.84_1}}
+
+test wanted-3 {the delay deck runs only the candidates that trip} -body {
+    set lists [figures::lists tsa {trip_v@0.84_2 0.67 notrip_sn_v@0.42_4 1.7 trip_v@1.68_0.5 0.69}]
+    list [figures::wanted tsa $lists] [lmap item [dict get $lists candidate] {dict get $item TRIP}]
+} -result {{tsa_ps@0.84_2@0.4 tsai_ps@0.84_2@0.4 tsa_ps@0.84_2@1.2 tsai_ps@0.84_2@1.2 tsa_ps@1.68_0.5@0.4 tsai_ps@1.68_0.5@0.4 tsa_ps@1.68_0.5@1.2 tsai_ps@1.68_0.5@1.2} {0.67 0.69}}
+
+test wanted-4 {check figures stay out of the table} -body {
+    lmap name {trip_v@0.84_2 notrip_sn_v@0.42_4 data_held csl_ff} {figures::tabled $name}
+} -result {1 0 0 1}
+
+test wanted-5 {an unknown deck fails} -body {
+    figures::wanted nokit {}
+} -returnCodes error -result {figures: unknown deck 'nokit'}
+
+cleanupTests
