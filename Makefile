@@ -8,9 +8,9 @@ SIGNOFF_FULL_JOBS ?= 4
 LIB := $(wildcard lib/framematch/*.tcl)
 CELL_SCRIPTS := $(wildcard cells/*.tcl)
 
-.PHONY: all layout netlist test unit signoff signoff-full clean
+.PHONY: all layout netlist sizing figures test unit sim signoff signoff-full clean
 
-all: layout netlist
+all: layout netlist sizing
 
 # LAYOUT
 layout: build/mag/.stamp
@@ -23,10 +23,38 @@ build/mag/.stamp: $(LIB) $(CELL_SCRIPTS)
 # SCHEMATIC NETLISTS
 include xschem/netlist.mk
 
+# SIZING
+# make builds the generated files into build/sizing, and signoff's rebuilt
+# check compares them with the committed ones; tclsh tools/size_ml.tcl
+# renews the committed files.
+SIZING_INPUTS := tools/size_ml.tcl tools/sizing.tcl doc/figures/devices.tsv signoff/fm_tcam16x16.limits.toml
+
+sizing: build/sizing/.stamp
+
+build/sizing/.stamp: $(SIZING_INPUTS)
+	mkdir -p build/sizing
+	tclsh tools/size_ml.tcl -sizes build/sizing/sense_sizes.tcl -tables build/sizing/sizing_tables.rst \
+	    -v1mm build/sizing/fm_v1mm.toml > build/sizing/size_ml.txt
+	touch $@
+
+# Device figures at every corner; about 40 s on 8 cores and 100 s on 2.
+# Not part of make test: doc/figures/devices.tsv is committed.
+figures: build/extracted/fm_tcam_tile.spice
+	tclsh tools/figures.tcl
+
+# signoff's own extraction of the tile, the netlist that figures and the
+# second simulation characterise
+build/extracted/fm_tcam_tile.spice: build/mag/.stamp $(SCHEMATIC_NETLISTS)
+	signoff extract signoff/fm_cells.toml fm_tcam_tile
+
 # TESTS
 unit: layout
 	tclsh tests/all.tcl
 	$(MAGIC) tests/magic_all.tcl </dev/null
+
+# second simulation of the sizing predictions at tt_nom
+sim: all build/extracted/fm_tcam_tile.spice
+	tclsh tests/sim_all.tcl
 
 # both configurations run even when the first fails, so that CI shows both
 signoff: all
@@ -35,7 +63,7 @@ signoff: all
 	signoff run signoff/fm_tcam16x16_ci.toml -j $(SIGNOFF_JOBS) || status=1; \
 	exit $$status
 
-test: unit signoff
+test: unit sim signoff
 
 signoff-full: all
 	signoff run signoff/fm_tcam16x16.toml -j $(SIGNOFF_FULL_JOBS)

@@ -7,7 +7,7 @@ source [file join $here sizing.tcl]
 # paper for the energy attempts; a run with any of them writes no file.
 proc usage {} {
     puts stderr "usage: tclsh tools/size_ml.tcl ?-figures FILE? ?-limits FILE? ?-sizes FILE? ?-tables FILE?\
-        ?-candidate W_L? ?-bias measured|flat? ?-cell_scale FACTOR?"
+        ?-v1mm FILE? ?-candidate W_L? ?-bias measured|flat? ?-cell_scale FACTOR?"
     exit 2
 }
 
@@ -16,6 +16,7 @@ array set option [list \
     -limits [file join $root signoff fm_tcam16x16.limits.toml] \
     -sizes [file join $root lib framematch sense_sizes.tcl] \
     -tables [file join $root doc sizing_tables.rst] \
+    -v1mm [file join $root signoff fm_v1mm.toml] \
     -candidate {} -bias measured -cell_scale 1]
 if {[llength $argv] % 2} usage
 foreach {key value} $argv {
@@ -141,6 +142,21 @@ foreach {key value} [list \
 }
 puts $channel "    }"
 puts $channel "}"
+close $channel
+
+# V1MM ROW
+set channel [open $option(-v1mm) w]
+puts $channel "$header"
+puts $channel "# The project's own row: the worst-corner 1-bit-mismatch level predicted by"
+puts $channel "# the sizing, [f %.1f [expr {1000 * [lindex $worst_1mm 1]}]] mV at [lindex $worst_1mm 0], plus 25%."
+puts $channel ""
+puts $channel {[[spec]]}
+puts $channel {name = "v1mm"}
+puts $channel {figure = "margin.v1mm_mv"}
+puts $channel "max = [f %.1f [expr {1000 * $v1mm_limit}]]"
+puts $channel {unit = "mV"}
+puts $channel {cell = "fm_tcam16x16"}
+puts $channel {about = "highest level that either 1-bit-mismatch matchline reaches in the margin bench, held to the hand model of tools/size_ml.tcl"}
 close $channel
 
 # TABLES FOR THE NOTES

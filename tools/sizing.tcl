@@ -3,6 +3,8 @@
 # predicts search time, trip, 1-bit-mismatch level, margin, replica timing
 # and energy at every corner.
 
+source [file join [file dirname [file normalize [info script]]] figures.tcl]
+
 namespace eval sizing {
     # DESIGN TARGETS
     # The chosen design keeps a guard inside each limit for what the hand
@@ -90,41 +92,7 @@ namespace eval sizing {
 
     # corners in the order of a limits file, each with process, vdd and temp
     proc read_corners {path} {
-        if {![file exists $path]} {
-            error "sizing: no limits file at $path"
-        }
-        set channel [open $path]
-        set text [read $channel]
-        close $channel
-        set corners {}
-        set inside 0
-        foreach line [split $text \n] {
-            set line [string trim $line]
-            if {[string index $line 0] eq "\["} {
-                set inside [expr {$line eq {[[corner]]}}]
-                if {$inside} { lappend corners [dict create] }
-                continue
-            }
-            if {$inside && [regexp {^(name|process|vdd|temp|res|cap)\s*=\s*"?([^"]*)"?$} $line -> key value]} {
-                lset corners end [dict replace [lindex $corners end] $key $value]
-            }
-        }
-        if {![llength $corners]} {
-            error "sizing: $path defines no corner"
-        }
-        foreach corner $corners {
-            foreach key {name process vdd temp} {
-                if {![dict exists $corner $key]} {
-                    error "sizing: $path: a corner has no $key"
-                }
-            }
-            foreach key {vdd temp} {
-                if {![string is double -strict [dict get $corner $key]]} {
-                    error "sizing: $path: corner [dict get $corner name] has $key '[dict get $corner $key]'"
-                }
-            }
-        }
-        return $corners
+        figures::read_corners $path
     }
 
     proc figure {table corner name} {
@@ -384,6 +352,20 @@ namespace eval sizing {
     }
 
     # ENERGY
+    # Search-line capacitance of a column over the given number of rows, with
+    # the driver's drains, and the supply energy of one flip: C VDD^2, or half
+    # of it when the two lines are first equalised.
+    proc c_sl_ff {table corner rows} {
+        variable fixed
+        set c_driver [expr {[figure $table $corner cd_n_ff_um] * ($fixed(drv_n_w) + $fixed(eq_w))
+            + [figure $table $corner cd_p_ff_um] * $fixed(drv_p_w)}]
+        expr {$rows * [figure $table $corner csl_ff] + $c_driver}
+    }
+
+    proc flip_fj {c_ff vdd equalised} {
+        expr {$c_ff * $vdd * $vdd / ($equalised ? 2.0 : 1.0)}
+    }
+
     # terms at one corner, each {name fJ source}
     proc energy {table corner design} {
         variable target
@@ -400,10 +382,8 @@ namespace eval sizing {
         set wire [expr {$rows * $target(cell_height_um) * $target(wire_ff_um)}]
         set terms {}
 
-        # search lines, equalised, so each flip costs C VDD^2 / 2
-        set c_driver [expr {$cd_n * ($fixed(drv_n_w) + $fixed(eq_w)) + $cd_p * $fixed(drv_p_w)}]
-        set c_sl [expr {$rows * [figure $table $c csl_ff] + $c_driver}]
-        lappend terms [list search_lines [expr {$target(n_flip) * $c_sl * $vdd * $vdd / 2.0}] \
+        set c_sl [c_sl_ff $table $c $rows]
+        lappend terms [list search_lines [expr {$target(n_flip) * [flip_fj $c_sl $vdd 1]}] \
             "C_SL = 17 x csl_ff (extracted tile) + driver drains = [format %.1f $c_sl] fF, 8 flips"]
 
         # matchlines draw their source current until MLOFF

@@ -36,11 +36,11 @@ test corners-1 {corners come in the file's order with their supplies} -body {
 
 test corners-2 {a missing limits file} -body {
     sizing::read_corners [file join $cases no_such.toml]
-} -returnCodes error -match glob -result {sizing: no limits file at *no_such.toml}
+} -returnCodes error -match glob -result {figures: cannot read the limits file *no_such.toml}
 
 test corners-3 {a garbled supply} -body {
     sizing::read_corners [file join $cases limits_garbled.toml]
-} -returnCodes error -match glob -result {*corner tt_nom has vdd 'high'}
+} -returnCodes error -match glob -result {*limits_garbled.toml:1: 'vdd' is not a number}
 
 # EQUATIONS WORKED BY HAND
 test v1mm-1 {15 uA on a pair that carries 10 uA at 0.1 V and 20 uA at 0.2 V settles at 0.15 V} -body {
