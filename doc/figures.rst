@@ -1,7 +1,7 @@
 Device figures
 ==============
 
-tools/size_ml.tcl sizes the matchline from hand equations, and the device figures it needs come from doc/figures/devices.tsv. tools/figures.tcl writes that table. It runs seven small ngspice decks from tools/figures at each of the 21 corners of the whole form, reads the figures they print and writes one line per corner and figure. The corners are read from the [[corner]] entries of signoff/fm_tcam16x16.limits.toml, in the order given there.
+tools/size_ml.tcl sizes the matchline from hand equations, and the device figures it needs come from doc/figures/devices.tsv. tools/figures.tcl writes that table. It runs seven small ngspice decks from tools/figures at each of the 21 corners of the whole form, and an eighth, the mismatch deck, 40 times at tt_nom, reads the figures they print and writes one line per corner and figure. The corners are read from the [[corner]] entries of signoff/fm_tcam16x16.limits.toml, in the order given there.
 
 Running
 -------
@@ -30,8 +30,8 @@ Decks
      - trip_v@N_K (V)
      - MSNS (N / 0.15) against MKEEP (0.42 / K) with its gate at 0, DC sweep of ML from 0 to vdd in 1 mV steps. The trip is the ML voltage where SN first falls through 0.9 vdd, interpolated between steps.
    * - tsa
-     - tsa_ps@N_K (ps)
-     - the sense amplifier of a word with its output stage, ML ramped from 0 at 0.4 V/ns, SN preset to vdd. The delay runs from ML crossing trip_v@N_K to MLSO rising through vdd/2.
+     - tsa_ps@N_K@S, tsai_ps@N_K@S (ps)
+     - the sense amplifier of a word with its output stage, built twice, on ML ramps of 0.4 and 1.2 V/ns (S), SN preset to vdd. tsa runs from ML crossing trip_v@N_K to MLSO rising through vdd/2, tsai to MLSO_INT rising through vdd/2.
    * - bias
      - iref_ua, vbp_v, ileg_ua, ileg_lo_ua
      - two unit pfets (0.84 / 1.0) diode-connected on VBP, fed by sky130_fd_pr__res_xhigh_po_0p35 to VSS, and one unit leg on VBP with its drain held at vdd - 0.9 V (ileg) and vdd - 1.2 V (ileg_lo). DC operating point.
@@ -44,6 +44,9 @@ Decks
    * - tile
      - cml_match_ff, cml_mask_ff, csl_ff (fF per cell)
      - the extracted fm_tcam_tile (2 x 2 cells, "rc" parasitics) with its data preset by .ic.
+   * - mismatch (tt_nom only)
+     - sigma_ileg_pct (%), sigma_trip_mv@N_K (mV)
+     - 40 runs with the kit's mismatch switched on (MC_MM_SWITCH=1) and seeds 1 to 40. Two unit legs on one VBP give the sigma of one leg, from their difference divided by the square root of two, which leaves out the reference's own mismatch that every word shares. Each candidate's trip is swept as in the trip deck.
 
 The trip and tsa decks each hold all 16 candidates, MSNS W of 0.42, 0.84, 1.26 and 1.68 against MKEEP L of 0.5, 1, 2 and 4. A figure name gives the candidate as N_K, for example trip_v@0.84_2.
 
@@ -51,11 +54,12 @@ Notes on the decks
 ------------------
 
 - A candidate whose SN never falls through 0.9 vdd in the sweep gets no trip_v line and no tsa_ps line. Its deck prints notrip_sn_v@N_K (the SN level with ML at vdd) instead, the runner lists it on stderr, and size_ml treats it as not available. A deck that prints neither line for a candidate fails. In the run below every candidate trips at every corner. The path was checked once with a 20 / 0.15 keeper against MSNS 0.42, whose SN stayed at 1.77 V at tt_nom.
-- The tsa deck runs after the trip deck of the same corner, and only for the candidates that trip. MPRE is off (gate at vdd), MKEEP is gated by MLSO_INT, and the NAND2 has MLSO_INT on the nfet next to its output and PG_EN at vdd. MLSO drives 25 fF. ML is an ideal ramp, so its crossing time is computed from the trip as t_start + trip_v / (0.4 V/ns).
+- The tsa deck runs after the trip deck of the same corner, and only for the candidates that trip. MPRE is off (gate at vdd), MKEEP is gated by MLSO_INT, and the NAND2 has MLSO_INT on the nfet next to its output and PG_EN at vdd. MLSO drives 25 fF. ML is an ideal ramp, so its crossing time is computed from the trip and the ramp's slope. The two slopes bracket the matchline slopes that the sizing predicts (0.4 to 1.4 V/ns), and tools/size_ml.tcl reads the delay at each corner's slope, linear in 1/slope between them.
 - Most of tsa_ps is SN falling from 90% to 50% of vdd while the keeper still fights MSNS. For 0.42_0.5 at tt_nom, SN passes 0.9 vdd 63 ps after ML crosses the static trip, passes vdd/2 at 517 ps, and MLSO rises through vdd/2 at 756 ps. A long keeper is slower still, because its gate loads MLSO_INT.
 - The resistor of the bias deck is 21 um long (0.35 um wide), which gives 3.96 uA at tt_nom. The same length is used at every corner.
 - In the cap deck the gate figures are read from the gate source. The drain figures are read from the gate and body sources of the off device, so that its off current does not count as charge. At tt_nom and ff_1v98_125c the nfet figure read at the drain differed by less than 0.2%. All four are large-signal averages over the full swing, not small-signal values at one bias.
 - The FO4 loads have no load of their own.
+- The mismatch figures are taken at tt_nom only. The sizing applies them at every corner.
 
 Tile figures
 ------------
@@ -71,7 +75,7 @@ Each tile run also checks that the stored data are still in place at its end, an
 Results
 -------
 
-From the run of the uncommitted work tree on commit 491e6b6, ngspice-45 (a selection, the full set is in the table):
+From the committed table, written by ``make figures`` on a clean checkout of commit 92d9ba9 with ngspice-45 (a selection, the full set is in the table):
 
 .. list-table::
    :header-rows: 1
@@ -91,21 +95,36 @@ From the run of the uncommitted work tree on commit 491e6b6, ngspice-45 (a selec
      - 19.2
      - 13.9
      - 18.3
-   * - trip_v@0.42_0.5 (highest)
+   * - trip_v@0.42_0.5
      - 0.812
      - 0.902
      - 0.618
      - 0.710
-   * - trip_v@1.68_4 (lowest)
+   * - trip_v@1.68_4
      - 0.591
      - 0.673
      - 0.435
      - 0.483
-   * - tsa_ps@1.68_4
-     - 875
-     - 958
-     - 1055
-     - 927
+   * - trip_v@1.26_2
+     - 0.644
+     - 0.721
+     - 0.494
+     - 0.552
+   * - tsa_ps@1.26_2@0.4
+     - 745
+     - 834
+     - 890
+     - 766
+   * - tsa_ps@1.26_2@1.2
+     - 454
+     - 551
+     - 537
+     - 441
+   * - tsai_ps@1.26_2@1.2
+     - 306
+     - 327
+     - 358
+     - 321
    * - iref_ua
      - 3.96
      - 2.18

@@ -82,6 +82,10 @@ foreach row $rows {
         [f %.3f $spread_ns] [f %.3f $t_delay_ns] [expr {$delay_ok ? "yes" : "NO"}]]
 }
 puts "(times in ns, voltages in V; ok: MLOFF delay > lead + spread)"
+set least_margin [sizing::worst [concat {*}[lmap row $rows {list [dict get $row corner] [dict get $row margin_v]}]] min]
+set longest [sizing::worst [concat {*}[lmap row $rows {list [dict get $row corner] [dict get $row t_search_ns]}]] max]
+puts "worst margin [f %.1f [expr {1000 * [lindex $least_margin 1]}]] mV at [lindex $least_margin 0];\
+    longest search [f %.3f [lindex $longest 1]] ns at [lindex $longest 0]"
 puts ""
 
 # ENERGY

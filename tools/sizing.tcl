@@ -23,7 +23,7 @@ namespace eval sizing {
         bits             16
         n_flip           8
         n_match          1
-        load_ff          20.0
+        load_ff          25.0
         wire_ff_um       0.15
         cell_height_um   3.04
         ref_legs         2
