@@ -76,6 +76,13 @@ CPU-minutes per corner of each bench:
 
 Planted faults each re-run their row at every corner of their configuration, on max(1, j / faults) cores, after the other checks. The ml_sl_short fault of fm_cells re-runs lvs only and takes about 1 s. The faults of the macro short form and the whole form at ``-j 4`` are not measured yet.
 
+Sizing and second simulation
+----------------------------
+
+- ``make figures`` (tools/figures.tcl: 7 decks at 21 corners and 40 mismatch samples, 187 ngspice runs) took 37 s wall and 294 s CPU at ``-j 8`` on commit 92d9ba9, and 139 s wall (278 s CPU) at ``-j 2`` pinned to two cores on commit 7d0c641. It is not part of make test, because doc/figures/devices.tsv is committed. The run at ``-j 2`` gave exactly the committed table.
+- tools/size_ml.tcl runs in under 2 s, and make runs it on every build.
+- ``make sim`` (the second simulation, one ngspice run on three extracted tiles and a sense pair at tt_nom, 36 ns) took 5.5 s.
+
 ngspice rate
 ------------
 

@@ -108,15 +108,17 @@ foreach corner $corners {
 proc verdict {flag} { expr {$flag ? "caught" : "escapes"} }
 
 puts "Planted faults on paper"
-set format "%-14s %10s %8s %10s %8s %10s %8s"
-puts [format $format corner L2:v1mm row x4:margin row delay0:stop row]
-set caught {stack_l 0 mirror 0 replica 0}
+set format "%-14s %10s %8s %10s %8s %10s %8s %10s %8s"
+puts [format $format corner L2:v1mm row L2:margin row x4:margin row delay0:stop row]
+set caught {stack_l_v1mm 0 stack_l_margin 0 mirror 0 replica 0}
 foreach fault $faults {
     lassign $fault name stack mirror replica
-    dict incr caught stack_l [dict get $stack caught_v1mm]
+    dict incr caught stack_l_v1mm [dict get $stack caught_v1mm]
+    dict incr caught stack_l_margin [dict get $stack caught_margin]
     dict incr caught mirror [dict get $mirror caught_margin]
     dict incr caught replica [dict get $replica caught]
     puts [format $format $name [f %.3f [dict get $stack v_1mm]] [verdict [dict get $stack caught_v1mm]] \
+        [f %.3f [dict get $stack margin_v]] [verdict [dict get $stack caught_margin]] \
         [f %.3f [dict get $mirror margin_v]] [verdict [dict get $mirror caught_margin]] \
         [f %.3f [dict get $replica v_stop]] [verdict [dict get $replica caught]]]
 }
@@ -205,8 +207,9 @@ set fault_rows {}
 foreach fault $faults {
     lassign $fault name stack mirror replica
     lappend fault_rows [list $name [f %.3f [dict get $stack v_1mm]] [verdict [dict get $stack caught_v1mm]] \
+        [f %.3f [dict get $stack margin_v]] [verdict [dict get $stack caught_margin]] \
         [f %.3f [dict get $mirror margin_v]] [verdict [dict get $mirror caught_margin]] \
         [f %.3f [dict get $replica v_stop]] [verdict [dict get $replica caught]]]
 }
-list_table $channel {Corner {Stack L doubled: V_1mm (V)} {v1mm row} {Mirror x4: margin (V)} {margin row} {No delay chain: line stops at (V)} {search_correct row}} $fault_rows
+list_table $channel {Corner {Stack L doubled: V_1mm (V)} {v1mm row} {Stack L doubled: margin (V)} {margin row} {Mirror x4: margin (V)} {margin row} {No delay chain: line stops at (V)} {search_correct row}} $fault_rows
 close $channel

@@ -1,0 +1,91 @@
+Search energy
+=============
+
+The specification holds search energy to 3 fJ per bit per search at tt_nom, with each column changing its key in half the searches (8 flips a search). That is 768 fJ for the 256 bits of a search. The row is judged by the energy bench (step 10), which does not exist yet, so the figures here are the hand model of tools/size_ml.tcl.
+
+Budget
+------
+
+From ``tclsh tools/size_ml.tcl`` at commit 7d0c641, on the device figures of commit 92d9ba9, for the sizes that it chose (MSNS 1.26 / 0.15 um, MKEEP 0.42 / 2 um, 20 source legs per word, a 40-leg replica, a 10-stage MLOFF chain):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - fJ
+     - fJ/bit
+     - What it counts, and where the capacitance comes from
+   * - search lines
+     - 474.1
+     - 1.85
+     - 8 flips x C_SL VDD^2 / 2, with SL1 and SL2 equalised before each flip. C_SL = 17 cells x csl_ff (2.03 fF, measured on the extracted tile) + the driver's drains = 36.6 fF.
+   * - matchlines
+     - 1652.7
+     - 6.46
+     - VDD x (16 I_ML + the replica's current) x the time from EN_B falling to MLOFF turning the sources off (1.296 ns). I_ML = 39.4 uA. Every line draws its source current for the whole window, matched or not.
+   * - control nets
+     - 230.1
+     - 0.90
+     - one full swing a search of MLRST (16.9 fF), MLRST_B (15.3 fF), EN_B (15.3 fF) and the MLOFF chain (23.5 fF). Gates from the cg figures, wire assumed at 0.15 fF/um over 17 rows.
+   * - sense and outputs
+     - 209.2
+     - 0.82
+     - SN, MLSO_INT and the output with its 25 fF load, for one matched word and the replica.
+   * - bias
+     - 35.7
+     - 0.14
+     - the reference current (3.96 uA) over the 5 ns cycle.
+   * - drivers and pins
+     - 160.6
+     - 0.63
+     - the MLRST and MLEN pins, 8 key pins, and assumed driver logic of 4 fF a flipped column.
+   * - total
+     - 2762.4
+     - 10.79
+     - against 3 fJ/bit: not met
+
+The two largest terms are the matchlines (6.46 fJ/bit) and the search lines (1.85 fJ/bit).
+
+The matchline term is VDD x (16 + k) x (C_ML V_trip / k + I_ML t_delay), where the replica is k times stronger and t_delay runs from the replica's trip to MLOFF. The first part does not depend on I_ML (516 fJ). The second does (1136 fJ), and it is about two thirds of the term at tt_nom, because the resistor reference gives 1.8 times the ss_1v62_m40c current there, while the delay is set at ss_1v62_m40c.
+
+Attempts
+--------
+
+Each attempt is a run of tools/size_ml.tcl at commit 7d0c641 with one of its levers, which change the figures on paper and write no file. Nothing was drawn or simulated for them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Lever and command
+     - What changed
+     - Total (fJ/bit)
+   * - 1
+     - lower trip: ``-candidate 1.68_4`` and ``-candidate 1.26_4``
+     - The two weakest keepers with the widest sense devices (trip 0.591 and 0.611 V at tt_nom). No leg count meets both limits: 18 legs or fewer miss the 2.7 ns search at ss_1v62_m40c, and 22 or more break the guarded margin at the hot corners (1.68_4 at 22 legs keeps 119 mV at tt_1v98_125c against the 187 mV it needs).
+     - no design
+   * - 2
+     - less I_ML at the fast corners: ``-bias flat``
+     - Every corner gets the leg current of ss_1v62_m40c, the best a perfectly flat reference could do. The sizer then takes MSNS 1.68 / 0.15 with MKEEP 0.42 / 4 and 26 legs. I_ML at tt_nom falls from 39.4 to 28.2 uA, but the lower current lengthens every line's charge, so the matchlines fall only from 6.46 to 5.69 fJ/bit.
+     - 10.09
+   * - 3
+     - smaller C_ML and C_SL: ``-cell_scale 0.6``
+     - The cell's matchline and search-line capacitance scaled to 0.6. The 12 um2 stretch area is 0.55 of today's cell, and a cell without the metal1 jumpers on the search lines would shed much of their wire. C_SL falls to 22.8 fF and C_ML to about 31 fF.
+     - 7.47
+   * - 4
+     - both: ``-bias flat -cell_scale 0.6``
+     - Attempts 2 and 3 together. This is the best figure on paper.
+     - 7.08
+
+Analysis
+--------
+
+The row is out of reach for this architecture at these sizes, and we expect it to stay out of reach after the periphery is drawn:
+
+- Every one of the 17 matchlines must be charged to the trip in every search, matched or not, because the race only ends when the slowest matched line has tripped. That alone costs 17 x C_ML x V_trip x VDD. With the 0.6 cell of attempt 3 (C_ML about 31 fF) and the lowest trip that the margin allows at tt_nom (0.59 V), it is about 560 fJ, or 2.2 fJ/bit, with no overrun at all.
+- The search lines add 1.15 fJ/bit in that cell, with equalisation.
+- These two floors already sum to 3.3 fJ/bit, before the control nets, the sense amplifiers and the outputs, the bias and the pins, which come to 2.5 fJ/bit in this budget.
+
+So the row stays in signoff/pending as unmet. Its best figure is 7.08 fJ/bit on paper (attempt 4), against 10.79 fJ/bit for the design as sized. Three attempts and this analysis start its out-of-reach record. A measured record needs the energy bench of step 10. Charge-shared selective precharge, planned for a later release, attacks the matchline floor directly.
+
+The quadrupled-mirror fault's energy entry stays a listed miss for as long as the row fails without it.
