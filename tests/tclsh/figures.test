@@ -159,4 +159,26 @@ test wanted-5 {an unknown deck fails} -body {
     figures::wanted nokit {}
 } -returnCodes error -result {figures: unknown deck 'nokit'}
 
+# MISMATCH
+# three samples 1, 2 and 3: mean 2, deviation 1
+test mismatch-1 {sample deviation worked by hand} -body {
+    figures::deviation {1 2 3}
+} -result {2.0 1.0}
+
+test mismatch-2 {one sample gives no deviation} -body {
+    figures::deviation {1}
+} -returnCodes error -result {figures: a deviation needs two samples or more}
+
+# leg steps 2(a-b)/(a+b) of +0.02, 0 and -0.02 have a deviation of 0.02,
+# so one leg's sigma is 2% / sqrt(2); the trips 0.60, 0.61, 0.62 give 10 mV
+test mismatch-3 {leg and trip sigmas from three samples} -body {
+    set samples [dict create \
+        1 {ileg_a_ua 1.01 ileg_b_ua 0.99 trip_v@0.84_2 0.60} \
+        2 {ileg_a_ua 1.00 ileg_b_ua 1.00 trip_v@0.84_2 0.61} \
+        3 {ileg_a_ua 0.99 ileg_b_ua 1.01 trip_v@0.84_2 0.62}]
+    set found [figures::mismatch_figures $samples]
+    list [format %.4f [dict get $found sigma_ileg_pct]] [format %.2f [dict get $found sigma_trip_mv@0.84_2]] \
+        [dict get $found mismatch_samples]
+} -result {1.4142 10.00 3}
+
 cleanupTests
