@@ -139,11 +139,17 @@ puts $channel ""
 puts $channel "namespace eval fm {"
 puts $channel "    variable sense"
 puts $channel "    array set sense {"
-foreach {key value} [list \
+set fixed_sizes {}
+foreach key [lsort [array names sizing::fixed]] {
+    if {$key ni {sns_l keep_w src_w src_l}} {
+        lappend fixed_sizes $key $sizing::fixed($key)
+    }
+}
+foreach {key value} [concat [list \
     sns_w $sense_w sns_l $sizing::fixed(sns_l) keep_w $sizing::fixed(keep_w) keep_l $keeper_l \
     src_w $sizing::fixed(src_w) src_l $sizing::fixed(src_l) src_legs $legs ref_legs $sizing::target(ref_legs) \
     replica_legs $replica_legs mloff_stages $stages c_vbp_pf [f %.3f $c_vbp] \
-    v1mm_limit_mv [f %.1f [expr {1000 * $v1mm_limit}]]] {
+    v1mm_limit_mv [f %.1f [expr {1000 * $v1mm_limit}]] load_ff $sizing::target(load_ff)] $fixed_sizes] {
     puts $channel [format "        %-14s %s" $key $value]
 }
 puts $channel "    }"

@@ -41,7 +41,7 @@ namespace eval sizing {
         mrst_w 0.42   mrst_l 0.15
         mpre_w 0.42   mpre_l 0.15
         mclamp_w 0.42 mclamp_l 0.15
-        inv_n_w 0.42  inv_p_w 0.84
+        inv_n_w 0.42  inv_p_w 0.84  inv_l 0.15
         out_n_w 0.84  out_p_w 1.68
         nand_n_w 0.84 nand_p_w 0.84
         src_w 0.84    src_l 1.0

@@ -15,5 +15,24 @@ namespace eval fm {
         mloff_stages   10
         c_vbp_pf       0.095
         v1mm_limit_mv  556.3
+        load_ff        25.0
+        drv_n_w        0.84
+        drv_p_w        1.68
+        eq_w           0.84
+        inv_l          0.15
+        inv_n_w        0.42
+        inv_p_w        0.84
+        mclamp_l       0.15
+        mclamp_w       0.42
+        men_l          0.15
+        men_w          0.42
+        mpre_l         0.15
+        mpre_w         0.42
+        mrst_l         0.15
+        mrst_w         0.42
+        nand_n_w       0.84
+        nand_p_w       0.84
+        out_n_w        0.84
+        out_p_w        1.68
     }
 }
