@@ -1,9 +1,9 @@
 # Painting in um through a placement transform. Every primitive draws in its
 # own frame, lower left at 0 0, and fm::place maps that frame into the edit
-# cell, mirrored left to right when asked.
+# cell, mirrored left to right or top to bottom when asked.
 
 namespace eval fm {
-    variable frame {0 0 0 0}
+    variable frame {0 0 0 0 0 0}
 
     # Magic's commands run in the global namespace; some of them fail when
     # called from inside a namespace
@@ -27,9 +27,9 @@ namespace eval fm {
         return [expr {ceil($value / $grid - 1e-9) * $grid}]
     }
 
-    proc place {x0 y0 width flip} {
+    proc place {x0 y0 width flip {height 0} {flip_y 0}} {
         variable frame
-        set frame [list $x0 $y0 $width $flip]
+        set frame [list $x0 $y0 $width $flip $height $flip_y]
     }
 
     proc map_x {x} {
@@ -41,13 +41,23 @@ namespace eval fm {
         return [expr {$x0 + $x}]
     }
 
-    proc map_rect {x1 y1 x2 y2} {
+    proc map_y {y} {
         variable frame
-        set y0 [lindex $frame 1]
+        lassign $frame x0 y0 width flip height flip_y
+        if {$flip_y} {
+            return [expr {$y0 + $height - $y}]
+        }
+        return [expr {$y0 + $y}]
+    }
+
+    proc map_rect {x1 y1 x2 y2} {
         set a [map_x $x1]
         set b [map_x $x2]
         if {$a > $b} { lassign [list $a $b] b a }
-        return [list $a [expr {$y0 + $y1}] $b [expr {$y0 + $y2}]]
+        set c [map_y $y1]
+        set d [map_y $y2]
+        if {$c > $d} { lassign [list $c $d] d c }
+        return [list $a $c $b $d]
     }
 
     proc rect {layer x1 y1 x2 y2} {

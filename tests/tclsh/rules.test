@@ -81,7 +81,12 @@ test grid-1 {snapping up} -body {
 test transform-1 {a mirrored rectangle comes out in order, whichever corner comes first} -body {
     fm::place 0 0 10 1
     list [fm::map_rect 1 0 2 1] [fm::map_rect 2 1 1 0]
-} -result {{8 0 9 1} {8 1 9 0}}
+} -result {{8 0 9 1} {8 0 9 1}}
+
+test transform-3 {mirrored top to bottom inside a 5 um frame} -body {
+    fm::place 0 1 10 0 5 1
+    list [fm::map_rect 1 0 2 1] [fm::map_y 4]
+} -result {{1 5 2 6} 2}
 
 test transform-2 {an unmirrored placement only shifts} -body {
     fm::place 5 2 10 0

@@ -1,0 +1,168 @@
+# Current mirror in one finger row. Fingers share diffusion in pairs around
+# each drain contact, so the reference and output legs are whole pairs, and
+# the pairs are interleaved along the row. A dummy finger stands at each end,
+# its gate tied to the source rail. The row is drawn with the source rail
+# above and the drain lines below, and an nfet mirror is the same drawing
+# turned upside down.
+
+namespace eval fm {
+    # pair positions of the reference, spread evenly over the row
+    proc mirror_pattern {ref_pairs total_pairs} {
+        set pattern [lrepeat $total_pairs out]
+        for {set k 0} {$k < $ref_pairs} {incr k} {
+            set position [expr {int(floor(($k + 0.5) * $total_pairs / double($ref_pairs)))}]
+            lset pattern $position ref
+        }
+        return $pattern
+    }
+
+    proc check_count {caller name value min max {step 1}} {
+        if {![string is integer -strict $value]} {
+            error "$caller: $name = '$value' is not a whole number"
+        }
+        if {$value < $min || $value > $max} {
+            error "$caller: $name = $value is outside $min to $max"
+        }
+        if {$value % $step} {
+            error "$caller: $name = $value must be a multiple of $step, because fingers share each drain in pairs"
+        }
+    }
+
+    proc mirror {args} {
+        variable sense
+        set caller fm::mirror
+        set opt [options $caller [dict create origin {0 0} type p w $sense(src_w) l $sense(src_l) \
+            ref 2 out 4 dummies 1 guard 0] $args]
+        dict with opt {}
+        if {$type ni {p n}} {
+            error "$caller: type = '$type' must be p or n"
+        }
+        check_width $caller w $w
+        check_length $caller l $l
+        check_count $caller ref $ref 0 40 2
+        check_count $caller out $out 2 80 2
+        check_count $caller dummies $dummies 1 4
+        check_flag $caller guard $guard
+        check_point $caller origin $origin
+
+        set pattern [mirror_pattern [expr {$ref / 2}] [expr {($ref + $out) / 2}]]
+
+        # TERMINALS ALONG THE ROW
+        # each entry is {kind net}: c a contact, g a gate
+        set row {}
+        for {set k 0} {$k < $dummies} {incr k} {
+            lappend row {c source} {g dummy}
+        }
+        lappend row {c source}
+        foreach leg $pattern {
+            lappend row {g gate} [list c $leg] {g gate} {c source}
+        }
+        for {set k 0} {$k < $dummies} {incr k} {
+            lappend row {g dummy} {c source}
+        }
+
+        # HEIGHTS
+        set line_out 0.265
+        set line_ref 0.635
+        set lines_top [expr {$ref > 0 ? 0.75 : 0.38}]
+        set yd0 [up [expr {$lines_top + 0.1}]]
+        set yd1 [expr {$yd0 + $w}]
+        set yc [expr {($yd0 + $yd1) / 2.0}]
+        set strap_bottom [expr {$yd1 + [rule poly_endcap]}]
+        set strap_top [expr {$strap_bottom + 0.2}]
+        set gate_y [expr {$yd1 + 0.085 + [rule pc_pdiff]}]
+        set rail_bottom [expr {$gate_y + 0.115 + [rule m1_space] + 0.005}]
+        set rail_top [expr {$rail_bottom + 0.3}]
+        set rail_y [expr {$rail_bottom + 0.15}]
+        set height [up [expr {$rail_top + 0.07}]]
+
+        # X POSITIONS
+        set x 0.28
+        set contacts {}
+        set gates {}
+        foreach item $row {
+            lassign $item kind net
+            if {$kind eq "c"} {
+                lappend contacts [list $x $net]
+                set x [expr {$x + 0.085 + 0.055 + $l / 2.0}]
+            } else {
+                lappend gates [list $x $net]
+                set x [expr {$x + $l / 2.0 + 0.055 + 0.085}]
+            }
+        }
+        set last [lindex $contacts end 0]
+        set width [up [expr {$last + 0.145 + [rule diff_space] / 2.0}]]
+
+        lassign $origin x0 y0
+        place $x0 $y0 $width 0 $height [expr {$type eq "n"}]
+        set diffusion [expr {$type eq "p" ? "pdiff" : "ndiff"}]
+        set contact [expr {$type eq "p" ? "pdc" : "ndc"}]
+        if {$type eq "p"} {
+            rect nwell [expr {0.28 - 0.145 - [rule nwell_pdiff]}] [expr {$yd0 - [rule nwell_pdiff]}] \
+                [expr {$last + 0.145 + [rule nwell_pdiff]}] [expr {$yd1 + [rule nwell_pdiff]}]
+        }
+
+        # DEVICES
+        rect $diffusion [expr {0.28 - 0.145}] $yd0 [expr {$last + 0.145}] $yd1
+        set half [expr {$l / 2.0}]
+        set middle_x [expr {$width / 2.0}]
+        set active {}
+        foreach gate $gates {
+            lassign $gate x net
+            if {$net eq "gate"} {
+                rect poly [expr {$x - $half}] [expr {$yd0 - [rule poly_endcap]}] [expr {$x + $half}] $strap_top
+                lappend active $x
+            } else {
+                # the tie sits over the outer source contact and shares its li
+                set outer [expr {$x < $middle_x ? $x - 0.14 - $half : $x + 0.14 + $half}]
+                rect poly [expr {$x - $half}] [expr {$yd0 - [rule poly_endcap]}] [expr {$x + $half}] [expr {$gate_y + 0.165}]
+                rect poly [expr {min($x, $outer) - 0.135}] [expr {$gate_y - 0.165}] [expr {max($x, $outer) + 0.135}] [expr {$gate_y + 0.165}]
+                gate_contact $outer $gate_y 0 0
+            }
+        }
+        rect poly [expr {[lindex $active 0] - $half}] $strap_bottom [expr {[lindex $active end] + $half}] $strap_top
+
+        # SOURCE RAIL AND DRAIN LINES
+        rect m1 0 $rail_bottom $width $rail_top
+        rect m1 0 [expr {$line_out - 0.115}] $width [expr {$line_out + 0.115}]
+        if {$ref > 0} {
+            rect m1 0 [expr {$line_ref - 0.115}] $width [expr {$line_ref + 0.115}]
+        }
+        set drains {}
+        foreach item $contacts {
+            lassign $item x net
+            cut $contact $x $yc 0.17
+            switch $net {
+                source {
+                    rect li [expr {$x - 0.085}] [expr {$yc - 0.165}] [expr {$x + 0.085}] [expr {$rail_y + 0.085}]
+                    cut mcon $x $rail_y 0.17
+                }
+                ref - out {
+                    set line [expr {$net eq "ref" ? $line_ref : $line_out}]
+                    rect li [expr {$x - 0.085}] [expr {$line - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.165}]
+                    cut mcon $x $line 0.17
+                    lappend drains $x
+                }
+            }
+        }
+
+        # GATE CONTACT
+        # over a drain contact, whose li runs the other way
+        set middle [lindex $drains [expr {[llength $drains] / 2}]]
+        gate_contact $middle $gate_y 1 1
+
+        set pins [dict create \
+            gate [list m1 {*}[map_rect [expr {$middle - 0.2}] [expr {$gate_y - 0.115}] [expr {$middle + 0.2}] [expr {$gate_y + 0.115}]]] \
+            source [list m1 {*}[map_rect 0 $rail_bottom $width $rail_top]] \
+            out [list m1 {*}[map_rect 0 [expr {$line_out - 0.115}] $width [expr {$line_out + 0.115}]]]]
+        if {$ref > 0} {
+            dict set pins ref [list m1 {*}[map_rect 0 [expr {$line_ref - 0.115}] $width [expr {$line_ref + 0.115}]]]
+        }
+        set dummy_x {}
+        foreach gate $gates {
+            if {[lindex $gate 1] eq "dummy"} { lappend dummy_x [map_x [lindex $gate 0]] }
+        }
+        return [dict create bbox [map_rect 0 0 $width $height] pins $pins pattern $pattern \
+            dummies $dummy_x fingers [expr {$ref + $out}]]
+    }
+}
