@@ -71,7 +71,8 @@ namespace eval fm {
         set strap_bottom [expr {$yd1 + [rule poly_endcap]}]
         set strap_top [expr {$strap_bottom + 0.2}]
         set gate_y [expr {$yd1 + 0.085 + [rule pc_pdiff]}]
-        set rail_bottom [expr {$gate_y + 0.115 + [rule m1_space] + 0.005}]
+        # room for a via1 on the gate pad under the source rail
+        set rail_bottom [expr {$gate_y + 0.13 + [rule m1_space] + 0.005}]
         set rail_top [expr {$rail_bottom + 0.3}]
         set rail_y [expr {$rail_bottom + 0.15}]
         set height [up [expr {$rail_top + 0.07}]]

@@ -1,0 +1,337 @@
+# Matchline sense amplifier of one word, at the word's pitch: the source
+# mirror on the left, then the logic in the cell's nfet and pfet rows. Device
+# islands are drawn at a relaxed contact pitch, so that contacts and gate
+# contacts never crowd each other. Each output joins its nfet and pfet drains
+# through a short metal2 riser, gate contacts reach metal1 tracks, and the
+# controls arrive on metal2 straps that run through every word.
+
+namespace eval fm {
+    # one diffusion island: items {c NET} or {g NET L LEVEL}, LEVEL the y of
+    # the gate's poly contact (0 for none); returns contact and gate positions
+    proc island {type x0 y0 w items} {
+        set pitch 0.36
+        set contacts {}
+        set gates {}
+        set x [expr {$x0 + 0.145}]
+        foreach item $items {
+            lassign $item kind net l level
+            if {$kind eq "c"} {
+                lappend contacts [list $x $net]
+                set x [expr {$x + $pitch}]
+            } else {
+                set x [expr {$x + $l / 2.0 - 0.075}]
+                lappend gates [list $x $net $l $level]
+                set x [expr {$x + $l / 2.0 - 0.075 + $pitch}]
+            }
+        }
+        set x_end [expr {[lindex $contacts end 0] + 0.145}]
+        set y1 [expr {$y0 + $w}]
+        set yc [expr {($y0 + $y1) / 2.0}]
+        rect [expr {$type eq "n" ? "ndiff" : "pdiff"}] $x0 $y0 $x_end $y1
+        foreach contact $contacts {
+            cut [expr {$type eq "n" ? "ndc" : "pdc"}] [lindex $contact 0] $yc 0.17
+        }
+        foreach gate $gates {
+            lassign $gate x net l level
+            set h [expr {$l / 2.0}]
+            set bottom [expr {$y0 - [rule poly_endcap]}]
+            set top [expr {$y1 + [rule poly_endcap]}]
+            if {$level ne "" && $level != 0} {
+                set bottom [expr {min($bottom, $level)}]
+                set top [expr {max($top, $level)}]
+                gate_contact $x $level 0 0
+            }
+            rect poly [expr {$x - $h}] $bottom [expr {$x + $h}] $top
+        }
+        return [dict create contacts $contacts gates $gates x_end $x_end yc $yc]
+    }
+
+    # li from a contact or poly contact (from) to a metal1 track (to), with
+    # its mcon; the li overhangs the contact by 0.08 along the strap
+    proc drop {x from to} {
+        if {$from == $to} {
+            rect li [expr {$x - 0.085}] [expr {$to - 0.165}] [expr {$x + 0.085}] [expr {$to + 0.165}]
+        } elseif {$from < $to} {
+            rect li [expr {$x - 0.085}] [expr {$from - 0.165}] [expr {$x + 0.085}] [expr {$to + 0.085}]
+        } else {
+            rect li [expr {$x - 0.085}] [expr {$to - 0.085}] [expr {$x + 0.085}] [expr {$from + 0.165}]
+        }
+        cut mcon $x $to 0.17
+        rect m1 [expr {$x - 0.145}] [expr {$to - 0.115}] [expr {$x + 0.145}] [expr {$to + 0.115}]
+    }
+
+    # via1 on metal1, onto metal2; the metal1 pad is wide and the metal2 pad
+    # tall, so that the pad stays within a track's height plus 0.015
+    proc via1_on {x y} {
+        rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        cut via1 $x $y 0.26
+        rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    }
+
+    # a contact's li, mcon and via1 stacked, onto metal2
+    proc via_up {x y} {
+        rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+        cut mcon $x $y 0.17
+        via1_on $x $y
+    }
+
+    proc track {x1 x2 y} {
+        rect m1 [expr {min($x1, $x2) - 0.16}] [expr {$y - 0.115}] [expr {max($x1, $x2) + 0.16}] [expr {$y + 0.115}]
+    }
+
+    # li joining an nfet and a pfet contact in one column
+    proc riser {x yc_n yc_p} {
+        rect li [expr {$x - 0.085}] [expr {$yc_n - 0.165}] [expr {$x + 0.085}] [expr {$yc_p + 0.165}]
+    }
+
+    proc strap {x height} {
+        rect m2 [expr {$x - 0.07}] 0 [expr {$x + 0.07}] $height
+    }
+
+    proc fingers {caller name width unit} {
+        set count [expr {round($width / $unit)}]
+        if {$count < 1 || abs($count * $unit - $width) > 1e-6} {
+            error "$caller: $name = $width um is not a whole number of $unit um fingers"
+        }
+        return $count
+    }
+
+    proc contact_x {island net {which 0}} {
+        set found [lsearch -all -inline -index 1 [dict get $island contacts] $net]
+        if {$which eq "all"} { return [lmap item $found {lindex $item 0}] }
+        return [lindex $found $which 0]
+    }
+
+    proc gate_x {island net {which 0}} {
+        set found [lsearch -all -inline -index 1 [dict get $island gates] $net]
+        if {$which eq "all"} { return [lmap item $found {lindex $item 0}] }
+        return [lindex $found $which 0]
+    }
+
+    proc ml_sense {args} {
+        variable sense
+        set caller fm::ml_sense
+        set opt [options $caller [dict create origin {0 0} legs $sense(src_legs)] $args]
+        dict with opt {}
+        check_point $caller origin $origin
+        set unit 0.42
+        foreach {name count} {inv_n_w 1 inv_p_w 2 nand_n_w 2 nand_p_w 2 out_n_w 2 out_p_w 4 mrst_w 1 men_w 1 mpre_w 1 keep_w 1} {
+            if {[fingers $caller $name $sense($name) $unit] != $count} {
+                error "$caller: $name = $sense($name) um: the layout draws it as $count fingers of $unit um"
+            }
+        }
+        set sense_fingers [fingers $caller sns_w $sense(sns_w) $unit]
+        foreach name {sns_l mrst_l men_l mpre_l inv_l} {
+            if {abs($sense($name) - 0.15) > 1e-9} {
+                error "$caller: $name = $sense($name) um: the layout draws it at 0.15 um"
+            }
+        }
+
+        # HEIGHTS
+        set plan [row_plan $unit $unit]
+        set height [dict get $plan height]
+        set rail [dict get $plan rail]
+        set t0 0.57
+        set yn0 [expr {$t0 + 0.085 + [rule pc_diff]}]
+        set yc_n [expr {$yn0 + $unit / 2.0}]
+        set t1 $yc_n
+        set t2 [expr {$yn0 + $unit + [rule pc_diff] + 0.085}]
+        set t3 [expr {$t2 + 0.385}]
+        set yp0 [dict get $plan yp0]
+        set yc_p [expr {$yp0 + $unit / 2.0}]
+        set p_pc [expr {$yp0 - [rule pc_pdiff] - 0.085}]
+        set vddp_bottom 2.215
+        set vddp_top 2.515
+        set vddp_y 2.365
+        set ml_y [dict get $plan ml_y]
+
+        lassign $origin x0 y0
+
+        # SOURCE MIRROR
+        # tap strips at both ends and between the mirror and the logic keep
+        # every diffusion within the latch-up distance of a tap
+        set left [tap_strip -origin [list $x0 $y0] -wn $unit -wp $unit -wordline 0]
+        set strip_width [expr {[lindex [dict get $left bbox] 2] - $x0}]
+        set mirror [mirror -type p -ref 0 -out $legs -origin [list [expr {$x0 + $strip_width}] [expr {$y0 + $vddp_top - 2.22}]]]
+        set mirror_end [expr {[lindex [dict get $mirror bbox] 2] - $x0}]
+        set strip_x $mirror_end
+        set strip [tap_strip -origin [list [expr {$x0 + $strip_x}] $y0] -wn $unit -wp $unit]
+
+        # LOGIC COLUMNS
+        set n0 [expr {$strip_x + $strip_width + 1.0}]
+        place $x0 $y0 0 0
+        set n1_items [list {c ML} [list g MLRST 0.15 $t0] {c VSS}]
+        for {set k 0} {$k < $sense_fingers} {incr k} {
+            lappend n1_items [list g ML 0.15 $t2] [list c [expr {$k % 2 ? "VSS" : "SN"}]]
+        }
+        set n1 [island n [expr {$n0 - 0.145}] $yn0 $unit $n1_items]
+        set p1 [island p [expr {$n0 - 0.72 - 0.145}] $yp0 $unit [list {c SRC} [list g EN_B 0.15 $p_pc] {c ML}]]
+        set p0 [lindex [contact_x $n1 SN all] end]
+        set keep_l $sense(keep_l)
+        set p2 [island p [expr {$p0 - 0.145}] $yp0 $unit [list {c SN} [list g MLRST_B 0.15 $p_pc] {c VDDP} \
+            {g SN 0.15 0} {c INT} [list g SN 0.15 $p_pc] {c VDDP} [list g INT $keep_l $p_pc] {c SN}]]
+        set n2a [island n [expr {$p0 + 0.72 - 0.145}] $yn0 $unit [list {c VSS} [list g SN 0.15 $t2] {c INT}]]
+        set z [expr {$p0 + 4.6 + ($keep_l - 2.0)}]
+        set n2b [island n [expr {$z - 0.145}] $yn0 $unit [list {c VSS} [list g PG_EN 0.15 $t0] {c NX} \
+            [list g INT 0.15 $t2] {c NAND} [list g INT 0.15 $t2] {c NX} [list g PG_EN 0.15 $t0] {c VSS}]]
+        set n2c [island n [expr {$z + 3.60 - 0.145}] $yn0 $unit [list {c VSS} [list g NAND 0.15 $t2] {c MLSO} \
+            [list g NAND 0.15 $t2] {c VSS}]]
+        set p3 [island p [expr {$z + 0.72 - 0.145}] $yp0 $unit [list {c VDD} {g INT 0.15 0} {c NAND} \
+            {g INT 0.15 0} {c VDD} [list g PG_EN 0.15 $p_pc] {c NAND} [list g PG_EN 0.15 $p_pc] {c VDD} \
+            {g NAND 0.15 0} {c MLSO} {g NAND 0.15 0} {c VDD} [list g NAND 0.15 $p_pc] {c MLSO} \
+            [list g NAND 0.15 $p_pc] {c VDD}]]
+        set right_strip_x [expr {[dict get $p3 x_end] + 0.6}]
+        set width [up [expr {$right_strip_x + $strip_width}]]
+
+        # gates that cross both rows, one poly line each
+        foreach x [concat [gate_x $n2a SN all] [gate_x $n2b INT all] [gate_x $n2c NAND all]] {
+            rect poly [expr {$x - 0.075}] [expr {$yn0 + $unit}] [expr {$x + 0.075}] $yp0
+        }
+
+        # WELLS AND RAILS
+        rect nwell 0 [expr {$yp0 - [rule nwell_pdiff] - 0.1}] $width $height
+        rect nwell [expr {$strip_width - 0.045}] [expr {$vddp_top - 2.22 + 0.48 - [rule nwell_pdiff]}] [expr {$mirror_end + 0.045}] $height
+        rect m1 0 0 $width $rail
+        rect m1 0 [expr {$height - $rail}] $width $height
+        rect m3 0 [expr {$ml_y - 0.165}] $width [expr {$ml_y + 0.165}]
+        rect m1 0 $vddp_bottom [dict get $p2 x_end] $vddp_top
+
+        # SUPPLY CONTACTS
+        foreach island [list $n1 $n2a $n2b $n2c] {
+            foreach x [contact_x $island VSS all] {
+                rail_tap $x $yc_n $plan VSS
+                rect li [expr {$x - 0.165}] [expr {$yc_n - 0.085}] [expr {$x + 0.165}] [expr {$yc_n + 0.085}]
+            }
+        }
+        foreach x [contact_x $p3 VDD all] {
+            rail_tap $x $yc_p $plan VDD
+            rect li [expr {$x - 0.165}] [expr {$yc_p - 0.085}] [expr {$x + 0.165}] [expr {$yc_p + 0.085}]
+        }
+        foreach x [contact_x $p2 VDDP all] {
+            drop $x $yc_p $vddp_y
+        }
+
+        # MATCHLINE
+        set x_ml [contact_x $n1 ML]
+        via_up $x_ml $yc_n
+        rect m2 [expr {$x_ml - 0.14}] [expr {$yc_n - 0.185}] [expr {$x_ml + 0.14}] [expr {$yc_n + 0.185}]
+        cut via2 $x_ml $yc_n 0.28
+        rect m3 [expr {$x_ml - 0.165}] [expr {$yc_n - 0.165}] [expr {$x_ml + 0.165}] [expr {$yc_n + 0.165}]
+        riser $x_ml $yc_n $yc_p
+        rect m1 [expr {$x_ml - 0.16}] $yc_n [expr {$x_ml + 0.16}] $t2
+        set ml_gates [gate_x $n1 ML all]
+        foreach x $ml_gates { drop $x $t2 $t2 }
+        track $x_ml [lindex $ml_gates end] $t2
+
+        # SOURCE NODE
+        set x_src [contact_x $p1 SRC]
+        drop $x_src $yc_p $t0
+        track [expr {$mirror_end - 0.3}] $x_src $t0
+
+        # SENSE NODE
+        set sn_points {}
+        foreach x [contact_x $n1 SN all] {
+            if {$x == $p0} {
+                riser $x $yc_n $yc_p
+                cut mcon $x $t3 0.17
+                rect m1 [expr {$x - 0.145}] [expr {$t3 - 0.115}] [expr {$x + 0.145}] [expr {$t3 + 0.115}]
+                drop $x $yc_n $t3
+            } else {
+                drop $x $yc_n $t3
+            }
+            lappend sn_points $x
+        }
+        set x_last_sn [contact_x $p2 SN 1]
+        drop $x_last_sn $yc_p $t3
+        foreach x [gate_x $n2a SN all] { drop $x $t2 $t3 ; lappend sn_points $x }
+        foreach x [lrange [gate_x $p2 SN all] 1 end] { drop $x $p_pc $t3 ; lappend sn_points $x }
+        lappend sn_points $x_last_sn
+        track [lindex $sn_points 0] [tcl::mathfunc::max {*}$sn_points] $t3
+
+        # MLSO_INT
+        set x_int [contact_x $n2a INT]
+        riser $x_int $yc_n $yc_p
+        drop $x_int $yc_n $t2
+        set x_keep [gate_x $p2 INT]
+        drop $x_keep $p_pc $t2
+        foreach x [gate_x $n2b INT all] { drop $x $t2 $t2 }
+        track $x_int [lindex [gate_x $n2b INT all] end] $t2
+
+        # NAND NODE
+        set nand_points {}
+        set x_nand [contact_x $n2b NAND]
+        riser $x_nand $yc_n $yc_p
+        drop $x_nand $yc_n $t3
+        lappend nand_points $x_nand
+        foreach x [lrange [contact_x $p3 NAND all] 1 end] { drop $x $yc_p $t3 ; lappend nand_points $x }
+        foreach x [gate_x $n2c NAND all] { drop $x $t2 $t3 ; lappend nand_points $x }
+        foreach x [lrange [gate_x $p3 NAND all] 2 end] { drop $x $p_pc $t3 ; lappend nand_points $x }
+        track [lindex $nand_points 0] [tcl::mathfunc::max {*}$nand_points] $t3
+
+        # NAND STACK NODE
+        set nx [contact_x $n2b NX all]
+        foreach x $nx { drop $x $yc_n $t1 }
+        track [lindex $nx 0] [lindex $nx end] $t1
+
+        # OUTPUT
+        set x_out [contact_x $n2c MLSO]
+        riser $x_out $yc_n $yc_p
+        drop $x_out $yc_n $t1
+        set x_out2 [contact_x $p3 MLSO 1]
+        drop $x_out2 $yc_p $t1
+        track $x_out $width $t1
+
+        # CONTROL STRAPS
+        set pins [dict create]
+        set x_rst [gate_x $n1 MLRST]
+        drop $x_rst $t0 $t0
+        via1_on $x_rst $t0
+        strap $x_rst $height
+        dict set pins MLRST [list m2 [expr {$x_rst - 0.07}] 0 [expr {$x_rst + 0.07}] $height]
+
+        set x_en [gate_x $p1 EN_B]
+        drop $x_en $p_pc $t3
+        via1_on $x_en $t3
+        strap $x_en $height
+        dict set pins EN_B [list m2 [expr {$x_en - 0.07}] 0 [expr {$x_en + 0.07}] $height]
+
+        set x_pre [gate_x $p2 MLRST_B]
+        drop $x_pre $p_pc $t2
+        via1_on $x_pre $t2
+        strap $x_pre $height
+        dict set pins MLRST_B [list m2 [expr {$x_pre - 0.07}] 0 [expr {$x_pre + 0.07}] $height]
+
+        set pg_n [gate_x $n2b PG_EN all]
+        set pg_p [lrange [gate_x $p3 PG_EN all] 0 1]
+        foreach x $pg_n { drop $x $t0 $t0 }
+        foreach x $pg_p { drop $x $p_pc $t2 }
+        set x_pg [contact_x $p3 NAND 1]
+        track [lindex $pg_n 0] $x_pg $t0
+        track [lindex $pg_p 0] [lindex $pg_p end] $t2
+        via1_on $x_pg $t0
+        via1_on $x_pg $t2
+        strap $x_pg $height
+        dict set pins PG_EN [list m2 [expr {$x_pg - 0.07}] 0 [expr {$x_pg + 0.07}] $height]
+
+        set gate [dict get $mirror pins gate]
+        set x_vbp [expr {([lindex $gate 1] + [lindex $gate 3]) / 2.0 - $x0}]
+        set y_vbp [expr {([lindex $gate 2] + [lindex $gate 4]) / 2.0 - $y0}]
+        via1_on $x_vbp $y_vbp
+        strap $x_vbp $height
+        dict set pins VBP [list m2 [expr {$x_vbp - 0.07}] 0 [expr {$x_vbp + 0.07}] $height]
+
+        set x_vddp [expr {$strip_width + ($mirror_end - $strip_width) / 4.0}]
+        via1_on $x_vddp $vddp_y
+        strap $x_vddp $height
+        dict set pins VDDP [list m2 [expr {$x_vddp - 0.07}] 0 [expr {$x_vddp + 0.07}] $height]
+
+        tap_strip -origin [list [expr {$x0 + $right_strip_x}] $y0] -wn $unit -wp $unit -wordline 0
+        place $x0 $y0 0 0
+
+        dict set pins ML [list m3 0 [expr {$ml_y - 0.165}] $width [expr {$ml_y + 0.165}]]
+        dict set pins MLSO [list m1 [expr {$width - 0.3}] [expr {$t1 - 0.115}] $width [expr {$t1 + 0.115}]]
+        dict set pins VSS [list m1 0 0 $width $rail]
+        dict set pins VDD [list m1 0 [expr {$height - $rail}] $width $height]
+        return [dict create bbox [list $x0 $y0 [expr {$x0 + $width}] [expr {$y0 + $height}]] pins $pins plan $plan]
+    }
+}
