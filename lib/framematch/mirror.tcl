@@ -45,6 +45,27 @@ namespace eval fm {
         check_flag $caller guard $guard
         check_point $caller origin $origin
 
+        # the guard ring (n+ for a pfet mirror, p+ for an nfet one) goes
+        # around the plain mirror and is tied to its source rail
+        if {$guard} {
+            set ring [expr {$type eq "p" ? "n" : "p"}]
+            set margin [ring_margin $ring 0.29 [ring_space_min $ring 0.29 [expr {$ring eq "n"}]]]
+            lassign $origin x0 y0
+            set inner [mirror -origin [list [expr {$x0 + $margin}] [expr {$y0 + $margin}]] -type $type \
+                -w $w -l $l -ref $ref -out $out -dummies $dummies -guard 0]
+            place 0 0 0 0
+            set box [dict get $inner bbox]
+            set drawn [guard_ring -box $box -type $ring -well [expr {$ring eq "n"}]]
+            lassign [dict get $inner pins source] layer sx1 sy1 sx2 sy2
+            lassign [dict get $drawn pins left] layer lx1 ly1 lx2 ly2
+            lassign [dict get $drawn pins right] layer rx1 ry1 rx2 ry2
+            rect m1 $lx1 $sy1 $sx1 $sy2
+            rect m1 $sx2 $sy1 $rx2 $sy2
+            dict set inner bbox [dict get $drawn bbox]
+            dict set inner ring [dict get $drawn pins]
+            return $inner
+        }
+
         set pattern [mirror_pattern [expr {$ref / 2}] [expr {($ref + $out) / 2}]]
 
         # TERMINALS ALONG THE ROW
@@ -78,7 +99,9 @@ namespace eval fm {
         set height [up [expr {$rail_top + 0.07}]]
 
         # X POSITIONS
-        set x 0.28
+        # the row's ends leave room for the n-well around a pfet row
+        set first [expr {0.145 + [rule nwell_pdiff]}]
+        set x $first
         set contacts {}
         set gates {}
         foreach item $row {
@@ -92,19 +115,18 @@ namespace eval fm {
             }
         }
         set last [lindex $contacts end 0]
-        set width [up [expr {$last + 0.145 + [rule diff_space] / 2.0}]]
+        set width [up [expr {$last + $first}]]
 
         lassign $origin x0 y0
         place $x0 $y0 $width 0 $height [expr {$type eq "n"}]
         set diffusion [expr {$type eq "p" ? "pdiff" : "ndiff"}]
         set contact [expr {$type eq "p" ? "pdc" : "ndc"}]
         if {$type eq "p"} {
-            rect nwell [expr {0.28 - 0.145 - [rule nwell_pdiff]}] [expr {$yd0 - [rule nwell_pdiff]}] \
-                [expr {$last + 0.145 + [rule nwell_pdiff]}] [expr {$yd1 + [rule nwell_pdiff]}]
+            rect nwell 0 [expr {$yd0 - [rule nwell_pdiff]}] $width [expr {$yd1 + [rule nwell_pdiff]}]
         }
 
         # DEVICES
-        rect $diffusion [expr {0.28 - 0.145}] $yd0 [expr {$last + 0.145}] $yd1
+        rect $diffusion [expr {$first - 0.145}] $yd0 [expr {$last + 0.145}] $yd1
         set half [expr {$l / 2.0}]
         set middle_x [expr {$width / 2.0}]
         set active {}

@@ -190,7 +190,7 @@ namespace eval fm {
 
         # WELLS AND RAILS
         rect nwell 0 [expr {$yp0 - [rule nwell_pdiff] - 0.1}] $width $height
-        rect nwell [expr {$strip_width - 0.045}] [expr {$vddp_top - 2.22 + 0.48 - [rule nwell_pdiff]}] [expr {$mirror_end + 0.045}] $height
+        rect nwell $strip_width [expr {$vddp_top - 2.22 + 0.48 - [rule nwell_pdiff]}] $mirror_end $height
         rect m1 0 0 $width $rail
         rect m1 0 [expr {$height - $rail}] $width $height
         rect m3 0 [expr {$ml_y - 0.165}] $width [expr {$ml_y + 0.165}]
