@@ -95,6 +95,6 @@ The cases of "Cases from a second review of the plan" were found by reading the 
      - fm_tcam16x16_cases:bias_startup
    * - 3
      - No bench loads MLSO or DMLSO, so the search bench can pass at ss_1v62_m40c with an edge that a real load would push past 3 ns. MKEEP's gate is on MLSO itself, so a slow output edge also keeps the keeper fighting MSNS for longer. The host's designer is given no load to keep to.
-     - not built yet (sense amplifier in step 3, search bench in step 7, output isolation in step 8)
-     - The port table states a maximum load for MLSO and DMLSO, and every bench places that load on each output. MKEEP is driven from MLSO_INT, ahead of the isolation gate. The load value is chosen with the sense amplifier in step 3 (the case suggests 20 to 50 fF of wire and host gate).
+     - partly built: the sense amplifier (fm_ml_sense) gates MKEEP from MLSO_INT, ahead of the isolation gate, and the sizing and the word bench place 25 fF on MLSO. The macro's benches (step 7) and DMLSO (step 5) are not built yet.
+     - The stated maximum load on MLSO and DMLSO is 25 fF, and every bench places it on each output. MKEEP is driven from MLSO_INT, ahead of the isolation gate.
      - fm_tcam16x16_cases:mlso_load

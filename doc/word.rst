@@ -1,0 +1,454 @@
+Sense amplifier and word
+========================
+
+fm_word is one row of the array: sixteen fm_tcam_cell instances on a shared word line and matchline, with one fm_ml_sense at the near end. Bit 0 is the cell next to the sense amplifier and bit 15 the far end of the matchline.
+
+Sense amplifier
+---------------
+
+A search starts with MLRST high. MRST holds ML at VSS and MPRE holds the sense node SN at VDDP. MLRST falls and EN_B falls together, and MEN passes the source current I_ML from MSRC onto ML. A matched line has no path to VSS, so it rises until MSNS pulls SN down. The inverter then raises MLSO_INT, which turns MKEEP off and drives MLSO through the isolation NAND2 and the output driver. A mismatched line settles where its conducting stack carries I_ML, and MKEEP holds SN high against the small MSNS current that this level leaves. MKEEP is gated by MLSO_INT, ahead of the isolation gate, so the load on MLSO does not hold the keeper on.
+
+The isolation NAND2 and the output driver are on the always-on VDD, and everything else is on VDDP. Every pfet body is VDD and every nfet body VSS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Device
+     - D G S
+     - Size keys
+     - W / L (um)
+   * - Mrst
+     - nfet_01v8
+     - ML MLRST VSS
+     - mrst_w, mrst_l
+     - 0.42 / 0.15
+   * - Msrc
+     - pfet_01v8, mult = src_legs (20)
+     - SRC VBP VDDP
+     - src_w, src_l, src_legs
+     - 0.84 / 1.0 per leg
+   * - Mdummy0, Mdummy1
+     - pfet_01v8
+     - VDDP VDDP VDDP
+     - src_w, src_l
+     - 0.84 / 1.0
+   * - Men
+     - pfet_01v8
+     - ML EN_B SRC
+     - men_w, men_l
+     - 0.42 / 0.15
+   * - Msns
+     - nfet_01v8
+     - SN ML VSS
+     - sns_w, sns_l
+     - 1.26 / 0.15
+   * - Mpre
+     - pfet_01v8
+     - SN MLRST_B VDDP
+     - mpre_w, mpre_l
+     - 0.42 / 0.15
+   * - Mkeep
+     - pfet_01v8
+     - SN MLSO_INT VDDP
+     - keep_w, keep_l
+     - 0.42 / 2
+   * - Minv_n, Minv_p
+     - nfet_01v8, pfet_01v8
+     - MLSO_INT SN VSS, MLSO_INT SN VDDP
+     - inv_n_w, inv_p_w, inv_l
+     - 0.42 / 0.15, 0.84 / 0.15
+   * - Mnand_n1, Mnand_n2
+     - nfet_01v8
+     - NAND MLSO_INT NX, NX PG_EN VSS
+     - nand_n_w
+     - 0.84 / 0.15
+   * - Mnand_p1, Mnand_p2
+     - pfet_01v8
+     - NAND MLSO_INT VDD, NAND PG_EN VDD
+     - nand_p_w
+     - 0.84 / 0.15
+   * - Mout_n, Mout_p
+     - nfet_01v8, pfet_01v8
+     - MLSO NAND VSS, MLSO NAND VDD
+     - out_n_w, out_p_w
+     - 0.84 / 0.15, 1.68 / 0.15
+
+The source is one kit device with mult = src_legs, so LVS sees the 20 drawn fingers as one parallel device. The two dummies sit at the ends of the finger row with drain, gate and source on VDDP.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Subcircuit
+     - Ports, in order
+     - Contents
+   * - fm_ml_sense
+     - ML MLRST MLRST_B EN_B VBP PG_EN MLSO VDDP VDD VSS
+     - the devices above
+   * - fm_word
+     - WL ML MLRST MLRST_B EN_B VBP PG_EN MLSO, then BL1_i SL1_i BL1B_i BL2B_i SL2_i BL2_i for i = 0 to 15, then VDDP VDD VSS
+     - xb0 to xb15 (fm_tcam_cell, VPB on VDD, VNB on VSS) and xsense
+
+Schematics
+----------
+
+xschem/fm_ml_sense.sch and xschem/fm_word.sch read every size from the array ``fm::sense`` in lib/framematch/sense_sizes.tcl, which tools/size_ml.tcl writes. ``make netlist`` sources it beside sizes.tcl, and the check for unresolved sizes now covers ``mult`` as well as W and L. xschem/xschemrc, which sets up the GUI, still sources sizes.tcl only, so these two schematics show unresolved sizes when opened there.
+
+Word bench
+----------
+
+benches/word.sp instantiates fm_word as xdut with VDD = VDDP = vdd and PG_EN high. VBP comes from the reference branch of the device figures' bias deck (two diode-connected 0.84 / 1 um pfets from VDDP and a 21 um sky130_fd_pr__res_xhigh_po_0p35 to VSS), so that I_ML is src_legs x ileg_ua at DC. There is no decoupling on VBP. WL and every bit line are held low, the storage nodes are preset with .ic, and MLSO drives 25 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+     - 11
+     - 12
+     - 13
+     - 14
+     - 15
+   * - stored
+     - 1
+     - 0
+     - X
+     - 1
+     - 0
+     - X
+     - 1
+     - 0
+     - X
+     - 1
+     - 0
+     - X
+     - 1
+     - 0
+     - X
+     - 0
+   * - search 1 (match)
+     - 1
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+     - 1
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+     - 1
+     - 0
+     - 1
+     - 0
+   * - search 2 (bit 0)
+     - **0**
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+     - M
+     - M
+     - 1
+     - 1
+     - 0
+     - 0
+     - 1
+     - 0
+     - 1
+     - 0
+   * - search 3 (bit 15)
+     - 1
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+     - 1
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+     - M
+     - M
+     - 1
+     - **1**
+
+Every column is driven in the matched search, so its C_ML is the 16 x cml_match_ff that the sizing assumes. The mismatch at bit 0 turns on stack B (stored 1 searched with 0) and the one at bit 15 stack A (stored 0 searched with 1). Each search has 1.5 ns of reset with MLRST high, the key applied 0.2 ns after MLRST rises, and a 4 ns window with EN_B low. MLRST, MLRST_B and EN_B move together with 50 ps edges. The deck simulates 17 ns.
+
+The bench's always-on rail is called vdd_rail, not vdd. On a subcircuit call of about 100 nodes or more, ngspice-45 replaces a node named like a parameter with the literal "{vdd}" inside the subcircuit, which left every device on VDD floating in the first version of this deck (MLSO stopped at 1.51 V). Any deck that instantiates fm_word or a larger block must keep its node names apart from its parameter names.
+
+The deck prints these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - t_ml_ns
+     - EN_B falling through 50% to SN falling through 90% of vdd, search 1
+   * - trip_mv
+     - ML at that moment
+   * - v1mm_near_mv, v1mm_far_mv
+     - highest ML while EN_B is low in search 2 and search 3
+   * - margin_mv
+     - trip_mv minus the higher of the two
+   * - match_ok
+     - 1 when MLSO exceeds 90% of vdd in search 1 and stays below 10% of vdd in searches 2 and 3
+   * - t_search_ns
+     - MLRST falling through 50% to MLSO rising through 50%, search 1
+   * - t_mlso_reset_ns
+     - MLRST rising through 50% after search 1 to MLSO falling through 10% of vdd
+   * - i_ml_ua
+     - rise of the VDDP current over its idle value, mean of the last ns of search 2
+   * - vbp_drop_mv
+     - VBP before search 1 minus its lowest value in search 1
+   * - vds_src_mv
+     - VDDP minus SRC, mean of the last ns of search 2
+
+Prediction check
+----------------
+
+tools/word_check.tcl runs as the bench's post script. signoff starts it in the project root after each run of the deck, with SIGNOFF_DIR pointing at the run's folder and SIGNOFF_CORNER, SIGNOFF_PROCESS, SIGNOFF_VDD and SIGNOFF_TEMP set. It reads t_ml_ns, trip_mv, v1mm_near_mv and v1mm_far_mv from the ngspice log run.log in that folder, predicts the same corner with tools/sizing.tcl (the device figures of doc/figures/devices.tsv, the corner of that name in signoff/fm_tcam16x16.limits.toml, the design from lib/framematch/sense_sizes.tcl) and prints the predictions and three ratios as "name = value" lines. signoff adds these to the deck's figures under the bench's name (``word.tml_ratio``).
+
+- tml_ratio is the simulated t_ml over the predicted t_ml_ns.
+- trip_ratio is trip_mv over the predicted static trip (v_trip).
+- v1mm_ratio is the higher of the two 1-bit-mismatch levels over the predicted V_1mm.
+
+The script exits 1 with a one-line reason when run.log is missing, when one of its four figures is missing, printed twice or not a number (ngspice prints "failed" for a measure that found nothing), when the corner is not in the limits file, or when its process, supply or temperature differ from the run's. We checked by trial how signoff treats this. A post script that exits non-zero voids every row of the bench at that corner ("not measured", with the script's message), and a ratio that is missing or not a number leaves its own row unmeasured. tests/tclsh/word_check.test covers these cases, the ratios worked by hand, and a ratio 0.01% past each bound of the rows, which must still print outside the bound.
+
+Rows
+----
+
+The rows are the project's own, in signoff/fm_cells.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - word_margin
+     - margin_mv
+     - at least 150 mV
+   * - word_match
+     - match_ok
+     - at least 1
+   * - word_search
+     - t_search_ns
+     - at most 3 ns
+   * - word_tml
+     - tml_ratio
+     - 0.75 to 1.25
+   * - word_trip
+     - trip_ratio
+     - 0.9 to 1.1
+   * - word_v1mm
+     - v1mm_ratio
+     - 0.75 to 1.25
+
+The agreement tolerances are those of the second simulation in the sizing notes. A ratio outside them is a listed miss and the tolerance stays.
+
+Results
+-------
+
+Both runs are ``signoff sim signoff/fm_cells.toml word`` at the three corners of fm_cells, on an uncommitted work tree on top of commit 68effd1 (signoff 1.6c, ngspice-45). The extracted run used the layout of fm_word from that commit with "rc" parasitics. LVS of fm_word was not run as part of this.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Predicted
+     - Schematic
+     - Extracted
+     - Ratio (extracted)
+   * - **tt_nom**
+     -
+     -
+     -
+     -
+   * - t_ml (ns)
+     - 0.810
+     - 0.542
+     - 0.946
+     - 1.167
+   * - trip (mV)
+     - 644.4
+     - 797.2
+     - 807.9
+     - 1.254
+   * - V_1mm near / far (mV)
+     - 202.6
+     - 289.7 / 270.4
+     - 265.1 / 248.2
+     - 1.308
+   * - margin (mV)
+     - 441.7
+     - 507.5
+     - 542.8
+     -
+   * - t_search (ns)
+     - 1.445
+     - 0.882
+     - 1.489
+     -
+   * - I_ML (uA)
+     - 39.4
+     - 42.4
+     - 41.7
+     -
+   * - **ss_1v62_m40c**
+     -
+     -
+     -
+     -
+   * - t_ml (ns)
+     - 1.683
+     - 1.102
+     - 2.027
+     - 1.205
+   * - trip (mV)
+     - 721.2
+     - 862.9
+     - 900.5
+     - 1.249
+   * - V_1mm near / far (mV)
+     - 123.9
+     - 161.2 / 152.9
+     - 147.4 / 141.1
+     - 1.190
+   * - margin (mV)
+     - 597.3
+     - 701.7
+     - 753.1
+     -
+   * - t_search (ns)
+     - 2.641
+     - 1.566
+     - 2.865
+     -
+   * - I_ML (uA)
+     - 21.7
+     - 22.4
+     - 21.9
+     -
+   * - **sf_1v62_125c**
+     -
+     -
+     -
+     -
+   * - t_ml (ns)
+     - 0.678
+     - 0.601
+     - 0.991
+     - 1.463
+   * - trip (mV)
+     - 494.4
+     - 675.3
+     - 612.9
+     - 1.240
+   * - V_1mm near / far (mV)
+     - 214.7
+     - 231.0 / 222.0
+     - 214.3 / 207.2
+     - 0.998
+   * - margin (mV)
+     - 279.7
+     - 444.3
+     - 398.5
+     -
+   * - t_search (ns)
+     - 1.452
+     - 1.018
+     - 1.673
+     -
+   * - I_ML (uA)
+     - 34.4
+     - 30.6
+     - 30.2
+     -
+
+match_ok is 1 in every run. On the extracted word, t_mlso_reset_ns is 0.74, 1.03 and 0.84 ns at tt_nom, ss_1v62_m40c and sf_1v62_125c, vbp_drop_mv is 59, 39 and 54 mV, and vds_src_mv is 235, 147 and 175 mV.
+
+Against the rows on the extracted word:
+
+- word_margin, word_match and word_search hold at every corner. The longest search is 2.865 ns at ss_1v62_m40c, within the 3 ns row but past the sizing's 2.7 ns guard.
+- word_tml misses at sf_1v62_125c (1.463).
+- word_trip misses at all three corners (1.254, 1.249, 1.240).
+- word_v1mm misses at tt_nom (1.308).
+
+On the schematic, word_tml misses at tt_nom (0.669) and ss_1v62_m40c (0.655), word_trip at all three corners and word_v1mm at tt_nom (1.430) and ss_1v62_m40c (1.301). The schematic has no wiring capacitance on ML, so its t_ml is short, and the kit symbols' nrd = nrs = 0.29 / W adds diffusion resistance that the pair figures do not have. Two series 0.42 / 0.15 nfets at 0.25 V carried 40.3 uA with those terms and 47.2 uA without them at tt_nom (plain ngspice, the signoff header of that corner).
+
+Findings
+--------
+
+- The trip read in a search is 120 to 180 mV above the static trip (extracted: 164 mV at tt_nom, 179 mV at ss_1v62_m40c, 119 mV at sf_1v62_125c). ML rises at 0.45 to 0.85 V/ns, and SN needs 0.2 to 0.4 ns to fall 10% against the keeper, starting about 60 mV above VDDP, mainly because MLRST_B couples into it through MPRE. The sizing notes' second simulation found the static trip within 2% on a 0.05 V/ns ramp, so the miss is the dynamic lag and not the trip itself. Note that margin_mv carries the same lag, so it overstates the static margin by as much. The predicted static trip minus the extracted V_1mm is 379 mV at tt_nom, 574 mV at ss_1v62_m40c and 280 mV at sf_1v62_125c.
+- I_ML during a search is not src_legs x ileg_ua. MEN takes most of the headroom, which leaves 150 to 235 mV across the source legs, well below the 0.9 V at which ileg_ua is measured. At the 1.62 V corners this lowers I_ML (30.2 uA against 34.4 uA at sf_1v62_125c). At tt_nom the VBP kick dominates instead. When EN_B falls, VBP drops by 40 to 60 mV. We take this to be the legs' gate-drain capacitance, because with SRC at VDDP before the search the legs sit in their linear region, and SRC then drops by about 0.2 V. VBP then recovers over several ns, so the first nanoseconds of every search run on more current. On the extracted word at tt_nom, the highest mismatch level comes 1.5 ns into the window and is 13 to 16 mV above the level at its end. Architecture section 1.5 accepts this kick for the macro, where C_VBP and the other words' legs load VBP in the same proportion, but the sizing does not model it.
+- At sf_1v62_125c, t_ml combines the dynamic trip (1.24) with the low I_ML (0.88), which accounts for most of its ratio of 1.46.
+- The near and far mismatch levels differ by 6 to 17 mV on the extracted word, and by as much on the schematic, which has no matchline resistance. The two searches use different stacks and masks and start from different VBP histories, and the bench does not separate these from the line resistance.
+- With a 1 ns reset, MLSO of the matched search was still at 0.37 V when the next search started at ss_1v62_m40c (extracted), and match_ok came out 0. MLRST must first discharge ML before SN, MLSO_INT, the NAND and MLSO follow, which takes 1.03 ns there. The reset is now 1.5 ns. In the macro's 5 ns cycle, a 2.865 ns search and a 1.03 ns output reset leave about 1.1 ns.
+
+Cost
+----
+
+The decks that signoff wrote for these runs were run again with plain ngspice-45, one thread, signoff's .spiceinit (hsa), under ``/usr/bin/time``. Loading is the same deck with a 10 ps transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Corner
+     - Loading (s)
+     - Whole 17 ns (s)
+     - s per simulated ns
+     - Peak memory (MB)
+   * - extracted
+     - tt_nom
+     - 1.00
+     - 3.49
+     - 0.146
+     - 263
+   * - extracted
+     - ss_1v62_m40c
+     - 1.03
+     - 3.36
+     - 0.137
+     - 263
+   * - extracted
+     - sf_1v62_125c
+     - 1.02
+     - 3.56
+     - 0.149
+     - 263
+   * - schematic
+     - tt_nom
+     - 0.47
+     - 1.14
+     - 0.039
+     - 233
+
+The extracted fm_word holds 302 devices, 4137 capacitors and 1904 resistors. ``signoff sim`` of the three extracted corners took 5.3 s of wall time on 8 cores, extraction included.
+
+Open points
+-----------
+
+- The ratios miss as listed above. They need a pending row each, or a better model in tools/sizing.tcl (the dynamic sense lag, the source leg at its real Vds, the VBP kick), which is not part of this bench.
+- VBP has no decoupling in this bench, as in the device figures. The kick with the macro's C_VBP is for the wake bench (step 9) to measure.
+- The full ``signoff run signoff/fm_cells.toml`` with DRC and LVS of fm_word was not run here.

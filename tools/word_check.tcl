@@ -1,0 +1,132 @@
+source [file join [file dirname [file normalize [info script]]] sizing.tcl]
+
+namespace eval word {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable deck_figures {t_ml_ns trip_mv v1mm_near_mv v1mm_far_mv}
+}
+
+# DECK FIGURES
+# The deck's measures come out in run.log as "name = value", some followed by
+# "at= time". A measure that failed prints "failed" in place of its value.
+proc word::read_figures {path names} {
+    if {[catch {open $path} channel]} {
+        error "word_check: cannot read the deck's log $path"
+    }
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set found [dict create]
+    foreach line $lines {
+        if {![regexp {^\s*([A-Za-z0-9_]+)\s*=\s*(\S+)} $line -> name value]} continue
+        if {$name ni $names} continue
+        if {[dict exists $found $name]} {
+            error "word_check: $path gives $name twice"
+        }
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                || [string match -nocase *inf* $value]} {
+            error "word_check: $path gives $name as '$value', not a number"
+        }
+        dict set found $name $value
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "word_check: $path does not give $name"
+        }
+    }
+    return $found
+}
+
+# CORNER
+# The prediction is made for the corner of the limits file that bears the
+# run's name, and that corner must have the run's process, supply and temperature.
+proc word::corner {corners environment} {
+    foreach key {SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_TEMP} {
+        if {![dict exists $environment $key] || [dict get $environment $key] eq ""} {
+            error "word_check: $key is not set"
+        }
+    }
+    set name [dict get $environment SIGNOFF_CORNER]
+    set match [lsearch -inline -index 1 [lmap corner $corners {list $corner [dict get $corner name]}] $name]
+    if {$match eq {}} {
+        error "word_check: the limits file has no corner $name"
+    }
+    set corner [lindex $match 0]
+    if {[dict get $corner process] ne [dict get $environment SIGNOFF_PROCESS]} {
+        error "word_check: corner $name is process [dict get $corner process] in the limits file but [dict get $environment SIGNOFF_PROCESS] in the run"
+    }
+    foreach {field key} {vdd SIGNOFF_VDD temp SIGNOFF_TEMP} {
+        set run [dict get $environment $key]
+        if {![string is double -strict $run] || abs($run - [dict get $corner $field]) > 1e-6} {
+            error "word_check: corner $name has $field [dict get $corner $field] in the limits file but '$run' in the run"
+        }
+    }
+    return $corner
+}
+
+# PREDICTION
+proc word::design {path} {
+    if {![file exists $path]} {
+        error "word_check: no sense sizes at $path"
+    }
+    set reader [interp create]
+    $reader eval [list source $path]
+    array set sense [$reader eval {array get fm::sense}]
+    interp delete $reader
+    foreach key {sns_w keep_l src_legs replica_legs mloff_stages} {
+        if {![info exists sense($key)]} {
+            error "word_check: $path has no $key"
+        }
+    }
+    dict create sense_w $sense(sns_w) keeper_l $sense(keep_l) legs $sense(src_legs) \
+        replica_legs $sense(replica_legs) stages $sense(mloff_stages)
+}
+
+proc word::predicted {table corner design} {
+    set row [sizing::predict $table $corner $design]
+    dict create t_ml_ns [dict get $row t_ml_ns] trip_mv [expr {1000.0 * [dict get $row v_trip]}] \
+        v1mm_mv [expr {1000.0 * [dict get $row v_1mm]}]
+}
+
+# RATIOS
+# The worse of the two 1-bit mismatches is held to the prediction.
+proc word::ratios {simulated predicted} {
+    set v1mm [expr {max([dict get $simulated v1mm_near_mv], [dict get $simulated v1mm_far_mv])}]
+    dict create \
+        tml_ratio [expr {[dict get $simulated t_ml_ns] / [dict get $predicted t_ml_ns]}] \
+        trip_ratio [expr {[dict get $simulated trip_mv] / [dict get $predicted trip_mv]}] \
+        v1mm_ratio [expr {$v1mm / [dict get $predicted v1mm_mv]}]
+}
+
+proc word::report {predicted ratios} {
+    set lines {}
+    lappend lines [format "t_ml_pred_ns = %.4f" [dict get $predicted t_ml_ns]]
+    lappend lines [format "trip_pred_mv = %.2f" [dict get $predicted trip_mv]]
+    lappend lines [format "v1mm_pred_mv = %.2f" [dict get $predicted v1mm_mv]]
+    foreach name {tml_ratio trip_ratio v1mm_ratio} {
+        lappend lines [format "%s = %.5f" $name [dict get $ratios $name]]
+    }
+    join $lines \n
+}
+
+proc word::main {} {
+    variable root
+    variable deck_figures
+    global env
+    if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
+        error "word_check: SIGNOFF_DIR is not set"
+    }
+    set simulated [read_figures [file join $env(SIGNOFF_DIR) run.log] $deck_figures]
+    set corners [sizing::read_corners [file join $root signoff fm_tcam16x16.limits.toml]]
+    set corner [corner $corners [array get env SIGNOFF_*]]
+    set table [sizing::read_table [file join $root doc figures devices.tsv]]
+    set design [design [file join $root lib framematch sense_sizes.tcl]]
+    set predicted [predicted $table $corner $design]
+    puts [report $predicted [ratios $simulated $predicted]]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {word::main} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
