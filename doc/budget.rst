@@ -58,6 +58,9 @@ CPU-minutes per corner of each bench:
    * - cell (fm_cells, extracted fm_tcam_tile)
      - 206 ns
      - 4.8 s
+   * - word (fm_cells, extracted fm_word, 302 devices)
+     - 17 ns
+     - 3.5 s (1.0 s of model loading, 0.14 to 0.15 s per simulated ns, 263 MB), the same at all three corners
    * - search
      - 20 ns
      - not measured yet
@@ -110,5 +113,7 @@ Measured on the extracted fm_tcam_tile (64 devices, "rc" parasitics) with the tt
 - Model loading and set-up of the tile: 0.27 s.
 - Seconds per simulated ns: 0.025 over the busy first 20 ns, 0.021 over the quiet leakage phases. Per device that is about 0.4 ms per simulated ns.
 - Memory per device: (74 - 19) MB / 64 = 0.86 MB, close to the 0.75 MB of the field notes for the schematic array.
+
+The extracted word (302 devices, 4,137 capacitors and 1,904 resistors) ran at 0.14 to 0.15 s per simulated ns, about 0.5 ms per device and ns, against 0.4 ms for the tile. Both figures are from plain ngspice-45 runs of the decks that signoff wrote, one thread.
 
 Scaled by device count alone, the 6,200-device macro would take about 2.4 s per simulated ns and 5.3 GB. The macro's own rate must be measured on its extracted netlist, because the solver's cost grows faster than the device count once the parasitic network is large.

@@ -76,6 +76,15 @@ The isolation NAND2 and the output driver are on the always-on VDD, and everythi
 
 The source is one kit device with mult = src_legs, so LVS sees the 20 drawn fingers as one parallel device. The two dummies sit at the ends of the finger row with drain, gate and source on VDDP.
 
+Layout
+------
+
+lib/framematch/sense.tcl draws fm_ml_sense at the word's pitch (3.04 um), with the cell's rails and matchline height, so that it abuts the last cell of the word. From left to right it holds a tap strip, the source mirror (fm::mirror, 20 fingers of 0.84 / 1.0 with a tied-off dummy at each end, 28.8 um long), a second tap strip, and the logic. The logic uses the cell's nfet and pfet rows with devices in fingers of 0.42 um, drawn at a relaxed contact pitch of 0.36 um so that no poly contact crowds a diffusion contact. Gates shared by an nfet and a pfet are one poly line across both rows. Gate contacts and drain straps reach four metal1 tracks between the rails, and a VDDP rail runs under VDD over the mirror and the VDDP logic. MLRST, MLRST_B, EN_B, VBP, PG_EN and VDDP arrive on metal2 straps that run through every word of the column, and MLSO leaves on metal1 at the right edge. A third tap strip closes the amplifier, which is 47.3 x 3.04 um.
+
+cells/fm_word.tcl places four groups of a tap strip and four cells, bit 15 first, and then the amplifier, whose first strip closes the last group. The word is 166.4 x 3.04 um.
+
+In the fm_cells run of commit f859ec1, fm_ml_sense (143.66 um2) and fm_word (505.78 um2) pass DRC, in Magic's full rules and the KLayout deck, and LVS, as do fm_mirror_tile (the mirror with a guard ring, 51.15 um2) and fm_ring_tile (13.01 um2).
+
 Ports
 -----
 
@@ -269,7 +278,7 @@ The agreement tolerances are those of the second simulation in the sizing notes.
 Results
 -------
 
-Both runs are ``signoff sim signoff/fm_cells.toml word`` at the three corners of fm_cells, on an uncommitted work tree on top of commit 68effd1 (signoff 1.6c, ngspice-45). The extracted run used the layout of fm_word from that commit with "rc" parasitics. LVS of fm_word was not run as part of this.
+Both runs are ``signoff sim signoff/fm_cells.toml word`` at the three corners of fm_cells, on an uncommitted work tree on top of commit 68effd1 (signoff 1.6c, ngspice-45). The extracted run used the layout of fm_word from that commit with "rc" parasitics. DRC and LVS of fm_word were run separately, in the fm_cells run of commit f859ec1 (see Layout).
 
 .. list-table::
    :header-rows: 1
