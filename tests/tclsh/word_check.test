@@ -68,7 +68,7 @@ proc simulated_at {name value} {
 
 # DECK FIGURES
 test figures-1 {the four figures of a good log, "at=" and "from=" tails ignored} -body {
-    dict get [word::read_figures [file join $cases word_run.log] $figures] v1mm_near_mv
+    dict get [word::read_figures [file join $cases word_run.txt] $figures] v1mm_near_mv
 } -result 2.89325e+02
 
 test figures-2 {a missing log} -body {
@@ -76,16 +76,16 @@ test figures-2 {a missing log} -body {
 } -returnCodes error -match glob -result {word_check: cannot read the deck's log *no_such.log}
 
 test figures-3 {a figure that the log lacks} -body {
-    word::read_figures [file join $cases word_run_missing.log] $figures
-} -returnCodes error -match glob -result {word_check: *word_run_missing.log does not give v1mm_far_mv}
+    word::read_figures [file join $cases word_run_missing.txt] $figures
+} -returnCodes error -match glob -result {word_check: *word_run_missing.txt does not give v1mm_far_mv}
 
 test figures-4 {a failed measure} -body {
-    word::read_figures [file join $cases word_run_garbled.log] $figures
-} -returnCodes error -match glob -result {word_check: *word_run_garbled.log gives t_ml_ns as 'failed', not a number}
+    word::read_figures [file join $cases word_run_garbled.txt] $figures
+} -returnCodes error -match glob -result {word_check: *word_run_garbled.txt gives t_ml_ns as 'failed', not a number}
 
 test figures-5 {a figure printed twice} -body {
-    word::read_figures [file join $cases word_run_twice.log] $figures
-} -returnCodes error -match glob -result {word_check: *word_run_twice.log gives trip_mv twice}
+    word::read_figures [file join $cases word_run_twice.txt] $figures
+} -returnCodes error -match glob -result {word_check: *word_run_twice.txt gives trip_mv twice}
 
 # CORNER
 set corners [sizing::read_corners [file join $root signoff fm_tcam16x16.limits.toml]]
@@ -154,16 +154,16 @@ foreach {name figure} {tml_ratio tml_ratio trip_ratio trip_ratio v1mm_ratio v1mm
 
 # AS A POST SCRIPT
 test post-1 {a good log at tt_nom prints the three ratios and exits 0} -body {
-    lassign [run_check [file join $cases word_run.log] $tt_nom] status output
+    lassign [run_check [file join $cases word_run.txt] $tt_nom] status output
     list $status [regexp -all -line {^(tml|trip|v1mm)_ratio = [0-9.]+$} $output]
 } -result {0 3}
 
 test post-2 {a garbled log exits 1 and says why} -body {
-    run_check [file join $cases word_run_garbled.log] $tt_nom
+    run_check [file join $cases word_run_garbled.txt] $tt_nom
 } -match glob -result {1 {*gives t_ml_ns as 'failed', not a number*}}
 
 test post-3 {an unknown corner exits 1} -body {
-    run_check [file join $cases word_run.log] [dict replace $tt_nom SIGNOFF_CORNER nokit_nom]
+    run_check [file join $cases word_run.txt] [dict replace $tt_nom SIGNOFF_CORNER nokit_nom]
 } -match glob -result {1 {*the limits file has no corner nokit_nom*}}
 
 test post-4 {no run folder exits 1} -body {
