@@ -70,6 +70,15 @@ proc figures::read_corners {path} {
     return $corners
 }
 
+proc figures::corner_named {corners name} {
+    foreach corner $corners {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+    }
+    error "figures: the limits file has no corner $name"
+}
+
 proc figures::check_corner {path corner} {
     variable processes
     set line [dict get $corner line]
@@ -613,13 +622,10 @@ proc figures::main {arguments} {
                 lists $lists wanted [wanted $deck $lists]]
         }
     }
-    set nominal [lsearch -inline -index 1 [lmap corner $corners {list $corner [dict get $corner name]}] tt_nom]
-    if {$nominal eq {}} {
-        error "figures: the limits file has no tt_nom corner for the mismatch samples"
-    }
+    set nominal [corner_named $corners tt_nom]
     for {set seed 1} {$seed <= $samples} {incr seed} {
         set lists [lists mismatch]
-        lappend queue [dict create deck mismatch corner [lindex $nominal 0] seed $seed tokens $tokens \
+        lappend queue [dict create deck mismatch corner $nominal seed $seed tokens $tokens \
             lists $lists wanted [wanted mismatch $lists]]
     }
     set started [clock milliseconds]

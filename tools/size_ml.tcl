@@ -41,7 +41,7 @@ if {[catch {
             error "sizing: the figure table has no corner [dict get $corner name]"
         }
     }
-    set nominal [lindex $corners [lsearch -exact [lmap corner $corners {dict get $corner name}] tt_nom]]
+    set nominal [figures::corner_named $corners tt_nom]
     set design [sizing::choose $table $corners $option(-candidate)]
     set rows [sizing::predict_all $table $corners $design]
     set energy [sizing::energy $table $nominal $design]

@@ -95,6 +95,27 @@ namespace eval sizing {
         figures::read_corners $path
     }
 
+    # the chosen design, as tools/size_ml.tcl wrote it for the generators
+    proc read_design {path} {
+        if {![file exists $path]} {
+            error "sizing: no sense sizes at $path"
+        }
+        set reader [interp create]
+        set status [catch {$reader eval [list source $path]; $reader eval {array get fm::sense}} sizes]
+        interp delete $reader
+        if {$status} {
+            error "sizing: cannot read $path: $sizes"
+        }
+        array set sense $sizes
+        foreach key {sns_w keep_l src_legs replica_legs mloff_stages} {
+            if {![info exists sense($key)]} {
+                error "sizing: $path has no $key"
+            }
+        }
+        dict create sense_w $sense(sns_w) keeper_l $sense(keep_l) legs $sense(src_legs) \
+            replica_legs $sense(replica_legs) stages $sense(mloff_stages)
+    }
+
     proc figure {table corner name} {
         if {![dict exists $table $corner $name]} {
             error "sizing: the table has no $name at $corner"
@@ -325,11 +346,7 @@ namespace eval sizing {
     proc choose {table corners {only {}}} {
         variable target
         set best {}
-        set nominal [lsearch -inline -index 1 [lmap corner $corners {list $corner [dict get $corner name]}] tt_nom]
-        if {$nominal eq {}} {
-            error "sizing: the corners hold no tt_nom, where the energy is judged"
-        }
-        set nominal [lindex $nominal 0]
+        set nominal [figures::corner_named $corners tt_nom]
         foreach candidate [candidates $table $corners] {
             lassign $candidate sense keeper
             if {$only ne {} && "${sense}_$keeper" ne $only} continue

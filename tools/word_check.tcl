@@ -46,11 +46,9 @@ proc word::corner {corners environment} {
         }
     }
     set name [dict get $environment SIGNOFF_CORNER]
-    set match [lsearch -inline -index 1 [lmap corner $corners {list $corner [dict get $corner name]}] $name]
-    if {$match eq {}} {
+    if {[catch {figures::corner_named $corners $name} corner]} {
         error "word_check: the limits file has no corner $name"
     }
-    set corner [lindex $match 0]
     if {[dict get $corner process] ne [dict get $environment SIGNOFF_PROCESS]} {
         error "word_check: corner $name is process [dict get $corner process] in the limits file but [dict get $environment SIGNOFF_PROCESS] in the run"
     }
@@ -64,23 +62,6 @@ proc word::corner {corners environment} {
 }
 
 # PREDICTION
-proc word::design {path} {
-    if {![file exists $path]} {
-        error "word_check: no sense sizes at $path"
-    }
-    set reader [interp create]
-    $reader eval [list source $path]
-    array set sense [$reader eval {array get fm::sense}]
-    interp delete $reader
-    foreach key {sns_w keep_l src_legs replica_legs mloff_stages} {
-        if {![info exists sense($key)]} {
-            error "word_check: $path has no $key"
-        }
-    }
-    dict create sense_w $sense(sns_w) keeper_l $sense(keep_l) legs $sense(src_legs) \
-        replica_legs $sense(replica_legs) stages $sense(mloff_stages)
-}
-
 proc word::predicted {table corner design} {
     set row [sizing::predict $table $corner $design]
     dict create t_ml_ns [dict get $row t_ml_ns] trip_mv [expr {1000.0 * [dict get $row v_trip]}] \
@@ -119,7 +100,7 @@ proc word::main {} {
     set corners [sizing::read_corners [file join $root signoff fm_tcam16x16.limits.toml]]
     set corner [corner $corners [array get env SIGNOFF_*]]
     set table [sizing::read_table [file join $root doc figures devices.tsv]]
-    set design [design [file join $root lib framematch sense_sizes.tcl]]
+    set design [sizing::read_design [file join $root lib framematch sense_sizes.tcl]]
     set predicted [predicted $table $corner $design]
     puts [report $predicted [ratios $simulated $predicted]]
 }

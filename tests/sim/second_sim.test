@@ -6,15 +6,8 @@ source [file join $root tools sizing.tcl]
 
 # PREDICTION AT TT_NOM
 set table [sizing::read_table [file join $root doc figures devices.tsv]]
-set corner [lsearch -inline -index 1 [lmap corner [figures::read_corners \
-    [file join $root signoff fm_tcam16x16.limits.toml]] {list $corner [dict get $corner name]}] tt_nom]
-set corner [lindex $corner 0]
-set reader [interp create]
-$reader eval [list source [file join $root lib framematch sense_sizes.tcl]]
-array set sense [$reader eval {array get fm::sense}]
-interp delete $reader
-set design [dict create sense_w $sense(sns_w) keeper_l $sense(keep_l) legs $sense(src_legs) \
-    replica_legs $sense(replica_legs) stages $sense(mloff_stages)]
+set corner [figures::corner_named [figures::read_corners [file join $root signoff fm_tcam16x16.limits.toml]] tt_nom]
+set design [sizing::read_design [file join $root lib framematch sense_sizes.tcl]]
 set row [sizing::predict $table $corner $design]
 set vdd [dict get $corner vdd]
 
@@ -37,7 +30,7 @@ set channel [open [file join $root tests cases second_sim.sp]]
 set template [read $channel]
 close $channel
 set tokens [dict create TILE $tile I_ML $i_ml I_TILE $i_tile V_TRIP $v_trip \
-    SNS_W $sense(sns_w) KEEP_L $sense(keep_l) \
+    SNS_W [dict get $design sense_w] KEEP_L [dict get $design keeper_l] \
     DRV_N $sizing::fixed(drv_n_w) DRV_P $sizing::fixed(drv_p_w)]
 set folder [file join $root build second_sim]
 file mkdir $folder

@@ -173,4 +173,25 @@ test command-2 {size_ml.tcl fails on a garbled table and writes nothing} -body {
     list $status [file exists $sizes]
 } -result {1 0}
 
+# DESIGN AND CORNER LOOKUP
+test corner-named-1 {a corner found by name} -body {
+    dict get [figures::corner_named $corners sf_1v62_125c] vdd
+} -result 1.62
+
+test corner-named-2 {a corner that the limits do not hold} -body {
+    figures::corner_named $corners nokit_nom
+} -returnCodes error -result {figures: the limits file has no corner nokit_nom}
+
+test design-1 {the committed sizes give a design} -body {
+    lsort [dict keys [sizing::read_design [file join $root lib framematch sense_sizes.tcl]]]
+} -result {keeper_l legs replica_legs sense_w stages}
+
+test design-2 {a sizes file without the source legs} -body {
+    sizing::read_design [file join $cases sense_sizes_short.tcl]
+} -returnCodes error -match glob -result {sizing: *sense_sizes_short.tcl has no src_legs}
+
+test design-3 {no sizes file} -body {
+    sizing::read_design [file join $cases no_such.tcl]
+} -returnCodes error -match glob -result {sizing: no sense sizes at *no_such.tcl}
+
 cleanupTests
