@@ -8,25 +8,32 @@ Every figure below names the run that made it. A line that reads "not measured y
 CI wall time
 ------------
 
-.ci/run stops make test when the 60-minute limit comes close, and prints its own wall time at the end. Both runs were made on a clean clone of commit 02d0880 with an empty HOME. The 2-core run was pinned to two cores with ``taskset -c 0,1``, which sets SIGNOFF_JOBS to 2.
+.ci/run stops make test when the 60-minute limit comes close, and prints its own wall time at the end. The runs below were made on clean clones with an empty HOME. The 2-core runs were pinned to two cores with ``taskset -c 0,1``, which sets SIGNOFF_JOBS to 2.
 
 .. list-table::
    :header-rows: 1
 
-   * - Machine
+   * - Commit
+     - Machine
      - Wall time of .ci/run
      - What ran
-   * - 8 cores, 24 GB
+   * - 02d0880
+     - 8 cores, 24 GB
      - 9 s
-     - make, 67 unit tests, fm_cells (SIGNOFF PASS), fm_tcam16x16_ci (SIGNOFF OPEN)
-   * - 2 cores of the same machine
+     - make, 67 unit tests, fm_cells with three tiles (SIGNOFF PASS), fm_tcam16x16_ci (SIGNOFF OPEN)
+   * - 02d0880
+     - 2 cores of the same machine
      - 15 s (23 s CPU)
      - the same
+   * - 8126c2b
+     - 2 cores of the same machine
+     - 34 s (50 s CPU)
+     - make, 234 unit tests, the second simulation, fm_cells with seven cells and two benches (SIGNOFF OPEN on the three listed misses of the word bench), fm_tcam16x16_ci with the sense amplifier (SIGNOFF OPEN)
 
 Sign-off run costs
 ------------------
 
-signoff 1.6c, commit 02d0880, pinned to two cores, ``-j 2``:
+signoff 1.6c, commit 8126c2b, pinned to two cores, ``-j 2``:
 
 .. list-table::
    :header-rows: 1
@@ -37,15 +44,15 @@ signoff 1.6c, commit 02d0880, pinned to two cores, ``-j 2``:
      - Verdict
      - What ran
    * - fm_cells
-     - 13.6 s
-     - 21.8 s
-     - SIGNOFF PASS
-     - drc, lvs and pex of three tiles, the cell bench at three corners (about 5 s of ngspice each), and the ml_sl_short fault
-   * - fm_tcam16x16_ci
-     - 0.4 s
-     - 1.3 s
+     - 24.3 s
+     - 45.2 s
      - SIGNOFF OPEN
-     - lock and the configuration only; spec stops at the missing bench decks and no simulation runs
+     - drc, lvs and pex of seven cells, the cell bench on fm_tcam_tile and the word bench on fm_word at three corners, the ml_sl_short fault, three rebuilt files
+   * - fm_tcam16x16_ci
+     - 3.2 s
+     - 4.2 s
+     - SIGNOFF OPEN
+     - lock, drc, lvs and pex of fm_ml_sense; spec stops at the missing macro bench decks and no simulation runs
 
 CPU-minutes per corner of each bench:
 
