@@ -26,6 +26,11 @@ foreach {key value} $argv {
 
 proc f {format value} { format $format $value }
 
+# {corner value ...} of one prediction, for sizing::worst
+proc column {rows key} {
+    concat {*}[lmap row $rows {list [dict get $row corner] [dict get $row $key]}]
+}
+
 if {[catch {
     set table [sizing::read_table $option(-figures)]
     switch -- $option(-bias) {
@@ -52,9 +57,8 @@ if {[catch {
 dict with design {}
 
 # SIZES
-set worst_1mm [sizing::worst [concat {*}[lmap row $rows {list [dict get $row corner] [dict get $row v_1mm]}]] max]
+set worst_1mm [sizing::worst [column $rows v_1mm] max]
 set v1mm_limit [expr {1.25 * [lindex $worst_1mm 1]}]
-set tt [lindex $rows [lsearch -exact [lmap row $rows {dict get $row corner}] tt_nom]]
 set slow [sizing::worst [concat {*}[lmap corner $corners {list [dict get $corner name] [sizing::figure $table [dict get $corner name] iref_ua]}]] min]
 set c_vbp [sizing::c_vbp_pf [lindex $slow 1]]
 
@@ -82,8 +86,8 @@ foreach row $rows {
         [f %.3f $spread_ns] [f %.3f $t_delay_ns] [expr {$delay_ok ? "yes" : "NO"}]]
 }
 puts "(times in ns, voltages in V; ok: MLOFF delay > lead + spread)"
-set least_margin [sizing::worst [concat {*}[lmap row $rows {list [dict get $row corner] [dict get $row margin_v]}]] min]
-set longest [sizing::worst [concat {*}[lmap row $rows {list [dict get $row corner] [dict get $row t_search_ns]}]] max]
+set least_margin [sizing::worst [column $rows margin_v] min]
+set longest [sizing::worst [column $rows t_search_ns] max]
 puts "worst margin [f %.1f [expr {1000 * [lindex $least_margin 1]}]] mV at [lindex $least_margin 0];\
     longest search [f %.3f [lindex $longest 1]] ns at [lindex $longest 0]"
 puts ""
@@ -107,6 +111,15 @@ foreach corner $corners {
 }
 proc verdict {flag} { expr {$flag ? "caught" : "escapes"} }
 
+# corner, then figure and verdict of each fault's row
+proc fault_cells {fault} {
+    lassign $fault name stack mirror replica
+    list $name [f %.3f [dict get $stack v_1mm]] [verdict [dict get $stack caught_v1mm]] \
+        [f %.3f [dict get $stack margin_v]] [verdict [dict get $stack caught_margin]] \
+        [f %.3f [dict get $mirror margin_v]] [verdict [dict get $mirror caught_margin]] \
+        [f %.3f [dict get $replica v_stop]] [verdict [dict get $replica caught]]
+}
+
 puts "Planted faults on paper"
 set format "%-14s %10s %8s %10s %8s %10s %8s %10s %8s"
 puts [format $format corner L2:v1mm row L2:margin row x4:margin row delay0:stop row]
@@ -117,10 +130,7 @@ foreach fault $faults {
     dict incr caught stack_l_margin [dict get $stack caught_margin]
     dict incr caught mirror [dict get $mirror caught_margin]
     dict incr caught replica [dict get $replica caught]
-    puts [format $format $name [f %.3f [dict get $stack v_1mm]] [verdict [dict get $stack caught_v1mm]] \
-        [f %.3f [dict get $stack margin_v]] [verdict [dict get $stack caught_margin]] \
-        [f %.3f [dict get $mirror margin_v]] [verdict [dict get $mirror caught_margin]] \
-        [f %.3f [dict get $replica v_stop]] [verdict [dict get $replica caught]]]
+    puts [format $format {*}[fault_cells $fault]]
 }
 dict for {name count} $caught {
     puts "  $name: fails its row at $count of [llength $corners] corners"
@@ -209,13 +219,5 @@ list_table $channel {Term {Energy (fJ)} {fJ/bit} {Capacitance or current used}} 
 puts $channel "Planted faults"
 puts $channel "~~~~~~~~~~~~~~"
 puts $channel ""
-set fault_rows {}
-foreach fault $faults {
-    lassign $fault name stack mirror replica
-    lappend fault_rows [list $name [f %.3f [dict get $stack v_1mm]] [verdict [dict get $stack caught_v1mm]] \
-        [f %.3f [dict get $stack margin_v]] [verdict [dict get $stack caught_margin]] \
-        [f %.3f [dict get $mirror margin_v]] [verdict [dict get $mirror caught_margin]] \
-        [f %.3f [dict get $replica v_stop]] [verdict [dict get $replica caught]]]
-}
-list_table $channel {Corner {Stack L doubled: V_1mm (V)} {v1mm row} {Stack L doubled: margin (V)} {margin row} {Mirror x4: margin (V)} {margin row} {No delay chain: line stops at (V)} {search_correct row}} $fault_rows
+list_table $channel {Corner {Stack L doubled: V_1mm (V)} {v1mm row} {Stack L doubled: margin (V)} {margin row} {Mirror x4: margin (V)} {margin row} {No delay chain: line stops at (V)} {search_correct row}} [lmap fault $faults {fault_cells $fault}]
 close $channel

@@ -2,7 +2,7 @@
 # mirror on the left, then the logic in the cell's nfet and pfet rows. Device
 # islands are drawn at a relaxed contact pitch, so that contacts and gate
 # contacts never crowd each other. Each output joins its nfet and pfet drains
-# through a short metal2 riser, gate contacts reach metal1 tracks, and the
+# with an li riser in one column, gate contacts reach metal1 tracks, and the
 # controls arrive on metal2 straps that run through every word.
 
 namespace eval fm {
@@ -152,7 +152,13 @@ namespace eval fm {
         # every diffusion within the latch-up distance of a tap
         set left [tap_strip -origin [list $x0 $y0] -wn $unit -wp $unit -wordline 0]
         set strip_width [expr {[lindex [dict get $left bbox] 2] - $x0}]
-        set mirror [mirror -type p -ref 0 -out $legs -origin [list [expr {$x0 + $strip_width}] [expr {$y0 + $vddp_top - 2.22}]]]
+        # the mirror's source rail (2.215 um up its frame) becomes the VDDP rail
+        set mirror_y [expr {$vddp_top - 2.215}]
+        set mirror [mirror -type p -ref 0 -out $legs -origin [list [expr {$x0 + $strip_width}] [expr {$y0 + $mirror_y}]]]
+        set source_top [lindex [dict get $mirror pins source] 4]
+        if {abs($source_top - ($y0 + $vddp_top)) > 1e-6} {
+            error "$caller: the mirror's source rail ends at [expr {$source_top - $y0}] um, not at the VDDP rail's $vddp_top um"
+        }
         set mirror_end [expr {[lindex [dict get $mirror bbox] 2] - $x0}]
         set strip_x $mirror_end
         set strip [tap_strip -origin [list [expr {$x0 + $strip_x}] $y0] -wn $unit -wp $unit]
@@ -190,7 +196,7 @@ namespace eval fm {
 
         # WELLS AND RAILS
         rect nwell 0 [expr {$yp0 - [rule nwell_pdiff] - 0.1}] $width $height
-        rect nwell $strip_width [expr {$vddp_top - 2.22 + 0.48 - [rule nwell_pdiff]}] $mirror_end $height
+        rect nwell $strip_width [expr {$mirror_y + 0.48 - [rule nwell_pdiff]}] $mirror_end $height
         rect m1 0 0 $width $rail
         rect m1 0 [expr {$height - $rail}] $width $height
         rect m3 0 [expr {$ml_y - 0.165}] $width [expr {$ml_y + 0.165}]
@@ -233,12 +239,8 @@ namespace eval fm {
         foreach x [contact_x $n1 SN all] {
             if {$x == $p0} {
                 riser $x $yc_n $yc_p
-                cut mcon $x $t3 0.17
-                rect m1 [expr {$x - 0.145}] [expr {$t3 - 0.115}] [expr {$x + 0.145}] [expr {$t3 + 0.115}]
-                drop $x $yc_n $t3
-            } else {
-                drop $x $yc_n $t3
             }
+            drop $x $yc_n $t3
             lappend sn_points $x
         }
         set x_last_sn [contact_x $p2 SN 1]
