@@ -481,21 +481,22 @@ namespace eval sizing {
 
     # FAULTS ON PAPER
     proc fault_stack_l {table corner design limit_v} {
-        dict with design {}
+        variable target
         set c [dict get $corner name]
         set row [predict $table $corner $design]
         set faulty [v1mm [pair_curve $table $c pair2l_ua] [dict get $row i_ml_ua]]
         set margin [expr {[dict get $row v_trip] - $faulty}]
         dict create v_1mm $faulty margin_v $margin caught_v1mm [expr {$faulty > $limit_v}] \
-            caught_margin [expr {![margin_met $margin 0.150]}]
+            caught_margin [expr {![margin_met $margin $target(margin_v)]}]
     }
 
     proc fault_mirror {table corner design} {
+        variable target
         dict set design legs [expr {4 * [dict get $design legs]}]
         dict set design replica_legs [expr {4 * [dict get $design replica_legs]}]
         set row [predict $table $corner $design]
         dict create v_1mm [dict get $row v_1mm] margin_v [dict get $row margin_v] \
-            caught_margin [expr {![margin_met [dict get $row margin_v] 0.150]}]
+            caught_margin [expr {![margin_met [dict get $row margin_v] $target(margin_v)]}]
     }
 
     # with the delay chain gone, matched lines stop where MLOFF finds them
