@@ -27,7 +27,7 @@ include xschem/netlist.mk
 # make builds the generated files into build/sizing, and signoff's rebuilt
 # check compares them with the committed ones; tclsh tools/size_ml.tcl
 # renews the committed files.
-SIZING_INPUTS := tools/size_ml.tcl tools/sizing.tcl doc/figures/devices.tsv signoff/fm_tcam16x16.limits.toml
+SIZING_INPUTS := tools/size_ml.tcl tools/sizing.tcl tools/figures.tcl doc/figures/devices.tsv signoff/fm_tcam16x16.limits.toml
 
 sizing: build/sizing/.stamp
 
@@ -37,7 +37,7 @@ build/sizing/.stamp: $(SIZING_INPUTS)
 	    -v1mm build/sizing/fm_v1mm.toml > build/sizing/size_ml.txt
 	touch $@
 
-# Device figures at every corner; about 40 s on 8 cores and 100 s on 2.
+# Device figures at every corner; about 40 s on 8 cores and 140 s on 2.
 # Not part of make test: doc/figures/devices.tsv is committed.
 figures: build/extracted/fm_tcam_tile.spice
 	tclsh tools/figures.tcl
@@ -48,7 +48,7 @@ build/extracted/fm_tcam_tile.spice: build/mag/.stamp $(SCHEMATIC_NETLISTS)
 	signoff extract signoff/fm_cells.toml fm_tcam_tile
 
 # TESTS
-unit: layout
+unit:
 	tclsh tests/all.tcl
 	$(MAGIC) tests/magic_all.tcl </dev/null
 
