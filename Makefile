@@ -5,7 +5,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 SIGNOFF_JOBS ?= 2
 SIGNOFF_FULL_JOBS ?= 4
 
-LIB := $(wildcard lib/framematch/*.tcl)
+LIB := $(wildcard lib/framematch/*.tcl lib/framematch/primitives/*.tcl lib/framematch/blocks/*.tcl)
 CELL_SCRIPTS := $(wildcard cells/*.tcl)
 
 .PHONY: all layout netlist sizing figures test unit sim signoff signoff-full clean

@@ -79,7 +79,7 @@ The source is one kit device with mult = src_legs, so LVS sees the 20 drawn fing
 Layout
 ------
 
-lib/framematch/sense.tcl draws fm_ml_sense at the word's pitch (3.04 um), with the cell's rails and matchline height, so that it abuts the last cell of the word. From left to right it holds a tap strip, the source mirror (fm::mirror, 20 fingers of 0.84 / 1.0 with a tied-off dummy at each end, 28.8 um long), a second tap strip, and the logic. The logic uses the cell's nfet and pfet rows with devices in fingers of 0.42 um, drawn at a relaxed contact pitch of 0.36 um so that no poly contact crowds a diffusion contact. Gates shared by an nfet and a pfet are one poly line across both rows. Gate contacts and drain straps reach four metal1 tracks between the rails, and a VDDP rail runs under VDD over the mirror and the VDDP logic. MLRST, MLRST_B, EN_B, VBP, PG_EN and VDDP arrive on metal2 straps that run through every word of the column, and MLSO leaves on metal1 at the right edge. A third tap strip closes the amplifier, which is 47.3 x 3.04 um.
+lib/framematch/blocks/sense.tcl draws fm_ml_sense at the word's pitch (3.04 um), with the cell's rails and matchline height, so that it abuts the last cell of the word. From left to right it holds a tap strip, the source mirror (fm::mirror, 20 fingers of 0.84 / 1.0 with a tied-off dummy at each end, 28.8 um long), a second tap strip, and the logic. The logic uses the cell's nfet and pfet rows with devices in fingers of 0.42 um, drawn at a relaxed contact pitch of 0.36 um so that no poly contact crowds a diffusion contact. Gates shared by an nfet and a pfet are one poly line across both rows. Gate contacts and drain straps reach four metal1 tracks between the rails, and a VDDP rail runs under VDD over the mirror and the VDDP logic. MLRST, MLRST_B, EN_B, VBP, PG_EN and VDDP arrive on metal2 straps that run through every word of the column, and MLSO leaves on metal1 at the right edge. A third tap strip closes the amplifier, which is 47.3 x 3.04 um.
 
 cells/fm_word.tcl places four groups of a tap strip and four cells, bit 15 first, and then the amplifier, whose first strip closes the last group. The word is 166.4 x 3.04 um.
 

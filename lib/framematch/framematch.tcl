@@ -2,8 +2,19 @@ namespace eval fm {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {rules sizes sense_sizes draw plan storage_half compare_stack tap_strip guard_ring mirror sense cell} {
+# TABLES AND DRAWING
+foreach part {rules sizes sense_sizes draw helpers plan} {
     source [file join $fm::home $part.tcl]
+}
+
+# PRIMITIVES
+foreach part {storage_half compare_stack tap_strip guard_ring mirror} {
+    source [file join $fm::home primitives $part.tcl]
+}
+
+# BLOCK GENERATORS
+foreach part {sense cell} {
+    source [file join $fm::home blocks $part.tcl]
 }
 
 package provide framematch 0.1

@@ -3,11 +3,6 @@
 # in metal3. Metal1 jumpers carry D1, D2, SL1 and SL2 to the stack gates.
 
 namespace eval fm {
-    proc m1_jumper {x1 x2 level tall} {
-        set h [expr {$tall ? 0.16 : 0.115}]
-        rect m1 [expr {min($x1, $x2) - 0.145}] [expr {$level - $h}] [expr {max($x1, $x2) + 0.145}] [expr {$level + $h}]
-    }
-
     proc tcam_cell {args} {
         variable size
         set caller fm::tcam_cell

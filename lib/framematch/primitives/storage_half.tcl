@@ -3,47 +3,6 @@
 # left; -flip 1 mirrors it for the right half of a cell.
 
 namespace eval fm {
-    # diffusion contact; its li pad is widened sideways unless a strap
-    # carries the li on past the contact
-    proc diff_contact {type x yc {side 1}} {
-        if {$side} {
-            rect li [expr {$x - 0.165}] [expr {$yc - 0.085}] [expr {$x + 0.165}] [expr {$yc + 0.085}]
-        }
-        cut $type $x $yc 0.17
-    }
-
-    # poly contact on a gate, with an optional mcon stacked on it (li pad
-    # sideways) or li running along the gate; the poly
-    # pad is long across the gate (wide 1) or along it
-    proc gate_contact {x yc {mcon 1} {wide 0}} {
-        if {$wide} {
-            rect poly [expr {$x - 0.165}] [expr {$yc - 0.135}] [expr {$x + 0.165}] [expr {$yc + 0.135}]
-        } else {
-            rect poly [expr {$x - 0.135}] [expr {$yc - 0.165}] [expr {$x + 0.135}] [expr {$yc + 0.165}]
-        }
-        if {$mcon} {
-            rect li [expr {$x - 0.165}] [expr {$yc - 0.085}] [expr {$x + 0.165}] [expr {$yc + 0.085}]
-        } else {
-            rect li [expr {$x - 0.085}] [expr {$yc - 0.165}] [expr {$x + 0.085}] [expr {$yc + 0.165}]
-        }
-        cut pc $x $yc 0.17
-        if {$mcon} {
-            # a lone gate pad needs the width for metal1's minimum area
-            set half [expr {$wide ? 0.2 : 0.145}]
-            rect m1 [expr {$x - $half}] [expr {$yc - 0.115}] [expr {$x + $half}] [expr {$yc + 0.115}]
-            cut mcon $x $yc 0.17
-        }
-    }
-
-    # m1 pad, via1 and m2 pad on an li strap
-    proc via_stack {x yc} {
-        rect li [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
-        cut mcon $x $yc 0.17
-        rect m1 [expr {$x - 0.16}] [expr {$yc - 0.16}] [expr {$x + 0.16}] [expr {$yc + 0.16}]
-        cut via1 $x $yc 0.26
-        rect m2 [expr {$x - 0.13}] [expr {$yc - 0.16}] [expr {$x + 0.13}] [expr {$yc + 0.16}]
-    }
-
     proc storage_half {args} {
         variable size
         set caller fm::storage_half

@@ -43,7 +43,9 @@ Until the macro is drawn its layout is empty and its benches are missing, so the
 
 | path | contents |
 |---|---|
-| lib/framematch | the Tcl package of layout primitives, loaded into Magic |
+| lib/framematch | the Tcl package loaded into Magic: the kit rules (rules.tcl), the shared sizes (sizes.tcl, and sense_sizes.tcl from the sizing), painting and option checks (draw.tcl), the drawing helpers that several generators share (helpers.tcl: contacts, vias, wires, device islands) and the row plan of the array (plan.tcl) |
+| lib/framematch/primitives | the five primitives: fm::storage_half, fm::compare_stack, fm::tap_strip, fm::guard_ring and fm::mirror |
+| lib/framematch/blocks | the block generators built from the primitives: fm::tcam_cell (cell.tcl) and fm::ml_sense (sense.tcl) |
 | cells | cell and tile generators in Tcl, one per cell |
 | xschem | schematics and symbols of every cell and tile |
 | benches | ngspice testbench decks |
