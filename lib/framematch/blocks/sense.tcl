@@ -25,12 +25,13 @@ namespace eval fm {
         dict with opt {}
         check_point $caller origin $origin
         set unit 0.42
-        foreach {name count} {inv_n_w 1 inv_p_w 2 nand_n_w 2 nand_p_w 2 out_n_w 2 out_p_w 4 mrst_w 1 men_w 1 mpre_w 1 keep_w 1} {
+        foreach {name count} {inv_n_w 1 inv_p_w 2 nand_n_w 2 nand_p_w 2 out_n_w 2 out_p_w 4 mrst_w 1 mpre_w 1 keep_w 1} {
             if {[fingers $caller $name $sense($name) $unit] != $count} {
                 error "$caller: $name = $sense($name) um: the layout draws it as $count fingers of $unit um"
             }
         }
         set sense_fingers [fingers $caller sns_w $sense(sns_w) $unit]
+        set enable_fingers [fingers $caller men_w $sense(men_w) $unit]
         foreach name {sns_l mrst_l men_l mpre_l inv_l} {
             if {abs($sense($name) - 0.15) > 1e-9} {
                 error "$caller: $name = $sense($name) um: the layout draws it at 0.15 um"
@@ -74,14 +75,21 @@ namespace eval fm {
         set strip [tap_strip -origin [list [expr {$x0 + $strip_x}] $y0] -wn $unit -wp $unit]
 
         # LOGIC COLUMNS
-        set n0 [expr {$strip_x + $strip_width + 1.0}]
+        # MEN's fingers alternate SRC and ML contacts leftwards from the ML
+        # contact that it shares with MRST, so each extra finger moves the
+        # logic right by one contact pitch pair
+        set n0 [expr {$strip_x + $strip_width + 1.0 + 0.72 * ($enable_fingers - 1)}]
         place $x0 $y0 0 0
         set n1_items [list {c ML} [list g MLRST 0.15 $t0] {c VSS}]
         for {set k 0} {$k < $sense_fingers} {incr k} {
             lappend n1_items [list g ML 0.15 $t2] [list c [expr {$k % 2 ? "VSS" : "SN"}]]
         }
         set n1 [island n [expr {$n0 - 0.145}] $yn0 $unit $n1_items]
-        set p1 [island p [expr {$n0 - 0.72 - 0.145}] $yp0 $unit [list {c SRC} [list g EN_B 0.15 $p_pc] {c ML}]]
+        set p1_items [list {c ML}]
+        for {set k 1} {$k <= $enable_fingers} {incr k} {
+            set p1_items [linsert $p1_items 0 [list c [expr {$k % 2 ? "SRC" : "ML"}]] [list g EN_B 0.15 $p_pc]]
+        }
+        set p1 [island p [expr {$n0 - 0.72 * $enable_fingers - 0.145}] $yp0 $unit $p1_items]
         set p0 [lindex [contact_x $n1 SN all] end]
         set keep_l $sense(keep_l)
         set p2 [island p [expr {$p0 - 0.145}] $yp0 $unit [list {c SN} [list g MLRST_B 0.15 $p_pc] {c VDDP} \
@@ -137,12 +145,14 @@ namespace eval fm {
         rect m1 [expr {$x_ml - 0.16}] $yc_n [expr {$x_ml + 0.16}] $t2
         set ml_gates [gate_x $n1 ML all]
         foreach x $ml_gates { drop $x $t2 $t2 }
-        track $x_ml [lindex $ml_gates end] $t2
+        set ml_enable [lrange [contact_x $p1 ML all] 0 end-1]
+        foreach x $ml_enable { drop $x $yc_p $t2 }
+        track [lindex [concat $ml_enable $x_ml] 0] [lindex $ml_gates end] $t2
 
         # SOURCE NODE
-        set x_src [contact_x $p1 SRC]
-        drop $x_src $yc_p $t0
-        track [expr {$mirror_end - 0.3}] $x_src $t0
+        set x_src [contact_x $p1 SRC all]
+        foreach x $x_src { drop $x $yc_p $t0 }
+        track [expr {$mirror_end - 0.3}] [lindex $x_src end] $t0
 
         # SENSE NODE
         set sn_points {}
@@ -201,8 +211,10 @@ namespace eval fm {
         strap $x_rst $height
         dict set pins MLRST [list m2 [expr {$x_rst - 0.07}] 0 [expr {$x_rst + 0.07}] $height]
 
-        set x_en [gate_x $p1 EN_B]
-        drop $x_en $p_pc $t3
+        set enable_gates [gate_x $p1 EN_B all]
+        foreach x $enable_gates { drop $x $p_pc $t3 }
+        set x_en [lindex $enable_gates end]
+        track [lindex $enable_gates 0] $x_en $t3
         via1_on $x_en $t3
         strap $x_en $height
         dict set pins EN_B [list m2 [expr {$x_en - 0.07}] 0 [expr {$x_en + 0.07}] $height]
