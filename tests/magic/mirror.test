@@ -73,6 +73,31 @@ test mirror-7 {the guard ring sets the box and its paint fills it} -setup scratc
         [dict exists $mirror ring] [expr {[fmt $box] eq [extent]}]
 } -result {{0.000 0.000} 1 1 1}
 
+# EXTRA OUTPUTS
+test pattern-4 {an extra output is spread over the pairs that the reference leaves} -body {
+    fm::mirror_pattern 1 6 {NA 2}
+} -result {out NA out ref NA out}
+
+test pattern-5 {the second extra output takes what the first leaves} -body {
+    fm::mirror_pattern 1 3 {NA 1 VBP 1}
+} -result {VBP ref NA}
+
+# The extra lines sit 0.37 um apart between the output line (0.15 to 0.38)
+# and the reference line, so with two extras the reference line moves from
+# 0.52 up to 0.52 + 2 x 0.37 = 1.26, and the row rises by the same 0.74 um.
+test mirror-8 {drain lines of a mirror with two extra outputs} -setup scratch -body {
+    set mirror [fm::mirror -type p -ref 2 -out 2 -outputs {NA 2 NB 2} -w 0.84 -l 1.0]
+    set pins [dict get $mirror pins]
+    list [fmt [lrange [dict get $pins out] 2 2]] [fmt [lrange [dict get $pins NA] 2 2]] \
+        [fmt [lrange [dict get $pins NB] 2 2]] [fmt [lrange [dict get $pins ref] 2 2]] \
+        [fmt [lindex [dict get $mirror bbox] 3]] [dict get $mirror fingers]
+} -result {0.150 0.520 0.890 1.260 3.395 8}
+
+test mirror-9 {an output-only nfet mirror with an extra output} -setup scratch -body {
+    set mirror [fm::mirror -type n -ref 0 -out 2 -outputs {BS 4} -w 0.84 -l 1.0]
+    list [dict exists $mirror pins ref] [dict exists $mirror pins BS] [dict get $mirror pattern]
+} -result {0 1 {BS out BS}}
+
 # REFUSALS
 foreach {number option value message} {
     1 -ref 1 {ref = 1 must be a multiple of 2, because fingers share each drain in pairs}
@@ -88,7 +113,14 @@ foreach {number option value message} {
     11 -l 100.01 {l = 100.01 um is above the kit's maximum of 100 um}
     12 -l abc {l = 'abc' is not a number}
     13 -guard 2 {guard = '2' must be 0 or 1}
-    14 -ratio 4 {unknown option -ratio (known: origin, type, w, l, ref, out, dummies, guard)}
+    14 -ratio 4 {unknown option -ratio (known: origin, type, w, l, ref, out, outputs, dummies, guard)}
+    15 -outputs {NA} {outputs = 'NA' must be pairs of a net and a finger count}
+    16 -outputs {NA 0} {outputs NA = 0 is outside 2 to 80}
+    17 -outputs {NA 82} {outputs NA = 82 is outside 2 to 80}
+    18 -outputs {NA 3} {outputs NA = 3 must be a multiple of 2, because fingers share each drain in pairs}
+    19 -outputs {NA 2 NA 2} {outputs names 'NA' twice or as a net of the row itself}
+    20 -outputs {ref 2} {outputs names 'ref' twice or as a net of the row itself}
+    21 -outputs {NA 80 NB 36} {122 fingers is more than 120}
 } {
     test mirror-refuse-$number "mirror refuses $option $value" -setup scratch -body {
         fm::mirror $option $value

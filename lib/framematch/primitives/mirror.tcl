@@ -6,12 +6,20 @@
 # turned upside down.
 
 namespace eval fm {
-    # pair positions of the reference, spread evenly over the row
-    proc mirror_pattern {ref_pairs total_pairs} {
+    # pair positions of the reference, spread evenly over the row; each extra
+    # output (NET PAIRS ...) is then spread evenly over the pairs still free
+    proc mirror_pattern {ref_pairs total_pairs {extra {}}} {
         set pattern [lrepeat $total_pairs out]
         for {set k 0} {$k < $ref_pairs} {incr k} {
             set position [expr {int(floor(($k + 0.5) * $total_pairs / double($ref_pairs)))}]
             lset pattern $position ref
+        }
+        foreach {net pairs} $extra {
+            set free [lsearch -all $pattern out]
+            for {set k 0} {$k < $pairs} {incr k} {
+                set slot [expr {int(floor(($k + 0.5) * [llength $free] / double($pairs)))}]
+                lset pattern [lindex $free $slot] $net
+            }
         }
         return $pattern
     }
@@ -32,7 +40,7 @@ namespace eval fm {
         variable sense
         set caller fm::mirror
         set opt [options $caller [dict create origin {0 0} type p w $sense(src_w) l $sense(src_l) \
-            ref 2 out 4 dummies 1 guard 0] $args]
+            ref 2 out 4 outputs {} dummies 1 guard 0] $args]
         dict with opt {}
         if {$type ni {p n}} {
             error "$caller: type = '$type' must be p or n"
@@ -41,6 +49,25 @@ namespace eval fm {
         check_length $caller l $l
         check_count $caller ref $ref 0 40 2
         check_count $caller out $out 2 80 2
+        # extra outputs, each on a drain line of its own between the output
+        # line and the reference line, so that a diode strap from the
+        # reference line to the gate crosses none of them
+        if {[llength $outputs] % 2} {
+            error "$caller: outputs = '$outputs' must be pairs of a net and a finger count"
+        }
+        set extra_pairs {}
+        set extra_fingers 0
+        foreach {net count} $outputs {
+            if {$net in {ref out source gate dummy} || [dict exists $extra_pairs $net]} {
+                error "$caller: outputs names '$net' twice or as a net of the row itself"
+            }
+            check_count $caller "outputs $net" $count 2 80 2
+            dict set extra_pairs $net [expr {$count / 2}]
+            incr extra_fingers $count
+        }
+        if {$ref + $out + $extra_fingers > 120} {
+            error "$caller: [expr {$ref + $out + $extra_fingers}] fingers is more than 120"
+        }
         check_count $caller dummies $dummies 1 4
         check_flag $caller guard $guard
         check_point $caller origin $origin
@@ -52,7 +79,7 @@ namespace eval fm {
             set margin [ring_margin $ring 0.29 [ring_space_min $ring 0.29 [expr {$ring eq "n"}]]]
             lassign $origin x0 y0
             set inner [mirror -origin [list [expr {$x0 + $margin}] [expr {$y0 + $margin}]] -type $type \
-                -w $w -l $l -ref $ref -out $out -dummies $dummies -guard 0]
+                -w $w -l $l -ref $ref -out $out -outputs $outputs -dummies $dummies -guard 0]
             place 0 0 0 0
             set box [dict get $inner bbox]
             set drawn [guard_ring -box $box -type $ring -well [expr {$ring eq "n"}]]
@@ -66,7 +93,7 @@ namespace eval fm {
             return $inner
         }
 
-        set pattern [mirror_pattern [expr {$ref / 2}] [expr {($ref + $out) / 2}]]
+        set pattern [mirror_pattern [expr {$ref / 2}] [expr {($ref + $out + $extra_fingers) / 2}] $extra_pairs]
 
         # TERMINALS ALONG THE ROW
         # each entry is {kind net}: c a contact, g a gate
@@ -84,8 +111,14 @@ namespace eval fm {
 
         # HEIGHTS
         set line_out 0.265
-        set line_ref 0.635
-        set lines_top [expr {$ref > 0 ? 0.75 : 0.38}]
+        set extra_lines [dict create]
+        set line [expr {$line_out + 0.37}]
+        foreach net [dict keys $extra_pairs] {
+            dict set extra_lines $net $line
+            set line [expr {$line + 0.37}]
+        }
+        set line_ref $line
+        set lines_top [expr {($ref > 0 ? $line_ref : $line - 0.37) + 0.115}]
         set yd0 [up [expr {$lines_top + 0.1}]]
         set yd1 [expr {$yd0 + $w}]
         set yc [expr {($yd0 + $yd1) / 2.0}]
@@ -151,6 +184,9 @@ namespace eval fm {
         if {$ref > 0} {
             rect m1 0 [expr {$line_ref - 0.115}] $width [expr {$line_ref + 0.115}]
         }
+        dict for {net line} $extra_lines {
+            rect m1 0 [expr {$line - 0.115}] $width [expr {$line + 0.115}]
+        }
         set drains {}
         foreach item $contacts {
             lassign $item x net
@@ -160,8 +196,8 @@ namespace eval fm {
                     rect li [expr {$x - 0.085}] [expr {$yc - 0.165}] [expr {$x + 0.085}] [expr {$rail_y + 0.085}]
                     cut mcon $x $rail_y 0.17
                 }
-                ref - out {
-                    set line [expr {$net eq "ref" ? $line_ref : $line_out}]
+                default {
+                    set line [expr {$net eq "ref" ? $line_ref : $net eq "out" ? $line_out : [dict get $extra_lines $net]}]
                     rect li [expr {$x - 0.085}] [expr {$line - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.165}]
                     cut mcon $x $line 0.17
                     lappend drains $x
@@ -181,11 +217,14 @@ namespace eval fm {
         if {$ref > 0} {
             dict set pins ref [list m1 {*}[map_rect 0 [expr {$line_ref - 0.115}] $width [expr {$line_ref + 0.115}]]]
         }
+        dict for {net line} $extra_lines {
+            dict set pins $net [list m1 {*}[map_rect 0 [expr {$line - 0.115}] $width [expr {$line + 0.115}]]]
+        }
         set dummy_x {}
         foreach gate $gates {
             if {[lindex $gate 1] eq "dummy"} { lappend dummy_x [map_x [lindex $gate 0]] }
         }
         return [dict create bbox [map_rect 0 0 $width $height] pins $pins pattern $pattern \
-            dummies $dummy_x fingers [expr {$ref + $out}]]
+            dummies $dummy_x fingers [expr {$ref + $out + $extra_fingers}]]
     }
 }
