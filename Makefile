@@ -27,7 +27,8 @@ include xschem/netlist.mk
 # make builds the generated files into build/sizing, and signoff's rebuilt
 # check compares them with the committed ones; tclsh tools/size_ml.tcl
 # renews the committed files.
-SIZING_INPUTS := tools/size_ml.tcl tools/sizing.tcl tools/figures.tcl doc/figures/devices.tsv signoff/fm_tcam16x16.limits.toml
+SIZING_INPUTS := tools/size_ml.tcl tools/sizing.tcl tools/figures.tcl doc/figures/devices.tsv signoff/fm_tcam16x16.limits.toml \
+    signoff/fm_crossings.toml
 
 sizing: build/sizing/.stamp
 
@@ -67,6 +68,16 @@ test: unit sim signoff
 
 signoff-full: all
 	signoff run signoff/fm_tcam16x16.toml -j $(SIGNOFF_FULL_JOBS)
+
+# CORNER SWEEP
+# The benches of fm_word_corners at the 21 corners and the eight crossings,
+# outside make test. Only the spec check runs, on the extracted cells,
+# because fm_cells judges their DRC and LVS.
+WORD_CORNERS_JOBS ?= 4
+
+.PHONY: word-corners
+word-corners: all
+	signoff run signoff/fm_word_corners.toml --only spec -j $(WORD_CORNERS_JOBS)
 
 clean:
 	rm -rf build

@@ -84,12 +84,36 @@ CPU-minutes per corner of each bench:
      - 80 ns (CI), about 250 ns (whole form)
      - not measured yet
 
+Corner sweep
+------------
+
+``make word-corners`` runs ``signoff run signoff/fm_word_corners.toml --only spec -j 4``, the word bench on the extracted fm_word at the 21 corners and the eight crossings. It is not part of make test. We ran it once on the work tree on top of commit 7038577 (our uncommitted changes to the tools, tests, Makefile, device figures, notes and the two new corner files, with lib, cells, benches and xschem as committed), with signoff 1.6c on the 8-core machine while other simulations ran on it (load average 4.6 at the start and 6.9 at the end):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wall
+     - CPU (user + sys)
+     - Runs
+     - ngspice time per run
+     - Peak memory
+     - Verdict
+   * - 102 s (spec 101 s, extraction included)
+     - 369 s
+     - 29
+     - 10.0 to 13.6 s
+     - 269 MB
+     - SIGNOFF FAIL on word_tml, word_trip and word_v1mm, which no pending row lists for this configuration
+
+A run takes about three times the 3.5 s of the word bench above. The tt_nom deck of the sweep, run again alone with signoff's start-up file and one thread, took 9.9 s at a load average of 4.2. The unchanged tile deck of the device figures was 2.5 times slower than in its earlier measurement in the same hours, so we put most of the difference on the load. The sweep has not been measured on an idle machine.
+
 Planted faults each re-run their row at every corner of their configuration, on max(1, j / faults) cores, after the other checks. The ml_sl_short fault of fm_cells re-runs lvs only and takes about 1 s. The faults of the macro short form and the whole form at ``-j 4`` are not measured yet.
 
 Sizing and second simulation
 ----------------------------
 
 - ``make figures`` (tools/figures.tcl: 7 decks at 21 corners and 40 mismatch samples, 187 ngspice runs) took 37 s wall and 294 s CPU at ``-j 8`` on commit 92d9ba9, and 139 s wall (278 s CPU) at ``-j 2`` pinned to two cores on commit 7d0c641. It is not part of make test, because doc/figures/devices.tsv is committed. The run at ``-j 2`` gave exactly the committed table.
+- With the eight crossings, tools/figures.tcl makes 243 ngspice runs (7 decks at 29 corners and the 40 mismatch samples). ``tclsh tools/figures.tcl -j 4`` took 211 s wall and 844 s CPU on the work tree on top of commit 7038577, on the 8-core machine while other simulations kept about four cores busy. Its 21 corners of the whole form came out exactly as in the committed table before.
 - tools/size_ml.tcl runs in under 2 s, and make runs it on every build.
 - ``make sim`` (the second simulation, one ngspice run on three extracted tiles and a sense pair at tt_nom, 36 ns) took 5.5 s.
 

@@ -1,7 +1,7 @@
 Device figures
 ==============
 
-tools/size_ml.tcl sizes the matchline from hand equations, and the device figures it needs come from doc/figures/devices.tsv. tools/figures.tcl writes that table. It runs seven small ngspice decks from tools/figures at each of the 21 corners of the whole form, and an eighth, the mismatch deck, 40 times at tt_nom, reads the figures they print and writes one line per corner and figure. The corners are read from the [[corner]] entries of signoff/fm_tcam16x16.limits.toml, in the order given there.
+tools/size_ml.tcl sizes the matchline from hand equations, and the device figures it needs come from doc/figures/devices.tsv. tools/figures.tcl writes that table. It runs seven small ngspice decks from tools/figures at each of the 21 corners of the whole form and at the eight crossing corners, and an eighth, the mismatch deck, 40 times at tt_nom, reads the figures they print and writes one line per corner and figure. The 21 corners are read from the [[corner]] entries of signoff/fm_tcam16x16.limits.toml, in the order given there, and the crossings follow them from signoff/fm_crossings.toml.
 
 Running
 -------
@@ -10,9 +10,22 @@ Running
 
 Each deck and corner runs in its own folder, build/figures/DECK/CORNER, which holds run.sp, run.log and a .spiceinit with ``set ngbehavior=hsa``, ``set ng_nomodcheck`` and ``set num_threads=1``. SPICE_USERINIT_DIR points at that folder. The runner writes the model header of each corner the way signoff writes it (the fet, res and cap parameter files, the continuous models, the process corner and its specialized cells, the rescap pair, ``.temp``, ``.param vdd`` and ``.option seed=1``). A corner without res and cap takes the nom parameters and res_typical__cap_typical.
 
+The mismatch samples are summed in seed order. Before, they were summed in the order in which the runs ended, and two sigma_trip_mv figures then moved in their last digit from one run of the runner to the next.
+
 Every deck prints its figures as ``name = value`` lines. The table is not written, and the runner exits 1 naming the deck, corner and figure, when ngspice fails, when a figure is missing or printed twice, or when its value is no finite number. The table's comment lines name the commit (with "+changes" when the work tree differs from it) and the ngspice version.
 
 Every transistor is sky130_fd_pr__nfet_01v8 or sky130_fd_pr__pfet_01v8 through the wrappers in tools/figures/devices.spice, which give ad = as = 0.29 W and pd = ps = 2 (W + 0.29) as the kit's xschem symbols do. Widths and lengths are in um.
+
+Crossing corners
+----------------
+
+The whole form pairs ss with the high resistor and capacitor corner and ff with the low one. The frame-match architecture (section 4.5) also asks for the eight crossings, ss with low and ff with high, at both ends of the supply and temperature ranges. They are not in the locked limits, so signoff/fm_crossings.toml lists them, and the device figures, the sizing and the word check read them from there. Each is named from its fields as PROCESS_RCrc_SUPPLY_TEMP, for example ss_lowrc_1v62_m40c, so that it keeps the locked name of its neighbour with the passive corner added.
+
+The runner refuses the list, writes no table and exits 1 when the list is missing, when a line does not parse, or when it does not hold exactly the eight crossings. A corner whose process is not ss or ff fails, and so does one whose res or cap is not the opposite of the whole form's, one whose supply or temperature is not at an end of its range, one whose name does not follow from its fields, and a name that is given twice or that the limits file holds too. signoff checks less. It accepted a corner with res "low" and cap "high" when we tried one, although its help says both must agree.
+
+The list is not a configuration of its own. ``signoff validate`` refuses it alone (it has no kind, and no typical corner), and signoff/fm_word_corners.toml includes it. That configuration repeats the 21 corners of the locked limits, because including those would bring in the macro's rows, and a unit test holds the copy equal to the locked file. signoff lists included corners ahead of a configuration's own. ``signoff validate`` accepts a corner given twice with the same fields, and refuses one whose fields differ. A configuration that includes no locked limits passes the lock check with a note that its limits are its own.
+
+tools/size_ml.tcl still chooses the design over the 21 corners of the limits file only, and its generated files name no crossing. It prints its predictions at the crossings after the per-corner table. tools/word_check.tcl predicts a crossing as any other corner and refuses a corner that is in neither list.
 
 Decks
 -----
@@ -75,7 +88,7 @@ Each tile run also checks that the stored data are still in place at its end, an
 Results
 -------
 
-From the committed table, written by ``make figures`` on a clean checkout of commit 92d9ba9 with ngspice-45 (a selection, the full set is in the table):
+The committed table was written by ``tclsh tools/figures.tcl -j 4`` on the work tree on top of commit 7038577 with ngspice-45. Its 21 corners of the whole form are exactly those of the earlier table, made by ``make figures`` on a clean checkout of commit 92d9ba9. A selection, the full set is in the table:
 
 .. list-table::
    :header-rows: 1
@@ -173,6 +186,32 @@ From the committed table, written by ``make figures`` on a clean checkout of com
 
 The reference current spreads from 2.18 uA (ss_1v62_m40c) to 6.54 uA (ff_1v98_125c), a factor of 3, because both the pfet threshold and the resistor move. ileg_lo_ua stays within 1% of ileg_ua at every corner, so the source leg keeps its headroom with its drain 1.2 V below vdd.
 
+At the crossings only the four figures of the bias deck differ from those of the locked corner beside each, because no other deck holds a resistor or capacitor device and the tile's capacitances are extracted values. The crossings lie inside the spread of the 21 corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_1v62_m40c
+     - ss_lowrc_1v62_m40c
+     - ff_1v98_125c
+     - ff_highrc_1v98_125c
+   * - iref_ua
+     - 2.18
+     - 2.77
+     - 6.54
+     - 5.09
+   * - vbp_v
+     - 0.388
+     - 0.365
+     - 0.859
+     - 0.905
+   * - ileg_ua
+     - 1.08
+     - 1.38
+     - 3.25
+     - 2.53
+
 Cost
 ----
 
@@ -212,3 +251,5 @@ Measured with the same work tree on the 8-core machine, the wall time of the who
      - 0.13
 
 The tile deck costs most, and more at the cold corners (5.0 s at ss_1v62_m40c against 2.8 s at tt_nom when run alone). At -j 8 each run is about 20% slower than at -j 2.
+
+With the crossings the runner makes 203 deck runs and the 40 mismatch runs. The run that wrote the committed table took 211 s of wall time and 844 s of CPU at -j 4, while other simulations kept about four more of the eight cores busy. Each run was slower than in the table above (tile 14.9 s, tsa 8.4 s, trip 1.9 s a corner), so this figure stands for a shared machine and not for the runner alone.

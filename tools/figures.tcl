@@ -2,6 +2,7 @@ namespace eval figures {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     variable limits [file join $root signoff fm_tcam16x16.limits.toml]
+    variable crossings [file join $root signoff fm_crossings.toml]
     variable sizes [file join $root lib framematch sizes.tcl]
     variable tile [file join $root build extracted fm_tcam_tile.spice]
     variable table [file join $root doc figures devices.tsv]
@@ -16,6 +17,9 @@ namespace eval figures {
     variable keeper_lengths {0.5 1 2 4}
     variable res_length 21    ;# um, xhigh_po 0.35 um wide
     variable processes {tt ss ff sf fs}
+    variable crossing_rc {ss low ff high}    ;# the opposite of the whole form's
+    variable supply_ends {1.62 1v62 1.98 1v98}
+    variable temperature_ends {-40 m40c 125 125c}
 }
 
 # LIMITS FILE
@@ -66,6 +70,75 @@ proc figures::read_corners {path} {
     }
     if {[llength $corners] == 0} {
         error "figures: $path holds no \[\[corner\]\] entry"
+    }
+    return $corners
+}
+
+# CROSSING LIST
+# The list must hold exactly the eight crossings, each named from its
+# fields (ss_lowrc_1v62_m40c), so that a corner cannot go missing or carry
+# the res and cap of the locked corner beside it.
+proc figures::read_crossings {path} {
+    variable crossing_rc
+    variable supply_ends
+    variable temperature_ends
+    if {![file readable $path]} {
+        error "figures: cannot read the crossing list $path"
+    }
+    set corners [read_corners $path]
+
+    set seen {}
+    foreach corner $corners {
+        dict with corner {}
+        if {![dict exists $crossing_rc $process]} {
+            error "figures: $path: corner $name has process $process, but a crossing is ss or ff"
+        }
+        set rc [dict get $crossing_rc $process]
+        foreach {field value} [list res $res cap $cap] {
+            if {$value ne $rc} {
+                error "figures: $path: corner $name has $field '$value', but a crossing of $process has $field '$rc'"
+            }
+        }
+        set supply [end_name $supply_ends $vdd]
+        set temperature [end_name $temperature_ends $temp]
+        if {$supply eq "" || $temperature eq ""} {
+            error "figures: $path: corner $name is at $vdd V and $temp C, not at the ends of 1.62 to 1.98 V and -40 to 125 C"
+        }
+        set expected ${process}_${rc}rc_${supply}_$temperature
+        if {$name ne $expected} {
+            error "figures: $path: corner $name should be named $expected"
+        }
+        if {[dict exists $seen $name]} {
+            error "figures: $path: corner $name is given twice"
+        }
+        dict set seen $name 1
+    }
+    if {[dict size $seen] != 8} {
+        error "figures: $path holds [dict size $seen] crossings, not 8"
+    }
+    return $corners
+}
+
+proc figures::end_name {ends value} {
+    foreach {end name} $ends {
+        if {abs($value - $end) < 1e-9} {
+            return $name
+        }
+    }
+    return ""
+}
+
+# the limits file's corners, then the crossings, each name once
+proc figures::all_corners {limits crossings} {
+    set corners [read_corners $limits]
+    set names [lmap corner $corners {dict get $corner name}]
+    foreach corner [read_crossings $crossings] {
+        set name [dict get $corner name]
+        if {$name in $names} {
+            error "figures: corner $name is both in $limits and in $crossings"
+        }
+        lappend corners $corner
+        lappend names $name
     }
     return $corners
 }
@@ -514,7 +587,9 @@ proc figures::deviation {values} {
 proc figures::mismatch_figures {samples} {
     set steps {}
     set trips {}
-    dict for {seed found} $samples {
+    # Seeds in order, so that the sums do not depend on which run ended first.
+    foreach seed [lsort -integer [dict keys $samples]] {
+        set found [dict get $samples $seed]
         set a [dict get $found ileg_a_ua]
         set b [dict get $found ileg_b_ua]
         lappend steps [expr {2.0 * ($a - $b) / ($a + $b)}]
@@ -583,6 +658,7 @@ proc figures::write_table {path corners revision version} {
 # MAIN
 proc figures::main {arguments} {
     variable limits
+    variable crossings
     variable tile
     variable table
     variable decks
@@ -609,7 +685,7 @@ proc figures::main {arguments} {
     if {![file exists $tile]} {
         error "figures: $tile is missing; run make and signoff extract signoff/fm_cells.toml fm_tcam_tile"
     }
-    set corners [read_corners $limits]
+    set corners [all_corners $limits $crossings]
     set revision [revision]
     set version [ngspice_version]
     set tokens [tokens]

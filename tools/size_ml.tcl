@@ -6,14 +6,15 @@ source [file join $here sizing.tcl]
 # The levers -candidate, -bias flat and -cell_scale change the figures on
 # paper for the energy attempts; a run with any of them writes no file.
 proc usage {} {
-    puts stderr "usage: tclsh tools/size_ml.tcl ?-figures FILE? ?-limits FILE? ?-sizes FILE? ?-tables FILE?\
-        ?-v1mm FILE? ?-candidate W_L? ?-bias measured|flat? ?-cell_scale FACTOR?"
+    puts stderr "usage: tclsh tools/size_ml.tcl ?-figures FILE? ?-limits FILE? ?-crossings FILE? ?-sizes FILE?\
+        ?-tables FILE? ?-v1mm FILE? ?-candidate W_L? ?-bias measured|flat? ?-cell_scale FACTOR?"
     exit 2
 }
 
 array set option [list \
     -figures [file join $root doc figures devices.tsv] \
     -limits [file join $root signoff fm_tcam16x16.limits.toml] \
+    -crossings [file join $root signoff fm_crossings.toml] \
     -sizes [file join $root lib framematch sense_sizes.tcl] \
     -tables [file join $root doc sizing_tables.rst] \
     -v1mm [file join $root signoff fm_v1mm.toml] \
@@ -31,24 +32,28 @@ proc column {rows key} {
     concat {*}[lmap row $rows {list [dict get $row corner] [dict get $row $key]}]
 }
 
+# The design is chosen over the corners of the limits file alone. The
+# crossings are only predicted, and stay out of the generated files.
 if {[catch {
     set table [sizing::read_table $option(-figures)]
-    switch -- $option(-bias) {
-        measured {}
-        flat { set table [sizing::flat_bias $table] }
-        default { error "sizing: -bias is measured or flat, not '$option(-bias)'" }
-    }
-    set table [sizing::scale_cell $table $option(-cell_scale)]
-    set attempt [expr {$option(-candidate) ne {} || $option(-bias) ne "measured" || $option(-cell_scale) != 1}]
     set corners [sizing::read_corners $option(-limits)]
-    foreach corner $corners {
+    set crossings [figures::read_crossings $option(-crossings)]
+    foreach corner [concat $corners $crossings] {
         if {![dict exists $table [dict get $corner name]]} {
             error "sizing: the figure table has no corner [dict get $corner name]"
         }
     }
+    switch -- $option(-bias) {
+        measured {}
+        flat { set table [sizing::flat_bias $table $corners] }
+        default { error "sizing: -bias is measured or flat, not '$option(-bias)'" }
+    }
+    set table [sizing::scale_cell $table $option(-cell_scale)]
+    set attempt [expr {$option(-candidate) ne {} || $option(-bias) ne "measured" || $option(-cell_scale) != 1}]
     set nominal [figures::corner_named $corners tt_nom]
     set design [sizing::choose $table $corners $option(-candidate)]
     set rows [sizing::predict_all $table $corners $design]
+    set crossing_rows [sizing::predict_all $table $crossings $design]
     set energy [sizing::energy $table $nominal $design]
 } message]} {
     puts stderr $message
@@ -76,21 +81,27 @@ puts "  v1mm limit     [f %.1f [expr {1000 * $v1mm_limit}]] mV (worst [f %.1f [e
 puts ""
 
 # PER CORNER
-set columns {corner I_ML(uA) C_ML(fF) V_trip t_ml t_sa t_search V_1mm margin lead spread delay ok}
-set format "%-14s %8s %8s %7s %7s %7s %8s %7s %7s %7s %7s %7s %3s"
-puts [format $format {*}$columns]
-foreach row $rows {
-    dict with row {}
-    puts [format $format $corner [f %.2f $i_ml_ua] [f %.1f $c_ml_ff] [f %.3f $v_trip] [f %.3f $t_ml_ns] \
-        [f %.3f $t_sa_ns] [f %.3f $t_search_ns] [f %.3f $v_1mm] [f %.3f $margin_v] [f %.3f $t_lead_ns] \
-        [f %.3f $spread_ns] [f %.3f $t_delay_ns] [expr {$delay_ok ? "yes" : "NO"}]]
+proc corner_table {rows} {
+    set columns {corner I_ML(uA) C_ML(fF) V_trip t_ml t_sa t_search V_1mm margin lead spread delay ok}
+    set format "%-19s %8s %8s %7s %7s %7s %8s %7s %7s %7s %7s %7s %3s"
+    puts [format $format {*}$columns]
+    foreach row $rows {
+        dict with row {}
+        puts [format $format $corner [f %.2f $i_ml_ua] [f %.1f $c_ml_ff] [f %.3f $v_trip] [f %.3f $t_ml_ns] \
+            [f %.3f $t_sa_ns] [f %.3f $t_search_ns] [f %.3f $v_1mm] [f %.3f $margin_v] [f %.3f $t_lead_ns] \
+            [f %.3f $spread_ns] [f %.3f $t_delay_ns] [expr {$delay_ok ? "yes" : "NO"}]]
+    }
+    puts "(times in ns, voltages in V; ok: MLOFF delay > lead + spread)"
+    set least_margin [sizing::worst [column $rows margin_v] min]
+    set longest [sizing::worst [column $rows t_search_ns] max]
+    puts "worst margin [f %.1f [expr {1000 * [lindex $least_margin 1]}]] mV at [lindex $least_margin 0];\
+        longest search [f %.3f [lindex $longest 1]] ns at [lindex $longest 0]"
+    puts ""
 }
-puts "(times in ns, voltages in V; ok: MLOFF delay > lead + spread)"
-set least_margin [sizing::worst [column $rows margin_v] min]
-set longest [sizing::worst [column $rows t_search_ns] max]
-puts "worst margin [f %.1f [expr {1000 * [lindex $least_margin 1]}]] mV at [lindex $least_margin 0];\
-    longest search [f %.3f [lindex $longest 1]] ns at [lindex $longest 0]"
-puts ""
+
+corner_table $rows
+puts "Crossing corners, predicted for the chosen design"
+corner_table $crossing_rows
 
 # ENERGY
 puts "Energy per search at tt_nom, 50% search-line activity"

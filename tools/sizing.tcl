@@ -444,18 +444,16 @@ namespace eval sizing {
 
     # LEVERS
     # Paper changes to the figures, for the energy attempts: a reference
-    # whose leg current stays at its least value over the corners, and a
-    # cell whose matchline and search-line capacitances are scaled.
-    proc flat_bias {table} {
+    # whose leg current stays at its least value over the given corners, and
+    # a cell whose matchline and search-line capacitances are scaled.
+    proc flat_bias {table corners} {
         set least {}
-        dict for {corner figures} $table {
-            if {[dict exists $figures ileg_ua]} {
-                set value [dict get $figures ileg_ua]
-                if {$least eq {} || $value < $least} { set least $value }
-            }
+        foreach corner $corners {
+            set value [figure $table [dict get $corner name] ileg_ua]
+            if {$least eq {} || $value < $least} { set least $value }
         }
         if {$least eq {}} {
-            error "sizing: the table has no ileg_ua"
+            error "sizing: no corner to take the least ileg_ua from"
         }
         dict for {corner figures} $table {
             if {[dict exists $figures ileg_ua]} {

@@ -37,25 +37,34 @@ proc word::read_figures {path names} {
 }
 
 # CORNER
-# The prediction is made for the corner of the limits file that bears the
-# run's name, and that corner must have the run's process, supply and temperature.
+# The prediction is made for the corner of that name in the limits file or
+# the crossing list, and that corner must have the run's process, resistor
+# and capacitor corners, supply and temperature. A crossing differs from the
+# locked corner beside it only in res and cap.
 proc word::corner {corners environment} {
-    foreach key {SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_TEMP} {
+    foreach key {SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_RES SIGNOFF_CAP SIGNOFF_VDD SIGNOFF_TEMP} {
         if {![dict exists $environment $key] || [dict get $environment $key] eq ""} {
             error "word_check: $key is not set"
         }
     }
     set name [dict get $environment SIGNOFF_CORNER]
     if {[catch {figures::corner_named $corners $name} corner]} {
-        error "word_check: the limits file has no corner $name"
+        error "word_check: corner $name is neither in the limits file nor in the crossing list"
     }
-    if {[dict get $corner process] ne [dict get $environment SIGNOFF_PROCESS]} {
-        error "word_check: corner $name is process [dict get $corner process] in the limits file but [dict get $environment SIGNOFF_PROCESS] in the run"
+    foreach {field key} {process SIGNOFF_PROCESS res SIGNOFF_RES cap SIGNOFF_CAP} {
+        set listed [dict get $corner $field]
+        # signoff names the passives of a corner without res and cap typ
+        if {$listed eq ""} {
+            set listed typ
+        }
+        if {$listed ne [dict get $environment $key]} {
+            error "word_check: corner $name has $field $listed in its list but [dict get $environment $key] in the run"
+        }
     }
     foreach {field key} {vdd SIGNOFF_VDD temp SIGNOFF_TEMP} {
         set run [dict get $environment $key]
         if {![string is double -strict $run] || abs($run - [dict get $corner $field]) > 1e-6} {
-            error "word_check: corner $name has $field [dict get $corner $field] in the limits file but '$run' in the run"
+            error "word_check: corner $name has $field [dict get $corner $field] in its list but '$run' in the run"
         }
     }
     return $corner
@@ -97,7 +106,8 @@ proc word::main {} {
         error "word_check: SIGNOFF_DIR is not set"
     }
     set simulated [read_figures [file join $env(SIGNOFF_DIR) run.log] $deck_figures]
-    set corners [sizing::read_corners [file join $root signoff fm_tcam16x16.limits.toml]]
+    set corners [figures::all_corners [file join $root signoff fm_tcam16x16.limits.toml] \
+        [file join $root signoff fm_crossings.toml]]
     set corner [corner $corners [array get env SIGNOFF_*]]
     set table [sizing::read_table [file join $root doc figures devices.tsv]]
     set design [sizing::read_design [file join $root lib framematch sense_sizes.tcl]]

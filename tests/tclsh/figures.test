@@ -113,6 +113,67 @@ test corners-8 {a file without corners fails} -body {
     figures::read_corners [file join $cases figures_no_corner.toml]
 } -returnCodes error -match glob -result {figures: */figures_no_corner.toml holds no \[\[corner\]\] entry}
 
+# CROSSING LIST
+set crossings [file join $root signoff fm_crossings.toml]
+set limits [file join $root signoff fm_tcam16x16.limits.toml]
+
+test crossings-1 {the committed list holds the eight crossings, each with the opposite res and cap} -body {
+    lmap corner [figures::read_crossings $crossings] {
+        dict with corner {}
+        list $name $process $vdd $temp $res $cap
+    }
+} -result {{ss_lowrc_1v62_m40c ss 1.62 -40 low low} {ss_lowrc_1v62_125c ss 1.62 125 low low} {ss_lowrc_1v98_m40c ss 1.98 -40 low low} {ss_lowrc_1v98_125c ss 1.98 125 low low} {ff_highrc_1v62_m40c ff 1.62 -40 high high} {ff_highrc_1v62_125c ff 1.62 125 high high} {ff_highrc_1v98_m40c ff 1.98 -40 high high} {ff_highrc_1v98_125c ff 1.98 125 high high}}
+
+test crossings-2 {a missing list fails} -body {
+    figures::read_crossings [file join $cases crossings_none.toml]
+} -returnCodes error -match glob -result {figures: cannot read the crossing list */crossings_none.toml}
+
+test crossings-3 {a garbled line fails with its number} -body {
+    figures::read_crossings [file join $cases crossings_garbled.toml]
+} -returnCodes error -match glob -result {figures: */crossings_garbled.toml:6: cannot parse 'vdd 1.62'}
+
+test crossings-4 {a process without crossings fails} -body {
+    figures::read_crossings [file join $cases crossings_tt.toml]
+} -returnCodes error -match glob -result {figures: */crossings_tt.toml: corner tt_lowrc_1v62_m40c has process tt, but a crossing is ss or ff}
+
+test crossings-5 {ss with the resistor corner of the whole form fails} -body {
+    figures::read_crossings [file join $cases crossings_ss_high.toml]
+} -returnCodes error -match glob -result {figures: */crossings_ss_high.toml: corner ss_lowrc_1v62_m40c has res 'high', but a crossing of ss has res 'low'}
+
+test crossings-6 {ff with the capacitor corner of the whole form fails} -body {
+    figures::read_crossings [file join $cases crossings_ff_cap.toml]
+} -returnCodes error -match glob -result {figures: */crossings_ff_cap.toml: corner ff_highrc_1v98_125c has cap 'low', but a crossing of ff has cap 'high'}
+
+test crossings-7 {a crossing at the nominal supply fails} -body {
+    figures::read_crossings [file join $cases crossings_supply.toml]
+} -returnCodes error -match glob -result {figures: */crossings_supply.toml: corner ss_lowrc_1v8_m40c is at 1.8 V and -40 C, not at the ends of 1.62 to 1.98 V and -40 to 125 C}
+
+test crossings-8 {a crossing under a locked corner's name fails} -body {
+    figures::read_crossings [file join $cases crossings_misnamed.toml]
+} -returnCodes error -match glob -result {figures: */crossings_misnamed.toml: corner ss_1v62_m40c should be named ss_lowrc_1v62_m40c}
+
+test crossings-9 {a crossing given twice fails} -body {
+    figures::read_crossings [file join $cases crossings_twice.toml]
+} -returnCodes error -match glob -result {figures: */crossings_twice.toml: corner ss_lowrc_1v62_m40c is given twice}
+
+test crossings-10 {seven crossings fail} -body {
+    figures::read_crossings [file join $cases crossings_seven.toml]
+} -returnCodes error -match glob -result {figures: */crossings_seven.toml holds 7 crossings, not 8}
+
+test crossings-11 {the locked corners come first, then the crossings} -body {
+    set corners [figures::all_corners $limits $crossings]
+    list [llength $corners] [dict get [lindex $corners 20] name] [dict get [lindex $corners 21] name] \
+        [dict get [lindex $corners end] name]
+} -result {29 fs_1v98_125c ss_lowrc_1v62_m40c ff_highrc_1v98_125c}
+
+test crossings-12 {a crossing that the limits file holds too fails} -body {
+    figures::all_corners [file join $cases limits_with_crossing.toml] $crossings
+} -returnCodes error -match glob -result {figures: corner ss_lowrc_1v62_m40c is both in */limits_with_crossing.toml and in */fm_crossings.toml}
+
+test crossings-13 {a missing list stops the whole corner set} -body {
+    figures::all_corners $limits [file join $cases crossings_none.toml]
+} -returnCodes error -match glob -result {figures: cannot read the crossing list */crossings_none.toml}
+
 # TEMPLATES
 test expand-1 {blocks repeat per item and tokens are replaced} -body {
     figures::expand "* title\nv1 a 0 %VDD%\n*%each volt\nm%ID% at=%V%\n*%end\n.end" \
@@ -180,5 +241,16 @@ test mismatch-3 {leg and trip sigmas from three samples} -body {
     list [format %.4f [dict get $found sigma_ileg_pct]] [format %.2f [dict get $found sigma_trip_mv@0.84_2]] \
         [dict get $found mismatch_samples]
 } -result {1.4142 10.00 3}
+
+# The trips 0.76, 0.58 and 0.75 give deviations that differ in the last
+# digit when summed in the two orders.
+test mismatch-4 {samples that ended in another order give the same figures} -body {
+    set samples [dict create \
+        1 {ileg_a_ua 1.01 ileg_b_ua 0.99 trip_v@0.84_2 0.76} \
+        2 {ileg_a_ua 1.00 ileg_b_ua 1.00 trip_v@0.84_2 0.58} \
+        3 {ileg_a_ua 0.99 ileg_b_ua 1.01 trip_v@0.84_2 0.75}]
+    set reversed [dict create 3 [dict get $samples 3] 2 [dict get $samples 2] 1 [dict get $samples 1]]
+    expr {[figures::mismatch_figures $samples] eq [figures::mismatch_figures $reversed]}
+} -result 1
 
 cleanupTests

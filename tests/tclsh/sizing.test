@@ -173,6 +173,41 @@ test command-2 {size_ml.tcl fails on a garbled table and writes nothing} -body {
     list $status [file exists $sizes]
 } -result {1 0}
 
+test command-3 {size_ml.tcl prints the crossings and keeps them out of the generated files} -body {
+    set folder [makeDirectory size_ml_run]
+    set output [exec tclsh [file join $root tools size_ml.tcl] -sizes [file join $folder s.tcl] \
+        -tables [file join $folder t.rst] -v1mm [file join $folder v.toml]]
+    set written ""
+    foreach name {s.tcl t.rst v.toml} {
+        set channel [open [file join $folder $name]]
+        append written [read $channel]
+        close $channel
+    }
+    removeDirectory size_ml_run
+    list [regexp -all -line {^(ss_lowrc|ff_highrc)_1v(62|98)_(m40c|125c) } $output] [regexp {lowrc|highrc} $written]
+} -result {8 0}
+
+test command-4 {size_ml.tcl fails on a garbled crossing list and writes nothing} -body {
+    set sizes [file join [temporaryDirectory] crossing_sizes.tcl]
+    file delete $sizes
+    set status [catch {exec tclsh [file join $root tools size_ml.tcl] -crossings [file join $cases crossings_ss_high.toml] \
+        -sizes $sizes -tables [file join [temporaryDirectory] t.rst] -v1mm [file join [temporaryDirectory] v.toml]} output]
+    list $status [file exists $sizes] [string match "*crossing of ss has res 'low'*" $output]
+} -result {1 0 1}
+
+# LEVERS
+test flat-1 {the flat reference takes the least leg current of the given corners only} -body {
+    set flat [sizing::flat_bias $three [lrange $corners 0 0]]
+    lsort -unique [lmap corner {tt_nom ss_1v62_m40c sf_1v62_125c} {
+        expr {[dict get $flat $corner ileg_ua] == [dict get $three tt_nom ileg_ua]}
+    }]
+} -result 1
+
+test flat-2 {the flat reference over every corner takes the least of all} -body {
+    set least [tcl::mathfunc::min {*}[lmap corner $corners { dict get $three [dict get $corner name] ileg_ua }]]
+    expr {[dict get [sizing::flat_bias $three $corners] tt_nom ileg_ua] == $least}
+} -result 1
+
 # DESIGN AND CORNER LOOKUP
 test corner-named-1 {a corner found by name} -body {
     dict get [figures::corner_named $corners sf_1v62_125c] vdd

@@ -22,7 +22,9 @@ proc run_check {log environment} {
     list $status $output
 }
 
-set tt_nom {SIGNOFF_CORNER tt_nom SIGNOFF_PROCESS tt SIGNOFF_VDD 1.8 SIGNOFF_TEMP 27}
+set tt_nom {SIGNOFF_CORNER tt_nom SIGNOFF_PROCESS tt SIGNOFF_RES typ SIGNOFF_CAP typ SIGNOFF_VDD 1.8 SIGNOFF_TEMP 27}
+set crossing {SIGNOFF_CORNER ss_lowrc_1v62_m40c SIGNOFF_PROCESS ss SIGNOFF_RES low SIGNOFF_CAP low SIGNOFF_VDD 1.62
+    SIGNOFF_TEMP -40}
 
 # The tolerances of the agreement rows, read from the rows themselves.
 proc tolerance {figure} {
@@ -88,23 +90,41 @@ test figures-5 {a figure printed twice} -body {
 } -returnCodes error -match glob -result {word_check: *word_run_twice.txt gives trip_mv twice}
 
 # CORNER
-set corners [sizing::read_corners [file join $root signoff fm_tcam16x16.limits.toml]]
+set corners [figures::all_corners [file join $root signoff fm_tcam16x16.limits.toml] \
+    [file join $root signoff fm_crossings.toml]]
 
 test corner-1 {the run's corner is found with its supply} -body {
     dict get [word::corner $corners $tt_nom] vdd
 } -result 1.8
 
-test corner-2 {a corner that the limits file lacks} -body {
+test corner-2 {a corner in neither list} -body {
     word::corner $corners [dict replace $tt_nom SIGNOFF_CORNER nokit_nom]
-} -returnCodes error -result {word_check: the limits file has no corner nokit_nom}
+} -returnCodes error -result {word_check: corner nokit_nom is neither in the limits file nor in the crossing list}
 
 test corner-3 {a run whose supply differs from the corner of that name} -body {
     word::corner $corners [dict replace $tt_nom SIGNOFF_VDD 1.62]
-} -returnCodes error -result {word_check: corner tt_nom has vdd 1.8 in the limits file but '1.62' in the run}
+} -returnCodes error -result {word_check: corner tt_nom has vdd 1.8 in its list but '1.62' in the run}
 
 test corner-4 {a run without its corner} -body {
     word::corner $corners [dict remove $tt_nom SIGNOFF_CORNER]
 } -returnCodes error -result {word_check: SIGNOFF_CORNER is not set}
+
+test corner-5 {a crossing is found with its resistor and capacitor corners} -body {
+    set corner [word::corner $corners $crossing]
+    list [dict get $corner process] [dict get $corner res] [dict get $corner cap] [dict get $corner temp]
+} -result {ss low low -40}
+
+test corner-6 {a crossing run with the res of the locked corner beside it} -body {
+    word::corner $corners [dict replace $crossing SIGNOFF_RES high]
+} -returnCodes error -result {word_check: corner ss_lowrc_1v62_m40c has res low in its list but high in the run}
+
+test corner-7 {a locked corner run with a capacitor corner that it lacks} -body {
+    word::corner $corners [dict replace $tt_nom SIGNOFF_CAP low]
+} -returnCodes error -result {word_check: corner tt_nom has cap typ in its list but low in the run}
+
+test corner-8 {a run without its resistor corner} -body {
+    word::corner $corners [dict remove $crossing SIGNOFF_RES]
+} -returnCodes error -result {word_check: SIGNOFF_RES is not set}
 
 # RATIOS WORKED BY HAND
 # 0.6 / 0.8 = 0.75, 700 / 640 = 1.09375, max(180, 240) / 200 = 1.2
@@ -164,7 +184,20 @@ test post-2 {a garbled log exits 1 and says why} -body {
 
 test post-3 {an unknown corner exits 1} -body {
     run_check [file join $cases word_run.txt] [dict replace $tt_nom SIGNOFF_CORNER nokit_nom]
-} -match glob -result {1 {*the limits file has no corner nokit_nom*}}
+} -match glob -result {1 {*corner nokit_nom is neither in the limits file nor in the crossing list*}}
+
+test post-5 {a good log at a crossing prints the three ratios and exits 0} -body {
+    lassign [run_check [file join $cases word_run.txt] $crossing] status output
+    list $status [regexp -all -line {^(tml|trip|v1mm)_ratio = [0-9.]+$} $output]
+} -result {0 3}
+
+# ss_lowrc_1v62_m40c and ss_1v62_m40c differ only in their resistor and capacitor figures.
+test post-6 {a crossing is predicted from its own figures} -body {
+    lassign [run_check [file join $cases word_run.txt] $crossing] status low
+    lassign [run_check [file join $cases word_run.txt] [dict replace $crossing SIGNOFF_CORNER ss_1v62_m40c \
+        SIGNOFF_RES high SIGNOFF_CAP high]] status high
+    expr {[printed $low t_ml_pred_ns] < [printed $high t_ml_pred_ns]}
+} -result 1
 
 test post-4 {no run folder exits 1} -body {
     set status [catch {exec env -u SIGNOFF_DIR tclsh [file join $root tools word_check.tcl] 2>@1} output]

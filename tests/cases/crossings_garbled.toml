@@ -1,0 +1,9 @@
+# A crossing with a line that is no key = value pair.
+
+[[corner]]
+name = "ss_lowrc_1v62_m40c"
+process = "ss"
+vdd 1.62
+temp = -40
+res = "low"
+cap = "low"

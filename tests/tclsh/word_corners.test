@@ -1,0 +1,111 @@
+package require tcltest 2
+namespace import -force ::tcltest::*
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root tools figures.tcl]
+set sweep [file join $root signoff fm_word_corners.toml]
+set limits [file join $root signoff fm_tcam16x16.limits.toml]
+set crossings [file join $root signoff fm_crossings.toml]
+set cells [file join $root signoff fm_cells.toml]
+
+# Every table of a configuration as {header fields}, with the top-level
+# keys under the header "top". Quotes are kept off strings.
+proc tables {path} {
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set tables {}
+    set header top
+    set fields {}
+    foreach line $lines {
+        set text [string trim $line]
+        if {$text eq "" || [string index $text 0] eq "#"} continue
+        if {[regexp {^\[\[?([A-Za-z0-9_.]+)\]\]?$} $text -> name]} {
+            lappend tables [list $header $fields]
+            set header $name
+            set fields {}
+            continue
+        }
+        if {![regexp {^([A-Za-z0-9_]+)\s*=\s*(.+)$} $text -> key value]} {
+            error "$path: cannot parse '$text'"
+        }
+        regexp {^"(.*)"$} $value -> value
+        dict set fields $key $value
+    }
+    lappend tables [list $header $fields]
+    return $tables
+}
+
+proc entries {path header} {
+    set found {}
+    foreach table [tables $path] {
+        if {[lindex $table 0] eq $header} {
+            lappend found [lindex $table 1]
+        }
+    }
+    return $found
+}
+
+proc named {path header name} {
+    foreach fields [entries $path $header] {
+        if {[dict exists $fields name] && [dict get $fields name] eq $name} {
+            return $fields
+        }
+    }
+    error "$path has no $header $name"
+}
+
+proc fields {corners} {
+    lmap corner $corners {
+        dict with corner {}
+        list $name $process [expr {double($vdd)}] [expr {double($temp)}] $res $cap
+    }
+}
+
+# CORNERS
+test corners-1 {the sweep's own corners are the 21 of the locked limits, in order and field by field} -body {
+    set own [fields [figures::read_corners $sweep]]
+    set locked [fields [figures::read_corners $limits]]
+    list [llength $own] [expr {$own eq $locked}]
+} -result {21 1}
+
+test corners-2 {the sweep takes its crossings from the corner list and from nowhere else} -body {
+    dict get [lindex [entries $sweep top] 0] include
+} -result {["signoff/fm_crossings.toml"]}
+
+test corners-3 {the sweep runs at 29 corners} -body {
+    set names [lmap corner [concat [figures::read_corners $sweep] [figures::read_crossings $crossings]] {
+        dict get $corner name
+    }]
+    list [llength $names] [llength [lsort -unique $names]]
+} -result {29 29}
+
+# BENCH AND ROWS
+test bench-1 {the word bench is that of fm_cells} -body {
+    set ours [named $sweep bench word]
+    set theirs [named $cells bench word]
+    lmap key {deck cell post} { expr {[dict get $ours $key] eq [dict get $theirs $key]} }
+} -result {1 1 1}
+
+test rows-1 {every binding row of the sweep is a row of fm_cells with the same figure and limits} -body {
+    set differing {}
+    set binding 0
+    foreach row [entries $sweep spec] {
+        if {[dict exists $row stretch] && [dict get $row stretch] eq "true"} continue
+        incr binding
+        set name [dict get $row name]
+        if {[catch {named $cells spec $name} theirs]} {
+            lappend differing $name
+            continue
+        }
+        foreach key {figure min max} {
+            if {[dict exists $row $key] != [dict exists $theirs $key]
+                    || ([dict exists $row $key] && [dict get $row $key] ne [dict get $theirs $key])} {
+                lappend differing $name:$key
+            }
+        }
+    }
+    list $binding $differing
+} -result {6 {}}
+
+cleanupTests
