@@ -82,16 +82,16 @@ test pattern-5 {the second extra output takes what the first leaves} -body {
     fm::mirror_pattern 1 3 {NA 1 VBP 1}
 } -result {VBP ref NA}
 
-# The extra lines sit 0.37 um apart between the output line (0.15 to 0.38)
-# and the reference line, so with two extras the reference line moves from
-# 0.52 up to 0.52 + 2 x 0.37 = 1.26, and the row rises by the same 0.74 um.
+# With extra outputs the lines sit 0.40 um apart from the output line (0.15
+# to 0.38) up, so with two extras the reference line moves from 0.52 up to
+# 0.15 + 3 x 0.40 = 1.35, and the row rises by the same 0.83 um.
 test mirror-8 {drain lines of a mirror with two extra outputs} -setup scratch -body {
     set mirror [fm::mirror -type p -ref 2 -out 2 -outputs {NA 2 NB 2} -w 0.84 -l 1.0]
     set pins [dict get $mirror pins]
     list [fmt [lrange [dict get $pins out] 2 2]] [fmt [lrange [dict get $pins NA] 2 2]] \
         [fmt [lrange [dict get $pins NB] 2 2]] [fmt [lrange [dict get $pins ref] 2 2]] \
         [fmt [lindex [dict get $mirror bbox] 3]] [dict get $mirror fingers]
-} -result {0.150 0.520 0.890 1.260 3.395 8}
+} -result {0.150 0.550 0.950 1.350 3.485 8}
 
 test mirror-9 {an output-only nfet mirror with an extra output} -setup scratch -body {
     set mirror [fm::mirror -type n -ref 0 -out 2 -outputs {BS 4} -w 0.84 -l 1.0]

@@ -110,15 +110,18 @@ namespace eval fm {
         }
 
         # HEIGHTS
+        # with extra outputs the lines are spread to leave room for a via1
+        # on any of them
         set line_out 0.265
+        set pitch [expr {[dict size $extra_pairs] ? 0.40 : 0.37}]
         set extra_lines [dict create]
-        set line [expr {$line_out + 0.37}]
+        set line [expr {$line_out + $pitch}]
         foreach net [dict keys $extra_pairs] {
             dict set extra_lines $net $line
-            set line [expr {$line + 0.37}]
+            set line [expr {$line + $pitch}]
         }
         set line_ref $line
-        set lines_top [expr {($ref > 0 ? $line_ref : $line - 0.37) + 0.115}]
+        set lines_top [expr {($ref > 0 ? $line_ref : $line - $pitch) + 0.115}]
         set yd0 [up [expr {$lines_top + 0.1}]]
         set yd1 [expr {$yd0 + $w}]
         set yc [expr {($yd0 + $yd1) / 2.0}]
