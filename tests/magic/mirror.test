@@ -98,6 +98,30 @@ test mirror-9 {an output-only nfet mirror with an extra output} -setup scratch -
     list [dict exists $mirror pins ref] [dict exists $mirror pins BS] [dict get $mirror pattern]
 } -result {0 1 {BS out BS}}
 
+test mirror-10 {120 fingers are drawn} -setup scratch -body {
+    dict get [fm::mirror -type n -ref 2 -out 4 -outputs {NA 80 NB 34} -w 0.42 -l 0.15] fingers
+} -result 120
+
+# metal1 in the gap between the source rail and the ring's right side
+proc tie_metal {tie} {
+    set mirror [fm::mirror -type n -ref 0 -out 2 -w 0.42 -l 0.15 -guard 1 -tie $tie]
+    lassign [dict get $mirror pins source] layer sx1 sy1 sx2 sy2
+    lassign [dict get $mirror ring right] layer rx1 ry1 rx2 ry2
+    box values [fm::internal [expr {$sx2 + 0.02}]] [fm::internal $sy1] [fm::internal [expr {$rx1 - 0.02}]] [fm::internal $sy2]
+    select area metal1
+    set found [llength [lindex [what -list] 0]]
+    select clear
+    return $found
+}
+
+test mirror-11 {a tied ring is joined to the source rail in metal1} -setup scratch -body {
+    tie_metal 1
+} -result 1
+
+test mirror-12 {an untied ring is not} -setup scratch -body {
+    tie_metal 0
+} -result 0
+
 # REFUSALS
 foreach {number option value message} {
     1 -ref 1 {ref = 1 must be a multiple of 2, because fingers share each drain in pairs}
@@ -113,7 +137,7 @@ foreach {number option value message} {
     11 -l 100.01 {l = 100.01 um is above the kit's maximum of 100 um}
     12 -l abc {l = 'abc' is not a number}
     13 -guard 2 {guard = '2' must be 0 or 1}
-    14 -ratio 4 {unknown option -ratio (known: origin, type, w, l, ref, out, outputs, dummies, guard)}
+    14 -ratio 4 {unknown option -ratio (known: origin, type, w, l, ref, out, outputs, dummies, guard, tie)}
     15 -outputs {NA} {outputs = 'NA' must be pairs of a net and a finger count}
     16 -outputs {NA 0} {outputs NA = 0 is outside 2 to 80}
     17 -outputs {NA 82} {outputs NA = 82 is outside 2 to 80}
@@ -121,6 +145,7 @@ foreach {number option value message} {
     19 -outputs {NA 2 NA 2} {outputs names 'NA' twice or as a net of the row itself}
     20 -outputs {ref 2} {outputs names 'ref' twice or as a net of the row itself}
     21 -outputs {NA 80 NB 36} {122 fingers is more than 120}
+    22 -tie 2 {tie = '2' must be 0 or 1}
 } {
     test mirror-refuse-$number "mirror refuses $option $value" -setup scratch -body {
         fm::mirror $option $value

@@ -40,7 +40,7 @@ namespace eval fm {
         variable sense
         set caller fm::mirror
         set opt [options $caller [dict create origin {0 0} type p w $sense(src_w) l $sense(src_l) \
-            ref 2 out 4 outputs {} dummies 1 guard 0] $args]
+            ref 2 out 4 outputs {} dummies 1 guard 0 tie 1] $args]
         dict with opt {}
         if {$type ni {p n}} {
             error "$caller: type = '$type' must be p or n"
@@ -70,10 +70,12 @@ namespace eval fm {
         }
         check_count $caller dummies $dummies 1 4
         check_flag $caller guard $guard
+        check_flag $caller tie $tie
         check_point $caller origin $origin
 
         # the guard ring (n+ for a pfet mirror, p+ for an nfet one) goes
-        # around the plain mirror and is tied to its source rail
+        # around the plain mirror and is tied to its source rail, unless tie
+        # is 0 for a device whose source is not the ring's supply
         if {$guard} {
             set ring [expr {$type eq "p" ? "n" : "p"}]
             set margin [ring_margin $ring 0.29 [ring_space_min $ring 0.29 [expr {$ring eq "n"}]]]
@@ -86,8 +88,10 @@ namespace eval fm {
             lassign [dict get $inner pins source] layer sx1 sy1 sx2 sy2
             lassign [dict get $drawn pins left] layer lx1 ly1 lx2 ly2
             lassign [dict get $drawn pins right] layer rx1 ry1 rx2 ry2
-            rect m1 $lx1 $sy1 $sx1 $sy2
-            rect m1 $sx2 $sy1 $rx2 $sy2
+            if {$tie} {
+                rect m1 $lx1 $sy1 $sx1 $sy2
+                rect m1 $sx2 $sy1 $rx2 $sy2
+            }
             dict set inner bbox [dict get $drawn bbox]
             dict set inner ring [dict get $drawn pins]
             return $inner
