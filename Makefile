@@ -8,9 +8,9 @@ SIGNOFF_FULL_JOBS ?= 4
 LIB := $(wildcard lib/framematch/*.tcl lib/framematch/primitives/*.tcl lib/framematch/blocks/*.tcl)
 CELL_SCRIPTS := $(wildcard cells/*.tcl)
 
-.PHONY: all layout netlist sizing figures test unit sim signoff signoff-full clean
+.PHONY: all layout netlist sizing bias-schematic figures test unit sim signoff signoff-full clean
 
-all: layout netlist sizing
+all: layout netlist sizing bias-schematic
 
 # LAYOUT
 layout: build/mag/.stamp
@@ -22,6 +22,17 @@ build/mag/.stamp: $(LIB) $(CELL_SCRIPTS)
 
 # SCHEMATIC NETLISTS
 include xschem/netlist.mk
+
+# BIAS SCHEMATIC
+# xschem/fm_bias.sch is written from the finger rows that the layout draws;
+# make builds it into build/xschem, and signoff's rebuilt check compares the
+# two. tclsh tools/bias_schematic.tcl xschem/fm_bias.sch renews it.
+bias-schematic: build/xschem/fm_bias.sch
+
+build/xschem/fm_bias.sch: tools/bias_schematic.tcl lib/framematch/sizes.tcl lib/framematch/sense_sizes.tcl \
+    lib/framematch/blocks/bias.tcl
+	mkdir -p build/xschem
+	tclsh tools/bias_schematic.tcl $@
 
 # SIZING
 # make builds the generated files into build/sizing, and signoff's rebuilt

@@ -18,8 +18,9 @@ xdut 0 ml mlrst mlrst_b en_b vbp vdd_rail mlso
 + 0 sl1_4 0 0 sl2_4 0  0 sl1_5 0 0 sl2_5 0  0 sl1_6 0 0 sl2_6 0  0 sl1_7 0 0 sl2_7 0
 + 0 sl1_8 0 0 sl2_8 0  0 sl1_9 0 0 sl2_9 0  0 sl1_10 0 0 sl2_10 0  0 sl1_11 0 0 sl2_11 0
 + 0 sl1_12 0 0 sl2_12 0  0 sl1_13 0 0 sl2_13 0  0 sl1_14 0 0 sl2_14 0  0 sl1_15 0 0 sl2_15 0
-+ vddp vdd_rail 0 fm_word
++ vddp_word vdd_rail 0 fm_word
 cload mlso 0 25f
+vvddp_word vddp vddp_word 0
 
 * SUPPLIES
 * The always-on rail is not called vdd. On a subcircuit call of about 100 nodes or more,
@@ -28,11 +29,12 @@ cload mlso 0 25f
 vvdd vdd_rail 0 {vdd}
 vvddp vddp 0 {vdd}
 
-* BIAS REFERENCE
-* The same branch as the device figures' bias deck, so that I_ML is src_legs x ileg_ua at DC.
-xref1 vbp vbp vddp vdd_rail sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xref2 vbp vbp vddp vdd_rail sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xres vbp 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=21
+* BIAS AND THE REST OF THE ARRAY
+* VBP comes from fm_bias, awake from the start, and carries the legs and
+* enables of the other 15 words and the replica, which switch with this word.
+vpg_en pg_en 0 {vdd}
+xbias vbp pg_en vddp vdd_rail 0 fm_bias
+.include $ROOT/benches/array_load.spi
 
 * SEARCH CONTROL
 * MLRST and EN_B move together, and EN_B stays low for t_win in each search.
@@ -126,17 +128,22 @@ vsl2_15 sl2_15 0 pwl(0 {vdd} {t_key3} {vdd} {t_key3+edge} 0)
 .meas tran margin_mv param='trip_mv-max(v1mm_near_mv, v1mm_far_mv)'
 
 * SOURCE CURRENT AND VBP
-* I_ML is the rise of the VDDP current over its value before the first search, averaged
-* over the last ns of the bit-0 mismatch, and vds_src_mv is what MEN leaves to the source
-* legs then. VBP has no decoupling here, so EN_B falling kicks it down through the legs.
-.meas tran i_vddp_idle avg i(vvddp) from={t_s1-0.2n} to={t_s1}
-.meas tran i_vddp_near avg i(vvddp) from={t_s2+t_win-1n} to={t_s2+t_win}
-.meas tran i_ml_ua param='(i_vddp_idle-i_vddp_near)*1e6'
+* I_ML is the rise of the word's VDDP current over its value before the first search,
+* averaged over the last ns of the bit-0 mismatch, and vds_src_mv is what MEN leaves to
+* the source legs then. EN_B falling kicks VBP down through every leg of the array.
+.meas tran i_vddp_idle avg i(vvddp_word) from={t_s1-0.2n} to={t_s1}
+.meas tran i_vddp_near avg i(vvddp_word) from={t_s2+t_win-1n} to={t_s2+t_win}
+.meas tran i_ml_ua param='(i_vddp_near-i_vddp_idle)*1e6'
 .meas tran vbp_idle find v(vbp) at={t_s1}
 .meas tran vbp_low min v(vbp) from={t_s1} to={t_s1+t_win}
 .meas tran vbp_drop_mv param='(vbp_idle-vbp_low)*1e3'
 .meas tran src_near avg v(xdut.xsense.src) from={t_s2+t_win-1n} to={t_s2+t_win}
 .meas tran vds_src_mv param='(vdd-src_near)*1e3'
+
+* HEADROOM AT THE TRIP
+* What MEN leaves to the source legs when SN falls through 90% on the matched search.
+.meas tran src_trip find v(xdut.xsense.src) when v(xdut.xsense.sn)={0.9*vdd} fall=1
+.meas tran vds_trip_mv param='(vdd-src_trip)*1e3'
 
 * OUTPUTS
 .meas tran mlso_match max v(mlso) from={t_s1} to={t_s1+t_win+edge}

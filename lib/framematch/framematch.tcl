@@ -13,7 +13,7 @@ foreach part {storage_half compare_stack tap_strip guard_ring mirror} {
 }
 
 # BLOCK GENERATORS
-foreach part {sense cell} {
+foreach part {sense cell bias} {
     source [file join $fm::home blocks $part.tcl]
 }
 

@@ -98,6 +98,11 @@ test mirror-9 {an output-only nfet mirror with an extra output} -setup scratch -
     list [dict exists $mirror pins ref] [dict exists $mirror pins BS] [dict get $mirror pattern]
 } -result {0 1 {BS out BS}}
 
+test mirror-13 {a spread mirror has its reference line 0.40 um above the output line} -setup scratch -body {
+    set pins [dict get [fm::mirror -type p -ref 2 -out 4 -w 0.84 -l 1.0 -spread 1] pins]
+    fmt [expr {[lindex [dict get $pins ref] 2] - [lindex [dict get $pins out] 2]}]
+} -result 0.400
+
 test mirror-10 {120 fingers are drawn} -setup scratch -body {
     dict get [fm::mirror -type n -ref 2 -out 4 -outputs {NA 80 NB 34} -w 0.42 -l 0.15] fingers
 } -result 120
@@ -137,7 +142,7 @@ foreach {number option value message} {
     11 -l 100.01 {l = 100.01 um is above the kit's maximum of 100 um}
     12 -l abc {l = 'abc' is not a number}
     13 -guard 2 {guard = '2' must be 0 or 1}
-    14 -ratio 4 {unknown option -ratio (known: origin, type, w, l, ref, out, outputs, dummies, guard, tie)}
+    14 -ratio 4 {unknown option -ratio (known: origin, type, w, l, ref, out, outputs, dummies, guard, tie, spread)}
     15 -outputs {NA} {outputs = 'NA' must be pairs of a net and a finger count}
     16 -outputs {NA 0} {outputs NA = 0 is outside 2 to 80}
     17 -outputs {NA 82} {outputs NA = 82 is outside 2 to 80}
@@ -146,6 +151,7 @@ foreach {number option value message} {
     20 -outputs {ref 2} {outputs names 'ref' twice or as a net of the row itself}
     21 -outputs {NA 80 NB 36} {122 fingers is more than 120}
     22 -tie 2 {tie = '2' must be 0 or 1}
+    23 -spread -1 {spread = '-1' must be 0 or 1}
 } {
     test mirror-refuse-$number "mirror refuses $option $value" -setup scratch -body {
         fm::mirror $option $value

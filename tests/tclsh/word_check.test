@@ -29,7 +29,7 @@ set crossing {SIGNOFF_CORNER ss_lowrc_1v62_m40c SIGNOFF_PROCESS ss SIGNOFF_RES l
 # The tolerances of the agreement rows, read from the rows themselves.
 proc tolerance {figure} {
     global root
-    set channel [open [file join $root signoff fm_cells.toml]]
+    set channel [open [file join $root signoff fm_word_benches.toml]]
     set text [read $channel]
     close $channel
     set bounds {}
@@ -40,7 +40,7 @@ proc tolerance {figure} {
         }
     }
     if {[dict size $bounds] != 2} {
-        error "no min and max row for word.$figure in fm_cells.toml"
+        error "no min and max row for word.$figure in fm_word_benches.toml"
     }
     return $bounds
 }

@@ -69,9 +69,9 @@ test corners-1 {the sweep's own corners are the 21 of the locked limits, in orde
     list [llength $own] [expr {$own eq $locked}]
 } -result {21 1}
 
-test corners-2 {the sweep takes its crossings from the corner list and from nowhere else} -body {
+test corners-2 {the sweep takes its crossings from the corner list and its benches from the shared file} -body {
     dict get [lindex [entries $sweep top] 0] include
-} -result {["signoff/fm_crossings.toml"]}
+} -result {["signoff/fm_crossings.toml", "signoff/fm_word_benches.toml"]}
 
 test corners-3 {the sweep runs at 29 corners} -body {
     set names [lmap corner [concat [figures::read_corners $sweep] [figures::read_crossings $crossings]] {
@@ -81,31 +81,18 @@ test corners-3 {the sweep runs at 29 corners} -body {
 } -result {29 29}
 
 # BENCH AND ROWS
-test bench-1 {the word bench is that of fm_cells} -body {
-    set ours [named $sweep bench word]
-    set theirs [named $cells bench word]
-    lmap key {deck cell post} { expr {[dict get $ours $key] eq [dict get $theirs $key]} }
-} -result {1 1 1}
+set shared [file join $root signoff fm_word_benches.toml]
 
-test rows-1 {every binding row of the sweep is a row of fm_cells with the same figure and limits} -body {
-    set differing {}
-    set binding 0
-    foreach row [entries $sweep spec] {
-        if {[dict exists $row stretch] && [dict get $row stretch] eq "true"} continue
-        incr binding
-        set name [dict get $row name]
-        if {[catch {named $cells spec $name} theirs]} {
-            lappend differing $name
-            continue
-        }
-        foreach key {figure min max} {
-            if {[dict exists $row $key] != [dict exists $theirs $key]
-                    || ([dict exists $row $key] && [dict get $row $key] ne [dict get $theirs $key])} {
-                lappend differing $name:$key
-            }
-        }
-    }
-    list $binding $differing
-} -result {6 {}}
+test bench-1 {fm_cells takes the word and bias benches from the file that the sweep includes} -body {
+    dict get [lindex [entries $cells top] 0] include
+} -result {["signoff/fm_word_benches.toml"]}
+
+test bench-2 {the shared file holds the three benches and no corner of its own} -body {
+    list [lmap bench [entries $shared bench] { dict get $bench name }] [llength [entries $shared corner]]
+} -result {{word bias bias_dc} 0}
+
+test bench-3 {neither configuration has a bench of its own} -body {
+    list [llength [entries $cells bench]] [llength [entries $sweep bench]]
+} -result {1 0}
 
 cleanupTests

@@ -40,7 +40,7 @@ namespace eval fm {
         variable sense
         set caller fm::mirror
         set opt [options $caller [dict create origin {0 0} type p w $sense(src_w) l $sense(src_l) \
-            ref 2 out 4 outputs {} dummies 1 guard 0 tie 1] $args]
+            ref 2 out 4 outputs {} dummies 1 guard 0 tie 1 spread 0] $args]
         dict with opt {}
         if {$type ni {p n}} {
             error "$caller: type = '$type' must be p or n"
@@ -71,6 +71,7 @@ namespace eval fm {
         check_count $caller dummies $dummies 1 4
         check_flag $caller guard $guard
         check_flag $caller tie $tie
+        check_flag $caller spread $spread
         check_point $caller origin $origin
 
         # the guard ring (n+ for a pfet mirror, p+ for an nfet one) goes
@@ -81,7 +82,7 @@ namespace eval fm {
             set margin [ring_margin $ring 0.29 [ring_space_min $ring 0.29 [expr {$ring eq "n"}]]]
             lassign $origin x0 y0
             set inner [mirror -origin [list [expr {$x0 + $margin}] [expr {$y0 + $margin}]] -type $type \
-                -w $w -l $l -ref $ref -out $out -outputs $outputs -dummies $dummies -guard 0]
+                -w $w -l $l -ref $ref -out $out -outputs $outputs -dummies $dummies -guard 0 -spread $spread]
             place 0 0 0 0
             set box [dict get $inner bbox]
             set drawn [guard_ring -box $box -type $ring -well [expr {$ring eq "n"}]]
@@ -114,10 +115,10 @@ namespace eval fm {
         }
 
         # HEIGHTS
-        # with extra outputs the lines are spread to leave room for a via1
-        # on any of them
+        # with extra outputs, or when asked, the lines are spread to leave
+        # room for a via1 on any of them
         set line_out 0.265
-        set pitch [expr {[dict size $extra_pairs] ? 0.40 : 0.37}]
+        set pitch [expr {[dict size $extra_pairs] || $spread ? 0.40 : 0.37}]
         set extra_lines [dict create]
         set line [expr {$line_out + $pitch}]
         foreach net [dict keys $extra_pairs] {

@@ -1,0 +1,61 @@
+* frame-match bias operating point: fm_bias under the whole leg load, every matchline enabled
+
+.param supply={vdd}
+.options klu noopiter
+
+* DEVICE UNDER TEST
+vbias_vddp vddp vddp_bias 0
+vbias_vdd vdd_rail vdd_bias 0
+xdut vbp pg_en vddp_bias vdd_bias 0 fm_bias
+
+* SUPPLIES
+* VDDP is the always-on rail through a header that is on.
+vvdd vdd_rail 0 {supply}
+vpg_en pg_en 0 {supply}
+xheader vddp 0 vdd_rail vdd_rail sky130_fd_pr__pfet_01v8 w=5 l=0.15 mult=80 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* SEARCH CONTROL
+* MLRST low and EN_B low hold every source leg on its matchline.
+vmlrst mlrst 0 0
+vmlrst_b mlrst_b 0 {supply}
+ven_b en_b 0 0
+
+* WORD UNDER MEASUREMENT
+* A single mismatch holds its matchline near V_1mm, so the legs stay in saturation.
+vvddp_w1 vddp vddp_w1 0
+xw1 ml1 mlrst mlrst_b en_b vbp pg_en mlso1 vddp_w1 vdd_rail 0 fm_ml_sense
+cml1 ml1 0 47f
+xstack1a ml1 vdd_rail stack1 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstack1b stack1 vdd_rail 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* REST OF THE ARRAY
+.include $ROOT/benches/array_load.spi
+
+.control
+* AT THE CORNER'S SUPPLY
+op
+let i_ml = i(vvddp_w1) * 1e6
+let i_ref = (i(vbias_vddp) + i(vbias_vdd)) * 1e6
+let vbp_mv = v(vbp) * 1e3
+echo "i_ml_dc_ua = $&i_ml"
+echo "i_ref_ua = $&i_ref"
+echo "vbp_dc_mv = $&vbp_mv"
+
+* AT BOTH ENDS OF THE SUPPLY RANGE
+alterparam supply=1.62
+reset
+op
+let i_low = i(vvddp_w1) * 1e6
+* each op makes a new plot, so the first figure is carried in a variable
+set low = $&i_low
+alterparam supply=1.98
+reset
+op
+let i_high = i(vvddp_w1) * 1e6
+let ratio = i_high / $low
+echo "i_ml_1v62_ua = $low"
+echo "i_ml_1v98_ua = $&i_high"
+echo "supply_ratio = $&ratio"
+.endc
+
+.end

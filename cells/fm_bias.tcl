@@ -1,0 +1,9 @@
+# The VBP reference with its start-up, sleep clamp and wake boost.
+
+fm::new_cell fm_bias
+set bias [fm::bias]
+fm::place 0 0 0 0
+foreach name {VBP PG_EN VDDP VDD VSS} {
+    fm::port_label $name {*}[dict get $bias pins $name]
+}
+fm::save_cell fm_bias $fm::out

@@ -1,0 +1,219 @@
+# Self-biased reference for the source legs. Every device is a finger row
+# drawn by fm::mirror in its own guard ring, stacked in one column. Each pin
+# is lifted to metal2 just inside its row and carried right to a metal3 bus
+# of its net, so no row needs wiring of its own beyond its diode strap.
+
+namespace eval fm {
+    # one entry per finger row: name, type, finger w and l, reference and
+    # output fingers, extra outputs, and the nets of source, gate, reference,
+    # output and extras; a reference is always diode-connected
+    proc bias_rows {boost} {
+        variable bias
+        variable sense
+        set leg_w $sense(src_w)
+        set leg_l $sense(src_l)
+        set n_w $bias(logic_n_w)
+        set p_w $bias(logic_p_w)
+        set logic_l $bias(logic_l)
+
+        # CORE, OUTPUT AND BOOST
+        set rows {}
+        lappend rows [list core_p p $leg_w $leg_l $bias(core_diode) $bias(core_nr) [list NA $bias(core_na)] \
+            VDDP VBC VBC NR]
+        lappend rows [list output_p p $leg_w $leg_l $bias(out_diode) [expr {$bias(out_diode) * $boost}] {} \
+            VDDP VBP VBP BD]
+        lappend rows [list sink_n n $bias(sink_w) $bias(sink_l) 0 $bias(sink_na) \
+            [list VBP $bias(sink_vbp) BS [expr {$bias(sink_vbp) * $boost}]] VSS NR {} NA]
+        lappend rows [list core_mn2 n $bias(mn2_w) $bias(mn2_l) 0 $bias(mn2_fingers) {} VSS NA {} VBC]
+        lappend rows [list switch_d n $bias(switch_w) $bias(switch_l) 0 $bias(switch_fingers) {} BD BOOST {} VBP]
+        lappend rows [list switch_s n $bias(switch_w) $bias(switch_l) 0 $bias(switch_fingers) {} BS BOOST {} VBP]
+        lappend rows [list clamp n $bias(clamp_w) $bias(clamp_l) 0 $bias(clamp_fingers) {} VSS CLAMP {} VBP]
+        lappend rows [list cap_vbp p $bias(cap_w) $bias(cap_l) 0 $bias(cap_fingers) {} VSS VBP {} VSS]
+
+        # START-UP
+        lappend rows [list start_ms1 n $bias(start_w) $bias(start_l) 0 $bias(start_fingers) {} VSS X {} VBC]
+        lappend rows [list start_ms2 n $bias(start_w) $bias(start_l) 0 $bias(start_fingers) {} VSS NR {} X]
+        lappend rows [list start_ms3 p $bias(weak_w) $bias(weak_l) 0 2 {} VDDP VSS {} X]
+
+        # WAKE TIMING
+        foreach {name in out} {inv1 PG_EN PG_EN_B inv2 M1 D1 inv3 D1 D1_B inv4 M2 D2} {
+            lappend rows [list ${name}_n n $n_w $logic_l 0 2 {} VSS $in {} $out]
+            lappend rows [list ${name}_p p $p_w $logic_l 0 2 {} VDD $in {} $out]
+        }
+        lappend rows [list delay1_c n $bias(delay_cap_w) $bias(delay_cap_l) 0 2 {} VSS M1 {} VSS]
+        lappend rows [list delay2_c n $bias(delay_cap_w) $bias(delay_cap_l) 0 2 {} VSS M2 {} VSS]
+        lappend rows [list nand_n1 n $n_w $logic_l 0 2 {} VSS D1 {} NC]
+        lappend rows [list nand_n2 n $n_w $logic_l 0 2 {} NC PG_EN {} CLAMP]
+        lappend rows [list nand_p1 p $p_w $logic_l 0 2 {} VDD PG_EN {} CLAMP]
+        lappend rows [list nand_p2 p $p_w $logic_l 0 2 {} VDD D1 {} CLAMP]
+        lappend rows [list nor_n1 n $n_w $logic_l 0 2 {} VSS D1_B {} BOOST]
+        lappend rows [list nor_n2 n $n_w $logic_l 0 2 {} VSS D2 {} BOOST]
+        lappend rows [list nor_p1 p $p_w $logic_l 0 2 {} VDD D2 {} NB]
+        lappend rows [list nor_p2 p $p_w $logic_l 0 2 {} NB D1_B {} BOOST]
+        return $rows
+    }
+
+    # series resistor chains: name, first net, last net, segments, segment length
+    proc bias_resistors {} {
+        variable bias
+        list [list res NR VSS $bias(res_segments) $bias(res_segment_l)] \
+            [list rc1 PG_EN_B M1 $bias(rc1_segments) $bias(rc1_segment_l)] \
+            [list rc2 D1_B M2 $bias(rc2_segments) $bias(rc2_segment_l)]
+    }
+
+    # the net that a row's guard ring is tied to: its source where that is
+    # the ring's own supply, else VSS under an nfet and VDD around a pfet
+    proc bias_ring_net {type source} {
+        if {$type eq "n"} {
+            return VSS
+        }
+        expr {$source in {VDDP VDD VSS} ? $source : "VDD"}
+    }
+
+    # via1 whose metal2 pad runs along a horizontal metal2 stub
+    proc via1_along {x y} {
+        rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        cut via1 $x $y 0.26
+        rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    }
+
+    proc via2_along {x y} {
+        rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+        cut via2 $x $y 0.28
+        rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    }
+
+    proc pin_centre {pin} {
+        lassign $pin layer x1 y1 x2 y2
+        list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
+    }
+
+    # one xhigh_po segment along x from x0, its body body_l long; returns the
+    # two terminal points to lift: the left one 0.6 um above the body, so
+    # that the two stubs pass each other
+    proc resistor_segment {x0 y0 body_l} {
+        set contact 2.16
+        set w 0.35
+        set yc [expr {$y0 + $w / 2.0}]
+        set x1 [expr {$x0 + $contact}]
+        set x2 [expr {$x1 + $body_l}]
+        set x3 [expr {$x2 + $contact}]
+        rect xpolycontact $x0 $y0 $x1 [expr {$y0 + $w}]
+        rect xpolyres $x1 $y0 $x2 [expr {$y0 + $w}]
+        rect xpolycontact $x2 $y0 $x3 [expr {$y0 + $w}]
+        foreach {a b} [list $x0 $x1 $x2 $x3] {
+            rect mcon [expr {$a + 0.085}] [expr {$y0 + 0.08}] [expr {$b - 0.09}] [expr {$y0 + 0.27}]
+            rect m1 [expr {$a + 0.025}] [expr {$yc - 0.125}] [expr {$b - 0.03}] [expr {$yc + 0.125}]
+        }
+        set left [expr {$x0 + $contact / 2.0}]
+        set right [expr {$x2 + $contact / 2.0}]
+        set lift [expr {$yc + 0.6}]
+        rect m1 [expr {$left - 0.125}] $yc [expr {$left + 0.125}] [expr {$lift + 0.13}]
+        return [list [list $left $lift] [list $right $yc] [list $x0 $y0 $x3 [expr {$lift + 0.13}]]]
+    }
+
+    proc bias {args} {
+        variable bias
+        set caller fm::bias
+        set opt [options $caller [dict create origin {0 0} boost $bias(boost) gap 1.5 pitch 0.8] $args]
+        dict with opt {}
+        check_point $caller origin $origin
+        check_count $caller boost $boost 1 40
+        check_number $caller gap $gap
+        if {$gap < 1.3 - 1e-9} {
+            error "$caller: gap = $gap um leaves less than the kit's 1.27 um between n-wells"
+        }
+        check_number $caller pitch $pitch
+        if {$pitch < 0.63 - 1e-9} {
+            error "$caller: pitch = $pitch um is below the 0.63 um that two metal3 buses need"
+        }
+        lassign $origin x0 y0
+
+        # FINGER ROWS
+        set stubs {}
+        set y $y0
+        set right $x0
+        foreach row [bias_rows $boost] {
+            lassign $row name type w l ref out outputs source gate ref_net out_net
+            set extra {}
+            set extra_nets {}
+            foreach {net count} $outputs {
+                lappend extra $name.$net $count
+                dict set extra_nets $name.$net $net
+            }
+            set tie [expr {[bias_ring_net $type $source] eq $source}]
+            set drawn [mirror -origin [list $x0 $y] -type $type -w $w -l $l -ref $ref -out $out \
+                -outputs $extra -guard 1 -tie $tie -spread 1]
+            place 0 0 0 0
+            set pins [dict get $drawn pins]
+
+            lassign [pin_centre [dict get $pins gate]] gx gy
+            lappend stubs [list $gate $gx $gy]
+            if {$ref > 0} {
+                if {$ref_net ne $gate} {
+                    error "$caller: row $name has a reference that is not its diode"
+                }
+                lassign [dict get $pins ref] layer rx1 ry1 rx2 ry2
+                rect m1 [expr {$gx - 0.115}] [expr {min($ry1, $gy)}] [expr {$gx + 0.115}] [expr {max($ry2, $gy)}]
+            }
+            foreach {pin net} [concat [list source $source out $out_net] [dict get $extra_nets]] {
+                lassign [dict get $pins $pin] layer px1 py1 px2 py2
+                lappend stubs [list $net [expr {$px2 - 0.3}] [expr {($py1 + $py2) / 2.0}]]
+            }
+            if {!$tie} {
+                lassign [pin_centre [dict get $drawn ring right]] rx
+                lassign [pin_centre [dict get $drawn ring bottom]] bx by
+                lappend stubs [list [bias_ring_net $type $source] $rx $by]
+            }
+            lassign [dict get $drawn bbox] bx1 by1 bx2 by2
+            set right [expr {max($right, $bx2)}]
+            set y [up [expr {$by2 + $gap}]]
+        }
+
+        # RESISTOR CHAINS
+        foreach chain [bias_resistors] {
+            lassign $chain name first last segments body_l
+            for {set k 1} {$k <= $segments} {incr k} {
+                set from [expr {$k == 1 ? $first : "[string toupper $name]_[expr {$k - 1}]"}]
+                set to [expr {$k == $segments ? $last : "[string toupper $name]_$k"}]
+                lassign [resistor_segment $x0 $y $body_l] lifted plain box
+                lappend stubs [list $from {*}$lifted] [list $to {*}$plain]
+                set right [expr {max($right, [lindex $box 2])}]
+                set y [up [expr {[lindex $box 3] + $gap}]]
+            }
+        }
+        set top [expr {$y - $gap}]
+
+        # BUSES
+        set nets [lsort -unique [lmap stub $stubs {lindex $stub 0}]]
+        set bus_x [dict create]
+        set x [up [expr {$right + 1.0}]]
+        foreach net $nets {
+            dict set bus_x $net $x
+            set x [expr {$x + $pitch}]
+        }
+        set width [up [expr {$x - $pitch + 0.5 - $x0}]]
+        set span [dict create]
+        foreach stub $stubs {
+            lassign $stub net sx sy
+            set bx [dict get $bus_x $net]
+            via1_along $sx $sy
+            rect m2 [expr {$sx - 0.16}] [expr {$sy - 0.07}] [expr {$bx + 0.185}] [expr {$sy + 0.07}]
+            via2_along $bx $sy
+            if {[dict exists $span $net]} {
+                lassign [dict get $span $net] low high
+                dict set span $net [list [expr {min($low, $sy)}] [expr {max($high, $sy)}]]
+            } else {
+                dict set span $net [list $sy $sy]
+            }
+        }
+        set pins [dict create]
+        dict for {net range} $span {
+            lassign $range low high
+            set bx [dict get $bus_x $net]
+            rect m3 [expr {$bx - 0.165}] [expr {$low - 0.165}] [expr {$bx + 0.165}] [expr {$high + 0.165}]
+            dict set pins $net [list m3 [expr {$bx - 0.165}] [expr {$low - 0.165}] [expr {$bx + 0.165}] [expr {$high + 0.165}]]
+        }
+        return [dict create bbox [list $x0 $y0 [expr {$x0 + $width}] $top] pins $pins]
+    }
+}

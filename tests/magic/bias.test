@@ -1,0 +1,62 @@
+package require tcltest 2
+namespace import -force ::tcltest::*
+package require framematch
+
+proc scratch {} {
+    fm::new_cell scratch
+}
+
+# ROWS
+# Every row must be drawable as a finger row in pairs, and a reference is
+# always the diode of its own gate.
+test rows-1 {every row has an even finger count and a diode reference} -body {
+    set bad {}
+    foreach row [fm::bias_rows $fm::bias(boost)] {
+        lassign $row name type w l ref out outputs source gate ref_net
+        foreach count [concat $ref $out [dict values $outputs]] {
+            if {$count % 2} { lappend bad $name }
+        }
+        if {$ref > 0 && $ref_net ne $gate} { lappend bad $name }
+    }
+    set bad
+} -result {}
+
+test rows-2 {the boost multiplies the output diode and the sink of VBP} -body {
+    set rows [fm::bias_rows 3]
+    list [lindex [lsearch -inline -index 0 $rows output_p] 5] \
+        [dict get [lindex [lsearch -inline -index 0 $rows sink_n] 6] BS]
+} -result [list [expr {3 * $fm::bias(out_diode)}] [expr {3 * $fm::bias(sink_vbp)}]]
+
+test rows-3 {rings of nfets not sourced from VSS and of the series pfet go to the supplies} -body {
+    list [fm::bias_ring_net n BD] [fm::bias_ring_net n VSS] [fm::bias_ring_net p NB] \
+        [fm::bias_ring_net p VDDP] [fm::bias_ring_net p VSS]
+} -result {VSS VSS VDD VDDP VSS}
+
+# PORTS
+test bias-1 {the block gives a metal3 bus for each port} -setup scratch -body {
+    set pins [dict get [fm::bias] pins]
+    lmap name {VBP PG_EN VDDP VDD VSS} { lindex [dict get $pins $name] 0 }
+} -result {m3 m3 m3 m3 m3}
+
+# REFUSALS
+foreach {number option value message} {
+    1 -boost 0 {boost = 0 is outside 1 to 40}
+    2 -boost 41 {boost = 41 is outside 1 to 40}
+    3 -boost x {boost = 'x' is not a whole number}
+    4 -gap 1.25 {gap = 1.25 um leaves less than the kit's 1.27 um between n-wells}
+    5 -gap abc {gap = 'abc' is not a number}
+    6 -pitch 0.62 {pitch = 0.62 um is below the 0.63 um that two metal3 buses need}
+    7 -pitch {} {pitch is missing}
+    8 -origin {0 0.001} {origin = '0 0.001' is off the 0.005 um grid}
+    9 -legs 20 {unknown option -legs (known: origin, boost, gap, pitch)}
+} {
+    test bias-refuse-$number "bias refuses $option '$value'" -setup scratch -body {
+        fm::bias $option $value
+    } -returnCodes error -result "fm::bias: $message"
+}
+
+test bias-refuse-10 {an option without a value} -setup scratch -body {
+    fm::bias -boost
+} -returnCodes error -result {fm::bias: option -boost has no value}
+
+cleanupTests
