@@ -80,8 +80,8 @@ proc schematic::write {path} {
     # FINGER ROWS
     set x 0
     foreach row [fm::bias_rows $fm::bias(boost)] {
-        lassign $row name type w l ref out outputs source gate ref_net out_net
-        set body [expr {$type eq "n" ? "VSS" : [fm::bias_ring_net $type $source]}]
+        lassign $row name type w l ref out outputs source gate ref_net out_net well
+        set body [fm::bias_ring_net $type $source $well]
         set y 0
         set groups [concat [expr {$ref > 0 ? [list $ref_net $ref] : {}}] [list $out_net $out] $outputs]
         set index 0

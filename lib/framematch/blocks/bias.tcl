@@ -5,8 +5,9 @@
 
 namespace eval fm {
     # one entry per finger row: name, type, finger w and l, reference and
-    # output fingers, extra outputs, and the nets of source, gate, reference,
-    # output and extras; a reference is always diode-connected
+    # output fingers, extra outputs, the nets of source, gate, reference and
+    # output, and for a pfet the net of its n-well where that is neither its
+    # source nor VDD; a reference is always diode-connected
     proc bias_rows {boost} {
         variable bias
         variable sense
@@ -62,10 +63,14 @@ namespace eval fm {
     }
 
     # the net that a row's guard ring is tied to: its source where that is
-    # the ring's own supply, else VSS under an nfet and VDD around a pfet
-    proc bias_ring_net {type source} {
+    # the ring's own supply, else VSS under an nfet and VDD around a pfet,
+    # unless the row names the n-well's net itself
+    proc bias_ring_net {type source {well ""}} {
         if {$type eq "n"} {
             return VSS
+        }
+        if {$well ne ""} {
+            return $well
         }
         expr {$source in {VDDP VDD VSS} ? $source : "VDD"}
     }
@@ -134,14 +139,15 @@ namespace eval fm {
         set y $y0
         set right $x0
         foreach row [bias_rows $boost] {
-            lassign $row name type w l ref out outputs source gate ref_net out_net
+            lassign $row name type w l ref out outputs source gate ref_net out_net well
             set extra {}
             set extra_nets {}
             foreach {net count} $outputs {
                 lappend extra $name.$net $count
                 dict set extra_nets $name.$net $net
             }
-            set tie [expr {[bias_ring_net $type $source] eq $source}]
+            set ring_net [bias_ring_net $type $source $well]
+            set tie [expr {$ring_net eq $source}]
             set drawn [mirror -origin [list $x0 $y] -type $type -w $w -l $l -ref $ref -out $out \
                 -outputs $extra -guard 1 -tie $tie -spread 1]
             place 0 0 0 0
@@ -163,7 +169,7 @@ namespace eval fm {
             if {!$tie} {
                 lassign [pin_centre [dict get $drawn ring right]] rx
                 lassign [pin_centre [dict get $drawn ring bottom]] bx by
-                lappend stubs [list [bias_ring_net $type $source] $rx $by]
+                lappend stubs [list $ring_net $rx $by]
             }
             lassign [dict get $drawn bbox] bx1 by1 bx2 by2
             set right [expr {max($right, $bx2)}]
