@@ -17,7 +17,7 @@ vvdd vdd_rail 0 {vdd}
 vpg_en pg_en 0 pwl(0 0 {t_on} 0 {t_on+edge} {vdd})
 vpg_en_b pg_en_b 0 pwl(0 {vdd} {t_on} {vdd} {t_on+edge} 0)
 xheader vddp pg_en_b vdd_rail vdd_rail sky130_fd_pr__pfet_01v8 w=5 l=0.15 mult=80 ad=1.45 as=1.45 pd=10.58 ps=10.58
-.ic v(vddp)=0 v(vbp)={vbp_start}
+.ic v(vddp)=0 v(vbp)={vbp_start*(vdd-0.1)}
 
 * SEARCH CONTROL
 * With searching = 0 MLRST stays high and EN_B stays high, so the wake is quiet.
@@ -47,7 +47,7 @@ cmlso2 mlso2 0 25f
 * QUIET WAKE, FROM VBP AT VSS AND FROM VBP NEAR VDDP
 * The level is VBP over the last 2 ns, and the settling time runs from VDDP
 * reaching 90% to the last time VBP stood more than 10 mV from that level.
-foreach start 0 1.0
+foreach start 0 1
   alterparam vbp_start=$start
   alterparam searching=0
   reset

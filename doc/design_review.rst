@@ -98,3 +98,35 @@ The cases of "Cases from a second review of the plan" were found by reading the 
      - partly built: the sense amplifier (fm_ml_sense) gates MKEEP from MLSO_INT, ahead of the isolation gate, and the sizing and the word bench place 25 fF on MLSO. The macro's benches (step 7) and DMLSO (step 5) are not built yet.
      - The stated maximum load on MLSO and DMLSO is 25 fF, and every bench places it on each output. MKEEP is driven from MLSO_INT, ahead of the isolation gate.
      - fm_tcam16x16_cases:mlso_load
+
+Review of the revised plan
+--------------------------
+
+The findings are those of "Design review of the revised plan", made after the extracted word showed a reference current that follows the supply. Each changed the plan, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - VBP carries the gates of 362 source legs (0.8 to 1.8 pF, mostly to their sources and n-well). Ramping VDDP from VBP = 0 left VBP at 1.44 to 1.47 V, with the legs off and a self-biased reference in its zero-current state, and pulling it back to its level took 298 to 312 ns on 4.2 uA. A plain clamp to VSS released at wake-up let VBP ride to 0.78 V and then left it 0.14 V short of its level after 60 ns.
+     - high
+     - fm_bias holds VBP at VSS through sleep with an always-on clamp, keeps the clamp on until a delay after PG_EN so that VDDP is up first, and then drives VBP for a fixed window with a boost copy of its output stage that has the same ratio. The bias bench wakes from a real sleep state under the whole leg load, from VBP at VSS and from VBP 0.1 V below VDD.
+     - Rows bias_settle_low, bias_settle_high and bias_wake_errors of the bias bench in fm_cells (step 4). spec:wakeup at ss_1v62_m40c and 1.98 V on the macro (step 10).
+   * - 11
+     - The kick that MLEN gives VBP doubles from one word to the array: 44 mV with one word's 20 legs and 83 mV with all 362 at tt, which raised the 1-bit-mismatch line from 279 to 351 mV. A model held to a lone word would put the clean array's v1mm_ratio near 1.26 at tt_nom and near 1.4 at the hot 1.98 V corners.
+     - high
+     - The bias bench and the word bench carry the whole leg load (benches/array_load.spi: the other 15 words' sense amplifiers and the replica's two, switching with MLEN into matchline loads), and the bias bench prints the current after the kick. The hand model is calibrated on that current in the next step.
+     - Figures bias.i_ml_ua and bias.vbp_kick_mv of the bias bench and the word bench under the array load (step 4). v1mm_ratio on the macro at the CI corners (step 8).
+   * - 12
+     - With a flat reference the replica's lead follows only C_ML and the trip, while ten plain inverters span 2.84 times over the corners. Sized at ff_1v98 such a chain overruns by about 1.4 times the lead at tt (about 1.3 fJ/bit). Sized at tt it stops matched lines below the trip at ff_1v98.
+     - medium
+     - The MLOFF delay is built from the same bias: a current-starved chain fed from VBP, or a capacitor charged by a VBP leg up to a copy of MSNS.
+     - Replica bench at the 21 corners and the crossings (step 6). Not built yet; the pending row fm_tcam16x16_cells:layout:fm_mloff_delay holds it.
+
+The review found no serious fault in the headroom change (a wider MEN or a moved enable) or in the crossing corners. We widened MEN from 0.42 to 1.26 um, which adds about 0.6 fF to C_ML, where moving the enable above the legs would put the drains of all 20 legs on the matchline. The legs' drain-source voltage at the trip is the word bench's figure vds_trip_mv, held by the row word_headroom.

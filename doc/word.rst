@@ -37,7 +37,7 @@ The isolation NAND2 and the output driver are on the always-on VDD, and everythi
      - pfet_01v8
      - ML EN_B SRC
      - men_w, men_l
-     - 0.42 / 0.15
+     - 1.26 / 0.15
    * - Msns
      - nfet_01v8
      - SN ML VSS
@@ -76,10 +76,53 @@ The isolation NAND2 and the output driver are on the always-on VDD, and everythi
 
 The source is one kit device with mult = src_legs, so LVS sees the 20 drawn fingers as one parallel device. The two dummies sit at the ends of the finger row with drain, gate and source on VDDP.
 
+MEN was 0.42 um wide in the first word, and at 1.62 V it, not the mirror, set I_ML. We widened it to 1.26 um. The choice came from plain ngspice runs of the schematic word with the old resistor reference at six corners, outside the repository, reading the legs' drain-source voltage and the kit model's vdsat at the trip:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vds at the trip, MEN 0.42 (mV)
+     - MEN 1.26 (mV)
+     - vdsat at MEN 1.26 (mV)
+     - I_ML at MEN 1.26 (uA)
+   * - tt_nom
+     - 168
+     - 404
+     - 321
+     - 46.7
+   * - ss_1v62_m40c
+     - 109
+     - 260
+     - 218
+     - 26.9
+   * - sf_1v62_m40c
+     - 91
+     - 241
+     - 217
+     - 27.6
+   * - sf_1v62_125c
+     - 139
+     - 332
+     - 351
+     - 41.8
+   * - fs_1v98_m40c
+     - 209
+     - 505
+     - 304
+     - 54.5
+   * - ff_1v98_125c
+     - 233
+     - 500
+     - 456
+     - 74.3
+
+At 0.42 um every corner left the legs below saturation. At 1.26 um only sf_1v62_125c did, where the resistor reference ran I_ML up to 41.8 uA, and the self-biased reference holds I_ML lower there. 1.68 um gained another 40 to 110 mV but lifted V_1mm by another 7 to 20 mV. The wider MEN adds about 0.6 fF to C_ML (0.84 um more drain at 0.48 fF/um) and 15 fF to EN_B over the 17 words, which raises the energy budget from 10.79 to 11.00 fJ/bit. Moving the enable above the legs would have put the drains of all 20 legs on ML.
+
 Layout
 ------
 
-lib/framematch/blocks/sense.tcl draws fm_ml_sense at the word's pitch (3.04 um), with the cell's rails and matchline height, so that it abuts the last cell of the word. From left to right it holds a tap strip, the source mirror (fm::mirror, 20 fingers of 0.84 / 1.0 with a tied-off dummy at each end, 28.8 um long), a second tap strip, and the logic. The logic uses the cell's nfet and pfet rows with devices in fingers of 0.42 um, drawn at a relaxed contact pitch of 0.36 um so that no poly contact crowds a diffusion contact. Gates shared by an nfet and a pfet are one poly line across both rows. Gate contacts and drain straps reach four metal1 tracks between the rails, and a VDDP rail runs under VDD over the mirror and the VDDP logic. MLRST, MLRST_B, EN_B, VBP, PG_EN and VDDP arrive on metal2 straps that run through every word of the column, and MLSO leaves on metal1 at the right edge. A third tap strip closes the amplifier, which is 47.3 x 3.04 um.
+lib/framematch/blocks/sense.tcl draws fm_ml_sense at the word's pitch (3.04 um), with the cell's rails and matchline height, so that it abuts the last cell of the word. From left to right it holds a tap strip, the source mirror (fm::mirror, 20 fingers of 0.84 / 1.0 with a tied-off dummy at each end, 28.8 um long), a second tap strip, and the logic. The logic uses the cell's nfet and pfet rows with devices in fingers of 0.42 um (MEN in men_w / 0.42 fingers, their SRC and ML contacts alternating leftwards from the ML contact that MEN shares with MRST), drawn at a relaxed contact pitch of 0.36 um so that no poly contact crowds a diffusion contact. Gates shared by an nfet and a pfet are one poly line across both rows. Gate contacts and drain straps reach four metal1 tracks between the rails, and a VDDP rail runs under VDD over the mirror and the VDDP logic. MLRST, MLRST_B, EN_B, VBP, PG_EN and VDDP arrive on metal2 straps that run through every word of the column, and MLSO leaves on metal1 at the right edge. A third tap strip closes the amplifier, which is 48.7 x 3.04 um with MEN at 1.26 um (47.3 um at 0.42 um).
 
 cells/fm_word.tcl places four groups of a tap strip and four cells, bit 15 first, and then the amplifier, whose first strip closes the last group. The word is 166.4 x 3.04 um.
 
@@ -109,7 +152,7 @@ xschem/fm_ml_sense.sch and xschem/fm_word.sch read every size from the array ``f
 Word bench
 ----------
 
-benches/word.sp instantiates fm_word as xdut with VDD = VDDP = vdd and PG_EN high. VBP comes from the reference branch of the device figures' bias deck (two diode-connected 0.84 / 1 um pfets from VDDP and a 21 um sky130_fd_pr__res_xhigh_po_0p35 to VSS), so that I_ML is src_legs x ileg_ua at DC. There is no decoupling on VBP. WL and every bit line are held low, the storage nodes are preset with .ic, and MLSO drives 25 fF.
+benches/word.sp instantiates fm_word as xdut with VDD = VDDP = vdd and PG_EN high. VBP comes from fm_bias (see the bias notes), awake from the start, and carries the whole leg load of the array: benches/array_load.spi adds the sense amplifiers of the other 15 words and the replica's two, each with its legs and MEN on VBP and a 47 fF matchline, every other one with a single mismatch, all switching with this word's MLRST and EN_B. The word's own VDDP current is read through a source of its own. The first word bench took VBP from the device figures' resistor branch with no decoupling and no other legs, which left out the doubled kick of the array (finding 11 of the review of the revised plan). WL and every bit line are held low, the storage nodes are preset with .ic, and MLSO drives 25 fF.
 
 .. list-table::
    :header-rows: 1
@@ -231,6 +274,8 @@ The deck prints these figures:
      - VBP before search 1 minus its lowest value in search 1
    * - vds_src_mv
      - VDDP minus SRC, mean of the last ns of search 2
+   * - vds_trip_mv
+     - VDDP minus SRC when SN falls through 90% of vdd in search 1, what MEN leaves to the legs at the trip
 
 Prediction check
 ----------------
@@ -246,7 +291,7 @@ The script exits 1 with a one-line reason when run.log is missing, when one of i
 Rows
 ----
 
-The rows are the project's own, in signoff/fm_cells.toml.
+The rows are the project's own, in signoff/fm_word_benches.toml, which both fm_cells and the corner sweep include.
 
 .. list-table::
    :header-rows: 1
@@ -272,6 +317,9 @@ The rows are the project's own, in signoff/fm_cells.toml.
    * - word_v1mm
      - v1mm_ratio
      - 0.75 to 1.25
+   * - word_headroom
+     - vds_trip_mv
+     - at least 300 mV
 
 The agreement tolerances are those of the second simulation in the sizing notes. A ratio outside them is a listed miss and the tolerance stays.
 
