@@ -1,9 +1,9 @@
 * frame-match bias bench: fm_bias waking from sleep under the whole leg load, then searching
 
 .param edge=50p
-.param t_on=1n t_first=4n t_cycle=5n t_rst=1.5n searches=8
+.param t_on=1n t_first=4n t_cycle=5n t_rst=1.5n searches=16
 .param t_end={t_first+searches*t_cycle}
-.param vbp_start=0 searching=0
+.param vbp_start=0 searching=0 awake=0
 .options klu
 
 * DEVICE UNDER TEST
@@ -14,9 +14,9 @@ xdut vbp pg_en vddp vdd_rail 0 fm_bias
 * parameter into "{vdd}" inside a large subcircuit call). VDDP comes up
 * through a pfet header of 400 um, a stand-in for the macro's own.
 vvdd vdd_rail 0 {vdd}
-vpg_en pg_en 0 pwl(0 0 {t_on} 0 {t_on+edge} {vdd})
-vpg_en_b pg_en_b 0 pwl(0 {vdd} {t_on} {vdd} {t_on+edge} 0)
-xheader vddp pg_en_b vdd_rail vdd_rail sky130_fd_pr__pfet_01v8 w=5 l=0.15 mult=80 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vpg_en pg_en 0 pwl(0 {vdd*awake} {t_on} {vdd*awake} {t_on+edge} {vdd})
+vpg_en_b pg_en_b 0 pwl(0 {vdd*(1-awake)} {t_on} {vdd*(1-awake)} {t_on+edge} 0)
+xheader vddp pg_en_b vdd_rail vdd_rail sky130_fd_pr__pfet_01v8 w=5 l=0.15 mult=80 m=80 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ic v(vddp)=0 v(vbp)={vbp_start*(vdd-0.1)}
 
 * SEARCH CONTROL
@@ -44,24 +44,35 @@ cmlso2 mlso2 0 25f
 .csparam t_first={t_first} t_cycle={t_cycle} t_rst={t_rst} searches={searches} t_end={t_end}
 
 .control
+* LEVEL
+* VBP's level is its operating point awake, with no search.
+alterparam awake=1
+reset
+op
+let level = v(vbp)
+let level_mv = level * 1e3
+echo "vbp_level_mv = $&level_mv"
+set level = $&level
+alterparam awake=0
+
 * QUIET WAKE, FROM VBP AT VSS AND FROM VBP NEAR VDDP
-* The level is VBP over the last 2 ns, and the settling time runs from VDDP
-* reaching 90% to the last time VBP stood more than 10 mV from that level.
+* The settling time runs from VDDP reaching 90% to the last time VBP stood
+* more than 10 mV from its level, or is 1000 ns when VBP ends the run outside.
 foreach start 0 1
   alterparam vbp_start=$start
   alterparam searching=0
   reset
   run
   let v90 = 0.9 * v(vdd_rail)[length(time)-1]
-  let t_tail = t_end - 2e-9
   meas tran t_vddp90 when v(vddp)=$&v90 rise=1
-  meas tran vbp_level avg v(vbp) from=$&t_tail to=$&t_end
-  let outside = (abs(v(vbp) - vbp_level) gt 0.01) * time
+  let outside = (abs(v(vbp) - $level) gt 0.01) * time
   let settle = (vecmax(outside) - t_vddp90) * 1e9
+  * still outside at the end of the run: printed as 1000 ns
+  if outside[length(time)-1] gt 0
+    let settle = 1000
+  end
   if $start = 0
     echo "t_settle_low_ns = $&settle"
-    let level0 = vbp_level * 1e3
-    echo "vbp_level_mv = $&level0"
   else
     echo "t_settle_high_ns = $&settle"
   end

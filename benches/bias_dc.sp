@@ -12,7 +12,7 @@ xdut vbp pg_en vddp_bias vdd_bias 0 fm_bias
 * VDDP is the always-on rail through a header that is on.
 vvdd vdd_rail 0 {supply}
 vpg_en pg_en 0 {supply}
-xheader vddp 0 vdd_rail vdd_rail sky130_fd_pr__pfet_01v8 w=5 l=0.15 mult=80 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xheader vddp 0 vdd_rail vdd_rail sky130_fd_pr__pfet_01v8 w=5 l=0.15 mult=80 m=80 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * SEARCH CONTROL
 * MLRST low and EN_B low hold every source leg on its matchline.

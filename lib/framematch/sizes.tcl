@@ -22,42 +22,40 @@ namespace eval fm {
 namespace eval fm {
     variable bias
     array set bias {
-        core_diode       2
-        core_nr          2
-        core_na          2
-        out_diode        2
-        boost            8
-        sink_w           2.0
-        sink_l           1.0
-        sink_na          2
-        sink_vbp         2
-        mn2_w            1.0
-        mn2_l            1.0
-        mn2_fingers      2
-        switch_w         1.0
+        diode            2
+        leg_nr           2
+        leg_na           2
+        boost            16
+        core_n_w         0.84
+        core_n_l         0.5
+        switch_w         2.0
         switch_l         0.15
-        switch_fingers   2
+        switch_fingers   4
+        gate_switch_w    0.42
         clamp_w          1.0
         clamp_l          0.15
-        clamp_fingers    4
-        start_w          0.42
-        start_l          1.0
-        start_fingers    2
-        weak_w           0.42
-        weak_l           20
+        clamp_fingers    2
+        pullup_diode_w   0.42
+        pullup_diode_l   1.0
+        pullup_w         0.42
+        pullup_l         20
+        release_w        0.84
+        release_l        0.15
+        kick_w           0.42
+        kick_l           1.0
         cap_w            5.0
         cap_l            5.0
-        cap_fingers      8
-        delay_cap_w      2.0
-        delay_cap_l      2.0
+        cap_fingers      4
+        small_cap_w      2.0
+        small_cap_l      2.0
         logic_n_w        0.42
         logic_p_w        0.84
         logic_l          0.15
-        res_segment_l    18.0
-        res_segments     3
-        rc1_segment_l    20.0
+        res_segment_l    19.0
+        res_segments     2
+        rc1_segment_l    3.0
         rc1_segments     1
-        rc2_segment_l    18.75
-        rc2_segments     4
+        rc2_segment_l    8.0
+        rc2_segments     2
     }
 }

@@ -21,11 +21,10 @@ test rows-1 {every row has an even finger count and a diode reference} -body {
     set bad
 } -result {}
 
-test rows-2 {the boost multiplies the output diode and the sink of VBP} -body {
+test rows-2 {the boost copies the diode and MN2 as many times over} -body {
     set rows [fm::bias_rows 3]
-    list [lindex [lsearch -inline -index 0 $rows output_p] 5] \
-        [dict get [lindex [lsearch -inline -index 0 $rows sink_n] 6] BS]
-} -result [list [expr {3 * $fm::bias(out_diode)}] [expr {3 * $fm::bias(sink_vbp)}]]
+    list [lindex [lsearch -inline -index 0 $rows boost_p] 5] [lindex [lsearch -inline -index 0 $rows boost_mn2] 5]
+} -result [list [expr {3 * $fm::bias(diode)}] [expr {3 * $fm::bias(diode)}]]
 
 test rows-3 {rings of nfets not sourced from VSS and of the series pfet go to the supplies} -body {
     list [fm::bias_ring_net n BD] [fm::bias_ring_net n VSS] [fm::bias_ring_net p NB] \

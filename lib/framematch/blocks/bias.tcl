@@ -16,33 +16,47 @@ namespace eval fm {
         set n_w $bias(logic_n_w)
         set p_w $bias(logic_p_w)
         set logic_l $bias(logic_l)
+        set core_w $bias(core_n_w)
+        set core_l $bias(core_n_l)
 
-        # CORE, OUTPUT AND BOOST
+        # CORE
+        # VBP is the core's own diode: I_leg = V_GS(MN1) / (2 R)
         set rows {}
-        lappend rows [list core_p p $leg_w $leg_l $bias(core_diode) $bias(core_nr) [list NA $bias(core_na)] \
-            VDDP VBC VBC NR]
-        lappend rows [list output_p p $leg_w $leg_l $bias(out_diode) [expr {$bias(out_diode) * $boost}] {} \
-            VDDP VBP VBP BD]
-        lappend rows [list sink_n n $bias(sink_w) $bias(sink_l) 0 $bias(sink_na) \
-            [list VBP $bias(sink_vbp) BS [expr {$bias(sink_vbp) * $boost}]] VSS NR {} NA]
-        lappend rows [list core_mn2 n $bias(mn2_w) $bias(mn2_l) 0 $bias(mn2_fingers) {} VSS NA {} VBC]
+        lappend rows [list core_p p $leg_w $leg_l $bias(diode) $bias(leg_nr) [list NA $bias(leg_na)] \
+            VDDP VBP VBP NR]
+        lappend rows [list core_mn1 n $core_w $core_l 0 2 {} VSS NR {} NA]
+        lappend rows [list core_mn2 n $core_w $core_l 0 $bias(diode) {} VSS NA {} VBP]
+
+        # WAKE BOOST
+        # copies of the diode and of MN2, switched in while BOOST is high
+        lappend rows [list boost_p p $leg_w $leg_l 0 [expr {$bias(diode) * $boost}] {} VDDP VBP {} BD]
+        lappend rows [list boost_mn2 n $core_w $core_l 0 [expr {$bias(diode) * $boost}] {} VSS BG {} VBP]
         lappend rows [list switch_d n $bias(switch_w) $bias(switch_l) 0 $bias(switch_fingers) {} BD BOOST {} VBP]
-        lappend rows [list switch_s n $bias(switch_w) $bias(switch_l) 0 $bias(switch_fingers) {} BS BOOST {} VBP]
-        lappend rows [list clamp n $bias(clamp_w) $bias(clamp_l) 0 $bias(clamp_fingers) {} VSS CLAMP {} VBP]
-        lappend rows [list cap_vbp p $bias(cap_w) $bias(cap_l) 0 $bias(cap_fingers) {} VSS VBP {} VSS]
+        lappend rows [list switch_g n $bias(gate_switch_w) $bias(switch_l) 0 2 {} NA BOOST {} BG]
+        lappend rows [list ground_g n $bias(gate_switch_w) $bias(switch_l) 0 2 {} VSS BOOST_B {} BG]
 
         # START-UP
-        lappend rows [list start_ms1 n $bias(start_w) $bias(start_l) 0 $bias(start_fingers) {} VSS X {} VBC]
-        lappend rows [list start_ms2 n $bias(start_w) $bias(start_l) 0 $bias(start_fingers) {} VSS NR {} X]
-        lappend rows [list start_ms3 p $bias(weak_w) $bias(weak_l) 0 2 {} VDDP VSS {} X]
+        # a weak pull-up on X; MS2 holds X low once NR is up, else MS1 pulls VBP down
+        lappend rows [list pullup_diode p $bias(pullup_diode_w) $bias(pullup_diode_l) 0 2 {} VDDP SU0 {} SU0]
+        lappend rows [list pullup_a p $bias(pullup_w) $bias(pullup_l) 0 2 {} SU0 VSS {} SU1]
+        lappend rows [list pullup_b p $bias(pullup_w) $bias(pullup_l) 0 2 {} SU1 VSS {} SU2]
+        lappend rows [list pullup_c p $bias(pullup_w) $bias(pullup_l) 0 2 {} SU2 VSS {} X]
+        lappend rows [list release n $bias(release_w) $bias(release_l) 0 2 {} VSS NR {} X]
+        lappend rows [list kick n $bias(kick_w) $bias(kick_l) 0 2 {} VSS X {} VBP]
+        lappend rows [list cap_x p $bias(small_cap_w) $bias(small_cap_l) 0 2 {} VSS X {} VSS]
+
+        # DECOUPLING AND SLEEP CLAMP
+        lappend rows [list cap_vbp p $bias(cap_w) $bias(cap_l) 0 $bias(cap_fingers) {} VSS VBP {} VSS]
+        lappend rows [list clamp n $bias(clamp_w) $bias(clamp_l) 0 $bias(clamp_fingers) {} VSS CLAMP {} VBP]
+        lappend rows [list clamp_nr n $bias(gate_switch_w) $bias(switch_l) 0 2 {} VSS CLAMP {} NR]
 
         # WAKE TIMING
-        foreach {name in out} {inv1 PG_EN PG_EN_B inv2 M1 D1 inv3 D1 D1_B inv4 M2 D2} {
+        foreach {name in out} {inv1 PG_EN PG_EN_B inv2 M1 D1 inv3 D1 D1_B inv4 M2 D2 inv5 BOOST BOOST_B} {
             lappend rows [list ${name}_n n $n_w $logic_l 0 2 {} VSS $in {} $out]
             lappend rows [list ${name}_p p $p_w $logic_l 0 2 {} VDD $in {} $out]
         }
-        lappend rows [list delay1_c n $bias(delay_cap_w) $bias(delay_cap_l) 0 2 {} VSS M1 {} VSS]
-        lappend rows [list delay2_c n $bias(delay_cap_w) $bias(delay_cap_l) 0 2 {} VSS M2 {} VSS]
+        lappend rows [list delay1_c p $bias(small_cap_w) $bias(small_cap_l) 0 2 {} VSS M1 {} VSS]
+        lappend rows [list delay2_c p $bias(small_cap_w) $bias(small_cap_l) 0 2 {} VSS M2 {} VSS]
         lappend rows [list nand_n1 n $n_w $logic_l 0 2 {} VSS D1 {} NC]
         lappend rows [list nand_n2 n $n_w $logic_l 0 2 {} NC PG_EN {} CLAMP]
         lappend rows [list nand_p1 p $p_w $logic_l 0 2 {} VDD PG_EN {} CLAMP]
@@ -93,15 +107,16 @@ namespace eval fm {
         list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
     }
 
-    # one xhigh_po segment along x from x0, its body body_l long; returns the
-    # two terminal points to lift: the left one 0.6 um above the body, so
-    # that the two stubs pass each other
-    proc resistor_segment {x0 y0 body_l} {
+    # one xhigh_po segment of length l along x from x0; returns the two
+    # terminal points to lift: the left one 0.6 um above the body, so that
+    # the two stubs pass each other. The kit's resistor is 0.16 um longer
+    # than its xpolyres body, as the kit's own generator draws it.
+    proc resistor_segment {x0 y0 l} {
         set contact 2.16
         set w 0.35
         set yc [expr {$y0 + $w / 2.0}]
         set x1 [expr {$x0 + $contact}]
-        set x2 [expr {$x1 + $body_l}]
+        set x2 [expr {$x1 + $l - 0.16}]
         set x3 [expr {$x2 + $contact}]
         rect xpolycontact $x0 $y0 $x1 [expr {$y0 + $w}]
         rect xpolyres $x1 $y0 $x2 [expr {$y0 + $w}]

@@ -21,12 +21,13 @@ The following must be on PATH:
 
 | command | what it does |
 |---|---|
-| `make` | builds every layout (Magic .mag) and schematic netlist that exists in the sources |
+| `make` | builds every layout (Magic .mag) and schematic netlist that exists in the sources, and writes build/xschem/fm_bias.sch from the bias generator's rows |
+| `tclsh tools/bias_schematic.tcl xschem/fm_bias.sch` | renews the committed schematic of fm_bias after its rows or sizes change (signoff's rebuilt check compares it with what make writes) |
 | `make test` | runs the unit tests (tcltest under tclsh and under Magic), the second simulation of the sizing predictions, then `signoff run` on signoff/fm_cells.toml and signoff/fm_tcam16x16_ci.toml; it fails when any of them fails |
 | `make figures` | measures the device figures at the 21 corners of the whole form and the eight crossing corners of signoff/fm_crossings.toml into doc/figures/devices.tsv, on every core (`tclsh tools/figures.tcl -j 4` took 211 s on 8 cores shared with other simulations) |
 | `tclsh tools/size_ml.tcl` | sizes the matchline from those figures over the 21 corners, prints the per-corner predictions (the crossings too) and the energy budget, and renews lib/framematch/sense_sizes.tcl, doc/sizing_tables.rst and signoff/fm_v1mm.toml |
 | `make signoff-full` | runs `signoff run` on signoff/fm_tcam16x16.toml, the whole form with every corner and the 40-sample Monte Carlo |
-| `make word-corners` | runs the benches of signoff/fm_word_corners.toml (the word bench) through `signoff run --only spec -j $(WORD_CORNERS_JOBS)` (default 4) at the 21 corners and the eight crossings, outside make test, and writes nothing but signoff's report in build/signoff/fm_word_corners (102 s on 8 shared cores) |
+| `make word-corners` | runs the benches of signoff/fm_word_corners.toml (the word bench) through `signoff run --only spec -j $(WORD_CORNERS_JOBS)` (default 4) at the 21 corners and the eight crossings, outside make test, and writes nothing but signoff's report in build/signoff/fm_word_corners; it holds the word bench and the two bias benches of signoff/fm_word_benches.toml |
 
 `make test` passes `-j $(SIGNOFF_JOBS)` to signoff (default 2). One ngspice run of the macro needs about 4.5 GB, so the job count should not exceed free memory divided by 5 GB. The whole form takes hours and is run in the background before a release, never in CI.
 
@@ -46,14 +47,14 @@ Until the macro is drawn its layout is empty and its benches are missing, so the
 |---|---|
 | lib/framematch | the Tcl package loaded into Magic: the kit rules (rules.tcl), the shared sizes (sizes.tcl, and sense_sizes.tcl from the sizing), painting and option checks (draw.tcl), the drawing helpers that several generators share (helpers.tcl: contacts, vias, wires, device islands) and the row plan of the array (plan.tcl) |
 | lib/framematch/primitives | the five primitives: fm::storage_half, fm::compare_stack, fm::tap_strip, fm::guard_ring and fm::mirror |
-| lib/framematch/blocks | the block generators built from the primitives: fm::tcam_cell (cell.tcl) and fm::ml_sense (sense.tcl) |
+| lib/framematch/blocks | the block generators built from the primitives: fm::tcam_cell (cell.tcl), fm::ml_sense (sense.tcl) and fm::bias (bias.tcl) |
 | cells | cell and tile generators in Tcl, one per cell |
 | xschem | schematics and symbols of every cell and tile |
-| benches | ngspice testbench decks |
+| benches | ngspice testbench decks, and array_load.spi, the VBP load of the rest of the array that the word and bias benches include |
 | signoff | configurations, the locked limits copies, pending |
 | tests | tcltest suites (tclsh and Magic), cases (our own inputs), fixtures (files from elsewhere), faults |
 | doc | design notes, the review table and the run-time budget, in reStructuredText |
-| tools | the device-figure runner and its decks, the matchline sizing |
+| tools | the device-figure runner and its decks, the matchline sizing, the writer of the bias schematic |
 
 The taps check, pattern generator and Liberty characteriser join tools/ with the steps that need them, and cace/ and views/ are added likewise.
 
