@@ -19,6 +19,10 @@ vpg_en_b pg_en_b 0 pwl(0 {vdd*(1-awake)} {t_on} {vdd*(1-awake)} {t_on+edge} 0)
 xheader vddp pg_en_b vdd_rail vdd_rail sky130_fd_pr__pfet_01v8 w=5 l=0.15 mult=80 m=80 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ic v(vddp)=0 v(vbp)={vbp_start*(vdd-0.1)}
 
+* The kit's xhigh_po model admits a false operating point with NR near 5 V,
+* which ngspice can land on, so NR and NA start from a guess.
+.nodeset v(xdut.nr)=0.7 v(xdut.na)=0.7
+
 * SEARCH CONTROL
 * With searching = 0 MLRST stays high and EN_B stays high, so the wake is quiet.
 vmlrst mlrst 0 pulse({vdd} {vdd*(1-searching)} {t_first} {edge} {edge} {t_cycle-t_rst-edge} {t_cycle})

@@ -8,6 +8,10 @@ vbias_vddp vddp vddp_bias 0
 vbias_vdd vdd_rail vdd_bias 0
 xdut vbp pg_en vddp_bias vdd_bias 0 fm_bias
 
+* The kit's xhigh_po model admits a false operating point with NR near 5 V,
+* which ngspice can land on, so NR and NA start from a guess.
+.nodeset v(xdut.nr)=0.7 v(xdut.na)=0.7
+
 * SUPPLIES
 * VDDP is the always-on rail through a header that is on.
 vvdd vdd_rail 0 {supply}
@@ -20,13 +24,18 @@ vmlrst mlrst 0 0
 vmlrst_b mlrst_b 0 {supply}
 ven_b en_b 0 0
 
-* WORD UNDER MEASUREMENT
-* A single mismatch holds its matchline near V_1mm, so the legs stay in saturation.
+* WORDS UNDER MEASUREMENT
+* Word 1's matchline is held at 0.4 V, between the 1-bit-mismatch levels and
+* the trip, where a search runs its legs. Word 2 has a single mismatch, which
+* holds its line near 0.1 V and gives its legs nearly the whole supply.
 vvddp_w1 vddp vddp_w1 0
 xw1 ml1 mlrst mlrst_b en_b vbp pg_en mlso1 vddp_w1 vdd_rail 0 fm_ml_sense
-cml1 ml1 0 47f
-xstack1a ml1 vdd_rail stack1 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xstack1b stack1 vdd_rail 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+vml1 ml1 0 0.4
+vvddp_w2 vddp vddp_w2 0
+xw2 ml2 mlrst mlrst_b en_b vbp pg_en mlso2 vddp_w2 vdd_rail 0 fm_ml_sense
+cml2 ml2 0 47f
+xstack2a ml2 vdd_rail stack2 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstack2b stack2 vdd_rail 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * REST OF THE ARRAY
 .include $ROOT/benches/array_load.spi
@@ -35,6 +44,8 @@ xstack1b stack1 vdd_rail 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 * AT THE CORNER'S SUPPLY
 op
 let i_ml = i(vvddp_w1) * 1e6
+let i_stack = i(vvddp_w2) * 1e6
+echo "i_ml_stack_ua = $&i_stack"
 let i_ref = (i(vbias_vddp) + i(vbias_vdd)) * 1e6
 let vbp_mv = v(vbp) * 1e3
 echo "i_ml_dc_ua = $&i_ml"
@@ -46,16 +57,20 @@ alterparam supply=1.62
 reset
 op
 let i_low = i(vvddp_w1) * 1e6
-* each op makes a new plot, so the first figure is carried in a variable
+let i_stack_low = i(vvddp_w2) * 1e6
+* each op makes a new plot, so the first figures are carried in variables
 set low = $&i_low
+set stack_low = $&i_stack_low
 alterparam supply=1.98
 reset
 op
 let i_high = i(vvddp_w1) * 1e6
 let ratio = i_high / $low
+let stack_ratio = i(vvddp_w2) * 1e6 / $stack_low
 echo "i_ml_1v62_ua = $low"
 echo "i_ml_1v98_ua = $&i_high"
 echo "supply_ratio = $&ratio"
+echo "stack_supply_ratio = $&stack_ratio"
 .endc
 
 .end

@@ -32,8 +32,11 @@ vvddp vddp 0 {vdd}
 * BIAS AND THE REST OF THE ARRAY
 * VBP comes from fm_bias, awake from the start, and carries the legs and
 * enables of the other 15 words and the replica, which switch with this word.
+* NR and NA start from a guess, because the kit's xhigh_po model admits a
+* false operating point with NR near 5 V.
 vpg_en pg_en 0 {vdd}
 xbias vbp pg_en vddp vdd_rail 0 fm_bias
+.nodeset v(xbias.nr)=0.7 v(xbias.na)=0.7
 .include $ROOT/benches/array_load.spi
 
 * SEARCH CONTROL

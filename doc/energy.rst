@@ -89,3 +89,10 @@ The row is out of reach for this architecture at these sizes, and we expect it t
 So the row stays in signoff/pending as unmet. Its best figure is 7.08 fJ/bit on paper (attempt 4), against 10.79 fJ/bit for the design as sized. Three attempts and this analysis start its out-of-reach record. A measured record needs the energy bench of step 10. Charge-shared selective precharge, planned for a later release, attacks the matchline floor directly.
 
 The quadrupled-mirror fault's energy entry stays a listed miss for as long as the row fails without it.
+
+Changes since the budget
+------------------------
+
+- MEN went from 0.42 to 1.26 um (see the word notes). That adds 0.84 um of drain to C_ML and 15 fF to EN_B over 17 rows. ``tclsh tools/size_ml.tcl`` on the work tree of the bias change (device figures of the crossing-corner commit 0710612) gives 11.00 fJ/bit against 10.79, the control nets going from 0.90 to 1.09 fJ/bit.
+- The bias term still counts the resistor branch of the device figures (3.96 uA). The extracted fm_bias draws 7.3 uA at tt_nom (bias_dc.i_ref_ua), which is 0.26 fJ/bit instead of 0.14. The hand model takes the drawn reference's current in the next step.
+- With fm_bias, I_ML at tt_nom is 24.1 uA at the operating point (bias_dc.i_ml_dc_ua) and 29.6 uA in the word bench's search, against the 39.4 uA of the resistor branch that the budget assumes. The matchline term scales with it, and stays on paper until the model is mended.

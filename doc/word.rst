@@ -323,8 +323,10 @@ The rows are the project's own, in signoff/fm_word_benches.toml, which both fm_c
 
 The agreement tolerances are those of the second simulation in the sizing notes. A ratio outside them is a listed miss and the tolerance stays.
 
-Results
--------
+Results of the first word
+-------------------------
+
+This section and the next two record the word with MEN at 0.42 um and VBP from the resistor branch, before fm_bias.
 
 Both runs are ``signoff sim signoff/fm_cells.toml word`` at the three corners of fm_cells, on an uncommitted work tree on top of commit 68effd1 (signoff 1.6c, ngspice-45). The extracted run used the layout of fm_word from that commit with "rc" parasitics. DRC and LVS of fm_word were run separately, in the fm_cells run of commit f859ec1 (see Layout).
 
@@ -453,8 +455,8 @@ Against the rows on the extracted word:
 
 On the schematic, word_tml misses at tt_nom (0.669) and ss_1v62_m40c (0.655), word_trip at all three corners and word_v1mm at tt_nom (1.430) and ss_1v62_m40c (1.301). The schematic has no wiring capacitance on ML, so its t_ml is short, and the kit symbols' nrd = nrs = 0.29 / W adds diffusion resistance that the pair figures do not have. Two series 0.42 / 0.15 nfets at 0.25 V carried 40.3 uA with those terms and 47.2 uA without them at tt_nom (plain ngspice, the signoff header of that corner).
 
-Findings
---------
+Findings of the first word
+--------------------------
 
 - The trip read in a search is 120 to 180 mV above the static trip (extracted: 164 mV at tt_nom, 179 mV at ss_1v62_m40c, 119 mV at sf_1v62_125c). ML rises at 0.45 to 0.85 V/ns, and SN needs 0.2 to 0.4 ns to fall 10% against the keeper, starting about 60 mV above VDDP, mainly because MLRST_B couples into it through MPRE. The sizing notes' second simulation found the static trip within 2% on a 0.05 V/ns ramp, so the miss is the dynamic lag and not the trip itself. Note that margin_mv carries the same lag, so it overstates the static margin by as much. The predicted static trip minus the extracted V_1mm is 379 mV at tt_nom, 574 mV at ss_1v62_m40c and 280 mV at sf_1v62_125c.
 - I_ML during a search is not src_legs x ileg_ua. MEN takes most of the headroom, which leaves 150 to 235 mV across the source legs, well below the 0.9 V at which ileg_ua is measured. At the 1.62 V corners this lowers I_ML (30.2 uA against 34.4 uA at sf_1v62_125c). At tt_nom the VBP kick dominates instead. When EN_B falls, VBP drops by 40 to 60 mV. We take this to be the legs' gate-drain capacitance, because with SRC at VDDP before the search the legs sit in their linear region, and SRC then drops by about 0.2 V. VBP then recovers over several ns, so the first nanoseconds of every search run on more current. On the extracted word at tt_nom, the highest mismatch level comes 1.5 ns into the window and is 13 to 16 mV above the level at its end. Architecture section 1.5 accepts this kick for the macro, where C_VBP and the other words' legs load VBP in the same proportion, but the sizing does not model it.
@@ -462,8 +464,8 @@ Findings
 - The near and far mismatch levels differ by 6 to 17 mV on the extracted word, and by as much on the schematic, which has no matchline resistance. The two searches use different stacks and masks and start from different VBP histories, and the bench does not separate these from the line resistance.
 - With a 1 ns reset, MLSO of the matched search was still at 0.37 V when the next search started at ss_1v62_m40c (extracted), and match_ok came out 0. MLRST must first discharge ML before SN, MLSO_INT, the NAND and MLSO follow, which takes 1.03 ns there. The reset is now 1.5 ns. In the macro's 5 ns cycle, a 2.865 ns search and a 1.03 ns output reset leave about 1.1 ns.
 
-Cost
-----
+Cost of the first word bench
+----------------------------
 
 The decks that signoff wrote for these runs were run again with plain ngspice-45, one thread, signoff's .spiceinit (hsa), under ``/usr/bin/time``. Loading is the same deck with a 10 ps transient.
 
