@@ -8,9 +8,6 @@ vbias_vddp vddp vddp_bias 0
 vbias_vdd vdd_rail vdd_bias 0
 xdut vbp pg_en vddp_bias vdd_bias 0 fm_bias
 
-* The kit's xhigh_po model admits a false operating point with NR near 5 V,
-* which ngspice can land on, so NR and NA start from a guess.
-.nodeset v(xdut.nr)=0.7 v(xdut.na)=0.7
 
 * SUPPLIES
 * VDDP is the always-on rail through a header that is on.

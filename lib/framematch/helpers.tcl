@@ -43,11 +43,16 @@ namespace eval fm {
     }
 
     # via1 on metal1, onto metal2; the metal1 pad is wide and the metal2 pad
-    # tall, so that the pad stays within a track's height plus 0.015
-    proc via1_on {x y} {
+    # tall, so that the pad stays within a track's height plus 0.015, or wide
+    # too when the via feeds a horizontal metal2 stub
+    proc via1_on {x y {wide 0}} {
         rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
         cut via1 $x $y 0.26
-        rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+        if {$wide} {
+            rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        } else {
+            rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+        }
     }
 
     # a contact's li, mcon and via1 stacked, onto metal2

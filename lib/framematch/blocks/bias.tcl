@@ -89,13 +89,6 @@ namespace eval fm {
         expr {$source in {VDDP VDD VSS} ? $source : "VDD"}
     }
 
-    # via1 whose metal2 pad runs along a horizontal metal2 stub
-    proc via1_along {x y} {
-        rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-        cut via1 $x $y 0.26
-        rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    }
-
     proc via2_along {x y} {
         rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
         cut via2 $x $y 0.28
@@ -218,7 +211,7 @@ namespace eval fm {
         foreach stub $stubs {
             lassign $stub net sx sy
             set bx [dict get $bus_x $net]
-            via1_along $sx $sy
+            via1_on $sx $sy 1
             rect m2 [expr {$sx - 0.16}] [expr {$sy - 0.07}] [expr {$bx + 0.185}] [expr {$sy + 0.07}]
             via2_along $bx $sy
             if {[dict exists $span $net]} {
