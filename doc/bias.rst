@@ -125,3 +125,341 @@ benches/bias_dc.sp finds the operating point with every word enabled, at the cor
      - 0
 
 The current of word 1 after the kick, the kick itself and VBP's level are printed as stretch rows.
+
+Results
+-------
+
+The bias bench ran in ``make word-corners`` on commit dc46b84, and the operating-point bench in ``signoff sim signoff/fm_word_corners.toml bias_dc`` on commit 4464f9f, both on the extracted fm_bias and sense amplifiers at the 21 corners and the eight crossings (signoff 1.6c, ngspice-45).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - I_ML at 0.4 V (uA)
+     - 1.98 / 1.62 V
+     - I_ML into a mismatch (uA)
+     - 1.98 / 1.62 V
+     - static (uA)
+     - VBP (mV)
+     - settle from VSS (ns)
+     - settle from high (ns)
+     - wrong searches
+   * - tt_nom
+     - 24.1
+     - 1.006
+     - 24.1
+     - 1.01
+     - 7.32
+     - 670
+     - 1000
+     - 1000
+     - 2
+   * - tt_1v62_m40c
+     - 25.4
+     - 1.008
+     - 25.6
+     - 1.16
+     - 7.79
+     - 387
+     - 1000
+     - 1000
+     - 0
+   * - tt_1v62_125c
+     - 22.2
+     - 1.004
+     - 22.2
+     - 1.00
+     - 6.90
+     - 644
+     - 1000
+     - 1000
+     - 3
+   * - tt_1v98_m40c
+     - 25.6
+     - 1.008
+     - 29.6
+     - 1.16
+     - 7.78
+     - 748
+     - 1000
+     - 1000
+     - 1
+   * - tt_1v98_125c
+     - 22.2
+     - 1.004
+     - 22.3
+     - 1.00
+     - 7.02
+     - 1005
+     - 1000
+     - 1000
+     - 2
+   * - ss_1v62_m40c
+     - 22.6
+     - 1.012
+     - 22.6
+     - 1.05
+     - 6.96
+     - 379
+     - 83
+     - 1000
+     - 8
+   * - ss_1v62_125c
+     - 19.8
+     - 1.005
+     - 19.8
+     - 1.00
+     - 6.07
+     - 639
+     - 1000
+     - 1000
+     - 3
+   * - ss_1v98_m40c
+     - 22.8
+     - 1.012
+     - 23.8
+     - 1.05
+     - 6.95
+     - 740
+     - 1000
+     - 1000
+     - 1
+   * - ss_1v98_125c
+     - 19.9
+     - 1.005
+     - 19.9
+     - 1.00
+     - 6.10
+     - 1000
+     - 1000
+     - 1000
+     - 3
+   * - ff_1v62_m40c
+     - 29.2
+     - 1.005
+     - 29.3
+     - 1.48
+     - 8.93
+     - 392
+     - 1000
+     - 1000
+     - 0
+   * - ff_1v62_125c
+     - 25.5
+     - 1.003
+     - 25.5
+     - 1.00
+     - 8.45
+     - 646
+     - 1000
+     - 1000
+     - 1
+   * - ff_1v98_m40c
+     - 29.4
+     - 1.005
+     - 43.4
+     - 1.48
+     - 8.91
+     - 753
+     - 1000
+     - 1000
+     - 1
+   * - ff_1v98_125c
+     - 25.6
+     - 1.003
+     - 25.6
+     - 1.00
+     - 9.06
+     - 1007
+     - 1000
+     - 74
+     - 2
+   * - sf_1v62_m40c
+     - 23.4
+     - 1.019
+     - 23.5
+     - 1.02
+     - 7.30
+     - 340
+     - 1000
+     - 1000
+     - 0
+   * - sf_1v62_125c
+     - 20.3
+     - 1.006
+     - 20.4
+     - 1.01
+     - 6.26
+     - 601
+     - 1000
+     - 1000
+     - 1
+   * - sf_1v98_m40c
+     - 23.9
+     - 1.019
+     - 23.9
+     - 1.02
+     - 7.29
+     - 700
+     - 1000
+     - 1000
+     - 0
+   * - sf_1v98_125c
+     - 20.5
+     - 1.006
+     - 20.5
+     - 1.01
+     - 6.30
+     - 961
+     - 1000
+     - 80
+     - 2
+   * - fs_1v62_m40c
+     - 27.2
+     - 1.024
+     - 27.6
+     - 1.29
+     - 8.28
+     - 435
+     - 1000
+     - 1000
+     - 2
+   * - fs_1v62_125c
+     - 24.0
+     - 1.002
+     - 24.0
+     - 1.00
+     - 7.81
+     - 688
+     - 1000
+     - 1000
+     - 9
+   * - fs_1v98_m40c
+     - 27.9
+     - 1.024
+     - 35.5
+     - 1.29
+     - 8.27
+     - 795
+     - 1000
+     - 1000
+     - 2
+   * - fs_1v98_125c
+     - 24.1
+     - 1.002
+     - 24.1
+     - 1.00
+     - 8.15
+     - 1049
+     - 1000
+     - 81
+     - 2
+   * - ss_lowrc_1v62_m40c
+     - 30.9
+     - 1.020
+     - 31.0
+     - 1.05
+     - 9.64
+     - 344
+     - 1000
+     - 1000
+     - 0
+   * - ss_lowrc_1v62_125c
+     - 27.6
+     - 1.007
+     - 28.4
+     - 0.98
+     - 8.50
+     - 593
+     - 1000
+     - 1000
+     - 10
+   * - ss_lowrc_1v98_m40c
+     - 31.5
+     - 1.020
+     - 32.5
+     - 1.05
+     - 9.61
+     - 705
+     - 1000
+     - 1000
+     - 1
+   * - ss_lowrc_1v98_125c
+     - 27.8
+     - 1.007
+     - 27.8
+     - 0.98
+     - 8.52
+     - 954
+     - 1000
+     - 75
+     - 4
+   * - ff_highrc_1v62_m40c
+     - 21.2
+     - 1.003
+     - 22.4
+     - 1.59
+     - 6.45
+     - 424
+     - 1000
+     - 1000
+     - 0
+   * - ff_highrc_1v62_125c
+     - 18.2
+     - 1.002
+     - 18.2
+     - 1.00
+     - 6.22
+     - 688
+     - 1000
+     - 1000
+     - 2
+   * - ff_highrc_1v98_m40c
+     - 21.2
+     - 1.003
+     - 35.7
+     - 1.59
+     - 6.44
+     - 785
+     - 1000
+     - 1000
+     - 1
+   * - ff_highrc_1v98_125c
+     - 18.2
+     - 1.002
+     - 18.2
+     - 1.00
+     - 6.84
+     - 1049
+     - 1000
+     - 1000
+     - 2
+
+- With word 1's matchline at 0.4 V, I_ML runs from 19.8 uA (ss_1v62_125c) to 29.4 uA (ff_1v98_m40c) over the 21 corners, a ratio of 1.49, and moves by 0.2 to 2.4% between 1.62 and 1.98 V. Four crossings fall outside the row's window (18.2 uA at ff_highrc_1v62_125c, 31.5 uA at ss_lowrc_1v98_m40c).
+- Into a single mismatch, which holds the matchline near 0.1 V, the 1.98 V figure is up to 1.59 times the 1.62 V one at the cold corners (ff_highrc_1v98_m40c). The reference's own current does not move (NR stays within 1 mV), but the legs run near weak inversion (VSG 1.0 to 1.2 V) and, with 1.9 V across them at -40 C, drain-induced barrier lowering adds current. In a search, where ML rises towards the trip, the word bench sees at most 6% over the 21 corners.
+- The static current is 6.1 to 9.6 uA, 7.3 uA at tt_nom.
+- VBP does not settle within 20 ns at any corner, and at most corners it is still more than 10 mV from its operating point when the 84 ns bench ends (printed as 1000). The wake-up of this circuit is the open part of the step.
+- Searches during the wake read wrong at 23 of 29 corners. The first ones run while the clamp still holds VBP at VSS, so every leg is hard on and the 1-bit-mismatch word reads as a match. Later ones fail at the cold corners because VBP is still above its level.
+
+Wake-up
+-------
+
+A transient at tt_nom (the bench's deck with VBP, NR, NA and the controls printed) shows where the time goes. The clamp releases VBP about 5 ns after PG_EN. VBP is then far below its level, every leg of the core is hard on, and NR rises to 1.1 V against 0.68 V at the operating point. MN1 then pulls NA to VSS and MN2 turns off, and so do its 16 boost copies. The boost only adds diode legs, which charge VBP on a current that falls as VBP nears its level. At tt_nom VBP reached 0.59 V by the end of the boost (18 ns) and 0.658 V at 84 ns, against 0.670 V. The loop closes only when NR has come back down, so the last 50 to 80 mV take most of the time.
+
+We tried these variants of the reference in the schematic studies, and each missed the 20 ns:
+
+- a boost that copies only the diode and MN2 (the drawn form): 87 to 97 ns at tt_nom and ss_1v62_m40c, with ringing;
+- a boost that copies the whole core, with R/16: NR sat 25% high during the boost, and VBP overshot to 0.75 V;
+- the separate-core form with a 1.7 pF cap on NA: 53 to 91 ns to start at 1.62 V;
+- more C_VBP (20 fingers of 5 x 5 um): it still rang by 79 mV at tt_nom.
+
+What the wake needs is a path that keeps NR and NA near their operating points while VBP is clamped, or a boost that scales every branch of the core together. Which one works is for the next attempt.
+
+Open points
+-----------
+
+- bias_settle_low, bias_settle_high and bias_wake_errors miss, as signoff/pending lists, and so do four crossings of bias_iml_dc.
+- The block's area and its single column, as above.
+- The start-up's pull-up is only about 70 pA at -40 C, so a core that lost its current while awake would take about 0.1 ms to recover. Every wake-up starts it through the clamp.
+- size_ml.tcl does not read fm_bias yet. Its bias term and I_ML still come from the resistor branch of the device figures.
+

@@ -323,6 +323,352 @@ The rows are the project's own, in signoff/fm_word_benches.toml, which both fm_c
 
 The agreement tolerances are those of the second simulation in the sizing notes. A ratio outside them is a listed miss and the tolerance stays.
 
+Results with fm_bias
+--------------------
+
+``make word-corners`` on commit dc46b84 ran the word bench on the extracted fm_word, biased from the extracted fm_bias and loaded by the rest of the array, at the 21 corners of the whole form and the eight crossings (signoff 1.6c, ngspice-45, "rc" parasitics, SIGNOFF FAIL on the rows listed below). The ratios are over the predictions of tools/size_ml.tcl, whose model still takes I_ML from the resistor branch of the device figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - search (ns)
+     - margin (mV)
+     - V_1mm near (mV)
+     - V_1mm far (mV)
+     - I_ML (uA)
+     - vds at the trip (mV)
+     - VBP kick (mV)
+     - tml ratio
+     - trip ratio
+     - v1mm ratio
+   * - tt_nom
+     - 1.33
+     - 535
+     - 271
+     - 260
+     - 29.6
+     - 538
+     - 76
+     - 0.95
+     - 1.25
+     - 1.34
+   * - tt_1v62_m40c
+     - 1.50
+     - 622
+     - 238
+     - 228
+     - 30.4
+     - 295
+     - 62
+     - 0.68
+     - 1.26
+     - 2.07
+   * - tt_1v62_125c
+     - 1.39
+     - 432
+     - 311
+     - 298
+     - 27.6
+     - 500
+     - 82
+     - 1.04
+     - 1.33
+     - 1.11
+   * - tt_1v98_m40c
+     - 1.25
+     - 604
+     - 252
+     - 242
+     - 31.4
+     - 608
+     - 74
+     - 0.94
+     - 1.21
+     - 1.49
+   * - tt_1v98_125c
+     - 1.19
+     - 430
+     - 321
+     - 302
+     - 28.6
+     - 815
+     - 90
+     - 1.22
+     - 1.29
+     - 0.91
+   * - ss_1v62_m40c
+     - 1.93
+     - 685
+     - 246
+     - 236
+     - 27.4
+     - 246
+     - 56
+     - 0.70
+     - 1.29
+     - 1.99
+   * - ss_1v62_125c
+     - 1.80
+     - 468
+     - 340
+     - 327
+     - 24.9
+     - 441
+     - 76
+     - 1.13
+     - 1.38
+     - 1.02
+   * - ss_1v98_m40c
+     - 1.60
+     - 678
+     - 247
+     - 236
+     - 28.6
+     - 550
+     - 70
+     - 0.99
+     - 1.23
+     - 1.40
+   * - ss_1v98_125c
+     - 1.56
+     - 488
+     - 323
+     - 303
+     - 26.4
+     - 751
+     - 85
+     - 1.35
+     - 1.33
+     - 0.81
+   * - ff_1v62_m40c
+     - 1.15
+     - 547
+     - 248
+     - 237
+     - 34.7
+     - 347
+     - 68
+     - 0.65
+     - 1.22
+     - 2.16
+   * - ff_1v62_125c
+     - 1.06
+     - 372
+     - 314
+     - 301
+     - 31.3
+     - 552
+     - 87
+     - 0.95
+     - 1.30
+     - 1.19
+   * - ff_1v98_m40c
+     - 0.95
+     - 531
+     - 266
+     - 255
+     - 35.4
+     - 667
+     - 78
+     - 0.87
+     - 1.18
+     - 1.54
+   * - ff_1v98_125c
+     - 0.90
+     - 365
+     - 330
+     - 314
+     - 32.0
+     - 867
+     - 95
+     - 1.09
+     - 1.26
+     - 0.97
+   * - sf_1v62_m40c
+     - 1.69
+     - 550
+     - 178
+     - 173
+     - 28.2
+     - 202
+     - 52
+     - 0.73
+     - 1.17
+     - 2.02
+   * - sf_1v62_125c
+     - 1.33
+     - 370
+     - 257
+     - 246
+     - 25.7
+     - 418
+     - 76
+     - 1.00
+     - 1.27
+     - 1.20
+   * - sf_1v98_m40c
+     - 1.23
+     - 522
+     - 218
+     - 210
+     - 29.5
+     - 490
+     - 69
+     - 0.91
+     - 1.14
+     - 1.54
+   * - sf_1v98_125c
+     - 1.09
+     - 354
+     - 286
+     - 268
+     - 27.0
+     - 717
+     - 86
+     - 1.12
+     - 1.23
+     - 0.98
+   * - fs_1v62_m40c
+     - 1.45
+     - 670
+     - 311
+     - 294
+     - 32.6
+     - 355
+     - 68
+     - 0.66
+     - 1.31
+     - 2.00
+   * - fs_1v62_125c
+     - 1.48
+     - 467
+     - 396
+     - 378
+     - 29.5
+     - 510
+     - 86
+     - 1.09
+     - 1.39
+     - 1.00
+   * - fs_1v98_m40c
+     - 1.30
+     - 688
+     - 286
+     - 274
+     - 33.3
+     - 684
+     - 78
+     - 0.98
+     - 1.26
+     - 1.39
+   * - fs_1v98_125c
+     - 1.33
+     - 504
+     - 359
+     - 339
+     - 30.3
+     - 841
+     - 94
+     - 1.34
+     - 1.34
+     - 0.81
+   * - ss_lowrc_1v62_m40c
+     - 1.73
+     - 627
+     - 318
+     - 305
+     - 35.7
+     - 201
+     - 56
+     - 0.77
+     - 1.31
+     - 1.96
+   * - ss_lowrc_1v62_125c
+     - 1.53
+     - 356
+     - 480
+     - 459
+     - 33.2
+     - 361
+     - 79
+     - 1.15
+     - 1.43
+     - 1.00
+   * - ss_lowrc_1v98_m40c
+     - 1.33
+     - 647
+     - 299
+     - 286
+     - 37.2
+     - 473
+     - 74
+     - 1.01
+     - 1.26
+     - 1.27
+   * - ss_lowrc_1v98_125c
+     - 1.30
+     - 441
+     - 398
+     - 381
+     - 34.0
+     - 661
+     - 91
+     - 1.37
+     - 1.37
+     - 0.71
+   * - ff_highrc_1v62_m40c
+     - 1.37
+     - 570
+     - 205
+     - 197
+     - 26.3
+     - 412
+     - 65
+     - 0.63
+     - 1.19
+     - 2.33
+   * - ff_highrc_1v62_125c
+     - 1.26
+     - 397
+     - 264
+     - 248
+     - 23.6
+     - 631
+     - 82
+     - 0.93
+     - 1.25
+     - 1.32
+   * - ff_highrc_1v98_m40c
+     - 1.15
+     - 545
+     - 234
+     - 223
+     - 27.5
+     - 739
+     - 73
+     - 0.85
+     - 1.16
+     - 1.78
+   * - ff_highrc_1v98_125c
+     - 1.07
+     - 377
+     - 294
+     - 270
+     - 25.3
+     - 951
+     - 90
+     - 1.04
+     - 1.21
+     - 1.15
+
+- match_ok is 1 at every corner.
+- The longest search is 1.93 ns at ss_1v62_m40c, against 2.865 ns with the resistor reference, and the least margin is 354 mV at sf_1v98_125c, against 286 mV at ff_1v98_125c. Both hold at the crossings too.
+- I_ML during the bit-0 mismatch runs from 24.9 uA (ss_1v62_125c) to 35.4 uA (ff_1v98_m40c) over the 21 corners, a ratio of 1.42, against 3.4 before. At any one process and temperature the 1.98 V figure is 2 to 6% above the 1.62 V one over the 21 corners (tt -40 C: 30.4 and 31.4 uA), and up to 7% at the crossings.
+- word_headroom misses at the four 1.62 V -40 C corners (tt, ss, sf and ss_lowrc), with 201 to 295 mV. Elsewhere MEN leaves the legs 347 to 951 mV at the trip.
+- The three ratio rows miss as pending lists (word_tml at 9 corners, word_trip at all 29, word_v1mm at 17). The next step mends the model.
+
+
 Results of the first word
 -------------------------
 
@@ -508,6 +854,5 @@ The extracted fm_word holds 302 devices, 4137 capacitors and 1904 resistors. ``s
 Open points
 -----------
 
-- The ratios miss as listed above. They need a pending row each, or a better model in tools/sizing.tcl (the dynamic sense lag, the source leg at its real Vds, the VBP kick), which is not part of this bench.
-- VBP has no decoupling in this bench, as in the device figures. The kick with the macro's C_VBP is for the wake bench (step 9) to measure.
-- The full ``signoff run signoff/fm_cells.toml`` with DRC and LVS of fm_word was not run here.
+- The ratio rows and word_headroom miss as signoff/pending lists. The hand model of tools/size_ml.tcl is mended against this bench in the next step.
+- The bench starts awake, so it does not see the wake-up of fm_bias. The bias bench does (see the bias notes).
