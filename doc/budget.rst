@@ -29,6 +29,10 @@ CI wall time
      - 2 cores of the same machine
      - 34 s (50 s CPU)
      - make, 234 unit tests, the second simulation, fm_cells with seven cells and two benches (SIGNOFF OPEN on the three listed misses of the word bench), fm_tcam16x16_ci with the sense amplifier (SIGNOFF OPEN)
+   * - cc59cd8
+     - 2 cores of the same machine (``taskset -c 2,3``), another simulation running on other cores for the first 4 minutes
+     - 9 min 21 s
+     - make, 295 unit tests, the second simulation, fm_cells with eight cells and the word, bias and bias_dc benches under the array load (spec 509 s, SIGNOFF OPEN on the listed misses), fm_tcam16x16_ci with the sense amplifier and fm_bias (SIGNOFF OPEN)
 
 Sign-off run costs
 ------------------
@@ -65,9 +69,18 @@ CPU-minutes per corner of each bench:
    * - cell (fm_cells, extracted fm_tcam_tile)
      - 206 ns
      - 4.8 s
-   * - word (fm_cells, extracted fm_word, 302 devices)
+   * - word (fm_cells, extracted fm_word, 302 devices), the first bench with the resistor reference
      - 17 ns
      - 3.5 s (1.0 s of model loading, 0.14 to 0.15 s per simulated ns, 263 MB), the same at all three corners
+   * - word (fm_cells, extracted fm_word, fm_bias and the 17 sense amplifiers of the array load)
+     - 17 ns
+     - 49.6 s of CPU, 52 s wall, 1.14 GB at tt_nom
+   * - bias (fm_cells, extracted fm_bias and 19 sense amplifiers)
+     - an operating point and three runs of 84 ns
+     - 209 s of CPU, 211 s wall, 0.97 GB at tt_nom
+   * - bias_dc (the same netlist)
+     - three operating points
+     - 17.7 s of CPU, 18.5 s wall, 0.98 GB at tt_nom
    * - search
      - 20 ns
      - not measured yet
@@ -106,6 +119,10 @@ Corner sweep
      - SIGNOFF FAIL on word_tml, word_trip and word_v1mm, which no pending row lists for this configuration
 
 A run takes about three times the 3.5 s of the word bench above. The tt_nom deck of the sweep, run again alone with signoff's start-up file and one thread, took 9.9 s at a load average of 4.2. The unchanged tile deck of the device figures was 2.5 times slower than in its earlier measurement in the same hours, so we put most of the difference on the load. The sweep has not been measured on an idle machine.
+
+The three bench costs above are the tt_nom decks of commit dc46b84's sweep, run again with plain ngspice-45, one thread and signoff's start-up file, under ``/usr/bin/time``, on the 8-core machine with two other simulations running. The array load puts each word and bias run at about 270 devices and 8,500 resistors. Together they add about 14 CPU-minutes to fm_cells at its three corners.
+
+With the bias benches, ``make word-corners`` at ``-j 7`` took about 27 minutes of wall time on commit dc46b84 (the word, bias and bias_dc benches at 29 corners), and the bias bench is most of it.
 
 Planted faults each re-run their row at every corner of their configuration, on max(1, j / faults) cores, after the other checks. The ml_sl_short fault of fm_cells re-runs lvs only and takes about 1 s. The faults of the macro short form and the whole form at ``-j 4`` are not measured yet.
 
