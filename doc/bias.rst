@@ -55,12 +55,12 @@ Sleep and wake-up
 
 While PG_EN is low the header is off, CLAMP holds VBP and NR at VSS, and the reference draws nothing. The design therefore never depends on where VBP would float. When PG_EN rises, VDDP comes up with VBP still held, so every leg starts hard on. CLAMP falls at D1, a few ns later, and BOOST is high from D1 to D2. While it is high, 16 copies of the diode and of MN2 are in parallel with the core's own, at the same ratio, so that VBP is driven to the same level with 17 times the strength. After D2 the core holds VBP alone.
 
-The start-up is a weak pull-up on X (about 70 pA at -40 C, up to 79 nA at ff 125 C on the schematic). Once the core runs, NR holds X low through the release nfet. In the zero-current state NR is at VSS, X rises, and the kick nfet pulls VBP down. At wake-up the clamp starts the core, so the pull-up only matters for a core that has lost its current while awake.
+The start-up is a weak pull-up on X (about 70 pA at 1.62 V and -40 C, up to 79 nA at fs_1v98_125c, on the schematic). Once the core runs, NR holds X low through the release nfet. In the zero-current state NR is at VSS, X rises, and the kick nfet pulls VBP down. At wake-up the clamp starts the core, so the pull-up only matters for a core that has lost its current while awake.
 
 Alternatives
 ------------
 
-We chose the circuit from schematic studies in plain ngspice with the kit's models, at the 21 corners of the whole form and the eight crossing corners, run outside the repository. Their decks are not kept. The figures below are what those runs printed.
+We chose the circuit from schematic studies in plain ngspice with the kit's models, each at some or all of the 21 corners of the whole form and the eight crossing corners, run outside the repository. Their decks are not kept. The figures below are what those runs printed.
 
 - The first word's reference, two diode pfets fed by an xhigh_po resistor to VSS, follows the supply. Over the 21 corners the extracted word's I_ML ran from 20.4 to 68.3 uA, and at tt -40 C it was 27 uA at 1.62 V against 49 uA at 1.98 V (make word-corners on the word of commit b48be43).
 - A beta multiplier was not simulated. The field notes measured 2.2 times over temperature, rising when hot, which is the wrong direction for the margin.
