@@ -96,12 +96,12 @@ proc schematic::write {path} {
     # RESISTOR CHAINS
     set y 1400
     foreach chain [fm::bias_resistors] {
-        lassign $chain name first last segments body_l
+        lassign $chain name first last segments segment_l
         set x 0
         for {set k 1} {$k <= $segments} {incr k} {
             set from [expr {$k == 1 ? $first : "[string toupper $name]_[expr {$k - 1}]"}]
             set to [expr {$k == $segments ? $last : "[string toupper $name]_$k"}]
-            resistor R${name}_$k $x $y $body_l $from $to
+            resistor R${name}_$k $x $y $segment_l $from $to
             incr x 200
         }
         incr y 200

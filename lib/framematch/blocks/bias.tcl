@@ -186,11 +186,11 @@ namespace eval fm {
 
         # RESISTOR CHAINS
         foreach chain [bias_resistors] {
-            lassign $chain name first last segments body_l
+            lassign $chain name first last segments segment_l
             for {set k 1} {$k <= $segments} {incr k} {
                 set from [expr {$k == 1 ? $first : "[string toupper $name]_[expr {$k - 1}]"}]
                 set to [expr {$k == $segments ? $last : "[string toupper $name]_$k"}]
-                lassign [resistor_segment $x0 $y $body_l] lifted plain box
+                lassign [resistor_segment $x0 $y $segment_l] lifted plain box
                 lappend stubs [list $from {*}$lifted] [list $to {*}$plain]
                 set right [expr {max($right, [lindex $box 2])}]
                 set y [up [expr {[lindex $box 3] + $gap}]]
