@@ -80,8 +80,8 @@ proc schematic::write {path} {
     # FINGER ROWS
     set x 0
     foreach row [fm::bias_rows $fm::bias(boost)] {
-        lassign $row name type w l ref out outputs source gate ref_net out_net well
-        set body [fm::bias_ring_net $type $source $well]
+        lassign $row name type w l ref out outputs source gate ref_net out_net
+        set body [fm::bias_ring_net $type $source]
         set y 0
         set groups [concat [expr {$ref > 0 ? [list $ref_net $ref] : {}}] [list $out_net $out] $outputs]
         set index 0
@@ -94,17 +94,11 @@ proc schematic::write {path} {
     }
 
     # RESISTOR CHAINS
-    set y 1400
-    foreach chain [fm::bias_resistors] {
-        lassign $chain name first last segments segment_l
-        set x 0
-        for {set k 1} {$k <= $segments} {incr k} {
-            set from [expr {$k == 1 ? $first : "[string toupper $name]_[expr {$k - 1}]"}]
-            set to [expr {$k == $segments ? $last : "[string toupper $name]_$k"}]
-            resistor R${name}_$k $x $y $segment_l $from $to
-            incr x 200
-        }
-        incr y 200
+    set x 0
+    foreach segment [fm::bias_resistors] {
+        lassign $segment name from to length
+        resistor R$name $x 1400 $length $from $to
+        incr x 200
     }
 
     set channel [open $path w]

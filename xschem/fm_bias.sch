@@ -1429,27 +1429,27 @@ mult=1}
 C {lab_pin.sym} 200 1370 0 1 {name=l316 sig_type=std_logic lab=RES_1}
 C {lab_pin.sym} 200 1430 0 1 {name=l317 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 180 1400 0 0 {name=l318 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 1600 0 0 {name=Rrc1_1
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 1400 0 0 {name=Rrc1_1
 L=3.0
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 0 1570 0 1 {name=l319 sig_type=std_logic lab=PG_EN_B}
-C {lab_pin.sym} 0 1630 0 1 {name=l320 sig_type=std_logic lab=M1}
-C {lab_pin.sym} -20 1600 0 0 {name=l321 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 1800 0 0 {name=Rrc2_1
+C {lab_pin.sym} 400 1370 0 1 {name=l319 sig_type=std_logic lab=PG_EN_B}
+C {lab_pin.sym} 400 1430 0 1 {name=l320 sig_type=std_logic lab=M1}
+C {lab_pin.sym} 380 1400 0 0 {name=l321 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 1400 0 0 {name=Rrc2_1
 L=8.0
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 0 1770 0 1 {name=l322 sig_type=std_logic lab=D1_B}
-C {lab_pin.sym} 0 1830 0 1 {name=l323 sig_type=std_logic lab=RC2_1}
-C {lab_pin.sym} -20 1800 0 0 {name=l324 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 1800 0 0 {name=Rrc2_2
+C {lab_pin.sym} 600 1370 0 1 {name=l322 sig_type=std_logic lab=D1_B}
+C {lab_pin.sym} 600 1430 0 1 {name=l323 sig_type=std_logic lab=RC2_1}
+C {lab_pin.sym} 580 1400 0 0 {name=l324 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 1400 0 0 {name=Rrc2_2
 L=8.0
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 200 1770 0 1 {name=l325 sig_type=std_logic lab=RC2_1}
-C {lab_pin.sym} 200 1830 0 1 {name=l326 sig_type=std_logic lab=M2}
-C {lab_pin.sym} 180 1800 0 0 {name=l327 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 1370 0 1 {name=l325 sig_type=std_logic lab=RC2_1}
+C {lab_pin.sym} 800 1430 0 1 {name=l326 sig_type=std_logic lab=M2}
+C {lab_pin.sym} 780 1400 0 0 {name=l327 sig_type=std_logic lab=VSS}

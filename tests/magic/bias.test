@@ -28,8 +28,8 @@ test rows-2 {the boost copies the diode and MN2 as many times over} -body {
 
 test rows-3 {rings of nfets not sourced from VSS and of the series pfet go to the supplies} -body {
     list [fm::bias_ring_net n BD] [fm::bias_ring_net n VSS] [fm::bias_ring_net p NB] \
-        [fm::bias_ring_net p VDDP] [fm::bias_ring_net p VSS] [fm::bias_ring_net p NR NR]
-} -result {VSS VSS VDD VDDP VSS NR}
+        [fm::bias_ring_net p VDDP] [fm::bias_ring_net p VSS]
+} -result {VSS VSS VDD VDDP VSS}
 
 # PORTS
 test bias-1 {the block gives a metal3 bus for each port} -setup scratch -body {

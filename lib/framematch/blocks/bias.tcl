@@ -5,9 +5,8 @@
 
 namespace eval fm {
     # one entry per finger row: name, type, finger w and l, reference and
-    # output fingers, extra outputs, the nets of source, gate, reference and
-    # output, and for a pfet the net of its n-well where that is neither its
-    # source nor VDD; a reference is always diode-connected
+    # output fingers, extra outputs, and the nets of source, gate, reference
+    # and output; a reference is always diode-connected
     proc bias_rows {boost} {
         variable bias
         variable sense
@@ -68,23 +67,27 @@ namespace eval fm {
         return $rows
     }
 
-    # series resistor chains: name, first net, last net, segments, segment length
+    # resistor segments of the series chains: name, net at each end, length;
+    # the nets between segments are named after the chain
     proc bias_resistors {} {
         variable bias
-        list [list res NR VSS $bias(res_segments) $bias(res_segment_l)] \
-            [list rc1 PG_EN_B M1 $bias(rc1_segments) $bias(rc1_segment_l)] \
-            [list rc2 D1_B M2 $bias(rc2_segments) $bias(rc2_segment_l)]
+        set found {}
+        foreach {chain first last} {res NR VSS rc1 PG_EN_B M1 rc2 D1_B M2} {
+            set segments $bias(${chain}_segments)
+            for {set k 1} {$k <= $segments} {incr k} {
+                set from [expr {$k == 1 ? $first : "[string toupper $chain]_[expr {$k - 1}]"}]
+                set to [expr {$k == $segments ? $last : "[string toupper $chain]_$k"}]
+                lappend found [list ${chain}_$k $from $to $bias(${chain}_segment_l)]
+            }
+        }
+        return $found
     }
 
     # the net that a row's guard ring is tied to: its source where that is
-    # the ring's own supply, else VSS under an nfet and VDD around a pfet,
-    # unless the row names the n-well's net itself
-    proc bias_ring_net {type source {well ""}} {
+    # the ring's own supply, else VSS under an nfet and VDD around a pfet
+    proc bias_ring_net {type source} {
         if {$type eq "n"} {
             return VSS
-        }
-        if {$well ne ""} {
-            return $well
         }
         expr {$source in {VDDP VDD VSS} ? $source : "VDD"}
     }
@@ -147,14 +150,14 @@ namespace eval fm {
         set y $y0
         set right $x0
         foreach row [bias_rows $boost] {
-            lassign $row name type w l ref out outputs source gate ref_net out_net well
+            lassign $row name type w l ref out outputs source gate ref_net out_net
             set extra {}
             set extra_nets {}
             foreach {net count} $outputs {
                 lappend extra $name.$net $count
                 dict set extra_nets $name.$net $net
             }
-            set ring_net [bias_ring_net $type $source $well]
+            set ring_net [bias_ring_net $type $source]
             set tie [expr {$ring_net eq $source}]
             set drawn [mirror -origin [list $x0 $y] -type $type -w $w -l $l -ref $ref -out $out \
                 -outputs $extra -guard 1 -tie $tie -spread 1]
@@ -185,16 +188,12 @@ namespace eval fm {
         }
 
         # RESISTOR CHAINS
-        foreach chain [bias_resistors] {
-            lassign $chain name first last segments segment_l
-            for {set k 1} {$k <= $segments} {incr k} {
-                set from [expr {$k == 1 ? $first : "[string toupper $name]_[expr {$k - 1}]"}]
-                set to [expr {$k == $segments ? $last : "[string toupper $name]_$k"}]
-                lassign [resistor_segment $x0 $y $segment_l] lifted plain box
-                lappend stubs [list $from {*}$lifted] [list $to {*}$plain]
-                set right [expr {max($right, [lindex $box 2])}]
-                set y [up [expr {[lindex $box 3] + $gap}]]
-            }
+        foreach segment [bias_resistors] {
+            lassign $segment name from to length
+            lassign [resistor_segment $x0 $y $length] lifted plain box
+            lappend stubs [list $from {*}$lifted] [list $to {*}$plain]
+            set right [expr {max($right, [lindex $box 2])}]
+            set y [up [expr {[lindex $box 3] + $gap}]]
         }
         set top [expr {$y - $gap}]
 
