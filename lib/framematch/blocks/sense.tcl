@@ -18,6 +18,16 @@ namespace eval fm {
         return [lindex $found $which 0]
     }
 
+    # a control strap in metal2 up the whole word, fed by a via1 at each
+    # level; returns its pin
+    proc control_strap {x levels height} {
+        foreach y $levels {
+            via1_on $x $y
+        }
+        strap $x $height
+        list m2 [expr {$x - 0.07}] 0 [expr {$x + 0.07}] $height
+    }
+
     proc ml_sense {args} {
         variable sense
         set caller fm::ml_sense
@@ -207,23 +217,17 @@ namespace eval fm {
         set pins [dict create]
         set x_rst [gate_x $n1 MLRST]
         drop $x_rst $t0 $t0
-        via1_on $x_rst $t0
-        strap $x_rst $height
-        dict set pins MLRST [list m2 [expr {$x_rst - 0.07}] 0 [expr {$x_rst + 0.07}] $height]
+        dict set pins MLRST [control_strap $x_rst $t0 $height]
 
         set enable_gates [gate_x $p1 EN_B all]
         foreach x $enable_gates { drop $x $p_pc $t3 }
         set x_en [lindex $enable_gates end]
         track [lindex $enable_gates 0] $x_en $t3
-        via1_on $x_en $t3
-        strap $x_en $height
-        dict set pins EN_B [list m2 [expr {$x_en - 0.07}] 0 [expr {$x_en + 0.07}] $height]
+        dict set pins EN_B [control_strap $x_en $t3 $height]
 
         set x_pre [gate_x $p2 MLRST_B]
         drop $x_pre $p_pc $t2
-        via1_on $x_pre $t2
-        strap $x_pre $height
-        dict set pins MLRST_B [list m2 [expr {$x_pre - 0.07}] 0 [expr {$x_pre + 0.07}] $height]
+        dict set pins MLRST_B [control_strap $x_pre $t2 $height]
 
         set pg_n [gate_x $n2b PG_EN all]
         set pg_p [lrange [gate_x $p3 PG_EN all] 0 1]
@@ -232,22 +236,15 @@ namespace eval fm {
         set x_pg [contact_x $p3 NAND 1]
         track [lindex $pg_n 0] $x_pg $t0
         track [lindex $pg_p 0] [lindex $pg_p end] $t2
-        via1_on $x_pg $t0
-        via1_on $x_pg $t2
-        strap $x_pg $height
-        dict set pins PG_EN [list m2 [expr {$x_pg - 0.07}] 0 [expr {$x_pg + 0.07}] $height]
+        dict set pins PG_EN [control_strap $x_pg [list $t0 $t2] $height]
 
         set gate [dict get $mirror pins gate]
         set x_vbp [expr {([lindex $gate 1] + [lindex $gate 3]) / 2.0 - $x0}]
         set y_vbp [expr {([lindex $gate 2] + [lindex $gate 4]) / 2.0 - $y0}]
-        via1_on $x_vbp $y_vbp
-        strap $x_vbp $height
-        dict set pins VBP [list m2 [expr {$x_vbp - 0.07}] 0 [expr {$x_vbp + 0.07}] $height]
+        dict set pins VBP [control_strap $x_vbp $y_vbp $height]
 
         set x_vddp [expr {$strip_width + ($mirror_end - $strip_width) / 4.0}]
-        via1_on $x_vddp $vddp_y
-        strap $x_vddp $height
-        dict set pins VDDP [list m2 [expr {$x_vddp - 0.07}] 0 [expr {$x_vddp + 0.07}] $height]
+        dict set pins VDDP [control_strap $x_vddp $vddp_y $height]
 
         tap_strip -origin [list [expr {$x0 + $right_strip_x}] $y0] -wn $unit -wp $unit -wordline 0
         place $x0 $y0 0 0
