@@ -148,6 +148,17 @@ vsl2_15 sl2_15 0 pwl(0 {vdd} {t_key3} {vdd} {t_key3+edge} 0)
 .meas tran src_trip find v(xdut.xsense.src) when v(xdut.xsense.sn)={0.9*vdd} fall=1
 .meas tran vds_trip_mv param='(vdd-src_trip)*1e3'
 
+* SATURATION VOLTAGE OF THE LEGS
+* A leg outside the word, of the legs' size in lib/framematch/sense_sizes.tcl,
+* on the same VBP and VDDP, with its drain held by a copy of SRC, the drain of
+* the word's legs, reports the kit model's saturation voltage at the trip.
+xsat_leg sat_d vbp vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+bsat_d sat_d 0 v=v(xdut.xsense.src)
+.save all @m.xsat_leg.msky130_fd_pr__pfet_01v8[vdsat]
+.meas tran vdsat_trip find @m.xsat_leg.msky130_fd_pr__pfet_01v8[vdsat] when v(xdut.xsense.sn)={0.9*vdd} fall=1
+.meas tran vdsat_trip_mv param='abs(vdsat_trip)*1e3'
+.meas tran sat_margin_mv param='vds_trip_mv-vdsat_trip_mv'
+
 * OUTPUTS
 .meas tran mlso_match max v(mlso) from={t_s1} to={t_s1+t_win+edge}
 .meas tran mlso_near max v(mlso) from={t_s2} to={t_s2+t_win+edge}

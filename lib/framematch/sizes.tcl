@@ -24,7 +24,8 @@ namespace eval fm {
     array set bias {
         diode            2
         leg_nr           2
-        leg_na           2
+        leg_na           4
+        md               2
         boost            16
         core_n_w         0.84
         core_n_l         0.5

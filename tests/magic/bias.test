@@ -31,6 +31,20 @@ test rows-3 {rings of nfets not sourced from VSS and of the series pfet go to th
         [fm::bias_ring_net p VDDP] [fm::bias_ring_net p VSS]
 } -result {VSS VSS VDD VDDP VSS}
 
+test rows-4 {MN2 mirrors the nfet diode MD on NA} -body {
+    set row [lsearch -inline -index 0 [fm::bias_rows 1] core_mn2]
+    lassign $row name type w l ref out outputs source gate ref_net out_net
+    list $ref $gate $ref_net $out $out_net
+} -result [list $fm::bias(md) NA NA $fm::bias(diode) VBP]
+
+test rows-5 {the NA legs carry MN1's current and MD's, so that MN1 runs at the NR legs' current} -body {
+    # MN2 has as many fingers as the diode has legs, so MD carries the diode's
+    # current per finger pair; MN1 carries the rest of the NA legs' current
+    set row [lsearch -inline -index 0 [fm::bias_rows 1] core_p]
+    set na [dict get [lindex $row 6] NA]
+    expr {$na - $fm::bias(md) * $fm::bias(diode) / $fm::bias(diode) == $fm::bias(leg_nr)}
+} -result 1
+
 # PORTS
 test bias-1 {the block gives a metal3 bus for each port} -setup scratch -body {
     set pins [dict get [fm::bias] pins]

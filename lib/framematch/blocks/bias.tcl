@@ -19,12 +19,14 @@ namespace eval fm {
         set core_l $bias(core_n_l)
 
         # CORE
-        # VBP is the core's own diode: I_leg = V_GS(MN1) / (2 R)
+        # VBP is the core's own diode: I_leg = V_GS(MN1) / (2 R). NA sits on the
+        # nfet diode MD, which MN2 mirrors onto VBP; the diode gives NA a low
+        # impedance, so that VBP's large capacitance is the loop's only slow pole.
         set rows {}
         lappend rows [list core_p p $leg_w $leg_l $bias(diode) $bias(leg_nr) [list NA $bias(leg_na)] \
             VDDP VBP VBP NR]
         lappend rows [list core_mn1 n $core_w $core_l 0 2 {} VSS NR {} NA]
-        lappend rows [list core_mn2 n $core_w $core_l 0 $bias(diode) {} VSS NA {} VBP]
+        lappend rows [list core_mn2 n $core_w $core_l $bias(md) $bias(diode) {} VSS NA NA VBP]
 
         # WAKE BOOST
         # copies of the diode and of MN2, switched in while BOOST is high
