@@ -1,7 +1,7 @@
 * frame-match bias loop stability: fm_bias awake under the whole leg load, kicked once
 
 .param kick=10u t_kick=5n w_kick=1n t_end=100n
-.options klu
+.options klu noopiter
 
 * DEVICE UNDER TEST
 xdut vbp pg_en vddp vdd_rail 0 fm_bias

@@ -6,7 +6,9 @@ fm_bias makes VBP, the gate voltage of the 362 source legs of the macro (16 word
 Circuit
 -------
 
-Two legs diode-connected on VBP carry the reference current, and two legs each feed the nodes NR and NA. NR sits on a 38 um xhigh_po resistor to VSS, so V(NR) = 2 I_leg R. MN1 (gate NR) sinks the legs of NA, and NA drives MN2, which sinks the diode. The loop settles where MN1 carries 2 I_leg at V_GS = 2 I_leg R, so I_leg is about V_GS(MN1) / 2R. That current falls a little when hot, as the threshold does faster than the resistor, which is what the margin wants at the hot corners. The large capacitance on VBP (the legs' gates and C_VBP) is the dominant pole of the loop.
+Two legs diode-connected on VBP carry the reference current. Two legs feed the node NR and four feed the node NA. NR sits on a 38 um xhigh_po resistor to VSS, so V(NR) = 2 I_leg R. MN1 (gate NR) and the nfet diode MD share the current of the NA legs, and MN2 mirrors MD onto VBP, where it sinks the diode. MD and MN2 have the same size, so MD carries the diode's 2 I_leg and MN1 the other 2 I_leg. The loop settles where MN1 carries 2 I_leg at V_GS = 2 I_leg R, so I_leg is about V_GS(MN1) / 2R. That current falls a little when hot, as the threshold does faster than the resistor, which is what the margin wants at the hot corners.
+
+The large capacitance on VBP (the legs' gates and C_VBP, about 3.4 pF on the schematic's lumped load) is the loop's dominant pole, and MD keeps NA at a low impedance so that it is the only slow one. The first core had no MD: NA was a high-impedance node between two legs and MN1, an integrator in the loop. With that second slow pole, and NR's (217 kOhm on about 15 fF), the loop oscillated (see Loop stability).
 
 .. list-table::
    :header-rows: 1
@@ -15,11 +17,11 @@ Two legs diode-connected on VBP carry the reference current, and two legs each f
      - Rows (finger W / L in um x fingers)
      - Connections
    * - core
-     - core_p: pfet 0.84 / 1.0, 2 diode + 2 + 2
+     - core_p: pfet 0.84 / 1.0, 2 diode + 2 + 4
      - VBP diode, NR, NA from VDDP
    * -
-     - core_mn1, core_mn2: nfet 0.84 / 0.5 x 2 each
-     - NR to NA, NA to VBP
+     - core_mn1: nfet 0.84 / 0.5 x 2; core_mn2: nfet 0.84 / 0.5, 2 diode (MD) + 2 (MN2)
+     - NR to NA; MD on NA, MN2 from VBP
    * -
      - res: xhigh_po 0.35 um, 2 x 19 um
      - NR to VSS
@@ -56,6 +58,20 @@ Sleep and wake-up
 While PG_EN is low the header is off, CLAMP holds VBP and NR at VSS, and the reference draws nothing. The design therefore never depends on where VBP would float. When PG_EN rises, VDDP comes up with VBP still held, so every leg starts hard on. CLAMP falls at D1, a few ns later, and BOOST is high from D1 to D2. While it is high, 16 copies of the diode and of MN2 are in parallel with the core's own, at the same ratio, so that VBP is driven to the same level with 17 times the strength. After D2 the core holds VBP alone.
 
 The start-up is a weak pull-up on X (about 70 pA at 1.62 V and -40 C, up to 79 nA at fs_1v98_125c, on the schematic). Once the core runs, NR holds X low through the release nfet. In the zero-current state NR is at VSS, X rises, and the kick nfet pulls VBP down. At wake-up the clamp starts the core, so the pull-up only matters for a core that has lost its current while awake.
+
+Loop stability
+--------------
+
+The first core (commit a17760e and before) oscillated. We found it while studying the wake-up, in plain ngspice runs of a schematic copy of the core with the kit's models and a lumped leg load on VBP (362 legs of 0.84 / 1.0, 20 of them with their drains held 0.6 V below VDDP), outside the repository; those decks are not kept. Awake at its operating point, the core was given a current pulse out of VBP.
+
+- A pulse of 2 uA for 2 ns (about 1 mV on VBP) grew into a cycle of 54 to 83 mV, read 200 to 300 ns after the pulse, at every one of the 29 corners. At tt_nom its period was about 80 ns, and a pulse of 0.2 uA grew to the same size.
+- With MD on NA and four NA legs, the same pulse left at most 0.38 mV at 200 to 300 ns at every corner. The operating point did not move: VBP was 672.1 mV at tt_nom in both.
+
+The earlier benches did not show it. The word bench and the operating-point bench start at the operating point and last 17 ns or none, and the cycle takes tens of ns to grow. The bias bench's quiet wakes ended outside 10 mV at most corners, which we had read as slow settling.
+
+benches/bias_step.sp now holds the loop to account on the extracted block. fm_bias is awake under the whole leg load with no search, a 10 uA pulse of 1 ns is drawn out of VBP at 5 ns, and the deck prints the largest deviation of VBP from its level in the 10 ns after the pulse (kick_step_mv) and over the last 40 ns of a 100 ns run (ring_late_mv). Their ratio, ring_ratio, is held to at most 0.5 by the row bias_ring; a loop that oscillates prints more than 1. ``signoff sim`` of bias_step on commit bd15938 printed 0.32 at tt_nom, 0.38 at ss_1v62_m40c and 0.23 at ff_1v98_125c. The planted fault bias_md_removed (tests/faults/bias_md_removed.patch) puts the first core back in a copy of the project. In such a copy at tt_nom the bench printed a ring_ratio of 6.49, with VBP still 25.3 mV from its level at the end, and signoff's fault check must see bias_ring fail.
+
+The decay is slow, with a time constant of about 60 ns at tt_nom, because MN2's gain onto VBP's 3.4 pF is small at 2.4 uA. The static current rises by the two extra NA legs, to 9.8 uA at tt_nom on the schematic.
 
 Alternatives
 ------------
@@ -444,16 +460,21 @@ The bias bench ran in ``make word-corners`` on commit dc46b84, and the operating
 Wake-up
 -------
 
-A transient at tt_nom (the bench's deck with VBP, NR, NA and the controls printed) shows where the time goes. The clamp releases VBP about 5 ns after PG_EN. VBP is then far below its level, every leg of the core is hard on, and NR rises to 1.1 V against 0.68 V at the operating point. MN1 then pulls NA to VSS and MN2 turns off, and so do its 16 boost copies. The boost only adds diode legs, which charge VBP on a current that falls as VBP nears its level. At tt_nom VBP reached 0.59 V by the end of the boost (18 ns) and 0.658 V at 84 ns, against 0.670 V. The loop closes only when NR has come back down, so the last 50 to 80 mV take most of the time.
+A transient at tt_nom (the bias bench's deck with VBP, NR, NA and the controls written out, on the extracted block of commit a17760e) shows where the time goes. The clamp releases VBP about 5 ns after PG_EN. VBP is then far below its level, every leg of the core is hard on, and NR rises to 1.1 V against 0.68 V at the operating point. MN1 then pulls NA to VSS and MN2 turns off, and so do its 16 boost copies. The boost only adds diode legs, which charge VBP on a current that falls as VBP nears its level. At tt_nom VBP reached 0.59 V by the end of the boost (18 ns) and 0.658 V at 84 ns, against 0.670 V. The loop closes only when NR has come back down, so the last 50 to 80 mV take most of the time.
 
-We tried these variants of the reference in the schematic studies, and each missed the 20 ns:
+The same transient on the core with MD (commit bd15938) shows a second trap. While VBP is low, the four NA legs carry far more than MD's share, NA rises to 0.73 to 0.78 V, and the 16 MN2 copies hold VBP down until NR, slowed by its 217 kOhm, has risen far enough for MN1 to take NA back. At tt_nom VBP stood at 0.51 V at the end of the boost and 0.58 V at 78 ns, against 0.669 V.
 
-- a boost that copies only the diode and MN2 (the drawn form): 87 to 97 ns at tt_nom and ss_1v62_m40c, with ringing;
-- a boost that copies the whole core, with R/16: NR sat 25% high during the boost, and VBP overshot to 0.75 V;
-- the separate-core form with a 1.7 pF cap on NA: 53 to 91 ns to start at 1.62 V;
-- more C_VBP (20 fingers of 5 x 5 um): it still rang by 79 mV at tt_nom.
+The numbers behind the problem: VBP carries about 3.4 pF on the schematic's lumped load, and the core's diode runs at 2.4 uA, so its own time constant is about 100 ns. To come within 10 mV in 20 ns, VBP needs about 1 mS of transconductance during the wake (some 64 legs at the operating current), balanced by a sink that is right to within about 5% at every corner. Only the loop knows that current, and the loop is linear only within about 10 mV of the level, because NR moves 2 I_leg R with the current and MN1 turns fully on or off when the current is 10% off.
 
-What the wake needs is a path that keeps NR and NA near their operating points while VBP is clamped, or a boost that scales every branch of the core together. Which one works is for the next attempt.
+Before the loop was mended, the first studies had tried: a boost that copies only the diode and MN2 (the drawn form), 87 to 97 ns at tt_nom and ss_1v62_m40c, with ringing; a boost that copies the whole core with one R/16 segment, where NR sat 25% high during the boost and VBP overshot to 0.75 V; the separate-core form with a 1.7 pF cap on NA, 53 to 91 ns to start at 1.62 V; and more C_VBP (20 fingers of 5 x 5 um), which still rang by 79 mV at tt_nom. Those cores oscillated in any case.
+
+With the mended core we made three further attempts, in plain ngspice on a schematic copy with the lumped load, at eight corners (tt_nom, ss_1v62_m40c, ss_1v62_125c, ff_1v62_m40c, ff_1v98_125c, sf_1v62_m40c, fs_1v62_m40c, fs_1v98_125c), timing the wake from VDDP at 90% to the last time VBP stood more than 10 mV from its value at 80 to 120 ns. The decks are not kept.
+
+1. The drawn boost (diode and MN2 copies) with 0 to 32 copies, the clamp at 2 or 16 um and the boost ending 10 to 20 ns after the clamp: the slowest of the eight corners took 81 to 115 ns in every setting. With a weak clamp VBP rides up with VDDP, and at the cold corners it ends above its level, from where the loop pulls down only on MD's small current. With a strong clamp it starts from VSS, the copies hold it down as above, or, with a short boost, VBP is still low when the boost ends.
+2. A boost that also copies the NR branch (its legs, and R/16 either as one short segment or as eight segments of the core's own length in parallel, which keeps NR's ratio) and five to nine copies of the NA legs with MD: the slowest corner took 91 to 94 ns. The copied NA legs hold NA high while VBP is low, and VBP is held down. Without them (NR branch, diode and MN2 copies only) the boosted loop rang, and a 20 ns boost left VBP 40 mV above its level.
+3. A diode bank of 64 legs, switched off by a comparator once a fast copy of the NR branch (eight legs into R/4) shows the current at its level, with the comparator solving the core's own equation (MS, a copy of MN1, against two legs on VBP) or set by a fixed pull-up: the best setting took 8.6 to 48.9 ns over the eight corners. The comparator lags by about 1 ns, and near the level the bank still lifts VBP by about 23 mV/ns, so VBP overshoots by 10 to 40 mV and then comes down slowly.
+
+bias_settle_low and bias_settle_high therefore stay unmet rows, printed with their figures. What we expect to work, and have not built: a replica core with small node capacitances that settles by itself within a few ns, with a diode bank and sink on VBP mirrored from it open-loop during the wake (about 90 legs for the wake only), and a compact layout that takes the long metal3 buses off NR and NA. An approach from below also reads a 1-bit mismatch as a match while VBP is low, so a wake that must not do so has to come from above or hold the searches back.
 
 Open points
 -----------

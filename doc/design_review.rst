@@ -130,3 +130,23 @@ The findings are those of "Design review of the revised plan", made after the ex
      - Replica bench at the 21 corners and the crossings (step 6). Not built yet; the pending row fm_tcam16x16_cells:layout:fm_mloff_delay holds it.
 
 The review found no serious fault in the headroom change (a wider MEN or a moved enable) or in the crossing corners. We widened MEN from 0.42 to 1.26 um, which adds about 0.6 fF to C_ML, where moving the enable above the legs would put the drains of all 20 legs on the matchline. The legs' drain-source voltage at the trip is the word bench's figure vds_trip_mv, held by the row word_headroom.
+
+Found in the work
+-----------------
+
+Faults that no review named, found while building. Each changed the design, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The first fm_bias oscillated. NA sat between two legs and MN1 with no load of its own, an integrator in a loop whose other slow poles were VBP (about 3.4 pF) and NR (217 kOhm). On a schematic copy with a lumped leg load, a pulse of about 1 mV on VBP grew into a cycle of 54 to 83 mV at every one of the 29 corners. The word bench and the operating-point bench start at the operating point and end before the cycle grows, so neither showed it.
+     - high
+     - NA sits on the nfet diode MD, which MN2 mirrors onto VBP, with four NA legs instead of two, so that VBP is the loop's only slow pole. The operating point is unchanged, and the static current rises from 7.3 to 9.8 uA at tt_nom on the schematic.
+     - Row bias_ring of the bench benches/bias_step.sp in fm_cells, and the planted fault bias_md_removed, which puts the first core back and must fail that row (bias notes, Loop stability).

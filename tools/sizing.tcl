@@ -37,7 +37,7 @@ namespace eval sizing {
     # device sizes of the sense amplifier that the sizing does not choose
     variable fixed
     array set fixed {
-        men_w 1.26    men_l 0.15
+        men_w 2.52    men_l 0.15
         mrst_w 0.42   mrst_l 0.15
         mpre_w 0.42   mpre_l 0.15
         mclamp_w 0.42 mclamp_l 0.15

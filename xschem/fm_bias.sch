@@ -171,47 +171,11 @@ C {lab_pin.sym} 620 370 0 1 {name=l33 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 400 0 0 {name=l34 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 430 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 400 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=Mboost_p_1
-W=0.84
-L=1.0
-nf=1
-mult=32
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 920 -30 0 1 {name=l37 sig_type=std_logic lab=VDDP}
-C {lab_pin.sym} 880 0 0 0 {name=l38 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 920 30 0 1 {name=l39 sig_type=std_logic lab=BD}
-C {lab_pin.sym} 920 0 0 1 {name=l40 sig_type=std_logic lab=VDDP}
-C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=Mboost_p_dummy
-W=0.84
-L=1.0
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=Mclamp_nr_1
+W=0.42
+L=0.15
 nf=1
 mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 920 170 0 1 {name=l41 sig_type=std_logic lab=VDDP}
-C {lab_pin.sym} 880 200 0 0 {name=l42 sig_type=std_logic lab=VDDP}
-C {lab_pin.sym} 920 230 0 1 {name=l43 sig_type=std_logic lab=VDDP}
-C {lab_pin.sym} 920 200 0 1 {name=l44 sig_type=std_logic lab=VDDP}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=Mboost_mn2_1
-W=0.84
-L=0.5
-nf=1
-mult=32
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -221,13 +185,49 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 -30 0 1 {name=l45 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1180 0 0 0 {name=l46 sig_type=std_logic lab=BG}
+C {lab_pin.sym} 920 -30 0 1 {name=l37 sig_type=std_logic lab=NR}
+C {lab_pin.sym} 880 0 0 0 {name=l38 sig_type=std_logic lab=CLAMP}
+C {lab_pin.sym} 920 30 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 0 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=Mclamp_nr_dummy
+W=0.42
+L=0.15
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 920 170 0 1 {name=l41 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 880 200 0 0 {name=l42 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 230 0 1 {name=l43 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 200 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=Mrelease_1
+W=0.84
+L=0.15
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 -30 0 1 {name=l45 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1180 0 0 0 {name=l46 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 1220 30 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=Mboost_mn2_dummy
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=Mrelease_dummy
 W=0.84
-L=0.5
+L=0.15
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -243,11 +243,11 @@ C {lab_pin.sym} 1220 170 0 1 {name=l49 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1180 200 0 0 {name=l50 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 230 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 200 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=Mswitch_d_1
-W=2.0
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=Mswitch_g_1
+W=0.42
 L=0.15
 nf=1
-mult=4
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -257,12 +257,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 -30 0 1 {name=l53 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1520 -30 0 1 {name=l53 sig_type=std_logic lab=BG}
 C {lab_pin.sym} 1480 0 0 0 {name=l54 sig_type=std_logic lab=BOOST}
-C {lab_pin.sym} 1520 30 0 1 {name=l55 sig_type=std_logic lab=BD}
+C {lab_pin.sym} 1520 30 0 1 {name=l55 sig_type=std_logic lab=NA}
 C {lab_pin.sym} 1520 0 0 1 {name=l56 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=Mswitch_d_dummy
-W=2.0
+C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=Mswitch_g_dummy
+W=0.42
 L=0.15
 nf=1
 mult=2
@@ -275,15 +275,51 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 170 0 1 {name=l57 sig_type=std_logic lab=BD}
-C {lab_pin.sym} 1480 200 0 0 {name=l58 sig_type=std_logic lab=BD}
-C {lab_pin.sym} 1520 230 0 1 {name=l59 sig_type=std_logic lab=BD}
+C {lab_pin.sym} 1520 170 0 1 {name=l57 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1480 200 0 0 {name=l58 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1520 230 0 1 {name=l59 sig_type=std_logic lab=NA}
 C {lab_pin.sym} 1520 200 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=Mswitch_g_1
-W=0.42
-L=0.15
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=Mboost_p_1
+W=0.84
+L=1.0
+nf=1
+mult=32
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 -30 0 1 {name=l61 sig_type=std_logic lab=VDDP}
+C {lab_pin.sym} 1780 0 0 0 {name=l62 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1820 30 0 1 {name=l63 sig_type=std_logic lab=BD}
+C {lab_pin.sym} 1820 0 0 1 {name=l64 sig_type=std_logic lab=VDDP}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=Mboost_p_dummy
+W=0.84
+L=1.0
 nf=1
 mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 170 0 1 {name=l65 sig_type=std_logic lab=VDDP}
+C {lab_pin.sym} 1780 200 0 0 {name=l66 sig_type=std_logic lab=VDDP}
+C {lab_pin.sym} 1820 230 0 1 {name=l67 sig_type=std_logic lab=VDDP}
+C {lab_pin.sym} 1820 200 0 1 {name=l68 sig_type=std_logic lab=VDDP}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=Mboost_mn2_1
+W=0.84
+L=0.5
+nf=1
+mult=32
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -293,49 +329,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1820 -30 0 1 {name=l61 sig_type=std_logic lab=BG}
-C {lab_pin.sym} 1780 0 0 0 {name=l62 sig_type=std_logic lab=BOOST}
-C {lab_pin.sym} 1820 30 0 1 {name=l63 sig_type=std_logic lab=NA}
-C {lab_pin.sym} 1820 0 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=Mswitch_g_dummy
-W=0.42
-L=0.15
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1820 170 0 1 {name=l65 sig_type=std_logic lab=NA}
-C {lab_pin.sym} 1780 200 0 0 {name=l66 sig_type=std_logic lab=NA}
-C {lab_pin.sym} 1820 230 0 1 {name=l67 sig_type=std_logic lab=NA}
-C {lab_pin.sym} 1820 200 0 1 {name=l68 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=Mground_g_1
-W=0.42
-L=0.15
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2120 -30 0 1 {name=l69 sig_type=std_logic lab=BG}
-C {lab_pin.sym} 2080 0 0 0 {name=l70 sig_type=std_logic lab=BOOST_B}
+C {lab_pin.sym} 2120 -30 0 1 {name=l69 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 2080 0 0 0 {name=l70 sig_type=std_logic lab=BG}
 C {lab_pin.sym} 2120 30 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 0 0 1 {name=l72 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 200 0 0 {name=Mground_g_dummy
-W=0.42
-L=0.15
+C {sky130_fd_pr/nfet_01v8.sym} 2100 200 0 0 {name=Mboost_mn2_dummy
+W=0.84
+L=0.5
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -351,225 +351,81 @@ C {lab_pin.sym} 2120 170 0 1 {name=l73 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2080 200 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 230 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 200 0 1 {name=l76 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=Mpullup_diode_1
-W=0.42
-L=1.0
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2420 -30 0 1 {name=l77 sig_type=std_logic lab=VDDP}
-C {lab_pin.sym} 2380 0 0 0 {name=l78 sig_type=std_logic lab=SU0}
-C {lab_pin.sym} 2420 30 0 1 {name=l79 sig_type=std_logic lab=SU0}
-C {lab_pin.sym} 2420 0 0 1 {name=l80 sig_type=std_logic lab=VDDP}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 200 0 0 {name=Mpullup_diode_dummy
-W=0.42
-L=1.0
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2420 170 0 1 {name=l81 sig_type=std_logic lab=VDDP}
-C {lab_pin.sym} 2380 200 0 0 {name=l82 sig_type=std_logic lab=VDDP}
-C {lab_pin.sym} 2420 230 0 1 {name=l83 sig_type=std_logic lab=VDDP}
-C {lab_pin.sym} 2420 200 0 1 {name=l84 sig_type=std_logic lab=VDDP}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 0 0 0 {name=Mpullup_a_1
-W=0.42
-L=20
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2720 -30 0 1 {name=l85 sig_type=std_logic lab=SU0}
-C {lab_pin.sym} 2680 0 0 0 {name=l86 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2720 30 0 1 {name=l87 sig_type=std_logic lab=SU1}
-C {lab_pin.sym} 2720 0 0 1 {name=l88 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 200 0 0 {name=Mpullup_a_dummy
-W=0.42
-L=20
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2720 170 0 1 {name=l89 sig_type=std_logic lab=SU0}
-C {lab_pin.sym} 2680 200 0 0 {name=l90 sig_type=std_logic lab=SU0}
-C {lab_pin.sym} 2720 230 0 1 {name=l91 sig_type=std_logic lab=SU0}
-C {lab_pin.sym} 2720 200 0 1 {name=l92 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=Mpullup_b_1
-W=0.42
-L=20
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 3020 -30 0 1 {name=l93 sig_type=std_logic lab=SU1}
-C {lab_pin.sym} 2980 0 0 0 {name=l94 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3020 30 0 1 {name=l95 sig_type=std_logic lab=SU2}
-C {lab_pin.sym} 3020 0 0 1 {name=l96 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 200 0 0 {name=Mpullup_b_dummy
-W=0.42
-L=20
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 3020 170 0 1 {name=l97 sig_type=std_logic lab=SU1}
-C {lab_pin.sym} 2980 200 0 0 {name=l98 sig_type=std_logic lab=SU1}
-C {lab_pin.sym} 3020 230 0 1 {name=l99 sig_type=std_logic lab=SU1}
-C {lab_pin.sym} 3020 200 0 1 {name=l100 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3300 0 0 0 {name=Mpullup_c_1
-W=0.42
-L=20
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 3320 -30 0 1 {name=l101 sig_type=std_logic lab=SU2}
-C {lab_pin.sym} 3280 0 0 0 {name=l102 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3320 30 0 1 {name=l103 sig_type=std_logic lab=X}
-C {lab_pin.sym} 3320 0 0 1 {name=l104 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3300 200 0 0 {name=Mpullup_c_dummy
-W=0.42
-L=20
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 3320 170 0 1 {name=l105 sig_type=std_logic lab=SU2}
-C {lab_pin.sym} 3280 200 0 0 {name=l106 sig_type=std_logic lab=SU2}
-C {lab_pin.sym} 3320 230 0 1 {name=l107 sig_type=std_logic lab=SU2}
-C {lab_pin.sym} 3320 200 0 1 {name=l108 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 0 0 0 {name=Mrelease_1
-W=0.84
-L=0.15
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 3620 -30 0 1 {name=l109 sig_type=std_logic lab=X}
-C {lab_pin.sym} 3580 0 0 0 {name=l110 sig_type=std_logic lab=NR}
-C {lab_pin.sym} 3620 30 0 1 {name=l111 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3620 0 0 1 {name=l112 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 200 0 0 {name=Mrelease_dummy
-W=0.84
-L=0.15
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 3620 170 0 1 {name=l113 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3580 200 0 0 {name=l114 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3620 230 0 1 {name=l115 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3620 200 0 1 {name=l116 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3900 0 0 0 {name=Mkick_1
-W=0.42
-L=1.0
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 3920 -30 0 1 {name=l117 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 3880 0 0 0 {name=l118 sig_type=std_logic lab=X}
-C {lab_pin.sym} 3920 30 0 1 {name=l119 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3920 0 0 1 {name=l120 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3900 200 0 0 {name=Mkick_dummy
-W=0.42
-L=1.0
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 3920 170 0 1 {name=l121 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3880 200 0 0 {name=l122 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3920 230 0 1 {name=l123 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3920 200 0 1 {name=l124 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 0 0 0 {name=Mcap_x_1
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=Mswitch_d_1
 W=2.0
-L=2.0
+L=0.15
+nf=1
+mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 -30 0 1 {name=l77 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 2380 0 0 0 {name=l78 sig_type=std_logic lab=BOOST}
+C {lab_pin.sym} 2420 30 0 1 {name=l79 sig_type=std_logic lab=BD}
+C {lab_pin.sym} 2420 0 0 1 {name=l80 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 200 0 0 {name=Mswitch_d_dummy
+W=2.0
+L=0.15
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 170 0 1 {name=l81 sig_type=std_logic lab=BD}
+C {lab_pin.sym} 2380 200 0 0 {name=l82 sig_type=std_logic lab=BD}
+C {lab_pin.sym} 2420 230 0 1 {name=l83 sig_type=std_logic lab=BD}
+C {lab_pin.sym} 2420 200 0 1 {name=l84 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=Mground_g_1
+W=0.42
+L=0.15
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2720 -30 0 1 {name=l85 sig_type=std_logic lab=BG}
+C {lab_pin.sym} 2680 0 0 0 {name=l86 sig_type=std_logic lab=BOOST_B}
+C {lab_pin.sym} 2720 30 0 1 {name=l87 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2720 0 0 1 {name=l88 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 200 0 0 {name=Mground_g_dummy
+W=0.42
+L=0.15
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2720 170 0 1 {name=l89 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2680 200 0 0 {name=l90 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2720 230 0 1 {name=l91 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2720 200 0 1 {name=l92 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=Mpullup_diode_1
+W=0.42
+L=1.0
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -581,13 +437,157 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 4220 -30 0 1 {name=l125 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3020 -30 0 1 {name=l93 sig_type=std_logic lab=VDDP}
+C {lab_pin.sym} 2980 0 0 0 {name=l94 sig_type=std_logic lab=SU0}
+C {lab_pin.sym} 3020 30 0 1 {name=l95 sig_type=std_logic lab=SU0}
+C {lab_pin.sym} 3020 0 0 1 {name=l96 sig_type=std_logic lab=VDDP}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 200 0 0 {name=Mpullup_diode_dummy
+W=0.42
+L=1.0
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3020 170 0 1 {name=l97 sig_type=std_logic lab=VDDP}
+C {lab_pin.sym} 2980 200 0 0 {name=l98 sig_type=std_logic lab=VDDP}
+C {lab_pin.sym} 3020 230 0 1 {name=l99 sig_type=std_logic lab=VDDP}
+C {lab_pin.sym} 3020 200 0 1 {name=l100 sig_type=std_logic lab=VDDP}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 0 0 0 {name=Mpullup_a_1
+W=0.42
+L=20
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3320 -30 0 1 {name=l101 sig_type=std_logic lab=SU0}
+C {lab_pin.sym} 3280 0 0 0 {name=l102 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3320 30 0 1 {name=l103 sig_type=std_logic lab=SU1}
+C {lab_pin.sym} 3320 0 0 1 {name=l104 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 200 0 0 {name=Mpullup_a_dummy
+W=0.42
+L=20
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3320 170 0 1 {name=l105 sig_type=std_logic lab=SU0}
+C {lab_pin.sym} 3280 200 0 0 {name=l106 sig_type=std_logic lab=SU0}
+C {lab_pin.sym} 3320 230 0 1 {name=l107 sig_type=std_logic lab=SU0}
+C {lab_pin.sym} 3320 200 0 1 {name=l108 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 0 0 0 {name=Mpullup_b_1
+W=0.42
+L=20
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3620 -30 0 1 {name=l109 sig_type=std_logic lab=SU1}
+C {lab_pin.sym} 3580 0 0 0 {name=l110 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3620 30 0 1 {name=l111 sig_type=std_logic lab=SU2}
+C {lab_pin.sym} 3620 0 0 1 {name=l112 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 200 0 0 {name=Mpullup_b_dummy
+W=0.42
+L=20
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3620 170 0 1 {name=l113 sig_type=std_logic lab=SU1}
+C {lab_pin.sym} 3580 200 0 0 {name=l114 sig_type=std_logic lab=SU1}
+C {lab_pin.sym} 3620 230 0 1 {name=l115 sig_type=std_logic lab=SU1}
+C {lab_pin.sym} 3620 200 0 1 {name=l116 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 0 0 0 {name=Mpullup_c_1
+W=0.42
+L=20
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3920 -30 0 1 {name=l117 sig_type=std_logic lab=SU2}
+C {lab_pin.sym} 3880 0 0 0 {name=l118 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3920 30 0 1 {name=l119 sig_type=std_logic lab=X}
+C {lab_pin.sym} 3920 0 0 1 {name=l120 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 200 0 0 {name=Mpullup_c_dummy
+W=0.42
+L=20
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3920 170 0 1 {name=l121 sig_type=std_logic lab=SU2}
+C {lab_pin.sym} 3880 200 0 0 {name=l122 sig_type=std_logic lab=SU2}
+C {lab_pin.sym} 3920 230 0 1 {name=l123 sig_type=std_logic lab=SU2}
+C {lab_pin.sym} 3920 200 0 1 {name=l124 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 0 0 0 {name=Mkick_1
+W=0.42
+L=1.0
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4220 -30 0 1 {name=l125 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 4180 0 0 0 {name=l126 sig_type=std_logic lab=X}
 C {lab_pin.sym} 4220 30 0 1 {name=l127 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4220 0 0 1 {name=l128 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 200 0 0 {name=Mcap_x_dummy
-W=2.0
-L=2.0
+C {sky130_fd_pr/nfet_01v8.sym} 4200 200 0 0 {name=Mkick_dummy
+W=0.42
+L=1.0
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -596,18 +596,18 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 4220 170 0 1 {name=l129 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4180 200 0 0 {name=l130 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4220 230 0 1 {name=l131 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4220 200 0 1 {name=l132 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 4500 0 0 0 {name=Mcap_vbp_1
-W=5.0
-L=5.0
+C {sky130_fd_pr/pfet_01v8.sym} 4500 0 0 0 {name=Mcap_x_1
+W=2.0
+L=2.0
 nf=1
-mult=4
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -618,12 +618,12 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 4520 -30 0 1 {name=l133 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4480 0 0 0 {name=l134 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 4480 0 0 0 {name=l134 sig_type=std_logic lab=X}
 C {lab_pin.sym} 4520 30 0 1 {name=l135 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4520 0 0 1 {name=l136 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 4500 200 0 0 {name=Mcap_vbp_dummy
-W=5.0
-L=5.0
+C {sky130_fd_pr/pfet_01v8.sym} 4500 200 0 0 {name=Mcap_x_dummy
+W=2.0
+L=2.0
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -639,27 +639,27 @@ C {lab_pin.sym} 4520 170 0 1 {name=l137 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4480 200 0 0 {name=l138 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4520 230 0 1 {name=l139 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4520 200 0 1 {name=l140 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 4800 0 0 0 {name=Mclamp_1
-W=1.0
-L=0.15
+C {sky130_fd_pr/pfet_01v8.sym} 4800 0 0 0 {name=Mcap_vbp_1
+W=5.0
+L=5.0
 nf=1
-mult=2
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 4820 -30 0 1 {name=l141 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 4780 0 0 0 {name=l142 sig_type=std_logic lab=CLAMP}
+C {lab_pin.sym} 4820 -30 0 1 {name=l141 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4780 0 0 0 {name=l142 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 4820 30 0 1 {name=l143 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4820 0 0 1 {name=l144 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 4800 200 0 0 {name=Mclamp_dummy
-W=1.0
-L=0.15
+C {sky130_fd_pr/pfet_01v8.sym} 4800 200 0 0 {name=Mcap_vbp_dummy
+W=5.0
+L=5.0
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -668,15 +668,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 4820 170 0 1 {name=l145 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4780 200 0 0 {name=l146 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4820 230 0 1 {name=l147 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4820 200 0 1 {name=l148 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 5100 0 0 0 {name=Mclamp_nr_1
-W=0.42
+C {sky130_fd_pr/nfet_01v8.sym} 5100 0 0 0 {name=Mclamp_1
+W=1.0
 L=0.15
 nf=1
 mult=2
@@ -689,12 +689,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 5120 -30 0 1 {name=l149 sig_type=std_logic lab=NR}
+C {lab_pin.sym} 5120 -30 0 1 {name=l149 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 5080 0 0 0 {name=l150 sig_type=std_logic lab=CLAMP}
 C {lab_pin.sym} 5120 30 0 1 {name=l151 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5120 0 0 1 {name=l152 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 5100 200 0 0 {name=Mclamp_nr_dummy
-W=0.42
+C {sky130_fd_pr/nfet_01v8.sym} 5100 200 0 0 {name=Mclamp_dummy
+W=1.0
 L=0.15
 nf=1
 mult=2

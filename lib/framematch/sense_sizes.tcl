@@ -25,7 +25,7 @@ namespace eval fm {
         mclamp_l       0.15
         mclamp_w       0.42
         men_l          0.15
-        men_w          1.26
+        men_w          2.52
         mpre_l         0.15
         mpre_w         0.42
         mrst_l         0.15

@@ -51,6 +51,47 @@ test bias-1 {the block gives a metal3 bus for each port} -setup scratch -body {
     lmap name {VBP PG_EN VDDP VDD VSS} { lindex [dict get $pins $name] 0 }
 } -result {m3 m3 m3 m3 m3}
 
+test bias-2 {NR and the middle of its resistor chain have short buses beside the core} -setup scratch -body {
+    set pins [dict get [fm::bias] pins]
+    set field [lindex [dict get $pins VBP] 1]
+    list [expr {[lindex [dict get $pins NR] 3] < $field}] [expr {[lindex [dict get $pins RES_1] 3] < $field}] \
+        [expr {[lindex [dict get $pins NR] 4] - [lindex [dict get $pins NR] 2] < 60}]
+} -result {1 1 1}
+
+test rows-6 {each chain that bias_chain_after places follows a row of bias_rows} -body {
+    set names [lmap row [fm::bias_rows 1] { lindex $row 0 }]
+    set chains [lsort -unique [lmap segment [fm::bias_resistors] { lindex [split [lindex $segment 0] _] 0 }]]
+    set bad {}
+    dict for {chain row} [fm::bias_chain_after] {
+        if {$row ni $names || $chain ni $chains} { lappend bad $chain }
+    }
+    set bad
+} -result {}
+
+# a local net that no row carries, and a chain placed after a row that does
+# not exist, stop the generator
+test bias-refuse-11 {a local net on no row} -setup {
+    scratch
+    rename fm::bias_local_nets saved_local_nets
+    proc fm::bias_local_nets {} { list NR NOWHERE }
+} -body {
+    fm::bias
+} -cleanup {
+    rename fm::bias_local_nets {}
+    rename saved_local_nets fm::bias_local_nets
+} -returnCodes error -result {fm::bias: local net NOWHERE is on no row}
+
+test bias-refuse-12 {a chain after a row that bias_rows does not give} -setup {
+    scratch
+    rename fm::bias_chain_after saved_chain_after
+    proc fm::bias_chain_after {} { dict create res no_such_row }
+} -body {
+    fm::bias
+} -cleanup {
+    rename fm::bias_chain_after {}
+    rename saved_chain_after fm::bias_chain_after
+} -returnCodes error -result {fm::bias: a resistor chain follows a row that bias_rows does not give}
+
 # REFUSALS
 foreach {number option value message} {
     1 -boost 0 {boost = 0 is outside 1 to 40}

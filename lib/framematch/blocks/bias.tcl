@@ -27,29 +27,34 @@ namespace eval fm {
             VDDP VBP VBP NR]
         lappend rows [list core_mn1 n $core_w $core_l 0 2 {} VSS NR {} NA]
         lappend rows [list core_mn2 n $core_w $core_l $bias(md) $bias(diode) {} VSS NA NA VBP]
+        # the rows on NR and NA follow the core, and the chain of R follows
+        # core_mn2 (bias_chain_after), so that NR's wiring stays short: on its
+        # 217 kOhm, every 10 fF of it is a 2 ns pole in the loop
+        lappend rows [list clamp_nr n $bias(gate_switch_w) $bias(switch_l) 0 2 {} VSS CLAMP {} NR]
+        lappend rows [list release n $bias(release_w) $bias(release_l) 0 2 {} VSS NR {} X]
+        lappend rows [list switch_g n $bias(gate_switch_w) $bias(switch_l) 0 2 {} NA BOOST {} BG]
 
         # WAKE BOOST
-        # copies of the diode and of MN2, switched in while BOOST is high
+        # copies of the diode and of MN2, switched in while BOOST is high;
+        # switch_g above connects the copies' gates to NA
         lappend rows [list boost_p p $leg_w $leg_l 0 [expr {$bias(diode) * $boost}] {} VDDP VBP {} BD]
         lappend rows [list boost_mn2 n $core_w $core_l 0 [expr {$bias(diode) * $boost}] {} VSS BG {} VBP]
         lappend rows [list switch_d n $bias(switch_w) $bias(switch_l) 0 $bias(switch_fingers) {} BD BOOST {} VBP]
-        lappend rows [list switch_g n $bias(gate_switch_w) $bias(switch_l) 0 2 {} NA BOOST {} BG]
         lappend rows [list ground_g n $bias(gate_switch_w) $bias(switch_l) 0 2 {} VSS BOOST_B {} BG]
 
         # START-UP
-        # a weak pull-up on X; MS2 holds X low once NR is up, else MS1 pulls VBP down
+        # a weak pull-up on X; release (above, gate NR) holds X low once NR is
+        # up, else kick pulls VBP down
         lappend rows [list pullup_diode p $bias(pullup_diode_w) $bias(pullup_diode_l) 0 2 {} VDDP SU0 {} SU0]
         lappend rows [list pullup_a p $bias(pullup_w) $bias(pullup_l) 0 2 {} SU0 VSS {} SU1]
         lappend rows [list pullup_b p $bias(pullup_w) $bias(pullup_l) 0 2 {} SU1 VSS {} SU2]
         lappend rows [list pullup_c p $bias(pullup_w) $bias(pullup_l) 0 2 {} SU2 VSS {} X]
-        lappend rows [list release n $bias(release_w) $bias(release_l) 0 2 {} VSS NR {} X]
         lappend rows [list kick n $bias(kick_w) $bias(kick_l) 0 2 {} VSS X {} VBP]
         lappend rows [list cap_x p $bias(small_cap_w) $bias(small_cap_l) 0 2 {} VSS X {} VSS]
 
         # DECOUPLING AND SLEEP CLAMP
         lappend rows [list cap_vbp p $bias(cap_w) $bias(cap_l) 0 $bias(cap_fingers) {} VSS VBP {} VSS]
         lappend rows [list clamp n $bias(clamp_w) $bias(clamp_l) 0 $bias(clamp_fingers) {} VSS CLAMP {} VBP]
-        lappend rows [list clamp_nr n $bias(gate_switch_w) $bias(switch_l) 0 2 {} VSS CLAMP {} NR]
 
         # WAKE TIMING
         foreach {name in out} {inv1 PG_EN PG_EN_B inv2 M1 D1 inv3 D1 D1_B inv4 M2 D2 inv5 BOOST BOOST_B} {
@@ -67,6 +72,18 @@ namespace eval fm {
         lappend rows [list nor_p1 p $p_w $logic_l 0 2 {} VDD D2 {} NB]
         lappend rows [list nor_p2 p $p_w $logic_l 0 2 {} NB D1_B {} BOOST]
         return $rows
+    }
+
+    # nets whose bus runs beside the rows that they join, not at the column's
+    # right edge: NR carries 217 kOhm, and RES_1 is the middle of that chain
+    proc bias_local_nets {} {
+        list NR RES_1
+    }
+
+    # the row after which each resistor chain is drawn; a chain not named
+    # here is drawn after the last row
+    proc bias_chain_after {} {
+        dict create res core_mn2
     }
 
     # resistor segments of the series chains: name, net at each end, length;
@@ -147,11 +164,45 @@ namespace eval fm {
         }
         lassign $origin x0 y0
 
-        # FINGER ROWS
+        # ROWS AND RESISTOR CHAINS
+        # in the order of bias_rows, each chain after the row that
+        # bias_chain_after names for it, and the others at the end
+        set after [bias_chain_after]
+        set items {}
+        foreach row [bias_rows $boost] {
+            lappend items [list row $row]
+            foreach segment [bias_resistors] {
+                set chain [lindex [split [lindex $segment 0] _] 0]
+                if {[dict exists $after $chain] && [dict get $after $chain] eq [lindex $row 0]} {
+                    lappend items [list segment $segment]
+                }
+            }
+        }
+        foreach segment [bias_resistors] {
+            set chain [lindex [split [lindex $segment 0] _] 0]
+            if {![dict exists $after $chain]} {
+                lappend items [list segment $segment]
+            }
+        }
+        if {[llength [lsearch -all -index 0 $items segment]] != [llength [bias_resistors]]} {
+            error "$caller: a resistor chain follows a row that bias_rows does not give"
+        }
+
         set stubs {}
         set y $y0
         set right $x0
-        foreach row [bias_rows $boost] {
+        foreach item $items {
+            lassign $item kind entry
+            if {$kind eq "segment"} {
+                lassign $entry name from to length
+                lassign [resistor_segment $x0 $y $length] lifted plain box
+                set edge [lindex $box 2]
+                lappend stubs [list $from {*}$lifted $edge] [list $to {*}$plain $edge]
+                set right [expr {max($right, [lindex $box 2])}]
+                set y [up [expr {[lindex $box 3] + $gap}]]
+                continue
+            }
+            set row $entry
             lassign $row name type w l ref out outputs source gate ref_net out_net
             set extra {}
             set extra_nets {}
@@ -165,9 +216,10 @@ namespace eval fm {
                 -outputs $extra -guard 1 -tie $tie -spread 1]
             place 0 0 0 0
             set pins [dict get $drawn pins]
+            set edge [lindex [dict get $drawn bbox] 2]
 
             lassign [pin_centre [dict get $pins gate]] gx gy
-            lappend stubs [list $gate $gx $gy]
+            lappend stubs [list $gate $gx $gy $edge]
             if {$ref > 0} {
                 if {$ref_net ne $gate} {
                     error "$caller: row $name has a reference that is not its diode"
@@ -177,33 +229,40 @@ namespace eval fm {
             }
             foreach {pin net} [concat [list source $source out $out_net] [dict get $extra_nets]] {
                 lassign [dict get $pins $pin] layer px1 py1 px2 py2
-                lappend stubs [list $net [expr {$px2 - 0.3}] [expr {($py1 + $py2) / 2.0}]]
+                lappend stubs [list $net [expr {$px2 - 0.3}] [expr {($py1 + $py2) / 2.0}] $edge]
             }
             if {!$tie} {
                 lassign [pin_centre [dict get $drawn ring right]] rx
                 lassign [pin_centre [dict get $drawn ring bottom]] bx by
-                lappend stubs [list $ring_net $rx $by]
+                lappend stubs [list $ring_net $rx $by $edge]
             }
             lassign [dict get $drawn bbox] bx1 by1 bx2 by2
             set right [expr {max($right, $bx2)}]
             set y [up [expr {$by2 + $gap}]]
         }
-
-        # RESISTOR CHAINS
-        foreach segment [bias_resistors] {
-            lassign $segment name from to length
-            lassign [resistor_segment $x0 $y $length] lifted plain box
-            lappend stubs [list $from {*}$lifted] [list $to {*}$plain]
-            set right [expr {max($right, [lindex $box 2])}]
-            set y [up [expr {[lindex $box 3] + $gap}]]
-        }
         set top [expr {$y - $gap}]
 
         # BUSES
+        # A local net's bus runs just right of the widest row or segment that
+        # it touches; every other bus runs right of the whole column.
         set nets [lsort -unique [lmap stub $stubs {lindex $stub 0}]]
         set bus_x [dict create]
+        set count 0
+        foreach net [bias_local_nets] {
+            if {$net ni $nets} {
+                error "$caller: local net $net is on no row"
+            }
+            set edge [tcl::mathfunc::max {*}[lmap stub $stubs {
+                expr {[lindex $stub 0] eq $net ? [lindex $stub 3] : $x0}
+            }]]
+            dict set bus_x $net [up [expr {$edge + 1.0 + $count * $pitch}]]
+            incr count
+        }
         set x [up [expr {$right + 1.0}]]
         foreach net $nets {
+            if {[dict exists $bus_x $net]} {
+                continue
+            }
             dict set bus_x $net $x
             set x [expr {$x + $pitch}]
         }
