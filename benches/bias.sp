@@ -4,7 +4,7 @@
 .param t_on=1n t_first=4n t_cycle=5n t_rst=1.5n searches=16
 .param t_end={t_first+searches*t_cycle}
 .param vbp_start=0 searching=0 awake=0
-.options klu
+.options klu noopiter
 
 * DEVICE UNDER TEST
 xdut vbp pg_en vddp vdd_rail 0 fm_bias

@@ -9,7 +9,7 @@
 .param t_key2={t_s2-t_rst+t_key}
 .param t_key3={t_s3-t_rst+t_key}
 
-.options klu
+.options klu noopiter
 
 * DEVICE UNDER TEST
 * Column wires per bit: BL1 SL1 BL1B BL2B SL2 BL2. Bit 0 is next to the sense amplifier.

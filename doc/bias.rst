@@ -69,9 +69,13 @@ The first core (commit a17760e and before) oscillated. We found it while studyin
 
 The earlier benches did not show it. The word bench and the operating-point bench start at the operating point and last 17 ns or none, and the cycle takes tens of ns to grow. The bias bench's quiet wakes ended outside 10 mV at most corners, which we had read as slow settling.
 
-benches/bias_step.sp now holds the loop to account on the extracted block. fm_bias is awake under the whole leg load with no search, a 10 uA pulse of 1 ns is drawn out of VBP at 5 ns, and the deck prints the largest deviation of VBP from its level in the 10 ns after the pulse (kick_step_mv) and over the last 40 ns of a 100 ns run (ring_late_mv). Their ratio, ring_ratio, is held to at most 0.5 by the row bias_ring; a loop that oscillates prints more than 1. ``signoff sim`` of bias_step on commit bd15938 printed 0.32 at tt_nom, 0.38 at ss_1v62_m40c and 0.23 at ff_1v98_125c. The planted fault bias_md_removed (tests/faults/bias_md_removed.patch) puts the first core back in a copy of the project. In such a copy at tt_nom the bench printed a ring_ratio of 6.49, with VBP still 25.3 mV from its level at the end, and signoff's fault check must see bias_ring fail.
+benches/bias_step.sp now holds the loop to account on the extracted block. fm_bias is awake under the whole leg load with no search, a 10 uA pulse of 1 ns is drawn out of VBP at 5 ns, and the deck prints the largest deviation of VBP from its level in the 10 ns after the pulse (kick_step_mv) and over the last 40 ns of a 100 ns run (ring_late_mv). Their ratio, ring_ratio, is held to at most 0.5 by the row bias_ring; a loop that oscillates prints more than 1.
 
-The decay is slow, with a time constant of about 60 ns at tt_nom, because MN2's gain onto VBP's 3.4 pF is small at 2.4 uA. The static current rises by the two extra NA legs, to 9.8 uA at tt_nom on the schematic.
+On the extracted block of commit bd15938 the mended loop still rang. ``make word-corners`` on that commit printed a ring_ratio of 0.21 to 0.42 at 28 corners and 0.69 at ff_highrc_1v98_m40c, where VBP overshot by 2.6 mV after a 3.8 mV step, with a period of about 140 ns. The cause was NR's wiring. Its metal3 bus ran the height of the block, up to the resistor chain drawn above all the rows, and every pin on NR reached it on metal2 from the left: 81 fF of wire on 217 kOhm, against about 15 fF on the schematic. In a copy of that extracted netlist with NR's wire capacitance cut to a tenth, the ratio at ff_highrc_1v98_m40c fell to 0.16; cutting NA's the same way gave 0.58. So the generator now draws the chain of R right after the core and the other rows on NR beside it, and gives NR and the chain's middle node RES_1 short buses next to those rows (bias_chain_after and bias_local_nets in the generator). NR's wire went from 81 to 19 fF and RES_1's from 20 to 4 fF, and ``signoff sim`` of bias_step on the drawn block printed 0.07 at ff_highrc_1v98_m40c, 0.08 at tt_nom and 0.09 at ss_1v62_m40c.
+
+The planted fault bias_md_removed (tests/faults/bias_md_removed.patch) puts the first core back in a copy of the project. In such a copy of commit bd15938 at tt_nom the bench printed a ring_ratio of 6.49, with VBP still 25.3 mV from its level at the end, and ``signoff run signoff/fm_cells.toml --only faults`` on that commit found bias_ring failing at all three corners of fm_cells (4.92 to 7.22).
+
+The static current rises by the two extra NA legs, to 9.8 uA at tt_nom on the schematic.
 
 Alternatives
 ------------
@@ -83,12 +87,12 @@ We chose the circuit from schematic studies in plain ngspice with the kit's mode
 - A threshold reference that stacks a pfet diode, an nfet threshold and a follower needs more than 1.62 V at -40 C. I_ML fell to 0.01 to 3 uA at every 1.62 V, -40 C corner.
 - An ideal current into the diode held I_ML within 1.1 to 1.2 over the corners, but at 37 uA the margin fell to 210 mV at ss_1v62_125c. A current that falls slightly when hot suits the margin better.
 - A core with its own small diode, separate from VBP and driving it through an nfet diode and sink, oscillated (a relaxation of about 35 ns) because NA and NR were two slow poles. With 1.7 pF on NA it was stable (phase margin 62 to 75 degrees at four corners), but it took 53 to 91 ns to start at 1.62 V and locked into a start-up relaxation at 10 of the 14 1.98 V corners. Seven start-up variants did not cure it.
-- The chosen form, with VBP as the core's diode, gave a DC I_ML of 19.8 to 29.4 uA over the 21 corners (ratio 1.49) and within 1% between 1.62 and 1.98 V on the schematic. With the loop opened at VBP and VBP swept in 2 mV steps, the current into VBP crossed zero once, in the stable direction, at each of the 29 corners. That study also found that ngspice can land on a false operating point of the xhigh_po model (NR at 3.0 V, 1.4 mA) when the operating point fails to converge, which a first study had taken for a low-current state at ss_1v62_m40c.
+- The chosen form, with VBP as the core's diode, gave a DC I_ML of 19.8 to 29.4 uA over the 21 corners (ratio 1.49) and within 1% between 1.62 and 1.98 V on the schematic. With the loop opened at VBP and VBP swept in 2 mV steps, the current into VBP crossed zero once, in the stable direction, at each of the 29 corners. That study was of DC only, and said nothing of the loop's dynamics, which oscillated until NA got its diode (Loop stability). That study also found that ngspice can land on a false operating point of the xhigh_po model (NR at 3.0 V, 1.4 mA) when the operating point fails to converge, which a first study had taken for a low-current state at ss_1v62_m40c.
 
 Layout
 ------
 
-fm::bias (lib/framematch/blocks/bias.tcl) draws every device as a finger row of fm::mirror in its own guard ring, stacked in one column, and every resistor segment as a horizontal xhigh_po strip. A p+ ring is tied to VSS. An n+ ring is tied to its row's source rail, or to VDD where the source is an inner node. Each pin is lifted to metal2 inside its ring and carried right to a metal3 bus of its net, and the diode rows strap their reference line to their gate in metal1. The rows come from one table, fm::bias_rows, and tools/bias_schematic.tcl writes xschem/fm_bias.sch from the same table, so that the schematic and the layout cannot drift. The kit's xhigh_po resistor is 0.16 um longer than its xpolyres body, so each segment is drawn that much short of its length.
+fm::bias (lib/framematch/blocks/bias.tcl) draws every device as a finger row of fm::mirror in its own guard ring, stacked in one column, and every resistor segment as a horizontal xhigh_po strip. A p+ ring is tied to VSS. An n+ ring is tied to its row's source rail, or to VDD where the source is an inner node. Each pin is lifted to metal2 inside its ring and carried right to a metal3 bus of its net, and the diode rows strap their reference line to their gate in metal1. The buses run right of the whole column, except those of NR and RES_1, which run just right of the rows and the resistor chain that they join (see Loop stability); the chain of R is drawn right after the core, and the timing chains after the last row. The rows come from one table, fm::bias_rows, and tools/bias_schematic.tcl writes xschem/fm_bias.sch from the same table, so that the schematic and the layout cannot drift. The kit's xhigh_po resistor is 0.16 um longer than its xpolyres body, so each segment is drawn that much short of its length.
 
 The block is 104.4 x 206.4 um. That is far larger than it needs to be, because every row has a ring of its own and a single column leaves most of each row empty. Folding it into columns is left for the assembly of the macro.
 
@@ -116,7 +120,7 @@ Benches
 
 Both benches carry the whole VBP load: benches/array_load.spi holds the sense amplifiers of 15 words and the replica's two, each with its 20 legs and MEN, switching with MLEN into 47 fF matchlines, every other one with a single mismatch. The bench adds word 1 (a single mismatch, its own VDDP feed) and word 2 (matched), each with 25 fF on MLSO. VDDP comes through a 400 um pfet header, a stand-in for the macro's own.
 
-benches/bias_dc.sp finds the operating point with every word enabled, at the corner's supply and again at 1.62 and 1.98 V. benches/bias.sp wakes the block from sleep three times: twice with no search, from VBP at VSS and from VBP 0.1 V below VDD, and once with a search every 5 ns from 3 ns after PG_EN.
+benches/bias_dc.sp finds the operating point with every word enabled, at the corner's supply and again at 1.62 and 1.98 V. benches/bias.sp wakes the block from sleep three times: twice with no search, from VBP at VSS and from VBP 0.1 V below VDD, and once with a search every 5 ns from 3 ns after PG_EN. benches/bias_step.sp kicks the awake block once with no search (see Loop stability).
 
 .. list-table::
    :header-rows: 1
@@ -139,6 +143,9 @@ benches/bias_dc.sp finds the operating point with every word enabled, at the cor
    * - bias_wake_errors
      - searches of the searching wake that read word 2 low or word 1 high
      - 0
+   * - bias_ring
+     - VBP's largest deviation from its level over the last 40 ns of the kick bench, over its largest in the 10 ns after the kick
+     - at most 0.5
 
 The current of word 1 after the kick, the kick itself and VBP's level are printed as stretch rows.
 

@@ -129,7 +129,7 @@ The findings are those of "Design review of the revised plan", made after the ex
      - The MLOFF delay is built from the same bias: a current-starved chain fed from VBP, or a capacitor charged by a VBP leg up to a copy of MSNS.
      - Replica bench at the 21 corners and the crossings (step 6). Not built yet; the pending row fm_tcam16x16_cells:layout:fm_mloff_delay holds it.
 
-The review found no serious fault in the headroom change (a wider MEN or a moved enable) or in the crossing corners. We widened MEN from 0.42 to 1.26 um, which adds about 0.6 fF to C_ML, where moving the enable above the legs would put the drains of all 20 legs on the matchline. The legs' drain-source voltage at the trip is the word bench's figure vds_trip_mv, held by the row word_headroom.
+The review found no serious fault in the headroom change (a wider MEN or a moved enable) or in the crossing corners. We widened MEN from 0.42 to 1.26 um, which adds about 0.6 fF to C_ML, where moving the enable above the legs would put the drains of all 20 legs on the matchline, and later to 2.52 um, when the word biased from fm_bias left its legs out of saturation at two 1.62 V, -40 C corners. The legs' drain-source voltage at the trip is the word bench's figure vds_trip_mv, held by the row word_headroom, and its margin over the kit model's vdsat is sat_margin_mv, held by the row word_saturation.
 
 Found in the work
 -----------------
@@ -148,5 +148,5 @@ Faults that no review named, found while building. Each changed the design, and 
    * - 13
      - The first fm_bias oscillated. NA sat between two legs and MN1 with no load of its own, an integrator in a loop whose other slow poles were VBP (about 3.4 pF) and NR (217 kOhm). On a schematic copy with a lumped leg load, a pulse of about 1 mV on VBP grew into a cycle of 54 to 83 mV at every one of the 29 corners. The word bench and the operating-point bench start at the operating point and end before the cycle grows, so neither showed it.
      - high
-     - NA sits on the nfet diode MD, which MN2 mirrors onto VBP, with four NA legs instead of two, so that VBP is the loop's only slow pole. The operating point is unchanged, and the static current rises from 7.3 to 9.8 uA at tt_nom on the schematic.
+     - NA sits on the nfet diode MD, which MN2 mirrors onto VBP, with four NA legs instead of two, so that VBP is the loop's only slow pole. The operating point is unchanged, and the static current rises from 7.3 to 9.8 uA at tt_nom. On the drawn block the loop still rang at ff_highrc_1v98_m40c, because NR's bus ran the height of the block (81 fF on 217 kOhm); the generator now keeps NR's rows, its resistor chain and its bus together (19 fF).
      - Row bias_ring of the bench benches/bias_step.sp in fm_cells, and the planted fault bias_md_removed, which puts the first core back and must fail that row (bias notes, Loop stability).

@@ -119,6 +119,39 @@ MEN was 0.42 um wide in the first word, and at 1.62 V it, not the mirror, set I_
 
 At 0.42 um every corner left the legs below saturation. At 1.26 um only sf_1v62_125c did, where the resistor reference ran I_ML up to 41.8 uA, and the self-biased reference holds I_ML lower there. 1.68 um gained another 40 to 110 mV but lifted V_1mm by another 7 to 20 mV. The wider MEN adds about 0.6 fF to C_ML (0.84 um more drain at 0.48 fF/um) and 15 fF to EN_B over the 17 words, which raises the energy budget from 10.79 to 11.00 fJ/bit. Moving the enable above the legs would have put the drains of all 20 legs on ML.
 
+On the extracted word biased from fm_bias, 1.26 um was not enough. The word bench now prints the kit model's vdsat for a leg on the same VBP, VDDP and drain voltage at the trip (vdsat_trip_mv) and the margin between the two (sat_margin_mv, held by the row word_saturation). ``make word-corners`` on commit bd15938 printed a margin of -12 mV at sf_1v62_m40c and -45 mV at ss_lowrc_1v62_m40c, so the legs left saturation just before the trip at those two 1.62 V, -40 C corners, where fm_bias gives more current than the resistor reference did and the search's kick lowers VBP. ``signoff sim`` of the word bench at six of the seven 1.62 V, -40 C corners (tt, ss, sf and fs, and the crossings ss_lowrc and ff_highrc), on the work tree between commits bd15938 and 52d2d36, with MEN in fingers of 0.42 um (the 1.26 um line is the sweep's):
+
+.. list-table::
+   :header-rows: 1
+
+   * - MEN (um)
+     - least margin to vdsat (mV)
+     - at
+     - vds at the trip at sf_1v62_m40c (mV)
+     - energy on paper (fJ/bit)
+   * - 1.26
+     - -45
+     - ss_lowrc_1v62_m40c
+     - 202
+     - 11.00
+   * - 1.68
+     - -7.6
+     - ss_lowrc_1v62_m40c
+     - 241
+     - 11.10
+   * - 2.10
+     - 26.7
+     - ss_lowrc_1v62_m40c
+     - 273
+     - 11.21
+   * - 2.52
+     - 52.7
+     - ss_lowrc_1v62_m40c
+     - 297
+     - 11.31
+
+We took 2.52 um (six fingers), which leaves the legs at least 53 mV inside saturation at those corners (the sweep below gives the rest). Each finger costs about 0.1 fJ/bit on paper through C_ML and EN_B, and raised the highest 1-bit-mismatch level at ss_lowrc_1v62_m40c by 6 to 17 mV (321, 338, 351 and 357 mV). At 2.94 um (seven fingers) the generator drew a sense amplifier whose ML and MLRST_B were shorted, which signoff refused to extract; fm::ml_sense does not refuse that width yet. The row word_headroom (300 mV) stays a listed miss at sf_1v62_m40c, where 2.52 um leaves 297 mV.
+
 Layout
 ------
 
@@ -276,6 +309,10 @@ The deck prints these figures:
      - VDDP minus SRC, mean of the last ns of search 2
    * - vds_trip_mv
      - VDDP minus SRC when SN falls through 90% of vdd in search 1, what MEN leaves to the legs at the trip
+   * - vdsat_trip_mv
+     - the kit model's vdsat at that moment, of a leg outside the word (xsat_leg) with the legs' size, on the same VBP and VDDP and with its drain held at SRC
+   * - sat_margin_mv
+     - vds_trip_mv minus vdsat_trip_mv
 
 Prediction check
 ----------------
@@ -320,6 +357,9 @@ The rows are the project's own, in signoff/fm_word_benches.toml, which both fm_c
    * - word_headroom
      - vds_trip_mv
      - at least 300 mV
+   * - word_saturation
+     - sat_margin_mv
+     - at least 0 mV
 
 The agreement tolerances are those of the second simulation in the sizing notes. A ratio outside them is a listed miss and the tolerance stays.
 

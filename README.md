@@ -27,7 +27,7 @@ The following must be on PATH:
 | `make figures` | measures the device figures at the 21 corners of the whole form and the eight crossing corners of signoff/fm_crossings.toml into doc/figures/devices.tsv, on every core (`tclsh tools/figures.tcl -j 4` took 211 s on 8 cores shared with other simulations) |
 | `tclsh tools/size_ml.tcl` | sizes the matchline from those figures over the 21 corners, prints the per-corner predictions (the crossings too) and the energy budget, and renews lib/framematch/sense_sizes.tcl, doc/sizing_tables.rst and signoff/fm_v1mm.toml |
 | `make signoff-full` | runs `signoff run` on signoff/fm_tcam16x16.toml, the whole form with every corner and the 40-sample Monte Carlo |
-| `make word-corners` | runs the benches of signoff/fm_word_corners.toml (the word bench) through `signoff run --only spec -j $(WORD_CORNERS_JOBS)` (default 4) at the 21 corners and the eight crossings, outside make test, and writes nothing but signoff's report in build/signoff/fm_word_corners; it holds the word bench and the two bias benches of signoff/fm_word_benches.toml |
+| `make word-corners` | runs the benches of signoff/fm_word_corners.toml (the word bench) through `signoff run --only spec -j $(WORD_CORNERS_JOBS)` (default 4) at the 21 corners and the eight crossings, outside make test, and writes nothing but signoff's report in build/signoff/fm_word_corners; it holds the word bench and the three bias benches of signoff/fm_word_benches.toml (bias, bias_dc and bias_step) |
 
 `make test` passes `-j $(SIGNOFF_JOBS)` to signoff (default 2). One ngspice run of the macro needs about 4.5 GB, so the job count should not exceed free memory divided by 5 GB. The whole form takes hours and is run in the background before a release, never in CI.
 
