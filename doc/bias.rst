@@ -152,7 +152,7 @@ The current of word 1 after the kick, the kick itself and VBP's level are printe
 Results
 -------
 
-The bias bench ran in ``make word-corners`` on commit dc46b84, and the operating-point bench in ``signoff sim signoff/fm_word_corners.toml bias_dc`` on commit 4464f9f, both on the extracted fm_bias and sense amplifiers at the 21 corners and the eight crossings (signoff 1.6c, ngspice-45).
+The bias benches ran in ``make word-corners`` on commit 52d2d36, on the extracted fm_bias and sense amplifiers at the 21 corners and the eight crossings (signoff 1.6c, ngspice-45). At ss_1v62_m40c and ss_lowrc_1v62_m40c the bias bench stopped on an overflow of the xhigh_po model in ngspice's first Newton operating point; the bench now skips that step (noopiter), and its figures there come from ``signoff sim`` of the bias bench on commit e169602. "ring ratio" is bias_step's ring_ratio.
 
 .. list-table::
    :header-rows: 1
@@ -167,302 +167,333 @@ The bias bench ran in ``make word-corners`` on commit dc46b84, and the operating
      - settle from VSS (ns)
      - settle from high (ns)
      - wrong searches
+     - ring ratio
    * - tt_nom
-     - 24.1
-     - 1.006
-     - 24.1
+     - 24.3
+     - 1.011
+     - 24.3
      - 1.01
-     - 7.32
-     - 670
+     - 9.80
+     - 669
      - 1000
-     - 1000
+     - 77
      - 2
+     - 0.08
    * - tt_1v62_m40c
-     - 25.4
-     - 1.008
      - 25.6
+     - 1.012
+     - 25.8
      - 1.16
-     - 7.79
+     - 10.38
      - 387
      - 1000
      - 1000
-     - 0
-   * - tt_1v62_125c
-     - 22.2
-     - 1.004
-     - 22.2
-     - 1.00
-     - 6.90
-     - 644
-     - 1000
-     - 1000
-     - 3
-   * - tt_1v98_m40c
-     - 25.6
-     - 1.008
-     - 29.6
-     - 1.16
-     - 7.78
-     - 748
-     - 1000
-     - 1000
      - 1
+     - 0.05
+   * - tt_1v62_125c
+     - 22.4
+     - 1.009
+     - 22.4
+     - 1.01
+     - 9.18
+     - 643
+     - 65
+     - 82
+     - 2
+     - 0.03
+   * - tt_1v98_m40c
+     - 25.9
+     - 1.012
+     - 29.9
+     - 1.16
+     - 10.43
+     - 747
+     - 76
+     - 76
+     - 2
+     - 0.03
    * - tt_1v98_125c
-     - 22.2
-     - 1.004
-     - 22.3
-     - 1.00
-     - 7.02
+     - 22.6
+     - 1.009
+     - 22.6
+     - 1.01
+     - 9.36
+     - 1003
+     - 1000
+     - 62
+     - 2
+     - 0.05
+   * - ss_1v62_m40c
+     - 22.8
+     - 1.014
+     - 22.8
+     - 1.06
+     - 9.27
+     - 379
+     - 1000
+     - 1000
+     - 13
+     - 0.09
+   * - ss_1v62_125c
+     - 20.0
+     - 1.009
+     - 20.0
+     - 1.01
+     - 8.11
+     - 638
+     - 68
+     - 77
+     - 3
+     - 0.04
+   * - ss_1v98_m40c
+     - 23.1
+     - 1.014
+     - 24.1
+     - 1.06
+     - 9.31
+     - 739
+     - 1000
+     - 1000
+     - 2
+     - 0.07
+   * - ss_1v98_125c
+     - 20.2
+     - 1.009
+     - 20.2
+     - 1.01
+     - 8.19
+     - 998
+     - 1000
+     - 71
+     - 2
+     - 0.06
+   * - ff_1v62_m40c
+     - 29.5
+     - 1.010
+     - 30.6
+     - 1.43
+     - 11.91
+     - 392
+     - 1000
+     - 56
+     - 1
+     - 0.02
+   * - ff_1v62_125c
+     - 25.8
+     - 1.009
+     - 25.8
+     - 1.01
+     - 11.08
+     - 645
+     - 60
+     - 1000
+     - 2
+     - 0.02
+   * - ff_1v98_m40c
+     - 29.8
+     - 1.010
+     - 43.8
+     - 1.43
+     - 11.97
+     - 752
+     - 70
+     - 62
+     - 1
+     - 0.02
+   * - ff_1v98_125c
+     - 26.0
+     - 1.009
+     - 26.0
+     - 1.01
+     - 11.76
      - 1005
      - 1000
      - 1000
      - 2
-   * - ss_1v62_m40c
-     - 22.6
-     - 1.012
-     - 22.6
-     - 1.05
-     - 6.96
-     - 379
-     - 83
-     - 1000
-     - 8
-   * - ss_1v62_125c
-     - 19.8
-     - 1.005
-     - 19.8
-     - 1.00
-     - 6.07
-     - 639
-     - 1000
-     - 1000
-     - 3
-   * - ss_1v98_m40c
-     - 22.8
-     - 1.012
+     - 0.03
+   * - sf_1v62_m40c
+     - 23.7
+     - 1.019
      - 23.8
-     - 1.05
-     - 6.95
-     - 740
+     - 1.02
+     - 9.72
+     - 339
      - 1000
      - 1000
-     - 1
-   * - ss_1v98_125c
-     - 19.9
-     - 1.005
-     - 19.9
-     - 1.00
-     - 6.10
+     - 6
+     - 0.06
+   * - sf_1v62_125c
+     - 20.6
+     - 1.012
+     - 20.6
+     - 1.01
+     - 8.38
+     - 600
      - 1000
      - 1000
-     - 1000
-     - 3
-   * - ff_1v62_m40c
-     - 29.2
-     - 1.005
-     - 29.3
-     - 1.48
-     - 8.93
-     - 392
-     - 1000
-     - 1000
-     - 0
-   * - ff_1v62_125c
-     - 25.5
-     - 1.003
-     - 25.5
-     - 1.00
-     - 8.45
-     - 646
-     - 1000
+     - 2
+     - 0.02
+   * - sf_1v98_m40c
+     - 24.2
+     - 1.019
+     - 24.2
+     - 1.02
+     - 9.73
+     - 699
+     - 77
      - 1000
      - 1
-   * - ff_1v98_m40c
-     - 29.4
-     - 1.005
-     - 43.4
-     - 1.48
-     - 8.91
-     - 753
+     - 0.05
+   * - sf_1v98_125c
+     - 20.8
+     - 1.012
+     - 20.8
+     - 1.01
+     - 8.48
+     - 960
      - 1000
-     - 1000
-     - 1
-   * - ff_1v98_125c
-     - 25.6
-     - 1.003
-     - 25.6
-     - 1.00
-     - 9.06
-     - 1007
+     - 59
+     - 2
+     - 0.03
+   * - fs_1v62_m40c
+     - 27.4
+     - 1.028
+     - 27.8
+     - 1.29
+     - 11.04
+     - 434
      - 1000
      - 74
      - 2
-   * - sf_1v62_m40c
-     - 23.4
-     - 1.019
-     - 23.5
-     - 1.02
-     - 7.30
-     - 340
-     - 1000
-     - 1000
-     - 0
-   * - sf_1v62_125c
-     - 20.3
-     - 1.006
-     - 20.4
-     - 1.01
-     - 6.26
-     - 601
-     - 1000
-     - 1000
-     - 1
-   * - sf_1v98_m40c
-     - 23.9
-     - 1.019
-     - 23.9
-     - 1.02
-     - 7.29
-     - 700
-     - 1000
-     - 1000
-     - 0
-   * - sf_1v98_125c
-     - 20.5
-     - 1.006
-     - 20.5
-     - 1.01
-     - 6.30
-     - 961
-     - 1000
-     - 80
-     - 2
-   * - fs_1v62_m40c
-     - 27.2
-     - 1.024
-     - 27.6
-     - 1.29
-     - 8.28
-     - 435
-     - 1000
-     - 1000
-     - 2
+     - 0.03
    * - fs_1v62_125c
-     - 24.0
-     - 1.002
-     - 24.0
-     - 1.00
-     - 7.81
-     - 688
+     - 24.2
+     - 1.007
+     - 24.2
+     - 1.01
+     - 10.27
+     - 687
      - 1000
      - 1000
-     - 9
+     - 2
+     - 0.05
    * - fs_1v98_m40c
-     - 27.9
-     - 1.024
-     - 35.5
+     - 28.2
+     - 1.028
+     - 35.8
      - 1.29
-     - 8.27
-     - 795
+     - 11.09
+     - 794
      - 1000
-     - 1000
+     - 69
      - 2
+     - 0.04
    * - fs_1v98_125c
-     - 24.1
-     - 1.002
-     - 24.1
-     - 1.00
-     - 8.15
-     - 1049
+     - 24.4
+     - 1.007
+     - 24.4
+     - 1.01
+     - 10.67
+     - 1047
      - 1000
-     - 81
+     - 64
      - 2
+     - 0.06
    * - ss_lowrc_1v62_m40c
-     - 30.9
-     - 1.020
-     - 31.0
+     - 31.4
+     - 1.017
+     - 31.4
      - 1.05
-     - 9.64
+     - 12.83
      - 344
      - 1000
-     - 1000
-     - 0
+     - 72
+     - 5
+     - 0.02
    * - ss_lowrc_1v62_125c
-     - 27.6
-     - 1.007
-     - 28.4
-     - 0.98
-     - 8.50
-     - 593
+     - 27.9
+     - 1.011
+     - 28.3
+     - 1.00
+     - 11.35
+     - 592
+     - 81
      - 1000
-     - 1000
-     - 10
+     - 2
+     - 0.02
    * - ss_lowrc_1v98_m40c
-     - 31.5
-     - 1.020
-     - 32.5
+     - 31.9
+     - 1.017
+     - 32.9
      - 1.05
-     - 9.61
-     - 705
-     - 1000
-     - 1000
-     - 1
+     - 12.89
+     - 704
+     - 67
+     - 73
+     - 2
+     - 0.02
    * - ss_lowrc_1v98_125c
-     - 27.8
-     - 1.007
-     - 27.8
-     - 0.98
-     - 8.52
-     - 954
+     - 28.2
+     - 1.011
+     - 28.2
+     - 1.00
+     - 11.45
+     - 952
      - 1000
-     - 75
-     - 4
+     - 65
+     - 2
+     - 0.03
    * - ff_highrc_1v62_m40c
-     - 21.2
-     - 1.003
-     - 22.4
+     - 21.3
+     - 1.008
+     - 22.6
      - 1.59
-     - 6.45
+     - 8.60
      - 424
      - 1000
      - 1000
-     - 0
-   * - ff_highrc_1v62_125c
-     - 18.2
-     - 1.002
-     - 18.2
-     - 1.00
-     - 6.22
-     - 688
-     - 1000
-     - 1000
-     - 2
-   * - ff_highrc_1v98_m40c
-     - 21.2
-     - 1.003
-     - 35.7
-     - 1.59
-     - 6.44
-     - 785
-     - 1000
-     - 1000
      - 1
-   * - ff_highrc_1v98_125c
-     - 18.2
-     - 1.002
-     - 18.2
-     - 1.00
-     - 6.84
-     - 1049
+     - 0.09
+   * - ff_highrc_1v62_125c
+     - 18.4
+     - 1.008
+     - 18.4
+     - 1.01
+     - 8.10
+     - 687
+     - 1000
+     - 74
+     - 2
+     - 0.04
+   * - ff_highrc_1v98_m40c
+     - 21.5
+     - 1.008
+     - 35.9
+     - 1.59
+     - 8.64
+     - 783
      - 1000
      - 1000
      - 2
+     - 0.07
+   * - ff_highrc_1v98_125c
+     - 18.5
+     - 1.008
+     - 18.5
+     - 1.01
+     - 8.76
+     - 1047
+     - 1000
+     - 1000
+     - 2
+     - 0.06
 
-- With word 1's matchline at 0.4 V, I_ML runs from 19.8 uA (ss_1v62_125c) to 29.4 uA (ff_1v98_m40c) over the 21 corners, a ratio of 1.49, and moves by 0.2 to 2.4% between 1.62 and 1.98 V. Four crossings fall outside the row's window (18.2 uA at ff_highrc_1v62_125c, 31.5 uA at ss_lowrc_1v98_m40c).
-- Into a single mismatch, which holds the matchline near 0.1 V, the 1.98 V figure is up to 1.59 times the 1.62 V one at the cold corners (ff_highrc_1v98_m40c). The reference's own current does not move (NR stays within 1 mV), but the legs run near weak inversion (VSG 1.0 to 1.2 V) and, with 1.9 V across them at -40 C, drain-induced barrier lowering adds current. In a search, where ML rises towards the trip, the word bench sees at most 6% over the 21 corners.
-- The static current is 6.1 to 9.6 uA, 7.3 uA at tt_nom.
-- VBP does not settle within 20 ns at any corner, and at most corners it is still more than 10 mV from its operating point when the 84 ns bench ends (printed as 1000). The wake-up of this circuit is the open part of the step.
-- Searches during the wake read wrong at 23 of 29 corners. The first ones run while the clamp still holds VBP at VSS, so every leg is hard on and the 1-bit-mismatch word reads as a match. Later ones fail at the cold corners because VBP is still above its level.
+- With word 1's matchline at 0.4 V, I_ML runs from 20.0 uA (ss_1v62_125c) to 29.8 uA (ff_1v98_m40c) over the 21 corners, a ratio of 1.49, and moves by 0.7 to 2.8% between 1.62 and 1.98 V. ff_1v98_m40c is 0.6% above the row's window, and three crossings fall outside it (18.4 uA at ff_highrc_1v62_125c, 31.4 and 31.9 uA at ss_lowrc). At ff_1v98_m40c the figure was 29.4 uA with the first core (``signoff sim`` of bias_dc on commit 4464f9f), 29.7 uA with the mended loop (``make word-corners`` on commit bd15938) and is 29.8 uA with MEN at 2.52 um, which leaves word 1's legs more drain-source voltage.
+- Into a single mismatch, which holds the matchline near 0.1 V, the 1.98 V figure is up to 1.43 times the 1.62 V one at the whole form's corners (ff_1v98_m40c) and 1.59 at ff_highrc_1v98_m40c. The reference's own current does not move, but the legs run near weak inversion and, with 1.9 V across them at -40 C, drain-induced barrier lowering adds current. In a search, where ML rises towards the trip, the word bench sees at most 7.6% over the 21 corners.
+- The static current is 8.1 to 12.0 uA over the 21 corners (12.9 uA at ss_lowrc_1v98_m40c), 9.8 uA at tt_nom.
+- After the 10 fC kick, VBP is back within 0.34 mV of its level over the last 40 ns at every corner; ring_ratio is 0.016 to 0.089.
+- VBP does not settle within 20 ns at any corner: from VSS it takes 60 ns at best (ff_1v62_125c) and is still outside 10 mV at the end of the 84 ns bench at 21 corners; from VBP near VDD, 56 ns at best (ff_1v62_m40c) and outside at 13.
+- Searches during the wake read wrong at all 29 corners, 1 to 13 of 16. The first ones run while the clamp still holds VBP at VSS, so every leg is hard on and the 1-bit-mismatch word reads as a match. Later ones fail at the cold corners because VBP is still above its level, which leaves the matched word too slow.
 
 Wake-up
 -------

@@ -95,5 +95,5 @@ Changes since the budget
 
 - MEN went from 0.42 to 1.26 um (see the word notes). That adds 0.84 um of drain to C_ML and 15 fF to EN_B over 17 rows. ``tclsh tools/size_ml.tcl`` on the work tree of the bias change (device figures of the crossing-corner commit 0710612) gives 11.00 fJ/bit against 10.79, the control nets going from 0.90 to 1.09 fJ/bit.
 - MEN went on from 1.26 to 2.52 um, so that the source legs stay in saturation up to the trip at every corner (word notes). ``tclsh tools/size_ml.tcl`` on commit 52d2d36 gives 11.31 fJ/bit; each 0.42 um finger of MEN adds about 0.1 fJ/bit through C_ML and EN_B.
-- The bias term still counts the resistor branch of the device figures (3.96 uA). The extracted fm_bias drew 7.3 uA at tt_nom (bias_dc.i_ref_ua) before its loop was mended, and draws 9.8 uA since NA has its diode and four legs (``signoff sim`` of bias_dc at tt_nom on the work tree of commit 52d2d36). Over the 5 ns cycle at 1.8 V that is 88 fJ, 0.34 fJ/bit instead of 0.14. The hand model takes the drawn reference's current in the next step.
+- The bias term still counts the resistor branch of the device figures (3.96 uA). The extracted fm_bias drew 7.3 uA at tt_nom (bias_dc.i_ref_ua) before its loop was mended, and draws 9.8 uA since NA has its diode and four legs (bias_dc.i_ref_ua at tt_nom, ``make word-corners`` on commit 52d2d36). Over the 5 ns cycle at 1.8 V that is 88 fJ, 0.34 fJ/bit instead of 0.14. The hand model takes the drawn reference's current in the next step.
 - With fm_bias, I_ML at tt_nom is 24.1 uA at the operating point (bias_dc.i_ml_dc_ua) and 29.6 uA in the word bench's search, against the 39.4 uA of the resistor branch that the budget assumes. The matchline term scales with it, and stays on paper until the model is mended.

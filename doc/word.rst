@@ -314,6 +314,8 @@ The deck prints these figures:
    * - sat_margin_mv
      - vds_trip_mv minus vdsat_trip_mv
 
+A hand check of vdsat at tt_nom: the word bench at commit bd15938 printed VBP at 669 mV before the search and 593 mV at its lowest, so the legs have |V_GS| = 1.21 V at the trip; an operating point of one kit pfet of the legs' size at tt_nom with those voltages (drain at 1.26 V) gives a threshold of 0.950 V, so the overdrive is 0.26 V, and the model's vdsat there is 265 mV. The bench printed 254 mV.
+
 Prediction check
 ----------------
 
@@ -366,7 +368,7 @@ The agreement tolerances are those of the second simulation in the sizing notes.
 Results with fm_bias
 --------------------
 
-``make word-corners`` on commit dc46b84 ran the word bench on the extracted fm_word, biased from the extracted fm_bias and loaded by the rest of the array, at the 21 corners of the whole form and the eight crossings (signoff 1.6c, ngspice-45, "rc" parasitics, SIGNOFF FAIL on the rows listed below). The ratios are over the predictions of tools/size_ml.tcl, whose model still takes I_ML from the resistor branch of the device figures.
+``make word-corners`` on commit 52d2d36 ran the word bench on the extracted fm_word, with MEN at 2.52 um, biased from the extracted fm_bias (with MD on NA) and loaded by the rest of the array, at the 21 corners of the whole form and the eight crossings (signoff 1.6c, ngspice-45, "rc" parasitics, SIGNOFF OPEN: every failing row is on the pending list). The ratios are over the predictions of tools/size_ml.tcl, whose model still takes I_ML from the resistor branch of the device figures.
 
 .. list-table::
    :header-rows: 1
@@ -378,336 +380,395 @@ Results with fm_bias
      - V_1mm far (mV)
      - I_ML (uA)
      - vds at the trip (mV)
+     - vdsat (mV)
+     - margin to vdsat (mV)
      - VBP kick (mV)
      - tml ratio
      - trip ratio
      - v1mm ratio
    * - tt_nom
+     - 1.30
+     - 524
+     - 282
+     - 269
+     - 29.8
+     - 665
+     - 256
+     - 409
+     - 83
+     - 0.90
+     - 1.25
+     - 1.39
+   * - tt_1v62_m40c
+     - 1.44
+     - 611
+     - 250
+     - 238
+     - 30.5
+     - 410
+     - 227
+     - 183
+     - 70
+     - 0.63
+     - 1.26
+     - 2.17
+   * - tt_1v62_125c
+     - 1.35
+     - 420
+     - 322
+     - 304
+     - 27.7
+     - 627
+     - 286
+     - 341
+     - 89
+     - 0.96
      - 1.33
-     - 535
-     - 271
-     - 260
-     - 29.6
-     - 538
+     - 1.15
+   * - tt_1v98_m40c
+     - 1.22
+     - 592
+     - 265
+     - 253
+     - 31.7
+     - 735
+     - 232
+     - 503
+     - 80
+     - 0.89
+     - 1.21
+     - 1.56
+   * - tt_1v98_125c
+     - 1.16
+     - 415
+     - 337
+     - 312
+     - 29.1
+     - 948
+     - 292
+     - 656
+     - 96
+     - 1.13
+     - 1.29
+     - 0.95
+   * - ss_1v62_m40c
+     - 1.83
+     - 674
+     - 259
+     - 247
+     - 27.5
+     - 353
+     - 220
+     - 133
+     - 65
+     - 0.64
+     - 1.29
+     - 2.09
+   * - ss_1v62_125c
+     - 1.76
+     - 459
+     - 349
+     - 331
+     - 25.0
+     - 565
+     - 275
+     - 289
+     - 84
+     - 1.05
+     - 1.38
+     - 1.05
+   * - ss_1v98_m40c
+     - 1.56
+     - 667
+     - 259
+     - 246
+     - 29.1
+     - 672
+     - 224
+     - 448
      - 76
      - 0.95
-     - 1.25
-     - 1.34
-   * - tt_1v62_m40c
-     - 1.50
-     - 622
-     - 238
-     - 228
-     - 30.4
-     - 295
-     - 62
-     - 0.68
-     - 1.26
-     - 2.07
-   * - tt_1v62_125c
-     - 1.39
-     - 432
-     - 311
-     - 298
-     - 27.6
-     - 500
-     - 82
-     - 1.04
+     - 1.23
+     - 1.47
+   * - ss_1v98_125c
+     - 1.53
+     - 474
+     - 337
+     - 310
+     - 26.9
+     - 881
+     - 280
+     - 601
+     - 92
+     - 1.27
      - 1.33
+     - 0.85
+   * - ff_1v62_m40c
      - 1.11
-   * - tt_1v98_m40c
-     - 1.25
-     - 604
-     - 252
-     - 242
-     - 31.4
-     - 608
-     - 74
-     - 0.94
-     - 1.21
-     - 1.49
-   * - tt_1v98_125c
-     - 1.19
-     - 430
-     - 321
-     - 302
-     - 28.6
-     - 815
-     - 90
-     - 1.22
-     - 1.29
-     - 0.91
-   * - ss_1v62_m40c
-     - 1.93
-     - 685
-     - 246
-     - 236
-     - 27.4
-     - 246
-     - 56
-     - 0.70
-     - 1.29
-     - 1.99
-   * - ss_1v62_125c
-     - 1.80
-     - 468
-     - 340
-     - 327
-     - 24.9
-     - 441
+     - 536
+     - 259
+     - 248
+     - 34.9
+     - 471
+     - 238
+     - 233
      - 76
-     - 1.13
+     - 0.60
+     - 1.22
+     - 2.26
+   * - ff_1v62_125c
+     - 1.02
+     - 358
+     - 326
+     - 309
+     - 31.3
+     - 684
+     - 301
+     - 383
+     - 94
+     - 0.87
+     - 1.30
+     - 1.24
+   * - ff_1v98_m40c
+     - 0.93
+     - 517
+     - 280
+     - 268
+     - 35.8
+     - 800
+     - 243
+     - 557
+     - 84
+     - 0.82
+     - 1.18
+     - 1.62
+   * - ff_1v98_125c
+     - 0.87
+     - 348
+     - 347
+     - 326
+     - 32.3
+     - 1007
+     - 308
+     - 699
+     - 101
+     - 1.00
+     - 1.26
+     - 1.02
+   * - sf_1v62_m40c
+     - 1.55
+     - 533
+     - 200
+     - 192
+     - 28.4
+     - 297
+     - 219
+     - 77
+     - 62
+     - 0.63
+     - 1.18
+     - 2.28
+   * - sf_1v62_125c
+     - 1.27
+     - 355
+     - 271
+     - 255
+     - 25.8
+     - 540
+     - 278
+     - 262
+     - 84
+     - 0.90
+     - 1.27
+     - 1.26
+   * - sf_1v98_m40c
+     - 1.19
+     - 508
+     - 233
+     - 222
+     - 29.9
+     - 612
+     - 226
+     - 386
+     - 75
+     - 0.84
+     - 1.14
+     - 1.64
+   * - sf_1v98_125c
+     - 1.05
+     - 337
+     - 304
+     - 280
+     - 27.6
+     - 847
+     - 283
+     - 564
+     - 92
+     - 1.02
+     - 1.23
+     - 1.05
+   * - fs_1v62_m40c
+     - 1.43
+     - 659
+     - 319
+     - 301
+     - 32.7
+     - 470
+     - 233
+     - 237
+     - 76
+     - 0.63
+     - 1.31
+     - 2.05
+   * - fs_1v62_125c
+     - 1.46
+     - 454
+     - 404
+     - 383
+     - 29.5
+     - 620
+     - 294
+     - 326
+     - 93
+     - 1.05
      - 1.38
      - 1.02
-   * - ss_1v98_m40c
-     - 1.60
-     - 678
-     - 247
-     - 236
-     - 28.6
-     - 550
-     - 70
-     - 0.99
-     - 1.23
-     - 1.40
-   * - ss_1v98_125c
-     - 1.56
-     - 488
-     - 323
-     - 303
-     - 26.4
-     - 751
-     - 85
-     - 1.35
-     - 1.33
-     - 0.81
-   * - ff_1v62_m40c
-     - 1.15
-     - 547
-     - 248
-     - 237
-     - 34.7
-     - 347
-     - 68
-     - 0.65
-     - 1.22
-     - 2.16
-   * - ff_1v62_125c
-     - 1.06
-     - 372
-     - 314
-     - 301
-     - 31.3
-     - 552
-     - 87
-     - 0.95
-     - 1.30
-     - 1.19
-   * - ff_1v98_m40c
-     - 0.95
-     - 531
-     - 266
-     - 255
-     - 35.4
-     - 667
-     - 78
-     - 0.87
-     - 1.18
-     - 1.54
-   * - ff_1v98_125c
-     - 0.90
-     - 365
-     - 330
-     - 314
-     - 32.0
-     - 867
-     - 95
-     - 1.09
-     - 1.26
-     - 0.97
-   * - sf_1v62_m40c
-     - 1.69
-     - 550
-     - 178
-     - 173
-     - 28.2
-     - 202
-     - 52
-     - 0.73
-     - 1.17
-     - 2.02
-   * - sf_1v62_125c
-     - 1.33
-     - 370
-     - 257
-     - 246
-     - 25.7
-     - 418
-     - 76
-     - 1.00
-     - 1.27
-     - 1.20
-   * - sf_1v98_m40c
-     - 1.23
-     - 522
-     - 218
-     - 210
-     - 29.5
-     - 490
-     - 69
-     - 0.91
-     - 1.14
-     - 1.54
-   * - sf_1v98_125c
-     - 1.09
-     - 354
-     - 286
-     - 268
-     - 27.0
-     - 717
-     - 86
-     - 1.12
-     - 1.23
-     - 0.98
-   * - fs_1v62_m40c
-     - 1.45
-     - 670
-     - 311
-     - 294
-     - 32.6
-     - 355
-     - 68
-     - 0.66
-     - 1.31
-     - 2.00
-   * - fs_1v62_125c
-     - 1.48
-     - 467
-     - 396
-     - 378
-     - 29.5
-     - 510
-     - 86
-     - 1.09
-     - 1.39
-     - 1.00
    * - fs_1v98_m40c
-     - 1.30
-     - 688
-     - 286
-     - 274
-     - 33.3
-     - 684
-     - 78
-     - 0.98
+     - 1.29
+     - 674
+     - 298
+     - 284
+     - 33.6
+     - 809
+     - 238
+     - 572
+     - 83
+     - 0.94
      - 1.26
-     - 1.39
+     - 1.44
    * - fs_1v98_125c
-     - 1.33
-     - 504
-     - 359
-     - 339
-     - 30.3
-     - 841
-     - 94
-     - 1.34
-     - 1.34
-     - 0.81
-   * - ss_lowrc_1v62_m40c
-     - 1.73
-     - 627
-     - 318
-     - 305
-     - 35.7
-     - 201
-     - 56
-     - 0.77
      - 1.31
-     - 1.96
-   * - ss_lowrc_1v62_125c
-     - 1.53
-     - 356
-     - 480
-     - 459
-     - 33.2
-     - 361
-     - 79
-     - 1.15
-     - 1.43
-     - 1.00
-   * - ss_lowrc_1v98_m40c
-     - 1.33
-     - 647
+     - 487
+     - 372
+     - 347
+     - 30.7
+     - 960
      - 299
-     - 286
-     - 37.2
-     - 473
-     - 74
-     - 1.01
-     - 1.26
-     - 1.27
-   * - ss_lowrc_1v98_125c
-     - 1.30
-     - 441
-     - 398
-     - 381
-     - 34.0
      - 661
-     - 91
-     - 1.37
-     - 1.37
-     - 0.71
-   * - ff_highrc_1v62_m40c
-     - 1.37
-     - 570
-     - 205
-     - 197
-     - 26.3
-     - 412
-     - 65
-     - 0.63
-     - 1.19
-     - 2.33
-   * - ff_highrc_1v62_125c
-     - 1.26
-     - 397
-     - 264
-     - 248
-     - 23.6
-     - 631
-     - 82
-     - 0.93
-     - 1.25
+     - 100
+     - 1.28
+     - 1.33
+     - 0.84
+   * - ss_lowrc_1v62_m40c
+     - 1.55
+     - 597
+     - 357
+     - 337
+     - 36.4
+     - 305
+     - 252
+     - 53
+     - 68
+     - 0.64
      - 1.32
-   * - ff_highrc_1v98_m40c
-     - 1.15
-     - 545
-     - 234
-     - 223
-     - 27.5
-     - 739
-     - 73
-     - 0.85
-     - 1.16
-     - 1.78
-   * - ff_highrc_1v98_125c
-     - 1.07
-     - 377
-     - 294
-     - 270
-     - 25.3
-     - 951
-     - 90
+     - 2.20
+   * - ss_lowrc_1v62_125c
+     - 1.46
+     - 336
+     - 500
+     - 474
+     - 33.3
+     - 501
+     - 318
+     - 184
+     - 89
+     - 1.03
+     - 1.43
      - 1.04
+   * - ss_lowrc_1v98_m40c
+     - 1.28
+     - 635
+     - 311
+     - 297
+     - 37.5
+     - 618
+     - 258
+     - 360
+     - 82
+     - 0.94
+     - 1.26
+     - 1.33
+   * - ss_lowrc_1v98_125c
+     - 1.26
+     - 430
+     - 409
+     - 388
+     - 34.2
+     - 816
+     - 323
+     - 493
+     - 98
+     - 1.26
+     - 1.37
+     - 0.73
+   * - ff_highrc_1v62_m40c
+     - 1.34
+     - 561
+     - 215
+     - 206
+     - 26.4
+     - 519
+     - 207
+     - 312
+     - 71
+     - 0.60
+     - 1.19
+     - 2.44
+   * - ff_highrc_1v62_125c
+     - 1.23
+     - 381
+     - 278
+     - 255
+     - 23.8
+     - 744
+     - 262
+     - 482
+     - 88
+     - 0.87
+     - 1.25
+     - 1.40
+   * - ff_highrc_1v98_m40c
+     - 1.12
+     - 531
+     - 247
+     - 235
+     - 28.1
+     - 851
+     - 212
+     - 639
+     - 78
+     - 0.81
+     - 1.16
+     - 1.89
+   * - ff_highrc_1v98_125c
+     - 1.04
+     - 358
+     - 312
+     - 279
+     - 25.9
+     - 1069
+     - 268
+     - 801
+     - 95
+     - 0.97
      - 1.21
-     - 1.15
+     - 1.22
 
 - match_ok is 1 at every corner.
-- The longest search is 1.93 ns at ss_1v62_m40c, against 2.865 ns with the resistor reference, and the least margin is 354 mV at sf_1v98_125c, against 286 mV at ff_1v98_125c. Both hold at the crossings too.
-- I_ML during the bit-0 mismatch runs from 24.9 uA (ss_1v62_125c) to 35.4 uA (ff_1v98_m40c) over the 21 corners, a ratio of 1.42, against 3.4 before. At any one process and temperature the 1.98 V figure is 2 to 6% above the 1.62 V one over the 21 corners (tt -40 C: 30.4 and 31.4 uA), and up to 7% at the crossings.
-- word_headroom misses at the four 1.62 V -40 C corners (tt, ss, sf and ss_lowrc), with 201 to 295 mV. Elsewhere MEN leaves the legs 347 to 951 mV at the trip.
-- The three ratio rows miss as pending lists (word_tml at 9 corners, word_trip at all 29, word_v1mm at 17). The next step mends the model.
-
+- The longest search is 1.83 ns at ss_1v62_m40c, against 2.865 ns with the resistor reference, and the least margin is 337 mV at sf_1v98_125c (336 mV at ss_lowrc_1v62_125c), against 286 mV at ff_1v98_125c with the resistor reference.
+- I_ML during the bit-0 mismatch runs from 25.0 uA (ss_1v62_125c) to 35.8 uA (ff_1v98_m40c) over the 21 corners, a ratio of 1.43, against 3.4 with the resistor reference. At any one process and temperature the 1.98 V figure is 2.6 to 7.6% above the 1.62 V one over the 21 corners, and up to 8.8% at the crossings.
+- The legs stay in saturation up to the trip at every corner: the margin of their drain-source voltage over the kit model's vdsat is at least 77 mV over the 21 corners (sf_1v62_m40c, 297 against 219 mV) and 53 mV at ss_lowrc_1v62_m40c (305 against 252 mV). vdsat runs from 207 to 323 mV. word_headroom's 300 mV misses only at sf_1v62_m40c.
+- The three ratio rows miss as pending lists (word_tml at 10 corners, word_trip at all 29, word_v1mm at 18). The next step mends the model.
 
 Results of the first word
 -------------------------
