@@ -81,6 +81,9 @@ CPU-minutes per corner of each bench:
    * - bias_dc (the same netlist)
      - three operating points
      - 17.7 s of CPU, 18.5 s wall, 0.98 GB at tt_nom
+   * - bias_step (the same netlist, commit 52d2d36)
+     - an operating point and 100 ns
+     - 79.7 s of CPU, 80.5 s wall, 1.19 GB at tt_nom (ngspice alone on one core, its deck and netlist from the corner sweep)
    * - search
      - 20 ns
      - not measured yet

@@ -4,15 +4,20 @@ namespace eval figures {
     variable limits [file join $root signoff fm_tcam16x16.limits.toml]
     variable crossings [file join $root signoff fm_crossings.toml]
     variable sizes [file join $root lib framematch sizes.tcl]
+    variable sense_sizes [file join $root lib framematch sense_sizes.tcl]
+    variable bias_netlist [file join $root build spice fm_bias.spice]
     variable tile [file join $root build extracted fm_tcam_tile.spice]
     variable table [file join $root doc figures devices.tsv]
     variable decks_dir [file join $root tools figures]
     variable runs_dir [file join $root build figures]
 
     # DECKS AND CANDIDATES
-    variable decks {pair trip tsa bias cap inv tile mismatch}
+    variable decks {pair trip tsa bias ramp cap inv tile mismatch}
     variable samples 40
     variable volts {0.05 0.10 0.15 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80}
+    # matchline levels of the source paths that the ramp deck measures; nine
+    # more paths hold their lines at 0.3 V, so that 18 switch in all
+    variable ramp_volts {0.0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8}
     variable sense_widths {0.42 0.84 1.26 1.68}
     variable keeper_lengths {0.5 1 2 4}
     variable res_length 21    ;# um, xhigh_po 0.35 um wide
@@ -356,6 +361,15 @@ proc figures::lists {deck {trips {}}} {
         trip - mismatch {
             return [dict create candidate [candidates]]
         }
+        ramp {
+            variable ramp_volts
+            set paths [lmap volt $ramp_volts {dict create ID p[name $volt] V $volt}]
+            set others {}
+            for {set k 1} {$k <= [llength $ramp_volts]} {incr k} {
+                lappend others [dict create ID o$k]
+            }
+            return [dict create path $paths other $others]
+        }
         tsa {
             set items {}
             foreach item [candidates] {
@@ -392,7 +406,7 @@ proc figures::wanted {deck lists} {
             foreach item [dict get $lists candidate] {
                 set tag [dict get $item N]_[dict get $item K]
                 foreach slope {0.4 1.2} {
-                    lappend names tsa_ps@$tag@$slope tsai_ps@$tag@$slope
+                    lappend names tsa_ps@$tag@$slope tsai_ps@$tag@$slope tripdyn_v@$tag@$slope
                 }
             }
             return $names
@@ -404,6 +418,11 @@ proc figures::wanted {deck lists} {
         }
         bias {
             return {iref_ua vbp_v ileg_ua ileg_lo_ua}
+        }
+        ramp {
+            return [concat ibias_ua vbp_bias_v kick_mv [lmap item [dict get $lists path] {
+                string cat iml_ua@ [dict get $item V]
+            }]]
         }
         cap {
             return {cg_n_ff_um cg_p_ff_um cd_n_ff_um cd_p_ff_um}
@@ -425,20 +444,25 @@ proc figures::tabled {name} {
 
 proc figures::tokens {} {
     variable sizes
+    variable sense_sizes
+    variable bias_netlist
     variable tile
     variable res_length
-    set reader [interp create]
-    set status [catch {$reader eval [list source $sizes]; $reader eval {array get fm::size}} size]
-    interp delete $reader
-    if {$status} {
-        error "figures: cannot read $sizes: $size"
-    }
-    set tokens [dict create TILE $tile RES_L $res_length]
-    foreach {token key} {SL_W stack_sl_w SL_L stack_sl_l D_W stack_d_w D_L stack_d_l} {
-        if {![dict exists $size $key] || ![string is double -strict [dict get $size $key]]} {
-            error "figures: $sizes has no size $key"
+    set tokens [dict create TILE $tile RES_L $res_length BIAS_NETLIST $bias_netlist]
+    foreach {path array pairs} [list $sizes fm::size {SL_W stack_sl_w SL_L stack_sl_l D_W stack_d_w D_L stack_d_l} \
+            $sense_sizes fm::sense {SRC_W src_w SRC_L src_l LEGS src_legs MEN_W men_w}] {
+        set reader [interp create]
+        set status [catch {$reader eval [list source $path]; $reader eval [list array get $array]} size]
+        interp delete $reader
+        if {$status} {
+            error "figures: cannot read $path: $size"
         }
-        dict set tokens $token [dict get $size $key]
+        foreach {token key} $pairs {
+            if {![dict exists $size $key] || ![string is double -strict [dict get $size $key]]} {
+                error "figures: $path has no size $key"
+            }
+            dict set tokens $token [dict get $size $key]
+        }
     }
     return $tokens
 }
@@ -685,13 +709,17 @@ proc figures::main {arguments} {
     if {![file exists $tile]} {
         error "figures: $tile is missing; run make and signoff extract signoff/fm_cells.toml fm_tcam_tile"
     }
+    variable bias_netlist
+    if {![file exists $bias_netlist]} {
+        error "figures: $bias_netlist is missing; run make"
+    }
     set corners [all_corners $limits $crossings]
     set revision [revision]
     set version [ngspice_version]
     set tokens [tokens]
 
     # The tile decks are the longest, so they start first.
-    foreach deck {tile trip pair bias cap inv} {
+    foreach deck {tile ramp trip pair bias cap inv} {
         foreach corner $corners {
             set lists [lists $deck]
             lappend queue [dict create deck $deck corner $corner tokens $tokens \

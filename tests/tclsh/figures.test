@@ -4,6 +4,7 @@ namespace import -force ::tcltest::*
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root tools figures.tcl]
 set cases [file join $root tests cases]
+source [file join $root lib framematch sense_sizes.tcl]
 
 proc includes {header} {
     set names {}
@@ -210,7 +211,39 @@ test wanted-2 {the trip deck asks for each of 16 candidates} -body {
 test wanted-3 {the delay deck runs only the candidates that trip} -body {
     set lists [figures::lists tsa {trip_v@0.84_2 0.67 notrip_sn_v@0.42_4 1.7 trip_v@1.68_0.5 0.69}]
     list [figures::wanted tsa $lists] [lmap item [dict get $lists candidate] {dict get $item TRIP}]
-} -result {{tsa_ps@0.84_2@0.4 tsai_ps@0.84_2@0.4 tsa_ps@0.84_2@1.2 tsai_ps@0.84_2@1.2 tsa_ps@1.68_0.5@0.4 tsai_ps@1.68_0.5@0.4 tsa_ps@1.68_0.5@1.2 tsai_ps@1.68_0.5@1.2} {0.67 0.69}}
+} -result {{tsa_ps@0.84_2@0.4 tsai_ps@0.84_2@0.4 tripdyn_v@0.84_2@0.4 tsa_ps@0.84_2@1.2 tsai_ps@0.84_2@1.2 tripdyn_v@0.84_2@1.2 tsa_ps@1.68_0.5@0.4 tsai_ps@1.68_0.5@0.4 tripdyn_v@1.68_0.5@0.4 tsa_ps@1.68_0.5@1.2 tsai_ps@1.68_0.5@1.2 tripdyn_v@1.68_0.5@1.2} {0.67 0.69}}
+
+test wanted-6 {the ramp deck measures nine lines from 0 to 0.8 V and holds nine more} -body {
+    set lists [figures::lists ramp]
+    set names [figures::wanted ramp $lists]
+    list [llength [dict get $lists path]] [llength [dict get $lists other]] [lrange $names 0 4] [lindex $names end]
+} -result {9 9 {ibias_ua vbp_bias_v kick_mv iml_ua@0.0 iml_ua@0.1} iml_ua@0.8}
+
+test wanted-7 {the ramp deck's template leaves no token unfilled} -body {
+    set channel [open [file join $figures::decks_dir ramp.sp]]
+    set template [read $channel]
+    close $channel
+    set text [figures::expand $template [figures::tokens] [figures::lists ramp]]
+    list [regexp -all {xleg} $text] [regexp -all {iml_ua@} $text] [regexp {%[A-Z_]+%} $text]
+} -result {18 9 0}
+
+test tokens-1 {the sense sizes give the source legs and MEN} -body {
+    set tokens [figures::tokens]
+    list [dict get $tokens LEGS] [dict get $tokens SRC_W] [dict get $tokens SRC_L] [dict get $tokens MEN_W] \
+        [string match */build/spice/fm_bias.spice [dict get $tokens BIAS_NETLIST]]
+} -result [list $fm::sense(src_legs) $fm::sense(src_w) $fm::sense(src_l) $fm::sense(men_w) 1]
+
+test tokens-2 {a sense sizes file without MEN's width fails} -setup {
+    set saved $figures::sense_sizes
+    set figures::sense_sizes [file join [makeDirectory sizes] sense_sizes.tcl]
+    set channel [open $figures::sense_sizes w]
+    puts $channel "namespace eval fm { variable sense; array set sense {src_w 0.84 src_l 1.0 src_legs 20} }"
+    close $channel
+} -body {
+    figures::tokens
+} -cleanup {
+    set figures::sense_sizes $saved
+} -returnCodes error -match glob -result {figures: */sense_sizes.tcl has no size men_w}
 
 test wanted-4 {check figures stay out of the table} -body {
     lmap name {trip_v@0.84_2 notrip_sn_v@0.42_4 data_held csl_ff} {figures::tabled $name}

@@ -1,4 +1,5 @@
-* frame-match figures: sense amplifier delay from the static trip to MLSO_INT and MLSO
+* frame-match figures: sense amplifier delay from the static trip to MLSO_INT and MLSO,
+* and the trip as read during the ramp
 
 .param t_start=0.1n
 .param slow=0.4e9 fast=1.2e9
@@ -46,6 +47,7 @@ cload_f%ID% mlso_f%ID% 0 25f
 .control
 run
 let half = 0.5*v(vdd)[0]
+let sn90 = 0.9*v(vdd)[0]
 let t_start = 0.1e-9
 let slow = 0.4e9
 let fast = 1.2e9
@@ -62,6 +64,13 @@ echo "tsa_ps@%N%_%K%@0.4 = $&tsa_s%ID%"
 echo "tsai_ps@%N%_%K%@0.4 = $&tsai_s%ID%"
 echo "tsa_ps@%N%_%K%@1.2 = $&tsa_f%ID%"
 echo "tsai_ps@%N%_%K%@1.2 = $&tsai_f%ID%"
+* the trip as read during the ramp: ML where SN falls through 90% of vdd
+meas tran sn_s%ID% when v(sn_s%ID%)=$&sn90 fall=1
+meas tran sn_f%ID% when v(sn_f%ID%)=$&sn90 fall=1
+let tripdyn_s%ID% = (sn_s%ID% - t_start) * slow
+let tripdyn_f%ID% = (sn_f%ID% - t_start) * fast
+echo "tripdyn_v@%N%_%K%@0.4 = $&tripdyn_s%ID%"
+echo "tripdyn_v@%N%_%K%@1.2 = $&tripdyn_f%ID%"
 *%end
 .endc
 
