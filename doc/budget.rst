@@ -33,6 +33,10 @@ CI wall time
      - 2 cores of the same machine (``taskset -c 2,3``), another simulation running on other cores for the first 4 minutes
      - 9 min 21 s
      - make, 295 unit tests, the second simulation, fm_cells with eight cells and the word, bias and bias_dc benches under the array load (spec 509 s, SIGNOFF OPEN on the listed misses), fm_tcam16x16_ci with the sense amplifier and fm_bias (SIGNOFF OPEN)
+   * - 9823b5c
+     - 2 cores of the same machine (``taskset -c 0,1``), the device figures and other runs on the other cores
+     - 15 min 47 s (26 min 52 s CPU)
+     - make, 301 unit tests, the second simulation, fm_cells with eight cells and the word, bias, bias_dc and bias_step benches (spec 679 s, SIGNOFF OPEN on the listed misses) and its two planted faults (226 s), fm_tcam16x16_ci (SIGNOFF OPEN)
 
 Sign-off run costs
 ------------------

@@ -49,8 +49,8 @@ Decks
      - tripdyn_v@N_K@S (V)
      - ML on the ramp when SN falls through 0.9 vdd: the trip as read during a search, above trip_v because SN lags the ramp.
    * - ramp
-     - ibias_ua (uA), vbp_bias_v (V), kick_mv (mV), iml_ua@V (uA)
-     - the schematic fm_bias (build/spice/fm_bias.spice, written by make from xschem/fm_bias.sch) biasing 18 source paths, each with the legs and MEN of lib/framematch/sense_sizes.tcl (20 legs of 0.84 / 1.0, MEN 2.52 / 0.15), the 16 words and the replica's two. EN_B falls at 0.5 ns and every path turns on at once, as in a search. Nine paths drive matchlines held at V = 0.0 to 0.8 V, nine more hold theirs at 0.3 V. iml_ua@V is the current into the line at V, mean over 0.2 to 1.0 ns after EN_B; ibias_ua is fm_bias's own current before the search, vbp_bias_v its VBP, and kick_mv the fall of VBP in the search.
+     - ibias_ua (uA), vbp_bias_v (V), kick_mv (mV), ramp_legs, iml_ua@V (uA)
+     - the schematic fm_bias (build/spice/fm_bias.spice, written by make from xschem/fm_bias.sch) biasing 18 source paths, each with the legs and MEN of lib/framematch/sense_sizes.tcl (20 legs of 0.84 / 1.0, MEN 2.52 / 0.15), the 16 words and the replica's two. EN_B falls at 0.5 ns and every path turns on at once, as in a search. Nine paths drive matchlines held at V = 0.0 to 1.0 V in steps of 0.125 V, nine more hold theirs at 0.3 V; ramp_legs is the paths' leg count. iml_ua@V is the current into the line at V, mean over 0.2 to 1.0 ns after EN_B; ibias_ua is fm_bias's own current before the search, vbp_bias_v its VBP, and kick_mv the fall of VBP in the search.
    * - bias
      - iref_ua, vbp_v, ileg_ua, ileg_lo_ua
      - two unit pfets (0.84 / 1.0) diode-connected on VBP, fed by sky130_fd_pr__res_xhigh_po_0p35 to VSS, and one unit leg on VBP with its drain held at vdd - 0.9 V (ileg) and vdd - 1.2 V (ileg_lo). DC operating point.
@@ -94,7 +94,7 @@ Each tile run also checks that the stored data are still in place at its end, an
 Results
 -------
 
-The committed table was written by ``tclsh tools/figures.tcl -j 6`` on the work tree on top of commit 9823b5c with ngspice-45, when the ramp deck and the dynamic trip were added. Every figure that the earlier table held (written on top of commit 7038577) came out equal to it, 3614 of them; the 1276 new ones are the ramp deck's at 29 corners and tripdyn_v at the 16 candidates, two slopes and 29 corners. The sizing does not read the new figures yet (the hand model at every corner, the next step), so its outputs did not change. A selection, the full set is in the table:
+The committed table was written by ``tclsh tools/figures.tcl -j 6`` on the work tree on top of commit ab01b66 with ngspice-45, when the ramp deck and the dynamic trip were added. Every figure that the earlier table held (written on top of commit 7038577) came out equal to it, 3614 of them; the 1305 new ones are the ramp deck's at 29 corners and tripdyn_v at the 16 candidates, two slopes and 29 corners. The sizing does not read the new figures yet (the hand model at every corner, the next step), so its outputs did not change. A selection, the full set is in the table:
 
 .. list-table::
    :header-rows: 1
@@ -256,10 +256,10 @@ Measured with the same work tree on the 8-core machine, the wall time of the who
    * - bias
      - 0.13
 
-The ramp deck at tt_nom gives ibias_ua 9.77, vbp_bias_v 0.672 and kick_mv 61.6, and iml_ua from 39.96 uA with the line at 0 V to 39.87 uA at 0.8 V: the legs stay in saturation over the whole range, and MEN at 2.52 um costs them almost nothing. A hand check of that current: at the operating point the legs see |V_GS| = 1.8 - 0.672 = 1.128 V, and the extracted word's 20 legs carry 24.3 uA with the line at 0.4 V (bias_dc.i_ml_dc_ua in the corner sweep on commit 52d2d36). With a threshold of 0.95 V the overdrive goes from 0.18 to 0.24 V with the kick, and a square law gives 24.3 x (0.24 / 0.18)^2 = 43 uA, 8% above the figure. For the dynamic trip of the chosen candidate (1.26_2) at tt_nom, the deck gives 0.726 V at 0.4 V/ns and 0.785 V at 1.2 V/ns against a static trip of 0.644 V; the extracted word read 0.806 V after 0.775 ns, about 1.0 V/ns on average (trip_mv and t_ml_ns in the word bench at tt_nom, ``signoff sim`` on the work tree of commit bd15938, MEN at 1.26 um), 3% above the figure at 1.2 V/ns.
+The ramp deck at tt_nom gives ibias_ua 9.77, vbp_bias_v 0.672 and kick_mv 61.6, and iml_ua from 39.94 uA with the line at 0 V to 39.74 uA at 1.0 V (37.24 to 37.13 uA at ss_1v62_m40c): the legs stay in saturation over the whole range, and MEN at 2.52 um costs them almost nothing. A hand check of that current: at the operating point the legs see |V_GS| = 1.8 - 0.672 = 1.128 V, and the extracted word's 20 legs carry 24.3 uA with the line at 0.4 V (bias_dc.i_ml_dc_ua in the corner sweep on commit 52d2d36). With a threshold of 0.95 V the overdrive goes from 0.18 to 0.24 V with the kick, and a square law gives 24.3 x (0.24 / 0.18)^2 = 43 uA, 8% above the figure. For the dynamic trip of the chosen candidate (1.26_2) at tt_nom, the deck gives 0.726 V at 0.4 V/ns and 0.785 V at 1.2 V/ns against a static trip of 0.644 V; the extracted word read 0.806 V after 0.775 ns, about 1.0 V/ns on average (trip_mv and t_ml_ns in the word bench at tt_nom, ``signoff sim`` on the work tree of commit bd15938, MEN at 1.26 um), 3% above the figure at 1.2 V/ns.
 
 The tile deck costs most, and more at the cold corners (5.0 s at ss_1v62_m40c against 2.8 s at tt_nom when run alone). At -j 8 each run is about 20% slower than at -j 2.
 
-With the crossings and the ramp deck the runner makes 232 deck runs and the 40 mismatch runs. The run that wrote the committed table took 184 s of wall time and 1070 s of CPU at -j 6 on six otherwise idle cores (tile 19.4 s, tsa 11.1 s, trip 2.1 s and ramp 0.9 s a corner).
+With the crossings and the ramp deck the runner makes 232 deck runs and the 40 mismatch runs. The run that wrote the committed table took 194 s of wall time at -j 6 on six otherwise idle cores (tile 19.6 s, tsa 12.3 s, trip 2.2 s and ramp 1.0 s a corner); an earlier run of the same decks with the ramp to 0.8 V took 184 s of wall time and 1070 s of CPU.
 
 The run before it, with the crossings: 203 deck runs and the 40 mismatch runs. The run that wrote the committed table took 211 s of wall time and 844 s of CPU at -j 4, while other simulations kept about four more of the eight cores busy. Each run was slower than in the table above (tile 14.9 s, tsa 8.4 s, trip 1.9 s a corner), so this figure stands for a shared machine and not for the runner alone.

@@ -15,9 +15,10 @@ namespace eval figures {
     variable decks {pair trip tsa bias ramp cap inv tile mismatch}
     variable samples 40
     variable volts {0.05 0.10 0.15 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80}
-    # matchline levels of the source paths that the ramp deck measures; nine
-    # more paths hold their lines at 0.3 V, so that 18 switch in all
-    variable ramp_volts {0.0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8}
+    # matchline levels of the source paths that the ramp deck measures, up
+    # to the highest trip; nine more paths hold their lines at 0.3 V, so that
+    # 18 switch in all
+    variable ramp_volts {0.0 0.125 0.25 0.375 0.5 0.625 0.75 0.875 1.0}
     variable sense_widths {0.42 0.84 1.26 1.68}
     variable keeper_lengths {0.5 1 2 4}
     variable res_length 21    ;# um, xhigh_po 0.35 um wide
@@ -420,7 +421,7 @@ proc figures::wanted {deck lists} {
             return {iref_ua vbp_v ileg_ua ileg_lo_ua}
         }
         ramp {
-            return [concat ibias_ua vbp_bias_v kick_mv [lmap item [dict get $lists path] {
+            return [concat ibias_ua vbp_bias_v kick_mv ramp_legs [lmap item [dict get $lists path] {
                 string cat iml_ua@ [dict get $item V]
             }]]
         }

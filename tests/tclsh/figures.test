@@ -213,11 +213,11 @@ test wanted-3 {the delay deck runs only the candidates that trip} -body {
     list [figures::wanted tsa $lists] [lmap item [dict get $lists candidate] {dict get $item TRIP}]
 } -result {{tsa_ps@0.84_2@0.4 tsai_ps@0.84_2@0.4 tripdyn_v@0.84_2@0.4 tsa_ps@0.84_2@1.2 tsai_ps@0.84_2@1.2 tripdyn_v@0.84_2@1.2 tsa_ps@1.68_0.5@0.4 tsai_ps@1.68_0.5@0.4 tripdyn_v@1.68_0.5@0.4 tsa_ps@1.68_0.5@1.2 tsai_ps@1.68_0.5@1.2 tripdyn_v@1.68_0.5@1.2} {0.67 0.69}}
 
-test wanted-6 {the ramp deck measures nine lines from 0 to 0.8 V and holds nine more} -body {
+test wanted-6 {the ramp deck measures nine lines from 0 to 1.0 V and holds nine more} -body {
     set lists [figures::lists ramp]
     set names [figures::wanted ramp $lists]
     list [llength [dict get $lists path]] [llength [dict get $lists other]] [lrange $names 0 4] [lindex $names end]
-} -result {9 9 {ibias_ua vbp_bias_v kick_mv iml_ua@0.0 iml_ua@0.1} iml_ua@0.8}
+} -result {9 9 {ibias_ua vbp_bias_v kick_mv ramp_legs iml_ua@0.0} iml_ua@1.0}
 
 test wanted-7 {the ramp deck's template leaves no token unfilled} -body {
     set channel [open [file join $figures::decks_dir ramp.sp]]

@@ -4,7 +4,7 @@
 * biases 18 source paths, the 16 words and the replica's two, each with
 * %LEGS% legs of %SRC_W% / %SRC_L% and MEN of %MEN_W% / 0.15, as in the sense
 * amplifier. EN_B falls at t_en and every path turns on at once, so that VBP
-* takes the kick of a search. Nine paths drive matchlines held at 0 to 0.8 V,
+* takes the kick of a search. Nine paths drive matchlines held at 0 to 1.0 V,
 * the other nine lines sit at 0.3 V, near a 1-bit-mismatch level.
 .include %BIAS_NETLIST%
 
@@ -49,6 +49,7 @@ echo "vbp_bias_v = $&vbp0"
 meas tran vbp_low min v(vbp) from=0.5e-9 to=$&t_to
 let kick_mv = (vbp0 - vbp_low) * 1e3
 echo "kick_mv = $&kick_mv"
+echo "ramp_legs = %LEGS%"
 *%each path
 meas tran iml%ID% avg i(vml%ID%) from=$&t_from to=$&t_to
 let iml%ID%_ua = iml%ID% * 1e6
