@@ -42,8 +42,8 @@ The findings are those of "Design review of the first plan".
    * - 5
      - The doubled compare-stack L escaped the margin row. Two series W=0.42 nfets at twice the length raise the 1-bit-mismatch line only from 0.12 to 0.15 V to 0.2 to 0.29 V, while the trip is 0.55 to 0.76 V. The margin row would catch it only with I_ML of 34 uA or more, which is a weaker design.
      - high
-     - The margin is read at the static trip. Our own row v1mm holds the 1-bit-mismatch level to the worst-corner prediction of tools/size_ml.tcl plus 25%, and the fault is aimed at it. If the fault still escapes, it is kept as a listed miss with the figure it reached.
-     - Fault stack_l_double on spec:v1mm (step 7).
+     - The margin is read at the static trip. Our own row v1mm_ratio holds the 1-bit-mismatch level to the prediction of tools/sizing.tcl for the same corner, within 0.75 to 1.25 (it replaced a single maximum, the worst-corner prediction plus 25%, which would have let the fault escape at every corner of the short form), and the fault is aimed at it. If the fault still escapes, it is kept as a listed miss with the figure it reached.
+     - Fault stack_l_double on spec:v1mm_ratio (step 7).
    * - 6
      - The quadrupled-mirror fault was aimed only at the energy row, which already fails on the clean design (finding 1). signoff refuses a fault whose row fails without it.
      - medium

@@ -76,8 +76,8 @@ These sizes are in lib/framematch/sense_sizes.tcl, which tools/size_ml.tcl write
      - 10 stages
    * - C_VBP
      - 0.095 pF to VSS
-   * - v1mm row
-     - at most 556.3 mV
+   * - v1mm_ratio row
+     - the margin bench's V_1mm over this model's, 0.75 to 1.25 at every corner
 
 At every corner the search time and margin hold with their guards. The worst margin is 199.4 mV at fs_1v98_125c, and the longest search is 2.641 ns at ss_1v62_m40c. The replica leads by more than its own sense delay at the cold corners, where the chain sets MLOFF. At several hot corners it does not, even at k = 2, so MLOFF there is set by the replica's sense delay and the chain only adds to it.
 
@@ -95,7 +95,7 @@ Findings
 Faults on paper
 ---------------
 
-- Stack L doubled: the 1-bit-mismatch level exceeds the v1mm row at 8 of the 21 corners, all at 125 C. At the three corners of the short form it stays below the row (0.333 V at tt_nom, 0.436 V at sf_1v62_125c), so the v1mm entry is predicted to escape in CI and to be caught by the whole form. The margin falls below 150 mV at 10 corners, all at 125 C, sf_1v62_125c among them (58 mV), so the margin entry is predicted to be caught in both forms.
+- Stack L doubled: the 1-bit-mismatch level is 1.39 to 2.08 times the clean prediction of the same corner, and unbounded at fs_1v62_125c and fs_1v98_125c, where the doubled stack no longer carries I_ML below 0.8 V; so the v1mm_ratio row (above 1.25) catches it at all 21 corners, the three of the short form among them (1.64 at tt_nom, 1.39 at ss_1v62_m40c, 2.03 at sf_1v62_125c). The single maximum that the row replaced (the worst corner's prediction plus 25%, 556.3 mV) caught it at 8 of 21, none of the short form. These ratios stand on the model as it is, which still takes I_ML from the resistor branch and misses the word bench by up to 2.4 times on V_1mm; the next model moves both sides of each ratio. The margin falls below 150 mV at 10 corners, all at 125 C, sf_1v62_125c among them (58 mV), so the margin entry is predicted to be caught in both forms.
 - Mirror ratio quadrupled: the margin fails at 20 of 21 corners, sf_1v62_m40c being the exception (151 mV), so the margin entry is predicted to be caught in both forms. The energy entry cannot be judged while the energy row fails without it.
 - Replica delay shortened to no chain: matched lines stop below the trip at 12 of 21 corners, tt_nom and ss_1v62_m40c among them, so search_correct is predicted to catch it in both forms.
 

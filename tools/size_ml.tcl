@@ -62,8 +62,6 @@ if {[catch {
 dict with design {}
 
 # SIZES
-set worst_1mm [sizing::worst [column $rows v_1mm] max]
-set v1mm_limit [expr {1.25 * [lindex $worst_1mm 1]}]
 set slow [sizing::worst [concat {*}[lmap corner $corners {list [dict get $corner name] [sizing::figure $table [dict get $corner name] iref_ua]}]] min]
 set c_vbp [sizing::c_vbp_pf [lindex $slow 1]]
 
@@ -77,7 +75,7 @@ if {![sizing::chain_timed $rows]} {
     puts "  note: even the strongest replica leads by less than its own sense and gate delay at some corner"
 }
 puts "  C_VBP          [f %.3f $c_vbp] pF to VSS (iref [f %.2f [lindex $slow 1]] uA at [lindex $slow 0])"
-puts "  v1mm limit     [f %.1f [expr {1000 * $v1mm_limit}]] mV (worst [f %.1f [expr {1000 * [lindex $worst_1mm 1]}]] mV at [lindex $worst_1mm 0], plus 25%)"
+puts "  v1mm row       the margin bench's V_1mm over this prediction, $sizing::target(v1mm_ratio_min) to $sizing::target(v1mm_ratio_max) at every corner"
 puts ""
 
 # PER CORNER
@@ -117,7 +115,7 @@ puts ""
 # FAULTS
 set faults {}
 foreach corner $corners {
-    lappend faults [list [dict get $corner name] [sizing::fault_stack_l $table $corner $design $v1mm_limit] \
+    lappend faults [list [dict get $corner name] [sizing::fault_stack_l $table $corner $design] \
         [sizing::fault_mirror $table $corner $design] [sizing::fault_replica $table $corner $design]]
 }
 proc verdict {flag} { expr {$flag ? "caught" : "escapes"} }
@@ -125,15 +123,15 @@ proc verdict {flag} { expr {$flag ? "caught" : "escapes"} }
 # corner, then figure and verdict of each fault's row
 proc fault_cells {fault} {
     lassign $fault name stack mirror replica
-    list $name [f %.3f [dict get $stack v_1mm]] [verdict [dict get $stack caught_v1mm]] \
+    list $name [f %.3f [dict get $stack v_1mm]] [f %.2f [dict get $stack ratio]] [verdict [dict get $stack caught_v1mm]] \
         [f %.3f [dict get $stack margin_v]] [verdict [dict get $stack caught_margin]] \
         [f %.3f [dict get $mirror margin_v]] [verdict [dict get $mirror caught_margin]] \
         [f %.3f [dict get $replica v_stop]] [verdict [dict get $replica caught]]
 }
 
 puts "Planted faults on paper"
-set format "%-14s %10s %8s %10s %8s %10s %8s %10s %8s"
-puts [format $format corner L2:v1mm row L2:margin row x4:margin row delay0:stop row]
+set format "%-14s %10s %6s %8s %10s %8s %10s %8s %10s %8s"
+puts [format $format corner L2:v1mm ratio row L2:margin row x4:margin row delay0:stop row]
 set caught {stack_l_v1mm 0 stack_l_margin 0 mirror 0 replica 0}
 foreach fault $faults {
     lassign $fault name stack mirror replica
@@ -170,7 +168,7 @@ foreach {key value} [concat [list \
     sns_w $sense_w sns_l $sizing::fixed(sns_l) keep_w $sizing::fixed(keep_w) keep_l $keeper_l \
     src_w $sizing::fixed(src_w) src_l $sizing::fixed(src_l) src_legs $legs ref_legs $sizing::target(ref_legs) \
     replica_legs $replica_legs mloff_stages $stages c_vbp_pf [f %.3f $c_vbp] \
-    v1mm_limit_mv [f %.1f [expr {1000 * $v1mm_limit}]] load_ff $sizing::target(load_ff)] $fixed_sizes] {
+    load_ff $sizing::target(load_ff)] $fixed_sizes] {
     puts $channel [format "        %-14s %s" $key $value]
 }
 puts $channel "    }"
@@ -180,16 +178,17 @@ close $channel
 # V1MM ROW
 set channel [open $option(-v1mm) w]
 puts $channel "$header"
-puts $channel "# The project's own row: the worst-corner 1-bit-mismatch level predicted by"
-puts $channel "# the sizing, [f %.1f [expr {1000 * [lindex $worst_1mm 1]}]] mV at [lindex $worst_1mm 0], plus 25%."
+puts $channel "# The project's own row: the highest 1-bit-mismatch level of the margin"
+puts $channel "# bench over the level that tools/sizing.tcl predicts for the same corner,"
+puts $channel "# which the bench's post script computes, held at every corner."
 puts $channel ""
 puts $channel {[[spec]]}
-puts $channel {name = "v1mm"}
-puts $channel {figure = "margin.v1mm_mv"}
-puts $channel "max = [f %.1f [expr {1000 * $v1mm_limit}]]"
-puts $channel {unit = "mV"}
+puts $channel {name = "v1mm_ratio"}
+puts $channel {figure = "margin.v1mm_ratio"}
+puts $channel "min = $sizing::target(v1mm_ratio_min)"
+puts $channel "max = $sizing::target(v1mm_ratio_max)"
 puts $channel {cell = "fm_tcam16x16"}
-puts $channel {about = "highest level that either 1-bit-mismatch matchline reaches in the margin bench, held to the hand model of tools/size_ml.tcl"}
+puts $channel {about = "highest level that either 1-bit-mismatch matchline reaches in the margin bench, over the hand model's V_1mm for the corner (tools/sizing.tcl)"}
 close $channel
 
 # TABLES FOR THE NOTES
@@ -230,5 +229,5 @@ list_table $channel {Term {Energy (fJ)} {fJ/bit} {Capacitance or current used}} 
 puts $channel "Planted faults"
 puts $channel "~~~~~~~~~~~~~~"
 puts $channel ""
-list_table $channel {Corner {Stack L doubled: V_1mm (V)} {v1mm row} {Stack L doubled: margin (V)} {margin row} {Mirror x4: margin (V)} {margin row} {No delay chain: line stops at (V)} {search_correct row}} [lmap fault $faults {fault_cells $fault}]
+list_table $channel {Corner {Stack L doubled: V_1mm (V)} {over the clean prediction} {v1mm_ratio row} {Stack L doubled: margin (V)} {margin row} {Mirror x4: margin (V)} {margin row} {No delay chain: line stops at (V)} {search_correct row}} [lmap fault $faults {fault_cells $fault}]
 close $channel

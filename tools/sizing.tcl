@@ -32,6 +32,8 @@ namespace eval sizing {
         gm_over_id       10.0
         vbp_settle_ns    20.0
         vbp_settle_error 0.01
+        v1mm_ratio_min   0.75
+        v1mm_ratio_max   1.25
     }
 
     # device sizes of the sense amplifier that the sizing does not choose
@@ -478,14 +480,22 @@ namespace eval sizing {
     }
 
     # FAULTS ON PAPER
-    proc fault_stack_l {table corner design limit_v} {
+    # the stack-L fault against the row v1mm_ratio: the faulty line's level
+    # over the clean prediction at the same corner
+    proc fault_stack_l {table corner design} {
         variable target
         set c [dict get $corner name]
         set row [predict $table $corner $design]
         set faulty [v1mm [pair_curve $table $c pair2l_ua] [dict get $row i_ml_ua]]
+        set ratio [expr {$faulty / [dict get $row v_1mm]}]
         set margin [expr {[dict get $row v_trip] - $faulty}]
-        dict create v_1mm $faulty margin_v $margin caught_v1mm [expr {$faulty > $limit_v}] \
-            caught_margin [expr {![margin_met $margin $target(margin_v)]}]
+        dict create v_1mm $faulty ratio $ratio caught_v1mm [ratio_caught $ratio] \
+            caught_margin [expr {![margin_met $margin $target(margin_v)]}] margin_v $margin
+    }
+
+    proc ratio_caught {ratio} {
+        variable target
+        expr {$ratio > $target(v1mm_ratio_max) || $ratio < $target(v1mm_ratio_min)}
     }
 
     proc fault_mirror {table corner design} {

@@ -14,7 +14,6 @@ namespace eval fm {
         replica_legs   40
         mloff_stages   10
         c_vbp_pf       0.095
-        v1mm_limit_mv  556.3
         load_ff        25.0
         drv_n_w        0.84
         drv_p_w        1.68

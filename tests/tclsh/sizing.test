@@ -140,6 +140,26 @@ test energy-2 {matchline term is VDD x charge drawn until MLOFF} -body {
     expr {abs([lindex [lsearch -inline -index 0 $terms matchlines] 1] - $expected) < 1e-6}
 } -result 1
 
+# FAULTS ON PAPER
+# The row v1mm_ratio holds the margin bench's level to 0.75 to 1.25 times
+# the clean prediction.
+test ratio-1 {a ratio just inside either bound is not caught} -body {
+    list [sizing::ratio_caught 1.2499] [sizing::ratio_caught 0.7501]
+} -result {0 0}
+
+test ratio-2 {a ratio just past either bound is caught} -body {
+    list [sizing::ratio_caught 1.2501] [sizing::ratio_caught 0.7499]
+} -result {1 1}
+
+test ratio-3 {the stack-L fault's ratio is its level over the clean one at the same corner} -body {
+    set design {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15 stages 6}
+    set corner [lindex $corners 0]
+    set clean [dict get [sizing::predict $three $corner $design] v_1mm]
+    set fault [sizing::fault_stack_l $three $corner $design]
+    list [expr {abs([dict get $fault ratio] - [dict get $fault v_1mm] / $clean) < 1e-12}] \
+        [expr {[dict get $fault caught_v1mm] == ([dict get $fault ratio] > 1.25)}]
+} -result {1 1}
+
 # CHOICE
 test choose-1 {every corner of the chosen design meets time and margin with their guards} -body {
     set design [sizing::choose $three $corners]
