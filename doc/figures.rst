@@ -6,7 +6,7 @@ tools/size_ml.tcl sizes the matchline from hand equations, and the device figure
 Running
 -------
 
-``make figures`` runs ``tclsh tools/figures.tcl``, after ``make`` and ``signoff extract signoff/fm_cells.toml fm_tcam_tile``, because one deck reads the extracted tile from build/extracted/fm_tcam_tile.spice. ``-j N`` sets how many runs go at once (default: the number of cores).
+``make figures`` runs ``tclsh tools/figures.tcl``, after ``make`` and ``signoff extract signoff/fm_cells.toml fm_tcam_tile``, because one deck reads the extracted tile from build/extracted/fm_tcam_tile.spice, and the ramp deck the schematic netlist of fm_bias that ``make`` writes to build/spice/fm_bias.spice. ``-j N`` sets how many runs go at once (default: the number of cores).
 
 Each deck and corner runs in its own folder, build/figures/DECK/CORNER, which holds run.sp, run.log and a .spiceinit with ``set ngbehavior=hsa``, ``set ng_nomodcheck`` and ``set num_threads=1``. SPICE_USERINIT_DIR points at that folder. The runner writes the model header of each corner the way signoff writes it (the fet, res and cap parameter files, the continuous models, the process corner and its specialized cells, the rescap pair, ``.temp``, ``.param vdd`` and ``.option seed=1``). A corner without res and cap takes the nom parameters and res_typical__cap_typical.
 

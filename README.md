@@ -24,7 +24,7 @@ The following must be on PATH:
 | `make` | builds every layout (Magic .mag) and schematic netlist that exists in the sources, and writes build/xschem/fm_bias.sch from the bias generator's rows |
 | `tclsh tools/bias_schematic.tcl xschem/fm_bias.sch` | renews the committed schematic of fm_bias after its rows or sizes change (signoff's rebuilt check compares it with what make writes) |
 | `make test` | runs the unit tests (tcltest under tclsh and under Magic), the second simulation of the sizing predictions, then `signoff run` on signoff/fm_cells.toml and signoff/fm_tcam16x16_ci.toml; it fails when any of them fails |
-| `make figures` | measures the device figures at the 21 corners of the whole form and the eight crossing corners of signoff/fm_crossings.toml into doc/figures/devices.tsv, on every core (`tclsh tools/figures.tcl -j 4` took 211 s on 8 cores shared with other simulations) |
+| `make figures` | measures the device figures at the 21 corners of the whole form and the eight crossing corners of signoff/fm_crossings.toml into doc/figures/devices.tsv, on every core (`tclsh tools/figures.tcl -j 6` took 194 s on six idle cores); it needs `make` first, for the extracted tile and the schematic netlist of fm_bias |
 | `tclsh tools/size_ml.tcl` | sizes the matchline from those figures over the 21 corners, prints the per-corner predictions (the crossings too) and the energy budget, and renews lib/framematch/sense_sizes.tcl, doc/sizing_tables.rst and signoff/fm_v1mm.toml |
 | `make signoff-full` | runs `signoff run` on signoff/fm_tcam16x16.toml, the whole form with every corner and the 40-sample Monte Carlo |
 | `make word-corners` | runs the benches of signoff/fm_word_corners.toml (the word bench) through `signoff run --only spec -j $(WORD_CORNERS_JOBS)` (default 4) at the 21 corners and the eight crossings, outside make test, and writes nothing but signoff's report in build/signoff/fm_word_corners; it holds the word bench and the three bias benches of signoff/fm_word_benches.toml (bias, bias_dc and bias_step) |
