@@ -517,8 +517,8 @@ bias_settle_low and bias_settle_high therefore stay unmet rows, printed with the
 Open points
 -----------
 
-- bias_settle_low, bias_settle_high and bias_wake_errors miss, as signoff/pending lists, and so do four crossings of bias_iml_dc.
+- bias_settle_low, bias_settle_high and bias_wake_errors miss, as signoff/pending lists, and so does bias_iml_dc at ff_1v98_m40c and three crossings.
 - The block's area and its single column, as above.
 - The start-up's pull-up is only about 70 pA at -40 C, so a core that lost its current while awake would take about 0.1 ms to recover. Every wake-up starts it through the clamp.
-- size_ml.tcl does not read fm_bias yet. Its bias term and I_ML still come from the resistor branch of the device figures.
+- size_ml.tcl does not read fm_bias yet. Its bias term and I_ML still come from the resistor branch of the device figures. The device figures now hold the schematic fm_bias's current after the kick of the whole leg load (the ramp deck, figures notes), which the next model reads.
 
