@@ -487,7 +487,11 @@ namespace eval sizing {
         set c [dict get $corner name]
         set row [predict $table $corner $design]
         set faulty [v1mm [pair_curve $table $c pair2l_ua] [dict get $row i_ml_ua]]
-        set ratio [expr {$faulty / [dict get $row v_1mm]}]
+        set clean [dict get $row v_1mm]
+        if {$clean == Inf} {
+            error "sizing: no 1-bit-mismatch level is predicted at $c, so the stack-L fault has no ratio there"
+        }
+        set ratio [expr {$faulty / $clean}]
         set margin [expr {[dict get $row v_trip] - $faulty}]
         dict create v_1mm $faulty ratio $ratio caught_v1mm [ratio_caught $ratio] \
             caught_margin [expr {![margin_met $margin $target(margin_v)]}] margin_v $margin

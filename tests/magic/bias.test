@@ -60,7 +60,7 @@ test bias-2 {NR and the middle of its resistor chain have short buses beside the
 
 test rows-6 {each chain that bias_chain_after places follows a row of bias_rows} -body {
     set names [lmap row [fm::bias_rows 1] { lindex $row 0 }]
-    set chains [lsort -unique [lmap segment [fm::bias_resistors] { lindex [split [lindex $segment 0] _] 0 }]]
+    set chains [lsort -unique [lmap segment [fm::bias_resistors] { lindex $segment 4 }]]
     set bad {}
     dict for {chain row} [fm::bias_chain_after] {
         if {$row ni $names || $chain ni $chains} { lappend bad $chain }

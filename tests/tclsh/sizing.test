@@ -160,6 +160,19 @@ test ratio-3 {the stack-L fault's ratio is its level over the clean one at the s
         [expr {[dict get $fault caught_v1mm] == ([dict get $fault ratio] > 1.25)}]
 } -result {1 1}
 
+test ratio-4 {a corner with no clean level gives the fault no ratio} -body {
+    set design {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15 stages 6}
+    set corner [lindex $corners 0]
+    # a pair that carries almost nothing leaves the clean line unbounded too
+    set weak $three
+    dict for {name value} [dict get $three tt_nom] {
+        if {[string match pair_ua@* $name] || [string match pair2l_ua@* $name]} {
+            dict set weak tt_nom $name [expr {$value * 1e-3}]
+        }
+    }
+    sizing::fault_stack_l $weak $corner $design
+} -returnCodes error -result {sizing: no 1-bit-mismatch level is predicted at tt_nom, so the stack-L fault has no ratio there}
+
 # CHOICE
 test choose-1 {every corner of the chosen design meets time and margin with their guards} -body {
     set design [sizing::choose $three $corners]

@@ -204,4 +204,19 @@ test post-4 {no run folder exits 1} -body {
     list $status $output
 } -match glob -result {1 {*SIGNOFF_DIR is not set*}}
 
+# THE BENCH'S SATURATION LEG
+# benches/word.sp cannot read the sense sizes, so its replica of a source leg
+# is held to them here.
+test sat-leg-1 {the word bench's saturation leg has the legs' size} -body {
+    set channel [open [file join $root benches word.sp]]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^xsat_leg .* w=(\S+) l=(\S+) } $text -> w l]} {
+        error "benches/word.sp has no xsat_leg line"
+    }
+    namespace eval ::fm {}
+    source [file join $root lib framematch sense_sizes.tcl]
+    list [expr {$w == $::fm::sense(src_w)}] [expr {$l == $::fm::sense(src_l)}]
+} -result {1 1}
+
 cleanupTests

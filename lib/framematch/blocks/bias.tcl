@@ -86,8 +86,8 @@ namespace eval fm {
         dict create res core_mn2
     }
 
-    # resistor segments of the series chains: name, net at each end, length;
-    # the nets between segments are named after the chain
+    # resistor segments of the series chains: name, net at each end, length
+    # and chain; the nets between segments are named after the chain
     proc bias_resistors {} {
         variable bias
         set found {}
@@ -96,7 +96,7 @@ namespace eval fm {
             for {set k 1} {$k <= $segments} {incr k} {
                 set from [expr {$k == 1 ? $first : "[string toupper $chain]_[expr {$k - 1}]"}]
                 set to [expr {$k == $segments ? $last : "[string toupper $chain]_$k"}]
-                lappend found [list ${chain}_$k $from $to $bias(${chain}_segment_l)]
+                lappend found [list ${chain}_$k $from $to $bias(${chain}_segment_l) $chain]
             }
         }
         return $found
@@ -168,23 +168,24 @@ namespace eval fm {
         # in the order of bias_rows, each chain after the row that
         # bias_chain_after names for it, and the others at the end
         set after [bias_chain_after]
+        set segments [bias_resistors]
         set items {}
         foreach row [bias_rows $boost] {
             lappend items [list row $row]
-            foreach segment [bias_resistors] {
-                set chain [lindex [split [lindex $segment 0] _] 0]
-                if {[dict exists $after $chain] && [dict get $after $chain] eq [lindex $row 0]} {
-                    lappend items [list segment $segment]
+            dict for {chain name} $after {
+                if {$name eq [lindex $row 0]} {
+                    foreach segment [lsearch -all -inline -index 4 $segments $chain] {
+                        lappend items [list segment $segment]
+                    }
                 }
             }
         }
-        foreach segment [bias_resistors] {
-            set chain [lindex [split [lindex $segment 0] _] 0]
-            if {![dict exists $after $chain]} {
+        foreach segment $segments {
+            if {![dict exists $after [lindex $segment 4]]} {
                 lappend items [list segment $segment]
             }
         }
-        if {[llength [lsearch -all -index 0 $items segment]] != [llength [bias_resistors]]} {
+        if {[llength [lsearch -all -index 0 $items segment]] != [llength $segments]} {
             error "$caller: a resistor chain follows a row that bias_rows does not give"
         }
 
