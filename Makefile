@@ -15,9 +15,17 @@ all: layout netlist sizing bias-schematic
 # LAYOUT
 layout: build/mag/.stamp
 
+# Magic ends with status 0 even when cells/build.tcl stops on an error, so
+# every cell's layout is looked for before the stamp.
+LAYOUT_CELLS := fm_tap_strip fm_tcam_cell fm_half_tile fm_stack_tile fm_ring_tile fm_mirror_tile fm_ml_sense \
+    fm_tcam_tile fm_word fm_bias
+
 build/mag/.stamp: $(LIB) $(CELL_SCRIPTS)
 	mkdir -p build/mag
 	$(MAGIC) cells/build.tcl </dev/null
+	for cell in $(LAYOUT_CELLS); do \
+	  test -s build/mag/$$cell.mag || { echo "cells/build.tcl wrote no layout of $$cell"; exit 1; }; \
+	done
 	touch $@
 
 # SCHEMATIC NETLISTS
@@ -51,7 +59,7 @@ build/sizing/.stamp: $(SIZING_INPUTS)
 
 # Device figures at every corner; about 40 s on 8 cores and 140 s on 2.
 # Not part of make test: doc/figures/devices.tsv is committed.
-figures: build/extracted/fm_tcam_tile.spice
+figures: build/extracted/fm_tcam_tile.spice build/extracted/fm_ml_sense.spice
 	tclsh tools/figures.tcl
 
 # signoff's own extraction of the tile, the netlist that figures and the
@@ -59,13 +67,22 @@ figures: build/extracted/fm_tcam_tile.spice
 build/extracted/fm_tcam_tile.spice: build/mag/.stamp $(SCHEMATIC_NETLISTS)
 	signoff extract signoff/fm_cells.toml fm_tcam_tile
 
+# and of the sense amplifier, whose source paths the ramp deck biases, and
+# of the reference, which the second simulation of the current after the
+# kick takes
+build/extracted/fm_ml_sense.spice: build/mag/.stamp $(SCHEMATIC_NETLISTS)
+	signoff extract signoff/fm_cells.toml fm_ml_sense
+
+build/extracted/fm_bias.spice: build/mag/.stamp $(SCHEMATIC_NETLISTS)
+	signoff extract signoff/fm_cells.toml fm_bias
+
 # TESTS
 unit:
 	tclsh tests/all.tcl
 	$(MAGIC) tests/magic_all.tcl </dev/null
 
 # second simulation of the sizing predictions at tt_nom
-sim: all build/extracted/fm_tcam_tile.spice
+sim: all build/extracted/fm_tcam_tile.spice build/extracted/fm_ml_sense.spice build/extracted/fm_bias.spice
 	tclsh tests/sim_all.tcl
 
 # both configurations run even when the first fails, so that CI shows both
@@ -89,6 +106,13 @@ WORD_CORNERS_JOBS ?= 4
 .PHONY: word-corners
 word-corners: all
 	signoff run signoff/fm_word_corners.toml --only spec -j $(WORD_CORNERS_JOBS)
+
+# The replica's lead over 20 mismatch samples at tt_nom and two extremes,
+# outside make test (60 word runs).
+.PHONY: replica-spread
+replica-spread: all
+	signoff sim signoff/fm_word_corners.toml word --corner tt_nom,ss_1v62_m40c,ff_1v98_125c --samples 20 \
+	    -j $(WORD_CORNERS_JOBS) --out build/signoff/replica_spread
 
 clean:
 	rm -rf build

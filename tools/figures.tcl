@@ -7,12 +7,13 @@ namespace eval figures {
     variable sense_sizes [file join $root lib framematch sense_sizes.tcl]
     variable bias_netlist [file join $root build spice fm_bias.spice]
     variable tile [file join $root build extracted fm_tcam_tile.spice]
+    variable sense [file join $root build extracted fm_ml_sense.spice]
     variable table [file join $root doc figures devices.tsv]
     variable decks_dir [file join $root tools figures]
     variable runs_dir [file join $root build figures]
 
     # DECKS AND CANDIDATES
-    variable decks {pair trip tsa bias ramp cap inv tile mismatch}
+    variable decks {pair cellpair trip tsa bias ramp cap inv tile mismatch}
     variable samples 40
     variable volts {0.05 0.10 0.15 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80}
     # matchline levels of the source paths that the ramp deck measures, up
@@ -20,6 +21,11 @@ namespace eval figures {
     # 18 switch in all
     variable ramp_volts {0.0 0.125 0.25 0.375 0.5 0.625 0.75 0.875 1.0}
     variable sense_widths {0.42 0.84 1.26 1.68}
+    # fm::ml_sense draws every device of the sense in fingers of this width,
+    # and the decks draw them so (NF, MEN_NF). The wrappers' parameter is
+    # "fingers": one named nf left the kit device at the whole width in a
+    # probe with ngspice-45.
+    variable finger_um 0.42
     variable keeper_lengths {0.5 1 2 4}
     variable res_length 21    ;# um, xhigh_po 0.35 um wide
     variable processes {tt ss ff sf fs}
@@ -341,13 +347,26 @@ proc figures::name {number} {
 }
 
 # DECK ITEMS AND FIGURES
+# the whole number of fingers of figures::finger_um in a width
+proc figures::fingers {width} {
+    variable finger_um
+    if {![string is double -strict $width] || $width <= 0} {
+        error "figures: the width '$width' is not a positive number"
+    }
+    set count [expr {round($width / $finger_um)}]
+    if {$count < 1 || abs($count * $finger_um - $width) > 1e-6} {
+        error "figures: $width um is not a whole number of $finger_um um fingers"
+    }
+    return $count
+}
+
 proc figures::candidates {} {
     variable sense_widths
     variable keeper_lengths
     set items {}
     foreach width $sense_widths {
         foreach length $keeper_lengths {
-            lappend items [dict create ID n[name $width]_k[name $length] N $width K $length]
+            lappend items [dict create ID n[name $width]_k[name $length] N $width K $length NF [fingers $width]]
         }
     }
     return $items
@@ -356,7 +375,7 @@ proc figures::candidates {} {
 proc figures::lists {deck {trips {}}} {
     variable volts
     switch $deck {
-        pair {
+        pair - cellpair {
             return [dict create volt [lmap volt $volts {dict create ID [name $volt] V $volt}]]
         }
         trip - mismatch {
@@ -420,10 +439,15 @@ proc figures::wanted {deck lists} {
         bias {
             return {iref_ua vbp_v ileg_ua ileg_lo_ua}
         }
-        ramp {
-            return [concat ibias_ua vbp_bias_v kick_mv ramp_legs [lmap item [dict get $lists path] {
-                string cat iml_ua@ [dict get $item V]
+        cellpair {
+            return [concat data_held [lmap item [dict get $lists volt] {
+                string cat pairx_ua@ [dict get $item V]
             }]]
+        }
+        ramp {
+            return [concat ibias_ua vbp_bias_v kick_mv ramp_legs [concat {*}[lmap item [dict get $lists path] {
+                list iml_ua@[dict get $item V] qstep_fc@[dict get $item V] imllate_ua@[dict get $item V]
+            }]]]
         }
         cap {
             return {cg_n_ff_um cg_p_ff_um cd_n_ff_um cd_p_ff_um}
@@ -448,8 +472,9 @@ proc figures::tokens {} {
     variable sense_sizes
     variable bias_netlist
     variable tile
+    variable sense
     variable res_length
-    set tokens [dict create TILE $tile RES_L $res_length BIAS_NETLIST $bias_netlist]
+    set tokens [dict create TILE $tile SENSE $sense RES_L $res_length BIAS_NETLIST $bias_netlist]
     foreach {path array pairs} [list $sizes fm::size {SL_W stack_sl_w SL_L stack_sl_l D_W stack_d_w D_L stack_d_l} \
             $sense_sizes fm::sense {SRC_W src_w SRC_L src_l LEGS src_legs MEN_W men_w}] {
         set reader [interp create]
@@ -465,6 +490,7 @@ proc figures::tokens {} {
             dict set tokens $token [dict get $size $key]
         }
     }
+    dict set tokens MEN_NF [fingers [dict get $tokens MEN_W]]
     return $tokens
 }
 
@@ -547,8 +573,8 @@ proc figures::finish {pipe} {
             dict set samples_found [dict get $job seed] $found
         } else {
             dict set results $corner $deck $found
-            if {$deck eq "tile" && [dict get $found data_held] != 1} {
-                lappend failures "tile at $corner: the stored data flipped during the run, see $log"
+            if {$deck in {tile cellpair} && [dict get $found data_held] != 1} {
+                lappend failures "$deck at $corner: the stored data flipped during the run, see $log"
             }
             if {$deck eq "trip"} {
                 queue_sense_delay $job $found
@@ -710,6 +736,10 @@ proc figures::main {arguments} {
     if {![file exists $tile]} {
         error "figures: $tile is missing; run make and signoff extract signoff/fm_cells.toml fm_tcam_tile"
     }
+    variable sense
+    if {![file exists $sense]} {
+        error "figures: $sense is missing; run make and signoff extract signoff/fm_cells.toml fm_ml_sense"
+    }
     variable bias_netlist
     if {![file exists $bias_netlist]} {
         error "figures: $bias_netlist is missing; run make"
@@ -720,7 +750,7 @@ proc figures::main {arguments} {
     set tokens [tokens]
 
     # The tile decks are the longest, so they start first.
-    foreach deck {tile ramp trip pair bias cap inv} {
+    foreach deck {tile ramp cellpair trip pair bias cap inv} {
         foreach corner $corners {
             set lists [lists $deck]
             lappend queue [dict create deck $deck corner $corner tokens $tokens \

@@ -34,7 +34,23 @@ namespace eval sizing {
         vbp_settle_error 0.01
         v1mm_ratio_min   0.75
         v1mm_ratio_max   1.25
+        leg_step         2
+        t_step_ns        0.2
+        t_early_ns       0.6
+        t_late_ns        3.5
+        t_window_ns      4.0
+        dt_ns            0.02
     }
+    # leg_step: fm::mirror draws source legs in pairs that share a drain, so a
+    # word's and the replica's leg counts are multiples of it.
+    # t_step, t_early and t_late follow the ramp deck: the step is the charge
+    # of the first 0.2 ns after EN_B falls, and the currents are the means over
+    # 0.2 to 1.0 ns and 3.0 to 4.0 ns. t_window is how long EN_B stays low in
+    # the word bench, which V_1mm is held to.
+
+    # predictions of one line kept while choose runs on one table
+    variable memo {}
+    variable memo_on 0
 
     # device sizes of the sense amplifier that the sizing does not choose
     variable fixed
@@ -169,6 +185,249 @@ namespace eval sizing {
         expr {$c_ml_ff * $v_trip / $current_ua}
     }
 
+    # a figure against the matchline's voltage, {V y ...} sorted by V, from
+    # the figures named PREFIX@V at one corner
+    proc line_curve {table corner prefix} {
+        set points {}
+        foreach name [dict keys [dict get $table $corner]] {
+            if {[regexp "^${prefix}@(\[0-9.\]+)\$" $name -> volts]} {
+                lappend points [list $volts [dict get $table $corner $name]]
+            }
+        }
+        if {[llength $points] < 2} {
+            error "sizing: the table has no $prefix curve at $corner"
+        }
+        return [concat {*}[lsort -real -index 0 $points]]
+    }
+
+    # a word's source current against its matchline's voltage after the kick
+    # of the whole leg load (the ramp deck), in uA
+    proc iml_curve {table corner} {
+        set curve [line_curve $table $corner iml_ua]
+        foreach {volts current} $curve {
+            if {$current <= 0} {
+                error "sizing: iml_ua@$volts at $corner is not a positive current"
+            }
+        }
+        return $curve
+    }
+
+    # the charge in fC that the source node gives a line held at V when MEN
+    # turns on (the ramp deck): it falls from vdd to where MEN carries the
+    # legs' current, so the charge shrinks as the line rises towards it
+    proc qstep_curve {table corner} {
+        set curve [line_curve $table $corner qstep_fc]
+        foreach {volts charge} $curve {
+            if {$charge < 0} {
+                error "sizing: qstep_fc@$volts at $corner is negative"
+            }
+        }
+        return $curve
+    }
+
+    # the curve at V, linear between points and along the end segments
+    # beyond them
+    proc curve_at {curve volts} {
+        lassign [segment $curve $volts] x0 y0 x1 y1
+        expr {$y0 + ($volts - $x0) * ($y1 - $y0) / ($x1 - $x0)}
+    }
+
+    # the curve's slope at V, of the same segment
+    proc curve_slope {curve volts} {
+        lassign [segment $curve $volts] x0 y0 x1 y1
+        expr {($y1 - $y0) / ($x1 - $x0)}
+    }
+
+    proc segment {curve volts} {
+        set n [expr {[llength $curve] / 2}]
+        if {$n < 2} {
+            error "sizing: a curve needs two points, not '$curve'"
+        }
+        for {set k 1} {$k < $n} {incr k} {
+            set x1 [lindex $curve [expr {2 * $k}]]
+            if {$volts <= $x1 || $k == $n - 1} break
+        }
+        lrange $curve [expr {2 * $k - 2}] [expr {2 * $k + 1}]
+    }
+
+    proc scale_curve {curve factor} {
+        set scaled {}
+        foreach {x y} $curve {
+            lappend scaled $x [expr {$y * $factor}]
+        }
+        return $scaled
+    }
+
+    # The step: when MEN turns on, the source node falls from vdd and its
+    # charge lifts the line at once. The line settles where its own charge
+    # C_ML V equals what the source node gave at that level, q(V), which
+    # falls as V rises; returns V.
+    proc step_v {q_curve c_ml_ff vdd} {
+        set low 0.0
+        set high $vdd
+        for {set pass 0} {$pass < 40} {incr pass} {
+            set middle [expr {($low + $high) / 2.0}]
+            if {$c_ml_ff * $middle < [curve_at $q_curve $middle]} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+        expr {($low + $high) / 2.0}
+    }
+
+    # The line's capacitance during the ramp: its own, and that of the
+    # source node as far as it follows the line (-dq/dV); while MEN stays
+    # saturated the source node holds still and adds nothing.
+    proc c_ramp_ff {q_curve c_ml_ff volts} {
+        expr {$c_ml_ff + max(0.0, -[curve_slope $q_curve $volts])}
+    }
+
+    # time for the source current to carry the line from v_from to v_to,
+    # C(V) dV / I(V) summed over 64 steps
+    proc ramp_ns {curve q_curve c_ml_ff v_from v_to} {
+        if {$v_to <= $v_from} {
+            return 0.0
+        }
+        set steps 64
+        set dv [expr {($v_to - $v_from) / $steps}]
+        set total 0.0
+        for {set k 0} {$k < $steps} {incr k} {
+            set volts [expr {$v_from + ($k + 0.5) * $dv}]
+            set current [curve_at $curve $volts]
+            if {$current <= 0} {
+                error "sizing: the source current reaches zero below the trip"
+            }
+            set total [expr {$total + [c_ramp_ff $q_curve $c_ml_ff $volts] * $dv / $current}]
+        }
+        return $total
+    }
+
+    # the trip as read during a ramp of the given slope in V/ns, from the
+    # trips at 0.4 and 1.2 V/ns, linear in 1/slope; a faster slope keeps the
+    # 1.2 V/ns figure, and no slope reads below the static trip
+    proc trip_on_ramp {table corner tag slope} {
+        set static [figure $table $corner trip_v@$tag]
+        set slow [figure $table $corner tripdyn_v@$tag@0.4]
+        set fast [figure $table $corner tripdyn_v@$tag@1.2]
+        if {$slope <= 0} {
+            error "sizing: a ramp of slope $slope V/ns has no trip"
+        }
+        if {$slope >= 1.2} {
+            return $fast
+        }
+        set weight [expr {(1.0 / $slope - 1.0 / 1.2) / (1.0 / 0.4 - 1.0 / 1.2)}]
+        expr {max($static, $fast + $weight * ($slow - $fast))}
+    }
+
+    # where a line that the pair holds settles against the source current:
+    # the first V at which the pair carries the whole curve's current
+    proc balance_v {pair curve} {
+        set previous {}
+        foreach {x y} $pair {
+            set excess [expr {$y - [curve_at $curve $x]}]
+            if {$previous ne {}} {
+                lassign $previous x0 e0
+                if {$e0 < 0 && $excess >= 0} {
+                    return [expr {$x0 + (0 - $e0) * ($x - $x0) / ($excess - $e0)}]
+                }
+            }
+            set previous [list $x $excess]
+        }
+        return Inf
+    }
+
+    # A pair curve as the drawn cell would carry it: each current of the
+    # schematic curve target is moved to a higher voltage by what the drawn
+    # stack (drawn) needs beyond the schematic one (schematic) at that
+    # current, the drop across the cell's own wiring and contacts.
+    proc drawn_curve {target schematic drawn} {
+        set moved {}
+        foreach {volts current} $target {
+            if {$current <= 0} {
+                lappend moved $volts $current
+                continue
+            }
+            if {[catch {crossing $schematic $current} v_schematic] || [catch {crossing $drawn $current} v_drawn]} {
+                error "sizing: $current uA is outside the pair curves, so the drawn cell's drop there is unknown"
+            }
+            lappend moved [expr {$volts + $v_drawn - $v_schematic}] $current
+        }
+        return $moved
+    }
+
+    # the current after the kick, read again 3 ns later (the ramp deck)
+    proc late_curve {table corner} {
+        set curve [line_curve $table $corner imllate_ua]
+        foreach {volts current} $curve {
+            if {$current <= 0} {
+                error "sizing: imllate_ua@$volts at $corner is not a positive current"
+            }
+        }
+        return $curve
+    }
+
+    # the source current at t ns after EN_B falls and V on the line: the
+    # early figure up to its window's middle, the late one after its own, and
+    # a straight line between
+    proc source_at {early late t volts} {
+        variable target
+        set first [curve_at $early $volts]
+        if {$t <= $target(t_early_ns)} {
+            return $first
+        }
+        set last [curve_at $late $volts]
+        if {$t >= $target(t_late_ns)} {
+            return $last
+        }
+        expr {$first + ($last - $first) * ($t - $target(t_early_ns)) / ($target(t_late_ns) - $target(t_early_ns))}
+    }
+
+    # The highest level of a line that a pair holds: from the step at
+    # t_step, C_ML dV/dt = I(t, V) - I_pair(V) to the end of the window, in
+    # steps of dt (Heun's method). Once the current only falls, a line that
+    # falls has passed its peak: at the peak the pair carried the whole
+    # current, and it never gets more.
+    proc peak_v {early late pair c_ml_ff v0} {
+        variable target
+        set dt $target(dt_ns)
+        set t $target(t_step_ns)
+        set volts $v0
+        set peak $v0
+        set falling_source [expr {[curve_at $late $v0] <= [curve_at $early $v0]}]
+        while {$t < $target(t_window_ns) - 1e-9} {
+            # uA / fF = V/ns
+            set d1 [expr {([source_at $early $late $t $volts] - [curve_at $pair $volts]) / $c_ml_ff}]
+            set guess [expr {$volts + $dt * $d1}]
+            set d2 [expr {([source_at $early $late [expr {$t + $dt}] $guess] - [curve_at $pair $guess]) / $c_ml_ff}]
+            set volts [expr {$volts + $dt * ($d1 + $d2) / 2.0}]
+            set t [expr {$t + $dt}]
+            if {$volts > $peak} {
+                set peak $volts
+            } elseif {$falling_source && $t >= $target(t_early_ns) && $d2 <= 0} {
+                break
+            }
+        }
+        return $peak
+    }
+
+    # the matchline's rise through the step and the ramp to the trip read
+    # during it, at the line's slope as it reaches the trip; returns
+    # {v_step t_ml_ns v_trip slope}
+    proc rise {table corner tag curve q_curve c_ml_ff vdd} {
+        set v0 [step_v $q_curve $c_ml_ff $vdd]
+        set v_trip [figure $table $corner trip_v@$tag]
+        for {set pass 0} {$pass < 8} {incr pass} {
+            if {$v_trip <= $v0} {
+                return [list $v0 0.0 $v_trip Inf]
+            }
+            set slope [expr {[curve_at $curve $v_trip] / [c_ramp_ff $q_curve $c_ml_ff $v_trip]}]
+            set v_trip [trip_on_ramp $table $corner $tag $slope]
+        }
+        set slope [expr {[curve_at $curve $v_trip] / [c_ramp_ff $q_curve $c_ml_ff $v_trip]}]
+        list $v0 [ramp_ns $curve $q_curve $c_ml_ff $v0 $v_trip] $v_trip $slope
+    }
+
     proc t_lead_ns {t_ml k_replica} {
         expr {$t_ml * (1.0 - 1.0 / $k_replica)}
     }
@@ -243,30 +502,71 @@ namespace eval sizing {
         expr {$target(words) * $cell + $gate + $drains}
     }
 
+    # One line of legs source units at a corner: the source current after
+    # the kick and 3 ns later and the source node's charge, scaled from the
+    # ramp deck's leg count. A matched line steps up on that charge when MEN
+    # turns on, then ramps on the current to the trip read during the ramp;
+    # a 1-bit-mismatch line rises from the step against the drawn cell's pair
+    # (peak_v). Kept in the memo while choose runs.
+    proc line {table c tag legs c_ml vdd} {
+        variable memo
+        variable memo_on
+        set key $c|$tag|$legs|$c_ml
+        if {$memo_on && [dict exists $memo $key]} {
+            return [dict get $memo $key]
+        }
+        set per_leg [expr {double($legs) / [figure $table $c ramp_legs]}]
+        set curve [scale_curve [iml_curve $table $c] $per_leg]
+        set late [scale_curve [late_curve $table $c] $per_leg]
+        set q_curve [scale_curve [qstep_curve $table $c] $per_leg]
+        lassign [rise $table $c $tag $curve $q_curve $c_ml $vdd] v_step t_ml v_trip slope
+        # the level does not depend on the sense's trip, so candidates that
+        # differ only in the keeper share it
+        set level_key $c|$legs|$c_ml|level
+        if {$memo_on && [dict exists $memo $level_key]} {
+            lassign [dict get $memo $level_key] v_balance v_1mm
+        } else {
+            set pair [pair_curve $table $c pairx_ua]
+            set v_balance [balance_v $pair $curve]
+            set v_1mm [peak_v $curve $late $pair $c_ml $v_step]
+            if {$memo_on} {
+                dict set memo $level_key [list $v_balance $v_1mm]
+            }
+        }
+        set result [dict create curve $curve late $late v_step $v_step t_ml $t_ml v_trip $v_trip slope $slope \
+            i_ml [curve_at $curve [expr {($v_step + $v_trip) / 2.0}]] v_balance $v_balance v_1mm $v_1mm]
+        if {$memo_on} {
+            dict set memo $key $result
+        }
+        return $result
+    }
+
     proc predict {table corner design} {
         variable target
         dict with design {}
         set c [dict get $corner name]
         set vdd [dict get $corner vdd]
         set c_ml [c_ml_ff $table $c $sense_w]
-        set v_trip [figure $table $c trip_v@${sense_w}_$keeper_l]
+        set tag ${sense_w}_$keeper_l
+        set v_static [figure $table $c trip_v@$tag]
         set t_inv [expr {[figure $table $c t_inv_ps] / 1000.0}]
-        set leg [figure $table $c ileg_ua]
-        set i_ml [expr {$legs * $leg}]
-        set i_rep [expr {$replica_legs * $leg}]
         set k [expr {double($replica_legs) / $legs}]
 
+        set word [line $table $c $tag $legs $c_ml $vdd]
+        dict with word {}
+        set replica [line $table $c $tag $replica_legs $c_ml $vdd]
+        set t_rep [dict get $replica t_ml]
+        set v_step_rep [dict get $replica v_step]
+        set slope_rep [dict get $replica slope]
+        set i_rep [dict get $replica i_ml]
+
         set t_en [expr {2.0 * $t_inv}]
-        set t_ml [t_ml_ns $c_ml $v_trip $i_ml]
-        set slope [expr {$v_trip / $t_ml}]
-        set tag ${sense_w}_$keeper_l
         set t_sa [sense_delay_ns $table $c $tag tsa $slope]
-        set t_replica_sense [sense_delay_ns $table $c $tag tsai [expr {$k * $slope}]]
+        set t_replica_sense [sense_delay_ns $table $c $tag tsai $slope_rep]
         set t_search [expr {$t_en + $t_ml + $t_sa}]
-        set v_1mm [v1mm [pair_curve $table $c] $i_ml]
         set margin [expr {$v_trip - $v_1mm}]
 
-        set t_lead [t_lead_ns $t_ml $k]
+        set t_lead [expr {$t_ml - $t_rep}]
         set sigma_unit [expr {[figure $table tt_nom sigma_ileg_pct] / 100.0}]
         set sigma_word [expr {$sigma_unit / sqrt($legs)}]
         set sigma_replica [expr {$sigma_unit / sqrt($replica_legs)}]
@@ -279,9 +579,11 @@ namespace eval sizing {
         # then the chain and the gate that raises EN_B
         set t_intrinsic [expr {$t_replica_sense + $t_inv}]
         set t_delay [expr {$t_intrinsic + $stages * $t_inv}]
-        set t_off [expr {$t_en + $t_ml / $k + $t_delay}]
+        set t_off [expr {$t_en + $t_rep + $t_delay}]
 
-        return [dict create corner $c vdd $vdd c_ml_ff $c_ml v_trip $v_trip \
+        return [dict create corner $c vdd $vdd c_ml_ff $c_ml v_step $v_step v_trip $v_trip \
+            v_trip_static $v_static v_balance $v_balance t_rep_ns $t_rep v_step_rep $v_step_rep \
+            iml_curve $curve late_curve $late \
             i_ml_ua $i_ml i_rep_ua $i_rep t_en_ns $t_en t_ml_ns $t_ml slope_v_ns $slope t_sa_ns $t_sa \
             t_search_ns $t_search v_1mm $v_1mm margin_v $margin margin_need_v $margin_need k_replica $k \
             t_lead_ns $t_lead spread_ns $spread t_intrinsic_ns $t_intrinsic t_delay_ns $t_delay t_off_ns $t_off \
@@ -312,9 +614,10 @@ namespace eval sizing {
     proc replica_legs {table corners design} {
         variable target
         set legs [dict get $design legs]
-        set first [expr {int(ceil($target(k_replica_min) * $legs - 1e-9))}]
-        set last [expr {int(floor($target(k_replica_max) * $legs + 1e-9))}]
-        for {set replica $first} {$replica <= $last} {incr replica} {
+        set step $target(leg_step)
+        set first [expr {$step * int(ceil($target(k_replica_min) * $legs / $step - 1e-9))}]
+        set last [expr {$step * int(floor($target(k_replica_max) * $legs / $step + 1e-9))}]
+        for {set replica $first} {$replica <= $last} {incr replica $step} {
             dict set design replica_legs $replica
             if {[chain_timed [predict_all $table $corners $design]]} {
                 return $replica
@@ -346,13 +649,27 @@ namespace eval sizing {
     }
 
     proc choose {table corners {only {}}} {
+        variable memo
+        variable memo_on
+        set memo {}
+        set memo_on 1
+        set status [catch {choose_on $table $corners $only} result]
+        set memo {}
+        set memo_on 0
+        if {$status} {
+            error $result
+        }
+        return $result
+    }
+
+    proc choose_on {table corners only} {
         variable target
         set best {}
         set nominal [figures::corner_named $corners tt_nom]
         foreach candidate [candidates $table $corners] {
             lassign $candidate sense keeper
             if {$only ne {} && "${sense}_$keeper" ne $only} continue
-            for {set legs 1} {$legs <= 40} {incr legs} {
+            for {set legs $target(leg_step)} {$legs <= 40} {incr legs $target(leg_step)} {
                 set design [dict create sense_w $sense keeper_l $keeper legs $legs replica_legs $legs stages 0]
                 set rows [predict_all $table $corners $design]
                 if {![feasible $rows]} continue
@@ -429,9 +746,9 @@ namespace eval sizing {
         lappend terms [list sense_outputs [expr {$switching * ($c_sn + $c_int + $c_out) * $vdd * $vdd}] \
             "one matched word and the replica, SN [format %.1f $c_sn] + MLSO_INT [format %.1f $c_int] + output [format %.1f $c_out] fF with a $target(load_ff) fF load"]
 
-        set i_ref [figure $table $c iref_ua]
+        set i_ref [figure $table $c ibias_ua]
         lappend terms [list bias [expr {$i_ref * $vdd * $target(cycle_ns)}] \
-            "iref_ua = [format %.2f $i_ref] uA over the $target(cycle_ns) ns cycle"]
+            "ibias_ua = [format %.2f $i_ref] uA of fm_bias over the $target(cycle_ns) ns cycle"]
 
         set c_pins [expr {2 * $target(pin_ff) + $target(n_flip) * $target(pin_ff) / 2.0}]
         set c_drivers [expr {$target(n_flip) * ($target(driver_internal_ff) + $cg_n * $fixed(eq_w))}]
@@ -446,20 +763,25 @@ namespace eval sizing {
 
     # LEVERS
     # Paper changes to the figures, for the energy attempts: a reference
-    # whose leg current stays at its least value over the given corners, and
-    # a cell whose matchline and search-line capacitances are scaled.
+    # whose source current after the kick (at 0.5 V on the line) stays at its
+    # least value over the given corners, both of a corner's current curves
+    # scaled by the same factor, and a cell whose matchline and search-line
+    # capacitances are scaled.
     proc flat_bias {table corners} {
         set least {}
         foreach corner $corners {
-            set value [figure $table [dict get $corner name] ileg_ua]
+            set value [curve_at [iml_curve $table [dict get $corner name]] 0.5]
             if {$least eq {} || $value < $least} { set least $value }
         }
         if {$least eq {}} {
-            error "sizing: no corner to take the least ileg_ua from"
+            error "sizing: no corner to take the least source current from"
         }
         dict for {corner figures} $table {
-            if {[dict exists $figures ileg_ua]} {
-                dict set table $corner ileg_ua $least
+            if {[catch {curve_at [iml_curve $table $corner] 0.5} own]} continue
+            dict for {name value} $figures {
+                if {[string match iml_ua@* $name] || [string match imllate_ua@* $name]} {
+                    dict set table $corner $name [expr {$value * $least / $own}]
+                }
             }
         }
         return $table
@@ -486,11 +808,12 @@ namespace eval sizing {
         variable target
         set c [dict get $corner name]
         set row [predict $table $corner $design]
-        set faulty [v1mm [pair_curve $table $c pair2l_ua] [dict get $row i_ml_ua]]
         set clean [dict get $row v_1mm]
-        if {$clean == Inf} {
-            error "sizing: no 1-bit-mismatch level is predicted at $c, so the stack-L fault has no ratio there"
-        }
+        # the doubled stack in the drawn cell: the schematic's doubled-L curve
+        # with the drawn cell's own drop at each current
+        set faulty_pair [drawn_curve [pair_curve $table $c pair2l_ua] [pair_curve $table $c] [pair_curve $table $c pairx_ua]]
+        set faulty [peak_v [dict get $row iml_curve] [dict get $row late_curve] $faulty_pair [dict get $row c_ml_ff] \
+            [dict get $row v_step]]
         set ratio [expr {$faulty / $clean}]
         set margin [expr {[dict get $row v_trip] - $faulty}]
         dict create v_1mm $faulty ratio $ratio caught_v1mm [ratio_caught $ratio] \
@@ -515,8 +838,9 @@ namespace eval sizing {
     proc fault_replica {table corner design} {
         dict set design stages 0
         set row [predict $table $corner $design]
-        set t_stop [expr {[dict get $row t_ml_ns] / [dict get $row k_replica] + [dict get $row t_delay_ns]}]
-        set v_stop [expr {[dict get $row v_trip] * $t_stop / [dict get $row t_ml_ns]}]
+        set t_stop [expr {[dict get $row t_rep_ns] + [dict get $row t_delay_ns]}]
+        set v_step [dict get $row v_step]
+        set v_stop [expr {$v_step + ([dict get $row v_trip] - $v_step) * $t_stop / [dict get $row t_ml_ns]}]
         dict create v_stop $v_stop caught [expr {$v_stop < [dict get $row v_trip]}]
     }
 

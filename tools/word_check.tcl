@@ -2,7 +2,7 @@ source [file join [file dirname [file normalize [info script]]] sizing.tcl]
 
 namespace eval word {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable deck_figures {t_ml_ns trip_mv v1mm_near_mv v1mm_far_mv}
+    variable deck_figures {t_ml_ns trip_mv v1mm_near_mv v1mm_far_mv lead_ps}
 }
 
 # DECK FIGURES
@@ -71,10 +71,14 @@ proc word::corner {corners environment} {
 }
 
 # PREDICTION
+# The bench's replica is benches/array_load.spi's stand-in, two amplifiers on
+# one matched line with twice a word's legs, so its lead is predicted for
+# that replica, not for the design's.
 proc word::predicted {table corner design} {
     set row [sizing::predict $table $corner $design]
+    set stand_in [sizing::predict $table $corner [dict replace $design replica_legs [expr {2 * [dict get $design legs]}]]]
     dict create t_ml_ns [dict get $row t_ml_ns] trip_mv [expr {1000.0 * [dict get $row v_trip]}] \
-        v1mm_mv [expr {1000.0 * [dict get $row v_1mm]}]
+        v1mm_mv [expr {1000.0 * [dict get $row v_1mm]}] lead_ps [expr {1000.0 * [dict get $stand_in t_lead_ns]}]
 }
 
 # RATIOS
@@ -84,7 +88,8 @@ proc word::ratios {simulated predicted} {
     dict create \
         tml_ratio [expr {[dict get $simulated t_ml_ns] / [dict get $predicted t_ml_ns]}] \
         trip_ratio [expr {[dict get $simulated trip_mv] / [dict get $predicted trip_mv]}] \
-        v1mm_ratio [expr {$v1mm / [dict get $predicted v1mm_mv]}]
+        v1mm_ratio [expr {$v1mm / [dict get $predicted v1mm_mv]}] \
+        lead_ratio [expr {[dict get $simulated lead_ps] / [dict get $predicted lead_ps]}]
 }
 
 proc word::report {predicted ratios} {
@@ -92,7 +97,8 @@ proc word::report {predicted ratios} {
     lappend lines [format "t_ml_pred_ns = %.4f" [dict get $predicted t_ml_ns]]
     lappend lines [format "trip_pred_mv = %.2f" [dict get $predicted trip_mv]]
     lappend lines [format "v1mm_pred_mv = %.2f" [dict get $predicted v1mm_mv]]
-    foreach name {tml_ratio trip_ratio v1mm_ratio} {
+    lappend lines [format "lead_pred_ps = %.2f" [dict get $predicted lead_ps]]
+    foreach name {tml_ratio trip_ratio v1mm_ratio lead_ratio} {
         lappend lines [format "%s = %.5f" $name [dict get $ratios $name]]
     }
     join $lines \n

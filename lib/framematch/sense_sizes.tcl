@@ -6,12 +6,12 @@ namespace eval fm {
         sns_w          1.26
         sns_l          0.15
         keep_w         0.42
-        keep_l         2
+        keep_l         0.5
         src_w          0.84
         src_l          1.0
         src_legs       20
         ref_legs       2
-        replica_legs   40
+        replica_legs   36
         mloff_stages   10
         c_vbp_pf       0.095
         load_ff        25.0

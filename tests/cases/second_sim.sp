@@ -7,9 +7,14 @@ vdd vdd 0 {vdd}
 * Port order: WL0 WL1 ML0 ML1, column 0 BL1 SL1 BL1B BL2B SL2 BL2, column 1 the same, VDD VSS.
 * Every tile stores 1 in column 0 and 0 in column 1; word and bit lines are low.
 
-* V_1MM: KEY 0 0, COLUMN 0 MISMATCHES, ML0 FED WITH I_ML
-iv1mm vdd ml_v1mm dc %I_ML%u
+* V_1MM: KEY 0 0, COLUMN 0 MISMATCHES. ML0 carries the rest of a word's line
+* as a capacitor, starts from the step at the end of the step window (time 0
+* here) and takes the source current after the kick, which falls to the
+* late current between the two windows' middles.
+iv1mm vdd ml_v1mm pwl(0 %I_EARLY%u %T_EARLY%n %I_EARLY%u %T_LATE%n %I_LATE%u)
+cv1mm ml_v1mm 0 %C_REST%f
 xv1mm 0 0 ml_v1mm 0  0 0 0 0 vdd 0  0 0 0 0 vdd 0  vdd 0 fm_tcam_tile
+.ic v(ml_v1mm)=%V_STEP%
 
 * T_ML: KEY 1 0 MATCHES, ML0 FED WITH THE WORD'S CURRENT PER CELL
 itml vdd ml_tml dc %I_TILE%u
@@ -25,7 +30,7 @@ xsl 0 0 0 0  0 sl_column 0 0 0 0  0 0 0 0 0 0  vdd 0 fm_tcam_tile
 
 * SENSE TRIP ON A SLOW RAMP
 vml_ramp ml_ramp 0 pwl(0 0 0.1n 0 {0.1n + vdd/0.05e9} {vdd})
-xsns sn ml_ramp 0 0 nfet w=%SNS_W% l=0.15
+xsns sn ml_ramp 0 0 nfet w=%SNS_W% l=0.15 fingers=%SNS_NF%
 xkeep sn 0 vdd vdd pfet w=0.42 l=%KEEP_L%
 
 *%each instance = v1mm tml sl
@@ -42,7 +47,7 @@ xkeep sn 0 vdd vdd pfet w=0.42 l=%KEEP_L%
 run
 let span = v(vdd)[0]
 let last = length(time) - 1
-let v1mm = v(ml_v1mm)[last]
+meas tran v1mm max v(ml_v1mm) from=0 to=%T_WINDOW%n
 echo "v1mm_v = $&v1mm"
 meas tran t_cross when v(ml_tml)=%V_TRIP% rise=1
 let t_ml = t_cross*1e9

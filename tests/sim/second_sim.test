@@ -15,43 +15,72 @@ set vdd [dict get $corner vdd]
 set i_ml [dict get $row i_ml_ua]
 set i_tile [expr {$i_ml * 2.0 / $sizing::target(words)}]
 set v_trip [dict get $row v_trip]
+# The 1-bit-mismatch line: the currents after the kick and 3 ns later, each
+# taken at the predicted level, into the line from its step. The model's
+# peak on those flat currents is what the simulation is held to.
+set v_1mm [dict get $row v_1mm]
+set i_early [sizing::curve_at [dict get $row iml_curve] $v_1mm]
+set i_late [sizing::curve_at [dict get $row late_curve] $v_1mm]
+set c_ml [dict get $row c_ml_ff]
+set c_rest [expr {$c_ml - 2.0 * [sizing::figure $table tt_nom cml_match_ff]}]
+set v_peak [sizing::peak_v [list 0 $i_early 1 $i_early] [list 0 $i_late 1 $i_late] \
+    [sizing::pair_curve $table tt_nom pairx_ua] $c_ml [dict get $row v_step]]
+# the word's current after the kick with its line at 0.5 V
+set v_kick 0.5
 set predicted [dict create \
-    v1mm_v [dict get $row v_1mm] \
-    t_ml_ns [sizing::t_ml_ns [expr {2.0 * [sizing::figure $table tt_nom cml_match_ff]}] $v_trip $i_tile] \
+    v1mm_v $v_peak \
+    t_ml_ns [expr {2.0 * [sizing::figure $table tt_nom cml_match_ff] * $v_trip / $i_tile}] \
     e_flip_fj [sizing::flip_fj [sizing::c_sl_ff $table tt_nom 2] $vdd 0] \
-    trip_v $v_trip]
+    trip_v [dict get $row v_trip_static] \
+    iml_kick_ua [sizing::curve_at [dict get $row iml_curve] $v_kick]]
 
 # SIMULATION
-set tile [file join $root build extracted fm_tcam_tile.spice]
-if {![file exists $tile]} {
-    error "$tile is missing: run signoff extract signoff/fm_cells.toml fm_tcam_tile"
+foreach name {fm_tcam_tile fm_ml_sense fm_bias} {
+    set extracted($name) [file join $root build extracted $name.spice]
+    if {![file exists $extracted($name)]} {
+        error "$extracted($name) is missing: run signoff extract signoff/fm_cells.toml $name"
+    }
 }
-set channel [open [file join $root tests cases second_sim.sp]]
-set template [read $channel]
-close $channel
-set tokens [dict create TILE $tile I_ML $i_ml I_TILE $i_tile V_TRIP $v_trip \
-    SNS_W [dict get $design sense_w] KEEP_L [dict get $design keeper_l] \
-    DRV_N $sizing::fixed(drv_n_w) DRV_P $sizing::fixed(drv_p_w)]
 set folder [file join $root build second_sim]
 file mkdir $folder
-set channel [open [file join $folder run.sp] w]
-puts $channel [figures::deck_text $template [figures::corner_header $corner] $tokens {}]
-close $channel
 set channel [open [file join $folder .spiceinit] w]
 puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
 close $channel
 set ::env(SPICE_USERINIT_DIR) $folder
-set here [pwd]
-cd $folder
-set status [catch {exec ngspice -b run.sp 2>@1} output]
-cd $here
-set channel [open [file join $folder run.log] w]
-puts $channel $output
-close $channel
-if {$status} {
-    error "ngspice failed on the second simulation, see [file join $folder run.log]"
+
+# one deck of tests/cases, written to build/second_sim and run there;
+# returns ngspice's output
+proc run_deck {name tokens} {
+    upvar root root corner corner folder folder
+    set channel [open [file join $root tests cases $name.sp]]
+    set template [read $channel]
+    close $channel
+    set channel [open [file join $folder $name.sp] w]
+    puts $channel [figures::deck_text $template [figures::corner_header $corner] $tokens {}]
+    close $channel
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $name.sp 2>@1} output]
+    cd $here
+    set channel [open [file join $folder $name.log] w]
+    puts $channel $output
+    close $channel
+    if {$status} {
+        error "ngspice failed on the second simulation $name, see [file join $folder $name.log]"
+    }
+    return $output
 }
-set simulated [figures::parse $output [dict keys $predicted]]
+
+set t0 $sizing::target(t_step_ns)
+set output [run_deck second_sim [dict create TILE $extracted(fm_tcam_tile) I_EARLY $i_early I_LATE $i_late \
+    T_EARLY [expr {$sizing::target(t_early_ns) - $t0}] T_LATE [expr {$sizing::target(t_late_ns) - $t0}] \
+    T_WINDOW [expr {$sizing::target(t_window_ns) - $t0}] C_REST $c_rest V_STEP [dict get $row v_step] I_TILE $i_tile \
+    V_TRIP $v_trip SNS_W [dict get $design sense_w] SNS_NF [figures::fingers [dict get $design sense_w]] \
+    KEEP_L [dict get $design keeper_l] DRV_N $sizing::fixed(drv_n_w) DRV_P $sizing::fixed(drv_p_w)]]
+set simulated [figures::parse $output {v1mm_v t_ml_ns e_flip_fj trip_v}]
+set output [run_deck second_sim_kick [dict create BIAS $extracted(fm_bias) SENSE $extracted(fm_ml_sense) \
+    ARRAY_LOAD [file join $root benches array_load.spi] V $v_kick]]
+set simulated [dict merge $simulated [figures::parse $output {iml_kick_ua}]]
 
 # COMPARISON
 # Each tolerance catches a factor of 2 and a swapped sense; the trip is a
@@ -64,7 +93,7 @@ proc compare {name tolerance} {
     expr {abs($s / $p - 1.0) <= $tolerance}
 }
 
-test second-1 {1-bit-mismatch level of ML0 under I_ML} -body {
+test second-1 {the 1-bit-mismatch line's peak on the drawn pair under the falling current} -body {
     compare v1mm_v 0.25
 } -result 1
 
@@ -78,6 +107,10 @@ test second-3 {supply energy of one search-line flip over two cells} -body {
 
 test second-4 {sense trip on a slow ramp against the swept trip} -body {
     compare trip_v 0.10
+} -result 1
+
+test second-5 {a word's current after the kick, on the drawn reference and the array load} -body {
+    compare iml_kick_ua 0.25
 } -result 1
 
 cleanupTests

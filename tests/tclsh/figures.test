@@ -216,16 +216,52 @@ test wanted-3 {the delay deck runs only the candidates that trip} -body {
 test wanted-6 {the ramp deck measures nine lines from 0 to 1.0 V and holds nine more} -body {
     set lists [figures::lists ramp]
     set names [figures::wanted ramp $lists]
-    list [llength [dict get $lists path]] [llength [dict get $lists other]] [lrange $names 0 4] [lindex $names end]
-} -result {9 9 {ibias_ua vbp_bias_v kick_mv ramp_legs iml_ua@0.0} iml_ua@1.0}
+    list [llength [dict get $lists path]] [llength [dict get $lists other]] [lrange $names 0 6] [lindex $names end] \
+        [llength [lsearch -all $names qstep_fc@*]] [llength [lsearch -all $names imllate_ua@*]]
+} -result {9 9 {ibias_ua vbp_bias_v kick_mv ramp_legs iml_ua@0.0 qstep_fc@0.0 imllate_ua@0.0} imllate_ua@1.0 9 9}
 
 test wanted-7 {the ramp deck's template leaves no token unfilled} -body {
     set channel [open [file join $figures::decks_dir ramp.sp]]
     set template [read $channel]
     close $channel
     set text [figures::expand $template [figures::tokens] [figures::lists ramp]]
-    list [regexp -all {xleg} $text] [regexp -all {iml_ua@} $text] [regexp {%[A-Z_]+%} $text]
-} -result {18 9 0}
+    list [regexp -all {\nxsense} $text] [regexp -all {iml_ua@} $text] [regexp -all {qstep_fc@} $text] \
+        [regexp -all {imllate_ua@} $text] [regexp {%[A-Z_]+%} $text]
+} -result {18 9 9 9 0}
+
+test wanted-8 {the drawn pair is read at the pair deck's levels, with the stored data checked} -body {
+    set names [figures::wanted cellpair [figures::lists cellpair]]
+    list [lindex $names 0] [lindex $names 1] [lindex $names end] [llength $names]
+} -result {data_held pairx_ua@0.05 pairx_ua@0.80 17}
+
+test wanted-9 {the drawn-pair deck's template leaves no token unfilled} -body {
+    set channel [open [file join $figures::decks_dir cellpair.sp]]
+    set template [read $channel]
+    close $channel
+    set text [figures::expand $template [figures::tokens] [figures::lists cellpair]]
+    list [regexp -all {pairx_ua@} $text] [regexp {%[A-Z_]+%} $text]
+} -result {16 0}
+
+# FINGERS
+test fingers-1 {a width of whole fingers, and the candidates' counts} -body {
+    list [figures::fingers 1.26] [figures::fingers 2.52] [lsort -unique [lmap item [figures::candidates] {
+        expr {[dict get $item NF] * 0.42 - [dict get $item N] < 1e-9}
+    }]]
+} -result {3 6 1}
+
+test fingers-2 {a width just off a whole number of fingers fails} -body {
+    figures::fingers 1.27
+} -returnCodes error -result {figures: 1.27 um is not a whole number of 0.42 um fingers}
+
+test fingers-3 {a garbled or empty width fails} -body {
+    list [catch {figures::fingers abc} one] $one [catch {figures::fingers 0} two] $two
+} -result {1 {figures: the width 'abc' is not a positive number} 1 {figures: the width '0' is not a positive number}}
+
+test fingers-4 {the tokens give MEN's fingers and the drawn sense amplifier} -body {
+    set tokens [figures::tokens]
+    list [expr {[dict get $tokens MEN_NF] * 0.42 - $fm::sense(men_w) < 1e-9}] \
+        [string match */build/extracted/fm_ml_sense.spice [dict get $tokens SENSE]]
+} -result {1 1}
 
 test tokens-1 {the sense sizes give the source legs and MEN} -body {
     set tokens [figures::tokens]

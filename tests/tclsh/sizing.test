@@ -43,28 +43,173 @@ test corners-3 {a garbled supply} -body {
 } -returnCodes error -match glob -result {*limits_garbled.toml:1: 'vdd' is not a number}
 
 # EQUATIONS WORKED BY HAND
-test v1mm-1 {15 uA on a pair that carries 10 uA at 0.1 V and 20 uA at 0.2 V settles at 0.15 V} -body {
-    round3 [sizing::v1mm {0 0 0.1 10 0.2 20} 15]
-} -result 0.150
-
-test v1mm-2 {a current past the curve lifts the line past it} -body {
-    sizing::v1mm {0 0 0.1 10 0.2 20} 25
-} -result Inf
-
 test v1mm-3 {the curve read from the table starts at 0 V} -body {
     lrange [sizing::pair_curve $three tt_nom] 0 3
 } -result {0.0 0.0 0.05 10.000}
 
-test tml-1 {30 fF charged to 0.6 V by 12 uA takes 1.5 ns} -body {
-    round3 [sizing::t_ml_ns 30 0.6 12]
-} -result 1.500
+# THE LINE'S RISE
+# q(V) = 6 - 2 V fC below 0.5 V: 40 V = 6 - 2 V gives V = 6 / 42.
+test step-1 {the step settles where the line's charge meets the source node's} -body {
+    round3 [sizing::step_v {0 6 0.5 5 1.0 2} 40 1.8]
+} -result 0.143
 
-test lead-1 {a replica 1.5 times stronger leads by a third of t_ml} -body {
-    round3 [sizing::t_lead_ns 1.5 1.5]
-} -result 0.500
+test step-2 {a source node with no charge gives no step} -body {
+    round3 [sizing::step_v {0 0 1.0 0} 40 1.8]
+} -result 0.000
 
-# 3 x hypot(hypot(0.03, 0.04), sqrt(2) x 0.015 / 0.6) x 1 ns
-#   = 3 x hypot(0.05, 0.035355) = 3 x 0.061237 = 0.1837 ns
+test cramp-1 {the source node adds -dq/dV to the line while it follows it} -body {
+    list [sizing::c_ramp_ff {0 6 0.5 5 1.0 2} 40 0.3] [sizing::c_ramp_ff {0 6 0.5 5 1.0 2} 40 0.7]
+} -result {42.0 46.0}
+
+test cramp-2 {a charge that rises with V adds nothing} -body {
+    sizing::c_ramp_ff {0 2 1.0 4} 40 0.5
+} -result 40.0
+
+# 42 fF x 0.2 V / 20 uA = 0.42 ns; across the bend 0.21 + 0.23 ns
+test ramp-1 {the ramp on a flat current is C dV / I} -body {
+    list [round3 [sizing::ramp_ns {0 20 1 20} {0 6 0.5 5 1.0 2} 40 0.2 0.4]] \
+        [round3 [sizing::ramp_ns {0 20 1 20} {0 6 0.5 5 1.0 2} 40 0.4 0.6]]
+} -result {0.420 0.440}
+
+test ramp-2 {a ramp to below its start takes no time} -body {
+    sizing::ramp_ns {0 20 1 20} {0 6 1.0 2} 40 0.4 0.3
+} -result 0.0
+
+test ramp-3 {a current that falls to zero below the trip fails} -body {
+    sizing::ramp_ns {0 20 0.5 0 1 -20} {0 6 1.0 2} 40 0.2 0.8
+} -returnCodes error -result {sizing: the source current reaches zero below the trip}
+
+test curve-1 {a curve reads linearly between points and along its end segments} -body {
+    list [sizing::curve_at {0 10 1 20} 0.25] [sizing::curve_at {0 10 1 20} 1.5] [sizing::curve_slope {0 10 1 20 2.0 40} 1.5]
+} -result {12.5 25.0 20.0}
+
+test curve-2 {a curve of one point fails} -body {
+    sizing::curve_at {0 10} 0.5
+} -returnCodes error -result {sizing: a curve needs two points, not '0 10'}
+
+test curve-3 {a table without the source current fails} -body {
+    sizing::iml_curve [dict create tt_nom {ileg_ua 2.0}] tt_nom
+} -returnCodes error -result {sizing: the table has no iml_ua curve at tt_nom}
+
+test curve-4 {a source current that is not positive fails} -body {
+    sizing::iml_curve [dict create tt_nom {iml_ua@0.0 40 iml_ua@1.0 0}] tt_nom
+} -returnCodes error -result {sizing: iml_ua@1.0 at tt_nom is not a positive current}
+
+test curve-5 {a negative step charge fails} -body {
+    sizing::qstep_curve [dict create tt_nom {qstep_fc@0.0 6 qstep_fc@1.0 -0.1}] tt_nom
+} -returnCodes error -result {sizing: qstep_fc@1.0 at tt_nom is negative}
+
+test curve-6 {the curve comes in rising V whatever the table's order} -body {
+    sizing::line_curve [dict create tt_nom {iml_ua@1.0 38 iml_ua@0.0 40 iml_ua@0.5 39}] tt_nom iml_ua
+} -result {0.0 40 0.5 39 1.0 38}
+
+# THE TRIP DURING THE RAMP
+# At 0.6 V/ns the weight is (1/0.6 - 1/1.2) / (1/0.4 - 1/1.2) = 0.5.
+test tripdyn-1 {the trip between the two ramps, and at or past the fast one} -body {
+    list [round3 [sizing::trip_on_ramp $three tt_nom 0.84_2 0.6]] [sizing::trip_on_ramp $three tt_nom 0.84_2 1.2] \
+        [sizing::trip_on_ramp $three tt_nom 0.84_2 3.0] [round3 [sizing::trip_on_ramp $three tt_nom 0.84_2 0.4]]
+} -result {0.690 0.72 0.72 0.660}
+
+test tripdyn-2 {no ramp reads below the static trip} -body {
+    set low $three
+    dict set low tt_nom tripdyn_v@0.84_2@0.4 0.5
+    dict set low tt_nom tripdyn_v@0.84_2@1.2 0.55
+    sizing::trip_on_ramp $low tt_nom 0.84_2 0.5
+} -result 0.6
+
+test tripdyn-3 {a ramp that does not rise has no trip} -body {
+    sizing::trip_on_ramp $three tt_nom 0.84_2 0
+} -returnCodes error -result {sizing: a ramp of slope 0 V/ns has no trip}
+
+test tripdyn-4 {a table without the dynamic trip fails} -body {
+    set short $three
+    dict unset short tt_nom tripdyn_v@0.84_2@0.4
+    sizing::trip_on_ramp $short tt_nom 0.84_2 0.6
+} -returnCodes error -result {sizing: the table has no tripdyn_v@0.84_2@0.4 at tt_nom}
+
+# a line whose trip reads as the static one: 40 uA flat, no step charge
+# past the start, 40 fF: 0.6 V in 0.6 ns
+test rise-1 {a rise with no step and a flat current reaches the static trip in C V / I} -body {
+    set flat $three
+    dict set flat tt_nom tripdyn_v@0.84_2@0.4 0.6
+    dict set flat tt_nom tripdyn_v@0.84_2@1.2 0.6
+    lmap value [sizing::rise $flat tt_nom 0.84_2 {0 40 1 40} {0 0 1 0} 40 1.8] { round3 $value }
+} -result {0.000 0.600 0.600 1.000}
+
+test rise-2 {a faster ramp reads a higher trip} -body {
+    set slow [lindex [sizing::rise $three tt_nom 0.84_2 {0 20 1 20} {0 0 1 0} 40 1.8] 2]
+    set fast [lindex [sizing::rise $three tt_nom 0.84_2 {0 60 1 60} {0 0 1 0} 40 1.8] 2]
+    expr {$fast > $slow}
+} -result 1
+
+# THE 1-BIT-MISMATCH LEVEL
+test balance-1 {30 uA settles on a pair of 20 uA at 0.1 V and 40 uA at 0.2 V at 0.15 V} -body {
+    round3 [sizing::balance_v {0 0 0.1 20 0.2 40} {0 30 1 30}]
+} -result 0.150
+
+test balance-2 {a current past the pair's curve lifts the line past it} -body {
+    sizing::balance_v {0 0 0.1 20 0.2 40} {0 50 1 50}
+} -result Inf
+
+# 30 uA into 50 fF against a pair of 100 uA/V from 0 V at t_step: the line
+# nears 0.3 V with a time constant of 0.5 ns, 0.3 (1 - exp(-3.8 / 0.5))
+# = 0.29985 V at the end of the window.
+test peak-1 {a flat current settles a line on a linear pair at I / g} -body {
+    set peak [sizing::peak_v {0 30 1 30} {0 30 1 30} {0 0 1.0 100} 50 0.0]
+    expr {abs($peak - 0.29985) < 2e-5}
+} -result 1
+
+test peak-2 {a line that starts above the balance falls, and its peak is the step} -body {
+    sizing::peak_v {0 30 1 30} {0 30 1 30} {0 0 1.0 100} 50 0.5
+} -result 0.5
+
+test peak-3 {a current that falls from 40 to 20 uA peaks below the early balance and above the late one} -body {
+    set peak [sizing::peak_v {0 40 1 40} {0 20 1 20} {0 0 1.0 100} 50 0.0]
+    expr {$peak > 0.2 && $peak < 0.4}
+} -result 1
+
+test peak-4 {the current between the windows is a straight line in time} -body {
+    list [sizing::source_at {0 40 1 40} {0 20 1 20} 0.3 0.5] [sizing::source_at {0 40 1 40} {0 20 1 20} 2.05 0.5] \
+        [sizing::source_at {0 40 1 40} {0 20 1 20} 3.9 0.5]
+} -result {40.0 30.0 20.0}
+
+test peak-5 {a late current that is not positive fails} -body {
+    sizing::late_curve [dict create tt_nom {imllate_ua@0.0 30 imllate_ua@1.0 -1}] tt_nom
+} -returnCodes error -result {sizing: imllate_ua@1.0 at tt_nom is not a positive current}
+
+test level-1 {the level is the step where the step is higher, in both orders} -body {
+    set design {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15 stages 6}
+    set corner [lindex $corners 0]
+    set low [sizing::predict $three $corner $design]
+    set high $three
+    foreach volts {0.0 0.5 1.0} {
+        dict set high tt_nom qstep_fc@$volts [expr {40 * [dict get $three tt_nom qstep_fc@$volts]}]
+    }
+    set stepped [sizing::predict $high $corner $design]
+    list [expr {[dict get $low v_1mm] > [dict get $low v_step]}] \
+        [expr {[dict get $stepped v_1mm] == [dict get $stepped v_step] && [dict get $stepped v_step] > [dict get $stepped v_balance]}]
+} -result {1 1}
+
+test memo-1 {choose leaves no memo behind, and predict gives the same row with or without it} -body {
+    set design {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15 stages 6}
+    set corner [lindex $corners 1]
+    set before [sizing::predict $three $corner $design]
+    sizing::choose $three $corners
+    set after [sizing::predict $three $corner $design]
+    list [llength $sizing::memo] $sizing::memo_on [expr {$before eq $after}]
+} -result {0 0 1}
+
+# The drawn pair carries 0.8 times the schematic one: 10 uA needs 0.0625 V
+# there and 0.05 V on the schematic, so the doubled stack's 10 uA moves from
+# 0.1 to 0.1125 V.
+test drawn-1 {the doubled stack takes the drawn cell's extra drop at each current} -body {
+    lmap value [sizing::drawn_curve {0 0 0.1 10 0.2 20} {0 0 0.1 20 0.2 40} {0 0 0.1 16 0.2 32}] { round3 $value }
+} -result {0.000 0.000 0.113 10.000 0.225 20.000}
+
+test drawn-2 {a current beyond the pair curves fails} -body {
+    sizing::drawn_curve {0 0 0.1 50} {0 0 0.1 20 0.2 40} {0 0 0.1 16 0.2 32}
+} -returnCodes error -result {sizing: 50 uA is outside the pair curves, so the drawn cell's drop there is unknown}
+
 test spread-1 {spread from 3% and 4% source sigmas and 15 mV trip sigma} -body {
     round3 [sizing::spread_ns 1.0 0.03 0.04 0.6 0.015 3]
 } -result 0.184
@@ -160,18 +305,20 @@ test ratio-3 {the stack-L fault's ratio is its level over the clean one at the s
         [expr {[dict get $fault caught_v1mm] == ([dict get $fault ratio] > 1.25)}]
 } -result {1 1}
 
-test ratio-4 {a corner with no clean level gives the fault no ratio} -body {
+test ratio-4 {a pair that carries almost nothing still gives a level, held to the window} -body {
     set design {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15 stages 6}
     set corner [lindex $corners 0]
-    # a pair that carries almost nothing leaves the clean line unbounded too
     set weak $three
     dict for {name value} [dict get $three tt_nom] {
-        if {[string match pair_ua@* $name] || [string match pair2l_ua@* $name]} {
+        if {[string match pair_ua@* $name] || [string match pair2l_ua@* $name] || [string match pairx_ua@* $name]} {
             dict set weak tt_nom $name [expr {$value * 1e-3}]
         }
     }
-    sizing::fault_stack_l $weak $corner $design
-} -returnCodes error -result {sizing: no 1-bit-mismatch level is predicted at tt_nom, so the stack-L fault has no ratio there}
+    set row [sizing::predict $weak $corner $design]
+    set fault [sizing::fault_stack_l $weak $corner $design]
+    list [expr {[dict get $row v_1mm] > 1.0 && [dict get $row v_1mm] < 10.0}] [dict get $row v_balance] \
+        [expr {[dict get $fault v_1mm] >= [dict get $row v_1mm]}]
+} -result {1 Inf 1}
 
 # CHOICE
 test choose-1 {every corner of the chosen design meets time and margin with their guards} -body {
@@ -229,17 +376,16 @@ test command-4 {size_ml.tcl fails on a garbled crossing list and writes nothing}
 } -result {1 0 1}
 
 # LEVERS
-test flat-1 {the flat reference takes the least leg current of the given corners only} -body {
+test flat-1 {the flat reference takes the least source current of the given corners only} -body {
     set flat [sizing::flat_bias $three [lrange $corners 0 0]]
-    lsort -unique [lmap corner {tt_nom ss_1v62_m40c sf_1v62_125c} {
-        expr {[dict get $flat $corner ileg_ua] == [dict get $three tt_nom ileg_ua]}
-    }]
-} -result 1
+    lmap corner {tt_nom ss_1v62_m40c sf_1v62_125c} { sizing::curve_at [sizing::iml_curve $flat $corner] 0.5 }
+} -result {40.0 40.0 40.0}
 
-test flat-2 {the flat reference over every corner takes the least of all} -body {
-    set least [tcl::mathfunc::min {*}[lmap corner $corners { dict get $three [dict get $corner name] ileg_ua }]]
-    expr {[dict get [sizing::flat_bias $three $corners] tt_nom ileg_ua] == $least}
-} -result 1
+test flat-2 {the flat reference over every corner takes the least of all, and keeps each curve's shape} -body {
+    set flat [sizing::flat_bias $three $corners]
+    list [lmap corner {tt_nom ss_1v62_m40c sf_1v62_125c} { sizing::curve_at [sizing::iml_curve $flat $corner] 0.5 }] \
+        [round3 [dict get $flat sf_1v62_125c iml_ua@1.0]]
+} -result {{26.0 26.0 26.0} 24.700}
 
 # DESIGN AND CORNER LOOKUP
 test corner-named-1 {a corner found by name} -body {

@@ -52,11 +52,11 @@ proc printed {report name} {
     return $value
 }
 
-set predicted {t_ml_ns 0.8 trip_mv 640.0 v1mm_mv 200.0}
+set predicted {t_ml_ns 0.8 trip_mv 640.0 v1mm_mv 200.0 lead_ps 400.0}
 
 # Simulated figures that put one ratio at the given value and the others at 1.
 proc simulated_at {name value} {
-    set simulated {t_ml_ns 0.8 trip_mv 640.0 v1mm_near_mv 200.0 v1mm_far_mv 150.0}
+    set simulated {t_ml_ns 0.8 trip_mv 640.0 v1mm_near_mv 200.0 v1mm_far_mv 150.0 lead_ps 400.0}
     switch $name {
         tml_ratio { dict set simulated t_ml_ns [expr {0.8 * $value}] }
         trip_ratio { dict set simulated trip_mv [expr {640.0 * $value}] }
@@ -127,14 +127,14 @@ test corner-8 {a run without its resistor corner} -body {
 } -returnCodes error -result {word_check: SIGNOFF_RES is not set}
 
 # RATIOS WORKED BY HAND
-# 0.6 / 0.8 = 0.75, 700 / 640 = 1.09375, max(180, 240) / 200 = 1.2
+# 0.6 / 0.8 = 0.75, 700 / 640 = 1.09375, max(180, 240) / 200 = 1.2, 300 / 400 = 0.75
 test ratio-1 {ratios of hand-picked figures, the far mismatch higher} -body {
-    set ratios [word::ratios {t_ml_ns 0.6 trip_mv 700 v1mm_near_mv 180 v1mm_far_mv 240} $predicted]
-    lmap name {tml_ratio trip_ratio v1mm_ratio} { format %.5f [dict get $ratios $name] }
-} -result {0.75000 1.09375 1.20000}
+    set ratios [word::ratios {t_ml_ns 0.6 trip_mv 700 v1mm_near_mv 180 v1mm_far_mv 240 lead_ps 300} $predicted]
+    lmap name {tml_ratio trip_ratio v1mm_ratio lead_ratio} { format %.5f [dict get $ratios $name] }
+} -result {0.75000 1.09375 1.20000 0.75000}
 
 test ratio-2 {the near mismatch higher} -body {
-    set ratios [word::ratios {t_ml_ns 0.6 trip_mv 700 v1mm_near_mv 240 v1mm_far_mv 180} $predicted]
+    set ratios [word::ratios {t_ml_ns 0.6 trip_mv 700 v1mm_near_mv 240 v1mm_far_mv 180 lead_ps 300} $predicted]
     format %.5f [dict get $ratios v1mm_ratio]
 } -result 1.20000
 
@@ -149,6 +149,16 @@ test ratio-3 {the prediction is given in mV} -body {
         [expr {[dict get $mv v1mm_mv] == 1000.0 * [dict get $row v_1mm]}] \
         [expr {[dict get $mv t_ml_ns] == [dict get $row t_ml_ns]}]
 } -result {1 1 1}
+
+# the stand-in replica has twice the word's legs: 20 for a 10-leg word
+test ratio-4 {the lead is predicted for the bench's stand-in replica, not the design's} -body {
+    set three [sizing::read_table [file join $cases devices_three.tsv]]
+    set corner [lindex [sizing::read_corners [file join $cases limits_three.toml]] 0]
+    set design {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15 stages 6}
+    set stand_in [sizing::predict $three $corner [dict replace $design replica_legs 20]]
+    set mv [word::predicted $three $corner $design]
+    expr {[dict get $mv lead_ps] == 1000.0 * [dict get $stand_in t_lead_ns]}
+} -result 1
 
 # JUST PAST EACH TOLERANCE
 # The printed ratio keeps enough digits that a figure 0.01% past a bound
@@ -173,10 +183,10 @@ foreach {name figure} {tml_ratio tml_ratio trip_ratio trip_ratio v1mm_ratio v1mm
 }
 
 # AS A POST SCRIPT
-test post-1 {a good log at tt_nom prints the three ratios and exits 0} -body {
+test post-1 {a good log at tt_nom prints the four ratios and exits 0} -body {
     lassign [run_check [file join $cases word_run.txt] $tt_nom] status output
-    list $status [regexp -all -line {^(tml|trip|v1mm)_ratio = [0-9.]+$} $output]
-} -result {0 3}
+    list $status [regexp -all -line {^(tml|trip|v1mm|lead)_ratio = [0-9.]+$} $output]
+} -result {0 4}
 
 test post-2 {a garbled log exits 1 and says why} -body {
     run_check [file join $cases word_run_garbled.txt] $tt_nom
@@ -186,10 +196,10 @@ test post-3 {an unknown corner exits 1} -body {
     run_check [file join $cases word_run.txt] [dict replace $tt_nom SIGNOFF_CORNER nokit_nom]
 } -match glob -result {1 {*corner nokit_nom is neither in the limits file nor in the crossing list*}}
 
-test post-5 {a good log at a crossing prints the three ratios and exits 0} -body {
+test post-5 {a good log at a crossing prints the four ratios and exits 0} -body {
     lassign [run_check [file join $cases word_run.txt] $crossing] status output
-    list $status [regexp -all -line {^(tml|trip|v1mm)_ratio = [0-9.]+$} $output]
-} -result {0 3}
+    list $status [regexp -all -line {^(tml|trip|v1mm|lead)_ratio = [0-9.]+$} $output]
+} -result {0 4}
 
 # ss_lowrc_1v62_m40c and ss_1v62_m40c differ only in their resistor and capacitor figures.
 test post-6 {a crossing is predicted from its own figures} -body {

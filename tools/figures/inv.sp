@@ -4,7 +4,7 @@
 
 .subckt inv in out vdd
 xn out in 0 0 nfet w=0.42 l=0.15
-xp out in vdd vdd pfet w=0.84 l=0.15
+xp out in vdd vdd pfet w=0.84 l=0.15 fingers=2
 .ends inv
 
 vdd vdd 0 {vdd}

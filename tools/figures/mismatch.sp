@@ -18,7 +18,7 @@ vb_drain b_drain 0 {vdd-0.9}
 * SENSE CANDIDATES
 vml ml 0 0
 *%each candidate
-xsns_%ID% sn_%ID% ml 0 0 nfet w=%N% l=0.15
+xsns_%ID% sn_%ID% ml 0 0 nfet w=%N% l=0.15 fingers=%NF%
 xkeep_%ID% sn_%ID% 0 vdd vdd pfet w=0.42 l=%K%
 *%end
 

@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 vml ml 0 0
 
 *%each candidate
-xsns_%ID% sn_%ID% ml 0 0 nfet w=%N% l=0.15
+xsns_%ID% sn_%ID% ml 0 0 nfet w=%N% l=0.15 fingers=%NF%
 xkeep_%ID% sn_%ID% 0 vdd vdd pfet w=0.42 l=%K%
 *%end
 

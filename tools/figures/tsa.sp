@@ -10,34 +10,35 @@ vpg_en pg_en 0 {vdd}
 vml_slow ml_slow 0 pwl(0 0 {t_start} 0 {t_top} {vdd})
 vml_fast ml_fast 0 pwl(0 0 {t_start} 0 {t_start + vdd/fast} {vdd})
 
+* Every device is drawn in fingers of 0.42 um, as the layout draws the sense.
 * Each candidate is built twice, on a slow and a fast matchline ramp.
 * MPRE is held off and SN starts at vdd from .ic, as after a reset.
 * The NAND2 has its MLSO_INT input next to the output.
 *%each candidate
 xpre_s%ID% sn_s%ID% vdd vdd vdd pfet w=0.42 l=0.15
-xsns_s%ID% sn_s%ID% ml_slow 0 0 nfet w=%N% l=0.15
+xsns_s%ID% sn_s%ID% ml_slow 0 0 nfet w=%N% l=0.15 fingers=%NF%
 xkeep_s%ID% sn_s%ID% int_s%ID% vdd vdd pfet w=0.42 l=%K%
 xinv_n_s%ID% int_s%ID% sn_s%ID% 0 0 nfet w=0.42 l=0.15
-xinv_p_s%ID% int_s%ID% sn_s%ID% vdd vdd pfet w=0.84 l=0.15
-xnand_n1_s%ID% nand_s%ID% int_s%ID% stack_s%ID% 0 nfet w=0.84 l=0.15
-xnand_n2_s%ID% stack_s%ID% pg_en 0 0 nfet w=0.84 l=0.15
-xnand_p1_s%ID% nand_s%ID% int_s%ID% vdd vdd pfet w=0.84 l=0.15
-xnand_p2_s%ID% nand_s%ID% pg_en vdd vdd pfet w=0.84 l=0.15
-xout_n_s%ID% mlso_s%ID% nand_s%ID% 0 0 nfet w=0.84 l=0.15
-xout_p_s%ID% mlso_s%ID% nand_s%ID% vdd vdd pfet w=1.68 l=0.15
+xinv_p_s%ID% int_s%ID% sn_s%ID% vdd vdd pfet w=0.84 l=0.15 fingers=2
+xnand_n1_s%ID% nand_s%ID% int_s%ID% stack_s%ID% 0 nfet w=0.84 l=0.15 fingers=2
+xnand_n2_s%ID% stack_s%ID% pg_en 0 0 nfet w=0.84 l=0.15 fingers=2
+xnand_p1_s%ID% nand_s%ID% int_s%ID% vdd vdd pfet w=0.84 l=0.15 fingers=2
+xnand_p2_s%ID% nand_s%ID% pg_en vdd vdd pfet w=0.84 l=0.15 fingers=2
+xout_n_s%ID% mlso_s%ID% nand_s%ID% 0 0 nfet w=0.84 l=0.15 fingers=2
+xout_p_s%ID% mlso_s%ID% nand_s%ID% vdd vdd pfet w=1.68 l=0.15 fingers=4
 cload_s%ID% mlso_s%ID% 0 25f
 .ic v(sn_s%ID%)={vdd}
 xpre_f%ID% sn_f%ID% vdd vdd vdd pfet w=0.42 l=0.15
-xsns_f%ID% sn_f%ID% ml_fast 0 0 nfet w=%N% l=0.15
+xsns_f%ID% sn_f%ID% ml_fast 0 0 nfet w=%N% l=0.15 fingers=%NF%
 xkeep_f%ID% sn_f%ID% int_f%ID% vdd vdd pfet w=0.42 l=%K%
 xinv_n_f%ID% int_f%ID% sn_f%ID% 0 0 nfet w=0.42 l=0.15
-xinv_p_f%ID% int_f%ID% sn_f%ID% vdd vdd pfet w=0.84 l=0.15
-xnand_n1_f%ID% nand_f%ID% int_f%ID% stack_f%ID% 0 nfet w=0.84 l=0.15
-xnand_n2_f%ID% stack_f%ID% pg_en 0 0 nfet w=0.84 l=0.15
-xnand_p1_f%ID% nand_f%ID% int_f%ID% vdd vdd pfet w=0.84 l=0.15
-xnand_p2_f%ID% nand_f%ID% pg_en vdd vdd pfet w=0.84 l=0.15
-xout_n_f%ID% mlso_f%ID% nand_f%ID% 0 0 nfet w=0.84 l=0.15
-xout_p_f%ID% mlso_f%ID% nand_f%ID% vdd vdd pfet w=1.68 l=0.15
+xinv_p_f%ID% int_f%ID% sn_f%ID% vdd vdd pfet w=0.84 l=0.15 fingers=2
+xnand_n1_f%ID% nand_f%ID% int_f%ID% stack_f%ID% 0 nfet w=0.84 l=0.15 fingers=2
+xnand_n2_f%ID% stack_f%ID% pg_en 0 0 nfet w=0.84 l=0.15 fingers=2
+xnand_p1_f%ID% nand_f%ID% int_f%ID% vdd vdd pfet w=0.84 l=0.15 fingers=2
+xnand_p2_f%ID% nand_f%ID% pg_en vdd vdd pfet w=0.84 l=0.15 fingers=2
+xout_n_f%ID% mlso_f%ID% nand_f%ID% 0 0 nfet w=0.84 l=0.15 fingers=2
+xout_p_f%ID% mlso_f%ID% nand_f%ID% vdd vdd pfet w=1.68 l=0.15 fingers=4
 cload_f%ID% mlso_f%ID% 0 25f
 .ic v(sn_f%ID%)={vdd}
 *%end
