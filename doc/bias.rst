@@ -1,7 +1,7 @@
 Bias reference
 ==============
 
-fm_bias makes VBP, the gate voltage of the 362 source legs of the macro (16 words of 20, the replica's 40 and its own 2). It is a threshold-over-resistor reference whose diode is VBP itself, so that I_ML does not follow the supply, with a sleep clamp, a boost for the first nanoseconds after wake-up and a weak start-up. It sits on VDDP behind the header, and its timing logic is on the always-on VDD.
+fm_bias makes VBP, the gate voltage of the 358 source legs of the macro (16 words of 20, the replica's 36 and its own 2; 362 with the 40-leg replica of the sizing before commit f642a9c, which the benches' array load still stands for). It is a threshold-over-resistor reference whose diode is VBP itself, so that I_ML does not follow the supply, with a sleep clamp, a boost for the first nanoseconds after wake-up and a weak start-up. It sits on VDDP behind the header, and its timing logic is on the always-on VDD.
 
 Circuit
 -------
@@ -153,6 +153,14 @@ Results
 -------
 
 The bias benches ran in ``make word-corners`` on commit 52d2d36, on the extracted fm_bias and sense amplifiers at the 21 corners and the eight crossings (signoff 1.6c, ngspice-45). At ss_1v62_m40c and ss_lowrc_1v62_m40c the bias bench stopped on an overflow of the xhigh_po model in ngspice's first Newton operating point; the bench now skips that step (noopiter), and its figures there come from ``signoff sim`` of the bias bench on commit e169602. "ring ratio" is bias_step's ring_ratio.
+
+``make word-corners`` on commit f642a9c (MKEEP 0.42 / 0.5 um) printed two operating points that are not the legs': bias_iml_dc 33.6 uA at tt_nom and bias_static 24.2 uA at sf_1v62_m40c. At sf_1v62_m40c the operating point came from ngspice's transient fallback with the reference drawing its false current; guesses of 0.7 V on NR and NA now start it, as in the other benches. At tt_nom word 1's sense amplifier sat at the balanced point of its latch (SN at 0.85 V with the line held at 0.4 V, below the trip), and its inverter drew 9 uA of crossing current from the word's VDDP, where the bench read the legs' current. The bench now reads the legs' current at the source that holds the line at 0.4 V, and the single mismatch's current through a meter in series with its stack. ``signoff sim`` of bias_dc at the 29 corners with that deck, on the work tree of commit f642a9c with the two changes to benches/bias_dc.sp (signoff 1.6c, ngspice-45, about 75 s on 7 cores):
+
+- bias_iml_dc 24.3 uA at tt_nom; 20.0 uA (ss_1v62_125c) to 29.8 uA (ff_1v98_m40c) over the 21 corners, and 18.3 to 31.9 uA over the crossings. Outside 18.5 to 29.6 uA at ff_1v98_m40c (29.78 uA) and four crossings: ff_highrc_1v62_125c (18.35), ff_highrc_1v98_125c (18.50, below by 0.002 uA), ss_lowrc_1v62_m40c (31.38) and ss_lowrc_1v98_m40c (31.92).
+- bias_supply 1.007 to 1.019, bias_stack_supply 1.006 to 1.018 at all 29.
+- bias_static 9.80 uA at tt_nom, 9.72 uA at sf_1v62_m40c, 8.10 to 12.89 uA over the 29 corners, inside 15 uA at all.
+
+The table below is the run on commit 52d2d36.
 
 .. list-table::
    :header-rows: 1
@@ -488,7 +496,7 @@ The bias benches ran in ``make word-corners`` on commit 52d2d36, on the extracte
      - 2
      - 0.06
 
-- With word 1's matchline at 0.4 V, I_ML runs from 20.0 uA (ss_1v62_125c) to 29.8 uA (ff_1v98_m40c) over the 21 corners, a ratio of 1.49, and moves by 0.7 to 2.8% between 1.62 and 1.98 V. ff_1v98_m40c is 0.6% above the row's window, and three crossings fall outside it (18.4 uA at ff_highrc_1v62_125c, 31.4 and 31.9 uA at ss_lowrc). At ff_1v98_m40c the figure was 29.4 uA with the first core (``signoff sim`` of bias_dc on commit 4464f9f), 29.7 uA with the mended loop (``make word-corners`` on commit bd15938) and is 29.8 uA with MEN at 2.52 um, which leaves word 1's legs more drain-source voltage.
+- With word 1's matchline at 0.4 V, I_ML runs from 20.0 uA (ss_1v62_125c) to 29.8 uA (ff_1v98_m40c) over the 21 corners, a ratio of 1.49, and moves by 0.7 to 2.8% between 1.62 and 1.98 V. ff_1v98_m40c is 0.6% above the row's window, and three crossings fall outside it (18.4 uA at ff_highrc_1v62_125c, 31.4 and 31.9 uA at ss_lowrc); with the MKEEP of commit f642a9c and the legs' current read at the line, a fourth, ff_highrc_1v98_125c, is below it by 0.002 uA (above). At ff_1v98_m40c the figure was 29.4 uA with the first core (``signoff sim`` of bias_dc on commit 4464f9f), 29.7 uA with the mended loop (``make word-corners`` on commit bd15938) and is 29.8 uA with MEN at 2.52 um, which leaves word 1's legs more drain-source voltage.
 - Into a single mismatch, which holds the matchline near 0.1 V, the 1.98 V figure is up to 1.43 times the 1.62 V one at the whole form's corners (ff_1v98_m40c) and 1.59 at ff_highrc_1v98_m40c. The reference's own current does not move, but the legs run near weak inversion and, with 1.9 V across them at -40 C, drain-induced barrier lowering adds current. In a search, where ML rises towards the trip, the word bench sees at most 7.6% over the 21 corners.
 - The static current is 8.1 to 12.0 uA over the 21 corners (12.9 uA at ss_lowrc_1v98_m40c), 9.8 uA at tt_nom.
 - After the 10 fC kick, VBP is back within 0.34 mV of its level over the last 40 ns at every corner; ring_ratio is 0.016 to 0.089.
@@ -517,8 +525,8 @@ bias_settle_low and bias_settle_high therefore stay unmet rows, printed with the
 Open points
 -----------
 
-- bias_settle_low, bias_settle_high and bias_wake_errors miss, as signoff/pending lists, and so does bias_iml_dc at ff_1v98_m40c and three crossings.
+- bias_settle_low, bias_settle_high and bias_wake_errors miss, as signoff/pending lists, and so does bias_iml_dc at ff_1v98_m40c and four crossings.
 - The block's area and its single column, as above.
 - The start-up's pull-up is only about 70 pA at -40 C, so a core that lost its current while awake would take about 0.1 ms to recover. Every wake-up starts it through the clamp.
-- size_ml.tcl does not read fm_bias yet. Its bias term and I_ML still come from the resistor branch of the device figures. The device figures now hold the schematic fm_bias's current after the kick of the whole leg load (the ramp deck, figures notes), which the next model reads.
+- size_ml.tcl reads fm_bias through the ramp deck since commit f642a9c: the current after the kick of the whole leg load on 18 drawn sense amplifiers, the current 3 ns later, and fm_bias's own current for the bias term (figures and sizing notes). The second simulation holds the current after the kick to the extracted fm_bias under the array load (1.075 times the figure at tt_nom).
 

@@ -131,6 +131,8 @@ The three bench costs above are the tt_nom decks of commit dc46b84's sweep, run 
 
 With the bias benches, ``make word-corners`` at ``-j 7`` took about 27 minutes of wall time on commit dc46b84 (the word, bias and bias_dc benches at 29 corners), and the bias bench is most of it.
 
+``make word-corners WORD_CORNERS_JOBS=8`` took 42 minutes of wall time on commit f642a9c (word, bias, bias_dc and bias_step at 29 corners). ``signoff sim`` of bias_dc alone at the 29 corners took 74 s wall and 6.5 CPU-minutes at ``-j 7``, and ``make replica-spread`` (the word bench at three corners with 20 mismatch samples each, 63 runs) about 8 minutes at ``-j 6``, both on the work tree of the commit that follows f642a9c.
+
 Planted faults each re-run their row at every corner of their configuration, on max(1, j / faults) cores, after the other checks. The ml_sl_short fault of fm_cells re-runs lvs only and takes about 1 s. The faults of the macro short form and the whole form at ``-j 4`` are not measured yet.
 
 Sizing and second simulation
@@ -138,8 +140,9 @@ Sizing and second simulation
 
 - ``make figures`` (tools/figures.tcl: 7 decks at 21 corners and 40 mismatch samples, 187 ngspice runs) took 37 s wall and 294 s CPU at ``-j 8`` on commit 92d9ba9, and 139 s wall (278 s CPU) at ``-j 2`` pinned to two cores on commit 7d0c641. It is not part of make test, because doc/figures/devices.tsv is committed. The run at ``-j 2`` gave exactly the committed table.
 - With the eight crossings, tools/figures.tcl makes 243 ngspice runs (7 decks at 29 corners and the 40 mismatch samples). ``tclsh tools/figures.tcl -j 4`` took 211 s wall and 844 s CPU on the work tree on top of commit 7038577, on the 8-core machine while other simulations kept about four cores busy. Its 21 corners of the whole form came out exactly as in the committed table before.
-- tools/size_ml.tcl runs in under 2 s, and make runs it on every build.
-- ``make sim`` (the second simulation, one ngspice run on three extracted tiles and a sense pair at tt_nom, 36 ns) took 5.5 s.
+- With the ramp deck on 18 drawn sense amplifiers (to 4.5 ns) and the cellpair deck, tools/figures.tcl makes 261 deck runs and the 40 mismatch runs: 350 s wall and 2720 s CPU at ``-j 8`` on the idle 8-core machine, for the table of commit f642a9c (ramp 31.6 s, tile 22.3 s, cellpair 22.0 s and tsa 13.1 s a corner). On two cores that is about 23 minutes.
+- tools/size_ml.tcl took under 2 s with the model of commit 7d0c641. With the mended model (a time-stepped 1-bit-mismatch line for each corner, leg count and sense width) it takes 22 s on one core at commit f642a9c, with the predictions kept per line while the chooser runs; without that memo it took about 4 minutes. make runs it when its inputs change, and CI runs it once.
+- ``make sim`` took 5.5 s with one deck. At commit f642a9c it runs three: the tile deck (36 ns), the current after the kick on the extracted fm_bias and the array load (1.5 ns, 1.0 GB) and the fingered-wrapper check, 23.4, 25.2 and 0.4 s of plain ngspice-45 while a corner sweep kept the other cores busy, and 52 s for the whole of ``tclsh tests/sim_all.tcl``.
 
 ngspice rate
 ------------

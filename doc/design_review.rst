@@ -121,8 +121,8 @@ The findings are those of "Design review of the revised plan", made after the ex
    * - 11
      - The kick that MLEN gives VBP doubles from one word to the array: 44 mV with one word's 20 legs and 83 mV with all 362 at tt, which raised the 1-bit-mismatch line from 279 to 351 mV. A model held to a lone word would put the clean array's v1mm_ratio near 1.26 at tt_nom and near 1.4 at the hot 1.98 V corners.
      - high
-     - The bias bench and the word bench carry the whole leg load (benches/array_load.spi: the other 15 words' sense amplifiers and the replica's two, switching with MLEN into matchline loads), and the bias bench prints the current after the kick. The hand model is calibrated on that current in the next step.
-     - Figures bias.i_ml_ua and bias.vbp_kick_mv of the bias bench and the word bench under the array load (step 4). v1mm_ratio on the macro at the CI corners (step 8).
+     - The bias bench and the word bench carry the whole leg load (benches/array_load.spi: the other 15 words' sense amplifiers and the replica's two, switching with MLEN into matchline loads), and the bias bench prints the current after the kick. The hand model takes a word's current after the kick of the whole leg load from the ramp deck, 18 drawn sense amplifiers on the schematic fm_bias switching at once, read 0.2 to 1.0 ns and 3 to 4 ns after EN_B, and lets the 1-bit-mismatch line rise on it against the drawn cell's pair (device figure notes, sizing notes).
+     - Rows word_v1mm, word_tml and word_trip of the word bench within their bounds at the 29 corners, on the word biased from fm_bias under the array load (sizing notes, Held to the word bench). The second simulation's iml_kick_ua, the same current on the extracted fm_bias and the array load. v1mm_ratio on the macro at the CI corners (step 7).
    * - 12
      - With a flat reference the replica's lead follows only C_ML and the trip, while ten plain inverters span 2.84 times over the corners. Sized at ff_1v98 such a chain overruns by about 1.4 times the lead at tt (about 1.3 fJ/bit). Sized at tt it stops matched lines below the trip at ff_1v98.
      - medium
@@ -150,3 +150,18 @@ Faults that no review named, found while building. Each changed the design, and 
      - high
      - NA sits on the nfet diode MD, which MN2 mirrors onto VBP, with four NA legs instead of two, so that VBP is the loop's only slow pole. The operating point is unchanged, and the static current rises from 7.3 to 9.8 uA at tt_nom. On the drawn block the loop still rang at ff_highrc_1v98_m40c, because NR's bus ran the height of the block (81 fF on 217 kOhm); the generator now keeps NR's rows, its resistor chain and its bus together (19 fF).
      - Row bias_ring of the bench benches/bias_step.sp in fm_cells, and the planted fault bias_md_removed, which puts the first core back and must fail that row (bias notes, Loop stability).
+   * - 14
+     - The figure decks drew each sense device as one wide device, where fm::ml_sense draws 0.42 um fingers, and the kit's models are binned by width. The trip read during a search came out 1.10 to 1.13 times the deck-based prediction at every corner with a slow pfet (ss, fs and the ss crossings), and the extracted sense run alone on an ideal ramp read 0.932 V where the schematic read 0.835 V at ss_1v62_m40c. A first attempt to add the drawn junctions and SN wiring to the schematic closed only 30 mV of it.
+     - medium
+     - The decks' device wrappers take a number of fingers, and the trip, tsa, mismatch and inv decks draw the sense devices as the layout does. The chosen keeper moved from 2 to 0.5 um, and sigma_trip doubled, because a 0.42 um finger has more mismatch.
+     - Row word_trip within 1.02 to 1.07 at the 29 corners (sizing notes). tests/sim/devices.test, which holds the fingered wrapper to repeated fingers.
+   * - 15
+     - MEN is a common-gate stage, not a switch: with EN_B at 0 V the source node settles near MEN's own V_SG, 1.1 to 1.3 V, whatever the line does. It gives the line C_SRC (vdd - V_SRC), not a share of vdd, and adds nothing to the line's capacitance on the ramp. With a charge-sharing step, a first version of this step's model put the 1-bit-mismatch level at 282 mV at sf_1v62_m40c, where the word rose to 200 mV, and the word's matched line took 1.31 times the predicted t_ml there (corner sweep on commit 52d2d36).
+     - medium
+     - The ramp deck reads the source node's step charge per line voltage on the drawn sense amplifier (qstep_fc), and the model steps the line to where its own charge meets it. The source node's further fall, if the line catches MEN up, adds -dq/dV to the ramp's capacitance.
+     - Rows word_v1mm and word_tml within their bounds at the 29 corners (sizing notes).
+   * - 16
+     - Magic ends with status 0 when cells/build.tcl stops on an error, so make touched its stamp with four cells undrawn. It happened when the mended model chose 19 legs, which fm::mirror refuses, because its legs share each drain in pairs.
+     - medium
+     - The Makefile looks for every cell's layout before the stamp, and the chooser keeps a word's and the replica's leg counts even.
+     - make itself.

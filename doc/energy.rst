@@ -97,3 +97,43 @@ Changes since the budget
 - MEN went on from 1.26 to 2.52 um, so that the source legs stay in saturation up to the trip at every corner (word notes). ``tclsh tools/size_ml.tcl`` on commit 52d2d36 gives 11.31 fJ/bit; each 0.42 um finger of MEN adds about 0.1 fJ/bit through C_ML and EN_B.
 - The bias term still counts the resistor branch of the device figures (3.96 uA). The extracted fm_bias drew 7.3 uA at tt_nom (bias_dc.i_ref_ua) before its loop was mended, and draws 9.8 uA since NA has its diode and four legs (bias_dc.i_ref_ua at tt_nom, ``make word-corners`` on commit 52d2d36). Over the 5 ns cycle at 1.8 V that is 88 fJ, 0.34 fJ/bit instead of 0.14. The hand model takes the drawn reference's current in the next step.
 - With fm_bias, I_ML at tt_nom is 24.1 uA at the operating point (bias_dc.i_ml_dc_ua) and 29.6 uA in the word bench's search, against the 39.4 uA of the resistor branch that the budget assumes. The matchline term scales with it, and stays on paper until the model is mended.
+
+The mended hand model (sizing notes) takes the source current after the kick from fm_bias and the bias term from fm_bias's own current, and it chose MKEEP 0.42 / 0.5 um and a 36-leg replica. ``tclsh tools/size_ml.tcl`` at commit f642a9c gives 10.88 fJ/bit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - fJ
+     - fJ/bit
+     - What changed
+   * - search lines
+     - 474.1
+     - 1.85
+     - nothing
+   * - matchlines
+     - 1499.8
+     - 5.86
+     - I_ML = 42.3 uA after the kick, and 1.106 ns from EN_B to MLOFF
+   * - control nets
+     - 352.9
+     - 1.38
+     - EN_B on MEN of 2.52 um, 53.2 fF
+   * - sense and outputs
+     - 209.2
+     - 0.82
+     - nothing
+   * - bias
+     - 87.9
+     - 0.34
+     - fm_bias's own 9.77 uA (the ramp deck's ibias_ua)
+   * - drivers and pins
+     - 160.6
+     - 0.63
+     - nothing
+   * - total
+     - 2784.5
+     - 10.88
+     - against 3 fJ/bit: not met
+
+The levers of the attempts above take the mended model too; their records stand at commit 7d0c641 and were not run again.

@@ -1,12 +1,12 @@
 Device figures
 ==============
 
-tools/size_ml.tcl sizes the matchline from hand equations, and the device figures it needs come from doc/figures/devices.tsv. tools/figures.tcl writes that table. It runs seven small ngspice decks from tools/figures at each of the 21 corners of the whole form and at the eight crossing corners, and an eighth, the mismatch deck, 40 times at tt_nom, reads the figures they print and writes one line per corner and figure. The 21 corners are read from the [[corner]] entries of signoff/fm_tcam16x16.limits.toml, in the order given there, and the crossings follow them from signoff/fm_crossings.toml.
+tools/size_ml.tcl sizes the matchline from hand equations, and the device figures it needs come from doc/figures/devices.tsv. tools/figures.tcl writes that table. It runs nine ngspice decks from tools/figures at each of the 21 corners of the whole form and at the eight crossing corners, and a tenth, the mismatch deck, 40 times at tt_nom, reads the figures they print and writes one line per corner and figure. The 21 corners are read from the [[corner]] entries of signoff/fm_tcam16x16.limits.toml, in the order given there, and the crossings follow them from signoff/fm_crossings.toml.
 
 Running
 -------
 
-``make figures`` runs ``tclsh tools/figures.tcl``, after ``make`` and ``signoff extract signoff/fm_cells.toml fm_tcam_tile``, because one deck reads the extracted tile from build/extracted/fm_tcam_tile.spice, and the ramp deck the schematic netlist of fm_bias that ``make`` writes to build/spice/fm_bias.spice. ``-j N`` sets how many runs go at once (default: the number of cores).
+``make figures`` runs ``tclsh tools/figures.tcl``, after ``make`` and ``signoff extract signoff/fm_cells.toml`` for fm_tcam_tile and fm_ml_sense, because the tile and cellpair decks read the extracted tile from build/extracted/fm_tcam_tile.spice, and the ramp deck the extracted sense amplifier from build/extracted/fm_ml_sense.spice and the schematic netlist of fm_bias that ``make`` writes to build/spice/fm_bias.spice. The runner refuses to start without either extraction. ``-j N`` sets how many runs go at once (default: the number of cores).
 
 Each deck and corner runs in its own folder, build/figures/DECK/CORNER, which holds run.sp, run.log and a .spiceinit with ``set ngbehavior=hsa``, ``set ng_nomodcheck`` and ``set num_threads=1``. SPICE_USERINIT_DIR points at that folder. The runner writes the model header of each corner the way signoff writes it (the fet, res and cap parameter files, the continuous models, the process corner and its specialized cells, the rescap pair, ``.temp``, ``.param vdd`` and ``.option seed=1``). A corner without res and cap takes the nom parameters and res_typical__cap_typical.
 
@@ -14,7 +14,9 @@ The mismatch samples are summed in seed order. Before, they were summed in the o
 
 Every deck prints its figures as ``name = value`` lines. The table is not written, and the runner exits 1 naming the deck, corner and figure, when ngspice fails, when a figure is missing or printed twice, or when its value is no finite number. The table's comment lines name the commit (with "+changes" when the work tree differs from it) and the ngspice version.
 
-Every transistor is sky130_fd_pr__nfet_01v8 or sky130_fd_pr__pfet_01v8 through the wrappers in tools/figures/devices.spice, which give ad = as = 0.29 W and pd = ps = 2 (W + 0.29) as the kit's xschem symbols do. Widths and lengths are in um.
+Every transistor is sky130_fd_pr__nfet_01v8 or sky130_fd_pr__pfet_01v8 through the wrappers in tools/figures/devices.spice, which give ad = as = 0.29 W and pd = ps = 2 (W + 0.29) per finger as the kit's xschem symbols do. Widths and lengths are in um.
+
+The wrappers take a number of fingers, and draw the width as that many devices of W / fingers (the kit device with mult and m set to it). fm::ml_sense draws every device of the sense amplifier in fingers of 0.42 um, and the trip, tsa, mismatch and inv decks draw them so: MSNS of W takes W / 0.42 fingers, the output inverter's pfet two, the NAND2's devices two each, the output driver two and four, and MEN (in the ramp deck) six. The kit's models are binned by width, and a 0.42 um finger has a higher threshold than one device of 1.26 um. Before, the decks drew each as one wide device, and the extracted sense amplifier, run alone on an ideal 0.8 V/ns ramp at ss_1v62_m40c, read its trip at 0.932 V where the deck's schematic read 0.835 V; with three 0.42 um fingers the schematic read 0.899 V, and with the drawn junctions, 1.5 fF of SN wiring and the ML-to-SN coupling 0.921 V (a probe on the extracted cells of the corner sweep on commit 52d2d36, MKEEP 0.42 / 2 um). The wrapper's parameter is named fingers, because one named nf left the kit device at the whole width in ngspice-45; tests/sim/devices.test holds three fingers of 0.42 um to three 0.42 um devices and away from one 1.26 um device.
 
 Crossing corners
 ----------------
@@ -39,9 +41,12 @@ Decks
    * - pair
      - pair_ua@V, pair2l_ua@V (uA)
      - two series nfets of stack_sl and stack_d from lib/framematch/sizes.tcl, gates at vdd, DC sweep of the top node, current read at V = 0.05 to 0.80 V. pair2l doubles both lengths.
+   * - cellpair
+     - pairx_ua@V (uA)
+     - the extracted fm_tcam_tile with one cell storing 1 and keyed 0 (SL2 high), so that one compare stack conducts from ML0 to VSS through the drawn cell's wiring and contacts. ML0 rises from 0 to 0.85 V in 40 ns, which leaves its capacitance under 0.1 uA, and the current is read as it passes V = 0.05 to 0.80 V. The run ends 1 ns before the ramp's top, whose corner stalled ngspice's time step at sf_1v62_m40c and sf_1v98_m40c. The stored data must be in place at the end.
    * - trip
      - trip_v@N_K (V)
-     - MSNS (N / 0.15) against MKEEP (0.42 / K) with its gate at 0, DC sweep of ML from 0 to vdd in 1 mV steps. The trip is the ML voltage where SN first falls through 0.9 vdd, interpolated between steps.
+     - MSNS (N / 0.15, in 0.42 um fingers) against MKEEP (0.42 / K) with its gate at 0, DC sweep of ML from 0 to vdd in 1 mV steps. The trip is the ML voltage where SN first falls through 0.9 vdd, interpolated between steps.
    * - tsa
      - tsa_ps@N_K@S, tsai_ps@N_K@S (ps)
      - the sense amplifier of a word with its output stage, built twice, on ML ramps of 0.4 and 1.2 V/ns (S), SN preset to vdd. tsa runs from ML crossing trip_v@N_K to MLSO rising through vdd/2, tsai to MLSO_INT rising through vdd/2.
@@ -49,8 +54,8 @@ Decks
      - tripdyn_v@N_K@S (V)
      - ML on the ramp when SN falls through 0.9 vdd: the trip as read during a search, above trip_v because SN lags the ramp.
    * - ramp
-     - ibias_ua (uA), vbp_bias_v (V), kick_mv (mV), ramp_legs, iml_ua@V (uA)
-     - the schematic fm_bias (build/spice/fm_bias.spice, written by make from xschem/fm_bias.sch) biasing 18 source paths, each with the legs and MEN of lib/framematch/sense_sizes.tcl (20 legs of 0.84 / 1.0, MEN 2.52 / 0.15), the 16 words and the replica's two. EN_B falls at 0.5 ns and every path turns on at once, as in a search. Nine paths drive matchlines held at V = 0.0 to 1.0 V in steps of 0.125 V, nine more hold theirs at 0.3 V; ramp_legs is the paths' leg count. iml_ua@V is the current into the line at V, mean over 0.2 to 1.0 ns after EN_B; ibias_ua is fm_bias's own current before the search, vbp_bias_v its VBP, and kick_mv the fall of VBP in the search.
+     - ibias_ua (uA), vbp_bias_v (V), kick_mv (mV), ramp_legs, iml_ua@V, imllate_ua@V (uA), qstep_fc@V (fC)
+     - the schematic fm_bias (build/spice/fm_bias.spice, written by make from xschem/fm_bias.sch) biasing 18 drawn sense amplifiers (signoff's extraction of fm_ml_sense, with the legs and MEN of lib/framematch/sense_sizes.tcl: 20 legs of 0.84 / 1.0, MEN 2.52 / 0.15), the 16 words and the replica's two. MLRST is low and MLRST_B high. EN_B falls at 0.5 ns and every path turns on at once, as in a search. Nine paths drive matchlines held at V = 0.0 to 1.0 V in steps of 0.125 V, nine more hold theirs at 0.3 V; ramp_legs is the paths' leg count. iml_ua@V is the current into the line at V, mean over 0.2 to 1.0 ns after EN_B, and imllate_ua@V the mean over 3.0 to 4.0 ns, as VBP recovers. qstep_fc@V is the charge into the line in the first 0.2 ns beyond iml_ua@V times 0.2 ns: what the source node gives up as it falls from vdd to where MEN carries the legs' current. ibias_ua is fm_bias's own current before the search, vbp_bias_v its VBP, and kick_mv the fall of VBP in the first ns of the search.
    * - bias
      - iref_ua, vbp_v, ileg_ua, ileg_lo_ua
      - two unit pfets (0.84 / 1.0) diode-connected on VBP, fed by sky130_fd_pr__res_xhigh_po_0p35 to VSS, and one unit leg on VBP with its drain held at vdd - 0.9 V (ileg) and vdd - 1.2 V (ileg_lo). DC operating point.
@@ -59,7 +64,7 @@ Decks
      - devices of W 4 and L 0.15, one terminal ramped over the full supply in 10 ns, charge integrated and divided by the swing and by 4 um.
    * - inv
      - t_inv_ps (ps)
-     - inverter 0.42 / 0.84 at L 0.15 driven by an identical inverter and loaded by four more, 50% to 50%, mean of rise and fall.
+     - inverter 0.42 / 0.84 (the pfet in two fingers) at L 0.15 driven by an identical inverter and loaded by four more, 50% to 50%, mean of rise and fall.
    * - tile
      - cml_match_ff, cml_mask_ff, csl_ff (fF per cell)
      - the extracted fm_tcam_tile (2 x 2 cells, "rc" parasitics) with its data preset by .ic.
@@ -94,7 +99,7 @@ Each tile run also checks that the stored data are still in place at its end, an
 Results
 -------
 
-The committed table was written by ``tclsh tools/figures.tcl -j 6`` on the work tree on top of commit ab01b66 with ngspice-45, when the ramp deck and the dynamic trip were added. Every figure that the earlier table held (written on top of commit 7038577) came out equal to it, 3614 of them; the 1305 new ones are the ramp deck's at 29 corners and tripdyn_v at the 16 candidates, two slopes and 29 corners. The sizing does not read the new figures yet (the hand model at every corner, the next step), so its outputs did not change. A selection, the full set is in the table:
+The committed table was written by ``make figures`` (``tclsh tools/figures.tcl``, -j 8) on the work tree that became commit f642a9c, with ngspice-45, after the layout of that commit (MKEEP 0.42 / 0.5 um) had been drawn and extracted. Against the table before it (written on top of commit ab01b66), 1453 of the 4919 earlier figures are equal and 3466 changed: the trip, tsa and mismatch decks' figures of the 12 candidates with more than one finger (those of MSNS 0.42 um are equal), every ramp deck figure, and t_inv_ps. The 986 new figures are pairx_ua, qstep_fc and imllate_ua. The static trips moved by 0.89 to 1.14 times; sigma_trip_mv@1.26_0.5 doubled, from 15.0 to 29.7 mV, because the kit gives a 0.42 um finger more mismatch than a 1.26 um device of the same area. A selection, the full set is in the table:
 
 .. list-table::
    :header-rows: 1
@@ -114,36 +119,86 @@ The committed table was written by ``tclsh tools/figures.tcl -j 6`` on the work 
      - 19.2
      - 13.9
      - 18.3
+   * - pairx_ua@0.15
+     - 26.8
+     - 23.4
+     - 22.7
+     - 27.6
    * - trip_v@0.42_0.5
      - 0.812
      - 0.902
      - 0.618
      - 0.710
    * - trip_v@1.68_4
-     - 0.591
-     - 0.673
-     - 0.435
-     - 0.483
-   * - trip_v@1.26_2
-     - 0.644
-     - 0.721
-     - 0.494
-     - 0.552
-   * - tsa_ps@1.26_2@0.4
-     - 745
-     - 834
-     - 890
-     - 766
-   * - tsa_ps@1.26_2@1.2
-     - 454
-     - 551
-     - 537
-     - 441
-   * - tsai_ps@1.26_2@1.2
-     - 306
-     - 327
-     - 358
-     - 321
+     - 0.612
+     - 0.735
+     - 0.390
+     - 0.465
+   * - trip_v@1.26_0.5
+     - 0.728
+     - 0.835
+     - 0.531
+     - 0.613
+   * - tripdyn_v@1.26_0.5@0.4
+     - 0.754
+     - 0.868
+     - 0.565
+     - 0.636
+   * - tripdyn_v@1.26_0.5@1.2
+     - 0.790
+     - 0.907
+     - 0.609
+     - 0.669
+   * - tsa_ps@1.26_0.5@0.4
+     - 620
+     - 718
+     - 704
+     - 587
+   * - tsa_ps@1.26_0.5@1.2
+     - 379
+     - 489
+     - 442
+     - 330
+   * - tsai_ps@1.26_0.5@1.2
+     - 235
+     - 249
+     - 262
+     - 230
+   * - ibias_ua
+     - 9.77
+     - 9.24
+     - 8.31
+     - 10.43
+   * - vbp_bias_v
+     - 0.672
+     - 0.382
+     - 0.602
+     - 1.008
+   * - kick_mv
+     - 65.8
+     - 54.7
+     - 68.4
+     - 79.5
+   * - iml_ua@0.5
+     - 42.3
+     - 38.9
+     - 36.2
+     - 45.8
+   * - imllate_ua@0.5
+     - 38.8
+     - 35.4
+     - 32.4
+     - 42.2
+   * - qstep_fc@0.0
+     - 10.72
+     - 5.09
+     - 8.89
+     - 16.52
+   * - qstep_fc@0.75
+     - 9.47
+     - 3.91
+     - 7.34
+     - 14.51
    * - iref_ua
      - 3.96
      - 2.18
@@ -170,10 +225,10 @@ The committed table was written by ``tclsh tools/figures.tcl -j 6`` on the work 
      - 0.63
      - 0.65
    * - t_inv_ps
-     - 53.2
-     - 76.1
-     - 61.7
-     - 43.7
+     - 51.6
+     - 76.0
+     - 63.1
+     - 40.6
    * - cml_match_ff
      - 2.94
      - 3.01
@@ -256,9 +311,16 @@ Measured with the same work tree on the 8-core machine, the wall time of the who
    * - bias
      - 0.13
 
-The ramp deck at tt_nom gives ibias_ua 9.77, vbp_bias_v 0.672 and kick_mv 61.6, and iml_ua from 39.94 uA with the line at 0 V to 39.74 uA at 1.0 V (37.24 to 37.13 uA at ss_1v62_m40c): the legs stay in saturation over the whole range, and MEN at 2.52 um costs them almost nothing. A hand check of that current: at the operating point the legs see |V_GS| = 1.8 - 0.672 = 1.128 V, and the extracted word's 20 legs carry 24.3 uA with the line at 0.4 V (bias_dc.i_ml_dc_ua in the corner sweep on commit 52d2d36). With a threshold of 0.95 V the overdrive goes from 0.18 to 0.24 V with the kick, and a square law gives 24.3 x (0.24 / 0.18)^2 = 43 uA, 8% above the figure. For the dynamic trip of the chosen candidate (1.26_2) at tt_nom, the deck gives 0.726 V at 0.4 V/ns and 0.785 V at 1.2 V/ns against a static trip of 0.644 V; the extracted word read 0.806 V after 0.775 ns, about 1.0 V/ns on average (trip_mv and t_ml_ns in the word bench at tt_nom, ``signoff sim`` on the work tree of commit bd15938, MEN at 1.26 um), 3% above the figure at 1.2 V/ns.
+Hand checks of the new figures, at tt_nom:
+
+- iml_ua@0.5 is 42.33 uA. The legs see |V_GS| = 1.8 - 0.672 = 1.128 V at the operating point, and the extracted word's 20 legs carry 24.3 uA with the line at 0.4 V (bias_dc.i_ml_dc_ua in the corner sweep on commit 52d2d36). With a threshold of 0.95 V the overdrive goes from 0.18 to 0.246 V with the 65.8 mV kick, and a square law gives 24.3 x (0.246 / 0.18)^2 = 45 uA, 7% above the figure. The second simulation (sizing notes) puts the same sense amplifier under the extracted fm_bias and the word bench's array load and reads 45.5 uA.
+- qstep_fc@0.0 is 10.72 fC. In the word bench at tt_nom (the run of the corner sweep on commit 52d2d36, repeated with SRC written out) SRC falls from 1.8 V to 1.10 V within 0.4 ns of EN_B, so the source node holds about 10.7 / 0.70 = 15.3 fC/V. Signoff's extraction of fm_ml_sense puts 8.4 fF of wiring on SRC, and the 20 legs' drains (ad 0.118 um^2 each, about half the 0.29 W of the cap deck's devices) and MEN's six fingers add about 6 to 7 fF at the cap deck's 0.48 fF/um: 15 fF.
+- pairx_ua@0.25 is 42.46 uA against 47.23 uA on the schematic pair: 0.25 / 42.46 uA - 0.25 / 47.23 uA = 595 Ohm of the drawn cell's contacts and wiring in series. In that run the extracted word, at the peak of its bit-0 mismatch line, carried about 42 uA at 0.281 V (the legs' 39 uA and SRC still falling at 0.17 V/ns), where pairx_ua reads 46.9 uA; the drawn word's ML wiring to bit 0 is not in the tile.
+- tripdyn_v@1.26_0.5 is 0.754 V at 0.4 V/ns and 0.790 V at 1.2 V/ns against a static trip of 0.728 V. With fingers, the schematic sense read within 1.5% of the extracted sense run alone on the same ramp at five corners (0.8 V/ns: 0.796 against 0.808 V at tt_nom, 0.921 against 0.932 V at ss_1v62_m40c), once its SN carried the drawn junctions, 1.5 fF of wiring and the ML coupling; the deck leaves the wiring and the coupling out, and reads 3% lower.
 
 The tile deck costs most, and more at the cold corners (5.0 s at ss_1v62_m40c against 2.8 s at tt_nom when run alone). At -j 8 each run is about 20% slower than at -j 2.
+
+With the crossings, the ramp deck on drawn sense amplifiers and the cellpair deck the runner makes 261 deck runs and the 40 mismatch runs. The run that wrote the committed table took 350 s of wall time and 2720 s of CPU at -j 8 on an otherwise idle machine: ramp 31.6 s, tile 22.3 s, cellpair 22.0 s and tsa 13.1 s a corner. On two cores that is about 23 minutes; it stays outside make test.
 
 With the crossings and the ramp deck the runner makes 232 deck runs and the 40 mismatch runs. The run that wrote the committed table took 194 s of wall time at -j 6 on six otherwise idle cores (tile 19.6 s, tsa 12.3 s, trip 2.2 s and ramp 1.0 s a corner); an earlier run of the same decks with the ramp to 0.8 V took 184 s of wall time and 1070 s of CPU.
 

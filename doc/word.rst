@@ -319,13 +319,14 @@ A hand check of vdsat at tt_nom: the word bench at commit bd15938 printed VBP at
 Prediction check
 ----------------
 
-tools/word_check.tcl runs as the bench's post script. signoff starts it in the project root after each run of the deck, with SIGNOFF_DIR pointing at the run's folder and SIGNOFF_CORNER, SIGNOFF_PROCESS, SIGNOFF_VDD and SIGNOFF_TEMP set. It reads t_ml_ns, trip_mv, v1mm_near_mv and v1mm_far_mv from the ngspice log run.log in that folder, predicts the same corner with tools/sizing.tcl (the device figures of doc/figures/devices.tsv, the corner of that name in signoff/fm_tcam16x16.limits.toml, the design from lib/framematch/sense_sizes.tcl) and prints the predictions and three ratios as "name = value" lines. signoff adds these to the deck's figures under the bench's name (``word.tml_ratio``).
+tools/word_check.tcl runs as the bench's post script. signoff starts it in the project root after each run of the deck, with SIGNOFF_DIR pointing at the run's folder and SIGNOFF_CORNER, SIGNOFF_PROCESS, SIGNOFF_VDD and SIGNOFF_TEMP set. It reads t_ml_ns, trip_mv, v1mm_near_mv, v1mm_far_mv and lead_ps from the ngspice log run.log in that folder, predicts the same corner with tools/sizing.tcl (the device figures of doc/figures/devices.tsv, the corner of that name in signoff/fm_tcam16x16.limits.toml, the design from lib/framematch/sense_sizes.tcl) and prints the predictions and four ratios as "name = value" lines. signoff adds these to the deck's figures under the bench's name (``word.tml_ratio``).
 
 - tml_ratio is the simulated t_ml over the predicted t_ml_ns.
-- trip_ratio is trip_mv over the predicted static trip (v_trip).
+- trip_ratio is trip_mv over the predicted trip read during the ramp (v_trip).
 - v1mm_ratio is the higher of the two 1-bit-mismatch levels over the predicted V_1mm.
+- lead_ratio is lead_ps, how much sooner the stand-in replica of benches/array_load.spi (two amplifiers on one matched line of 47 fF, twice the word's legs) than the word brings SN to 90% of vdd on the matched search, over the lead that the model predicts for a replica of twice the word's legs on the word's C_ML.
 
-The script exits 1 with a one-line reason when run.log is missing, when one of its four figures is missing, printed twice or not a number (ngspice prints "failed" for a measure that found nothing), when the corner is not in the limits file, or when its process, supply or temperature differ from the run's. We checked by trial how signoff treats this. A post script that exits non-zero voids every row of the bench at that corner ("not measured", with the script's message), and a ratio that is missing or not a number leaves its own row unmeasured. tests/tclsh/word_check.test covers these cases, the ratios worked by hand, and a ratio 0.01% past each bound of the rows, which must still print outside the bound.
+The script exits 1 with a one-line reason when run.log is missing, when one of its five figures is missing, printed twice or not a number (ngspice prints "failed" for a measure that found nothing), when the corner is not in the limits file, or when its process, supply or temperature differ from the run's. We checked by trial how signoff treats this. A post script that exits non-zero voids every row of the bench at that corner ("not measured", with the script's message), and a ratio that is missing or not a number leaves its own row unmeasured. tests/tclsh/word_check.test covers these cases, the ratios worked by hand, and a ratio 0.01% past each bound of the rows, which must still print outside the bound.
 
 Rows
 ----
@@ -356,6 +357,12 @@ The rows are the project's own, in signoff/fm_word_benches.toml, which both fm_c
    * - word_v1mm
      - v1mm_ratio
      - 0.75 to 1.25
+   * - word_lead (stretch: printed, gating nothing)
+     - lead_ratio
+     - 0.75 to 1.25
+   * - word_lead_spread (in signoff/fm_word_corners.toml only; stretch)
+     - sigma of lead_ps over 20 mismatch samples
+     - at most 100 ps
    * - word_headroom
      - vds_trip_mv
      - at least 300 mV
@@ -367,6 +374,8 @@ The agreement tolerances are those of the second simulation in the sizing notes.
 
 Results with fm_bias
 --------------------
+
+The table below is from commit 52d2d36, with MKEEP at 2 um and the model of that commit. Commit f642a9c took MKEEP to 0.42 / 0.5 um and mended the model; the ratios of ``make word-corners`` on that commit, inside their bounds at all 29 corners, are in the sizing notes (Held to the word bench), with the replica's lead. At three corners ``make replica-spread`` printed (no mismatch, the nominal run of each corner): search 1.273, 1.761 and 0.857 ns, margin 515, 661 and 338 mV, V_1mm near 282, 259 and 347 mV, VBP kick 82.8, 65.4 and 101.4 mV at tt_nom, ss_1v62_m40c and ff_1v98_125c.
 
 ``make word-corners`` on commit 52d2d36 ran the word bench on the extracted fm_word, with MEN at 2.52 um, biased from the extracted fm_bias (with MD on NA) and loaded by the rest of the array, at the 21 corners of the whole form and the eight crossings (signoff 1.6c, ngspice-45, "rc" parasitics, SIGNOFF OPEN: every failing row is on the pending list). The ratios are over the predictions of tools/size_ml.tcl, whose model still takes I_ML from the resistor branch of the device figures.
 

@@ -157,32 +157,10 @@ namespace eval sizing {
         error "sizing: the level $level is outside the curve"
     }
 
-    # current-voltage curve of the compare pair, {V I ...} sorted by V
+    # current-voltage curve of the compare pair, {V I ...} sorted by V; no
+    # current flows at 0 V, which anchors the curve below its first point
     proc pair_curve {table corner {prefix pair_ua}} {
-        set points {}
-        foreach name [dict keys [dict get $table $corner]] {
-            if {[regexp "^${prefix}@(\[0-9.\]+)\$" $name -> volts]} {
-                lappend points [list $volts [dict get $table $corner $name]]
-            }
-        }
-        if {[llength $points] < 2} {
-            error "sizing: the table has no $prefix curve at $corner"
-        }
-        # no current flows at 0 V, which anchors the curve below its first point
-        return [concat 0.0 0.0 {*}[lsort -real -index 0 $points]]
-    }
-
-    # settled level of a line that one conducting pair holds against I_ML;
-    # a current beyond the measured curve lifts the line past its last point
-    proc v1mm {curve current_ua} {
-        if {$current_ua > [lindex $curve end]} {
-            return Inf
-        }
-        crossing $curve $current_ua
-    }
-
-    proc t_ml_ns {c_ml_ff v_trip current_ua} {
-        expr {$c_ml_ff * $v_trip / $current_ua}
+        concat 0.0 0.0 [line_curve $table $corner $prefix]
     }
 
     # a figure against the matchline's voltage, {V y ...} sorted by V, from
@@ -203,10 +181,15 @@ namespace eval sizing {
     # a word's source current against its matchline's voltage after the kick
     # of the whole leg load (the ramp deck), in uA
     proc iml_curve {table corner} {
-        set curve [line_curve $table $corner iml_ua]
+        current_curve $table $corner iml_ua
+    }
+
+    # a curve of currents, each of which must be positive
+    proc current_curve {table corner prefix} {
+        set curve [line_curve $table $corner $prefix]
         foreach {volts current} $curve {
             if {$current <= 0} {
-                error "sizing: iml_ua@$volts at $corner is not a positive current"
+                error "sizing: $prefix@$volts at $corner is not a positive current"
             }
         }
         return $curve
@@ -358,13 +341,7 @@ namespace eval sizing {
 
     # the current after the kick, read again 3 ns later (the ramp deck)
     proc late_curve {table corner} {
-        set curve [line_curve $table $corner imllate_ua]
-        foreach {volts current} $curve {
-            if {$current <= 0} {
-                error "sizing: imllate_ua@$volts at $corner is not a positive current"
-            }
-        }
-        return $curve
+        current_curve $table $corner imllate_ua
     }
 
     # the source current at t ns after EN_B falls and V on the line: the
@@ -426,10 +403,6 @@ namespace eval sizing {
         }
         set slope [expr {[curve_at $curve $v_trip] / [c_ramp_ff $q_curve $c_ml_ff $v_trip]}]
         list $v0 [ramp_ns $curve $q_curve $c_ml_ff $v0 $v_trip] $v_trip $slope
-    }
-
-    proc t_lead_ns {t_ml k_replica} {
-        expr {$t_ml * (1.0 - 1.0 / $k_replica)}
     }
 
     # replica against the slowest matched word: the source mismatch of each

@@ -210,6 +210,14 @@ test drawn-2 {a current beyond the pair curves fails} -body {
     sizing::drawn_curve {0 0 0.1 50} {0 0 0.1 20 0.2 40} {0 0 0.1 16 0.2 32}
 } -returnCodes error -result {sizing: 50 uA is outside the pair curves, so the drawn cell's drop there is unknown}
 
+test lead-1 {a replica of the word's own legs leads by nothing, a stronger one by the word's rise less its own} -body {
+    set corner [lindex $corners 0]
+    set same [sizing::predict $three $corner {sense_w 0.84 keeper_l 2 legs 10 replica_legs 10 stages 6}]
+    set strong [sizing::predict $three $corner {sense_w 0.84 keeper_l 2 legs 10 replica_legs 16 stages 6}]
+    list [dict get $same t_lead_ns] [expr {abs([dict get $strong t_lead_ns] - ([dict get $strong t_ml_ns] - [dict get $strong t_rep_ns])) < 1e-12}] \
+        [expr {[dict get $strong t_lead_ns] > 0}]
+} -result {0.0 1 1}
+
 test spread-1 {spread from 3% and 4% source sigmas and 15 mV trip sigma} -body {
     round3 [sizing::spread_ns 1.0 0.03 0.04 0.6 0.015 3]
 } -result 0.184

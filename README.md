@@ -24,10 +24,11 @@ The following must be on PATH:
 | `make` | builds every layout (Magic .mag) and schematic netlist that exists in the sources, and writes build/xschem/fm_bias.sch from the bias generator's rows |
 | `tclsh tools/bias_schematic.tcl xschem/fm_bias.sch` | renews the committed schematic of fm_bias after its rows or sizes change (signoff's rebuilt check compares it with what make writes) |
 | `make test` | runs the unit tests (tcltest under tclsh and under Magic), the second simulation of the sizing predictions, then `signoff run` on signoff/fm_cells.toml and signoff/fm_tcam16x16_ci.toml; it fails when any of them fails |
-| `make figures` | measures the device figures at the 21 corners of the whole form and the eight crossing corners of signoff/fm_crossings.toml into doc/figures/devices.tsv, on every core (`tclsh tools/figures.tcl -j 6` took 194 s on six idle cores); it needs `make` first, for the extracted tile and the schematic netlist of fm_bias |
+| `make figures` | measures the device figures at the 21 corners of the whole form and the eight crossing corners of signoff/fm_crossings.toml into doc/figures/devices.tsv, on every core (350 s on eight idle cores); it builds the layouts and extracts fm_tcam_tile and fm_ml_sense first, and the ramp deck takes the schematic netlist of fm_bias |
 | `tclsh tools/size_ml.tcl` | sizes the matchline from those figures over the 21 corners, prints the per-corner predictions (the crossings too) and the energy budget, and renews lib/framematch/sense_sizes.tcl, doc/sizing_tables.rst and signoff/fm_v1mm.toml |
 | `make signoff-full` | runs `signoff run` on signoff/fm_tcam16x16.toml, the whole form with every corner and the 40-sample Monte Carlo |
-| `make word-corners` | runs the benches of signoff/fm_word_corners.toml (the word bench) through `signoff run --only spec -j $(WORD_CORNERS_JOBS)` (default 4) at the 21 corners and the eight crossings, outside make test, and writes nothing but signoff's report in build/signoff/fm_word_corners; it holds the word bench and the three bias benches of signoff/fm_word_benches.toml (bias, bias_dc and bias_step) |
+| `make replica-spread` | runs the word bench with the kit's mismatch on, 20 samples, at tt_nom, ss_1v62_m40c and ff_1v98_125c (`signoff sim`, into build/signoff/replica_spread), for the spread of the replica's lead; outside make test |
+| `make word-corners` | runs the benches of signoff/fm_word_corners.toml (the word bench) through `signoff run --only spec -j $(WORD_CORNERS_JOBS)` (default 4) at the 21 corners and the eight crossings, outside make test, and writes nothing but signoff's report in build/signoff/fm_word_corners; it holds the word bench and the three bias benches of signoff/fm_word_benches.toml (bias, bias_dc and bias_step), and runs the word bench's 20 mismatch samples at tt_nom |
 
 `make test` passes `-j $(SIGNOFF_JOBS)` to signoff (default 2). One ngspice run of the macro needs about 4.5 GB, so the job count should not exceed free memory divided by 5 GB. The whole form takes hours and is run in the background before a release, never in CI.
 
