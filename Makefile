@@ -8,9 +8,9 @@ SIGNOFF_FULL_JOBS ?= 4
 LIB := $(wildcard lib/framematch/*.tcl lib/framematch/primitives/*.tcl lib/framematch/blocks/*.tcl)
 CELL_SCRIPTS := $(wildcard cells/*.tcl)
 
-.PHONY: all layout netlist sizing bias-schematic figures test unit sim signoff signoff-full clean
+.PHONY: all layout netlist sizing bias-schematic array-schematic figures test unit sim signoff signoff-full clean
 
-all: layout netlist sizing bias-schematic
+all: layout netlist sizing bias-schematic array-schematic
 
 # LAYOUT
 layout: build/mag/.stamp
@@ -18,7 +18,7 @@ layout: build/mag/.stamp
 # Magic ends with status 0 even when cells/build.tcl stops on an error, so
 # every cell's layout is looked for before the stamp.
 LAYOUT_CELLS := fm_tap_strip fm_tcam_cell fm_half_tile fm_stack_tile fm_ring_tile fm_mirror_tile fm_ml_sense \
-    fm_tcam_tile fm_word fm_bias
+    fm_tcam_tile fm_tcam_dummy fm_test_array fm_word fm_bias
 
 build/mag/.stamp: $(LIB) $(CELL_SCRIPTS)
 	mkdir -p build/mag
@@ -41,6 +41,14 @@ build/xschem/fm_bias.sch: tools/bias_schematic.tcl lib/framematch/sizes.tcl lib/
     lib/framematch/blocks/bias.tcl
 	mkdir -p build/xschem
 	tclsh tools/bias_schematic.tcl $@
+
+# ARRAY SCHEMATIC
+# written the same way, from the rows and columns of the tiled test array
+array-schematic: build/xschem/fm_test_array.sch
+
+build/xschem/fm_test_array.sch: tools/array_schematic.tcl
+	mkdir -p build/xschem
+	tclsh tools/array_schematic.tcl $@
 
 # SIZING
 # make builds the generated files into build/sizing, and signoff's rebuilt
@@ -85,6 +93,21 @@ unit:
 sim: all build/extracted/fm_tcam_tile.spice build/extracted/fm_ml_sense.spice build/extracted/fm_bias.spice
 	tclsh tests/sim_all.tcl
 
+# TAPS AND GUARD RINGS
+# every block that make builds with tap strips or guard rings, each against
+# the floorplan that its generator wrote; every block is checked even when
+# one fails
+TAP_CELLS := fm_half_tile fm_stack_tile fm_tcam_tile fm_ml_sense fm_word fm_mirror_tile fm_ring_tile fm_test_array fm_bias
+
+.PHONY: check-taps
+check-taps: layout
+	status=0; \
+	for cell in $(TAP_CELLS); do \
+	  CHECK_TAPS_CELL=build/mag/$$cell.mag CHECK_TAPS_FLOORPLAN=build/mag/$$cell.floorplan \
+	    $(MAGIC) tools/check_taps.tcl </dev/null || status=1; \
+	done; \
+	exit $$status
+
 # both configurations run even when the first fails, so that CI shows both
 signoff: all
 	status=0; \
@@ -92,7 +115,7 @@ signoff: all
 	signoff run signoff/fm_tcam16x16_ci.toml -j $(SIGNOFF_JOBS) || status=1; \
 	exit $$status
 
-test: unit sim signoff
+test: unit sim check-taps signoff
 
 signoff-full: all
 	signoff run signoff/fm_tcam16x16.toml -j $(SIGNOFF_FULL_JOBS)

@@ -14,3 +14,9 @@ dict for {name pin} [dict get $bias pins] {
     }
 }
 fm::save_cell fm_bias $fm::out
+
+fm::floorplan_start fm_bias [fm::rule tap_distance]
+foreach {name ring} [dict get $bias rings] {
+    fm::floorplan_ring $name $ring
+}
+fm::floorplan_write $fm::out

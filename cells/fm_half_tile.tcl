@@ -10,3 +10,7 @@ foreach name {BL BLB} {
     fm::port_label $name m2 {*}[dict get $pins $name]
 }
 fm::save_cell fm_half_tile $fm::out
+
+fm::floorplan_start fm_half_tile [fm::rule tap_distance]
+fm::floorplan_strip strip [dict get $strip bbox]
+fm::floorplan_write $fm::out

@@ -15,3 +15,7 @@ fm::port_label REF m1 $gx1 $gy1 $gx2 $gy2
 fm::port_label OUT {*}[dict get $mirror pins out]
 fm::port_label VDD {*}[dict get $mirror pins source]
 fm::save_cell fm_mirror_tile $fm::out
+
+fm::floorplan_start fm_mirror_tile [fm::rule tap_distance]
+fm::floorplan_ring guard [dict get $mirror guard]
+fm::floorplan_write $fm::out

@@ -55,3 +55,8 @@ fm::port_label VDD m1 {*}[lrange [dict get $n_ring pins bottom] 1 end]
 fm::port_label VSS m1 {*}[lrange [dict get $p_ring pins bottom] 1 end]
 
 fm::save_cell fm_ring_tile $fm::out
+
+fm::floorplan_start fm_ring_tile [fm::rule tap_distance]
+fm::floorplan_ring p_ring [dict get $p_ring ring]
+fm::floorplan_ring n_ring [dict get $n_ring ring]
+fm::floorplan_write $fm::out

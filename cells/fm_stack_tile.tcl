@@ -12,3 +12,7 @@ foreach name {VDD VSS} {
     fm::port_label $name m1 {*}[dict get $pins $name]
 }
 fm::save_cell fm_stack_tile $fm::out
+
+fm::floorplan_start fm_stack_tile [fm::rule tap_distance]
+fm::floorplan_strip strip [dict get $strip bbox]
+fm::floorplan_write $fm::out

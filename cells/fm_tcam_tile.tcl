@@ -18,13 +18,7 @@ foreach row {0 1} {
 }
 
 # PORTS
-# Each label sits on a short piece of paint of the tile's own, placed where
-# the wire below carries no contact.
 fm::place 0 0 0 0
-proc tile_port {name layer x1 y1 x2 y2} {
-    fm::rect $layer $x1 $y1 $x2 $y2
-    fm::port_label $name $layer $x1 $y1 $x2 $y2
-}
 proc mirror {row y1 y2} {
     upvar height height
     if {$row == 0} { return [list $y1 $y2] }
@@ -35,7 +29,7 @@ foreach row {0 1} {
     foreach name {WL ML} {
         lassign [dict get $cell pins $name] layer x1 y1 x2 y2
         lassign [mirror $row $y1 $y2] bottom top
-        tile_port $name$row $layer [expr {$x_strip - 0.15}] $bottom [expr {$x_strip + 0.15}] $top
+        fm::port_pad $name$row $layer [expr {$x_strip - 0.15}] $bottom [expr {$x_strip + 0.15}] $top
     }
 }
 set yn0 [dict get $plan yn0]
@@ -43,11 +37,18 @@ foreach column {0 1} {
     set x0 [expr {$strip_width + $column * $cell_width}]
     foreach name {BL1 SL1 BL1B BL2B SL2 BL2} {
         lassign [dict get $cell pins $name] layer x1 y1 x2 y2
-        tile_port ${name}_$column $layer [expr {$x0 + $x1}] $yn0 [expr {$x0 + $x2}] [expr {$yn0 + 0.3}]
+        fm::port_pad ${name}_$column $layer [expr {$x0 + $x1}] $yn0 [expr {$x0 + $x2}] [expr {$yn0 + 0.3}]
     }
 }
 set rail [dict get $plan rail]
-set x_rail [expr {$strip_width + 0.6}]
-tile_port VDD m1 [expr {$x_rail - 0.1}] [expr {$height - $rail}] [expr {$x_rail + 0.1}] [expr {$height + $rail}]
-tile_port VSS m1 [expr {$x_rail - 0.1}] 0 [expr {$x_rail + 0.1}] $rail
+fm::rail_ports [expr {$strip_width + 0.6}] $plan [expr {$height + $rail}]
 fm::save_cell fm_tcam_tile $fm::out
+
+fm::floorplan_start fm_tcam_tile [fm::rule tap_distance]
+foreach row {0 1} {
+    set y [expr {$row * $height}]
+    foreach end {0 1} x [list 0 [expr {$strip_width + 2 * $cell_width}]] {
+        fm::floorplan_strip strip_r${row}_$end [list $x $y [expr {$x + $strip_width}] [expr {$y + $height}]]
+    }
+}
+fm::floorplan_write $fm::out

@@ -135,6 +135,13 @@ With the bias benches, ``make word-corners`` at ``-j 7`` took about 27 minutes o
 
 Planted faults each re-run their row at every corner of their configuration, on max(1, j / faults) cores, after the other checks. The ml_sl_short fault of fm_cells re-runs lvs only and takes about 1 s. The faults of the macro short form and the whole form at ``-j 4`` are not measured yet.
 
+Taps check and test array
+-------------------------
+
+``make check-taps`` checks nine blocks one after the other, one Magic each, and took 22 s of wall time and 21 s of CPU on the work tree of this change on top of commit 0a9ee3e (8-core machine, other runs going). fm_bias is 11 s of it, fm_test_array 2.6 s and fm_word 2.0 s. The Magic unit tests of the tiler and the check add about 5 s to ``make unit``.
+
+fm_test_array adds one cell to the drc, lvs and pex checks of fm_cells and no bench. DRC and LVS of all nine cells took 13 s and 6 s of wall time at ``-j 4`` on the same work tree. The fault tap_strip_deleted rebuilds the layouts in its copy and runs ``make check-taps``. With the clean run of the same command that signoff makes first, it took 46 s of wall time in the faults check at ``-j 4``, on the work tree of this change on top of commit 0a9ee3e.
+
 Sizing and second simulation
 ----------------------------
 

@@ -131,6 +131,43 @@ The findings are those of "Design review of the revised plan", made after the ex
 
 The review found no serious fault in the headroom change (a wider MEN or a moved enable) or in the crossing corners. We widened MEN from 0.42 to 1.26 um, which adds about 0.6 fF to C_ML, where moving the enable above the legs would put the drains of all 20 legs on the matchline, and later to 2.52 um, when the word biased from fm_bias left its legs out of saturation at two 1.62 V, -40 C corners. The legs' drain-source voltage at the trip is the word bench's figure vds_trip_mv, held by the row word_headroom, and its margin over the kit model's vdsat is sat_margin_mv, held by the row word_saturation.
 
+Review of the reference's second form
+-------------------------------------
+
+The findings are those of "Design review of the reference's second form", made after the drawn reference missed its wake target at every corner and its bias bench showed an overshoot at ss_1v62_m40c and rectified kicks in a burst. Each changed the plan, and no limit was eased. The second form is built between steps 7 and 8 of the order of work, so every row below is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The wake criterion counted slow searches as right. At ss_1v62_m40c a leg carries half its current 59 mV above the level, so t_ml grows to 2.2 to 2.7 ns and the search to 2.9 to 3.45 ns, and a wake time could pass while the 3 ns search row fails.
+     - high
+     - A search is right only when every matched MLSO rises within 3 ns of MLRST falling and every 1-bit-mismatch line stays at least 150 mV below the matched line's trip level, in the bias and wake benches.
+     - Bias bench burst at the CI corners and the 29-corner sweep (second form), wake row (step 10). Not built yet; the rows bias_wake_errors and fm_tcam16x16_cases:bias_startup hold it.
+   * - 18
+     - The approach from above had no sleep state that works. From a clamp to VSS a leg carries 6.0 to 9.7 times its DC current, a clamp above the collapsed VDDP forward-biases the diode legs' drains, and a sink that tracks the core carries nothing at VBP = VDDP.
+     - high
+     - VBP is switched to VDDP in sleep. The descent comes from a sink that does not depend on the core and stops inside the window, or MLEN is held off until VBP is inside it.
+     - Bias bench wake from sleep at the 29 corners, standby row (step 10). Not built yet; the settle and wake rows of fm_cells hold it.
+   * - 19
+     - Lengthening the word bench into a burst broke the CI budget, by 6 to 14 CPU-minutes over three corners, and would take CI to 62 to 66 minutes on two cores.
+     - medium
+     - The long burst stays on the bias bench alone, the word bench is not lengthened, and the macro's wake bench runs about 65 ns. Each bench's cost goes into doc/budget.rst.
+     - doc/budget.rst and the CI wall time on two cores (second form, step 8).
+   * - 20
+     - A class-A restoring path for the VBP kick would need 36 to 170 uA for as long as the periphery is awake, 1.3 to 6.0 fJ/bit against 0.34 fJ/bit for the bias today.
+     - medium
+     - Class AB with a quiescent current near 10 uA, a kick cancelled at its source, or less VBP capacitance; class A is ruled out. tools/size_ml.tcl carries the bias term of the chosen form.
+     - Energy budget of tools/size_ml.tcl (second form), energy bench (step 11).
+
+The same review changed the tap pitch to our own 10 um with strips every two columns (row 21) and folded the reference into a 60 um strip, and found no fault in either.
+
 Found in the work
 -----------------
 
@@ -165,3 +202,8 @@ Faults that no review named, found while building. Each changed the design, and 
      - medium
      - The Makefile looks for every cell's layout before the stamp, and the chooser keeps a word's and the replica's leg counts even.
      - make itself.
+   * - 21
+     - The plan placed tap strips every four columns, which it expected to keep every diffusion well inside the kit's 15 um. The first run of tools/check_taps.tcl against our own 10 um pitch found 14.24 um in a group of four 7.23 um cells and 14.84 um in the middle of the sense amplifier's 28.8 um source mirror.
+     - medium
+     - Strips every two columns in the array and the word, and a strip inside the source mirror, which is drawn in two halves around it.
+     - make check-taps on every tiled block and block with guard rings, in make test (array and taps notes), and the planted fault tap_strip_deleted.

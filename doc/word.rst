@@ -155,11 +155,11 @@ We took 2.52 um (six fingers), which leaves the legs at least 53 mV inside satur
 Layout
 ------
 
-lib/framematch/blocks/sense.tcl draws fm_ml_sense at the word's pitch (3.04 um), with the cell's rails and matchline height, so that it abuts the last cell of the word. From left to right it holds a tap strip, the source mirror (fm::mirror, 20 fingers of 0.84 / 1.0 with a tied-off dummy at each end, 28.8 um long), a second tap strip, and the logic. The logic uses the cell's nfet and pfet rows with devices in fingers of 0.42 um (MEN in men_w / 0.42 fingers, their SRC and ML contacts alternating leftwards from the ML contact that MEN shares with MRST), drawn at a relaxed contact pitch of 0.36 um so that no poly contact crowds a diffusion contact. Gates shared by an nfet and a pfet are one poly line across both rows. Gate contacts and drain straps reach four metal1 tracks between the rails, and a VDDP rail runs under VDD over the mirror and the VDDP logic. MLRST, MLRST_B, EN_B, VBP, PG_EN and VDDP arrive on metal2 straps that run through every word of the column, and MLSO leaves on metal1 at the right edge. A third tap strip closes the amplifier, which is 48.7 x 3.04 um with MEN at 1.26 um (47.3 um at 0.42 um).
+lib/framematch/blocks/sense.tcl draws fm_ml_sense at the word's pitch (3.04 um), with the cell's rails and matchline height, so that it abuts the last cell of the word. From left to right it holds a tap strip, the source mirror (fm::mirror, 20 fingers of 0.84 / 1.0 in two halves of ten around a tap strip of its own, each half with a tied-off dummy at each end), a third tap strip, and the logic. The logic uses the cell's nfet and pfet rows with devices in fingers of 0.42 um (MEN in men_w / 0.42 fingers, their SRC and ML contacts alternating leftwards from the ML contact that MEN shares with MRST), drawn at a relaxed contact pitch of 0.36 um so that no poly contact crowds a diffusion contact. Gates shared by an nfet and a pfet are one poly line across both rows. Gate contacts and drain straps reach four metal1 tracks between the rails, and a VDDP rail runs under VDD over the mirror and the VDDP logic. MLRST, MLRST_B, EN_B, VBP, PG_EN and VDDP arrive on metal2 straps that run through every word of the column, and MLSO leaves on metal1 at the right edge. A fourth tap strip closes the amplifier, which is 53.7 x 3.04 um with MEN at 2.52 um. The strip inside the mirror keeps every finger within our 10 um tap pitch (array and taps notes).
 
-cells/fm_word.tcl places four groups of a tap strip and four cells, bit 15 first, and then the amplifier, whose first strip closes the last group. The word is 166.4 x 3.04 um.
+cells/fm_word.tcl places eight pairs of a tap strip and two cells, bit 15 first, and then the amplifier, whose first strip closes the last pair. The word is 176.2 x 3.04 um. Until commit 0a9ee3e the word had four groups of four cells and was 168.5 um long with a 49.2 um amplifier, and the word results below were measured on that layout unless they name a later commit.
 
-In the fm_cells run of commit f859ec1, fm_ml_sense (143.66 um2) and fm_word (505.78 um2) pass DRC, in Magic's full rules and the KLayout deck, and LVS, as do fm_mirror_tile (the mirror with a guard ring, 51.15 um2) and fm_ring_tile (13.01 um2).
+In the fm_cells run of the work tree of this change on top of commit 0a9ee3e, fm_ml_sense (163.66 um2) and fm_word (536.24 um2) pass DRC, in Magic's full rules and the KLayout deck, and LVS, as do fm_mirror_tile (the mirror with a guard ring, 51.15 um2) and fm_ring_tile (13.01 um2). In the run of commit f859ec1, before the strips of the tap pitch, the two were 143.66 and 505.78 um2.
 
 Ports
 -----

@@ -86,6 +86,42 @@ C {lab_pin.sym} 920 -170 0 1 {name=l13 sig_type=std_logic lab=VDDP}
 C {lab_pin.sym} 880 -200 0 0 {name=l14 sig_type=std_logic lab=VDDP}
 C {lab_pin.sym} 920 -230 0 1 {name=l15 sig_type=std_logic lab=VDDP}
 C {lab_pin.sym} 920 -200 0 1 {name=l16 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=Mdummy2
+W="tcleval($fm::sense(src_w))"
+L="tcleval($fm::sense(src_l))"
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 -170 0 1 {name=l65 sig_type=std_logic lab=VDDP}
+C {lab_pin.sym} 1180 -200 0 0 {name=l66 sig_type=std_logic lab=VDDP}
+C {lab_pin.sym} 1220 -230 0 1 {name=l67 sig_type=std_logic lab=VDDP}
+C {lab_pin.sym} 1220 -200 0 1 {name=l68 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -200 0 0 {name=Mdummy3
+W="tcleval($fm::sense(src_w))"
+L="tcleval($fm::sense(src_l))"
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 -170 0 1 {name=l69 sig_type=std_logic lab=VDDP}
+C {lab_pin.sym} 1480 -200 0 0 {name=l70 sig_type=std_logic lab=VDDP}
+C {lab_pin.sym} 1520 -230 0 1 {name=l71 sig_type=std_logic lab=VDDP}
+C {lab_pin.sym} 1520 -200 0 1 {name=l72 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Men
 W="tcleval($fm::sense(men_w))"
 L="tcleval($fm::sense(men_l))"

@@ -168,6 +168,21 @@ namespace eval fm {
         magic port make [incr port_index]
     }
 
+    # a port label on a short piece of paint of the cell's own, placed where
+    # the wire below carries no contact
+    proc port_pad {name layer x1 y1 x2 y2} {
+        rect $layer $x1 $y1 $x2 $y2
+        port_label $name $layer $x1 $y1 $x2 $y2
+    }
+
+    # VDD and VSS pads on the rails of the first row, at x
+    proc rail_ports {x plan vdd_top} {
+        set rail [dict get $plan rail]
+        set height [dict get $plan height]
+        port_pad VDD m1 [expr {$x - 0.1}] [expr {$height - $rail}] [expr {$x + 0.1}] $vdd_top
+        port_pad VSS m1 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $rail
+    }
+
     proc save_cell {name directory} {
         magic select clear
         magic save [file join $directory $name]

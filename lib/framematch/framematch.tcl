@@ -3,12 +3,12 @@ namespace eval fm {
 }
 
 # TABLES AND DRAWING
-foreach part {rules sizes sense_sizes draw helpers plan} {
+foreach part {rules sizes sense_sizes draw helpers plan floorplan} {
     source [file join $fm::home $part.tcl]
 }
 
 # PRIMITIVES
-foreach part {storage_half compare_stack tap_strip guard_ring mirror} {
+foreach part {storage_half compare_stack tap_strip guard_ring mirror tile} {
     source [file join $fm::home primitives $part.tcl]
 }
 

@@ -45,10 +45,14 @@ namespace eval fm {
         m3_w            0.30
         m3_space        0.30
         nwell_w         0.84
+        nwell_space     1.27
         nwell_pdiff     0.18
         nwell_ndiff     0.34
         tap_licon_end   0.12
         psd_nwell       0.13
+
+        latchup         15.0
+        tap_distance    10.0
     }
 
     proc rule {name} {

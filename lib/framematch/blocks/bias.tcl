@@ -189,6 +189,7 @@ namespace eval fm {
             error "$caller: a resistor chain follows a row that bias_rows does not give"
         }
 
+        set rings {}
         set stubs {}
         set y $y0
         set right $x0
@@ -216,6 +217,7 @@ namespace eval fm {
             set drawn [mirror -origin [list $x0 $y] -type $type -w $w -l $l -ref $ref -out $out \
                 -outputs $extra -guard 1 -tie $tie -spread 1]
             place 0 0 0 0
+            lappend rings $name [dict get $drawn guard]
             set pins [dict get $drawn pins]
             set edge [lindex [dict get $drawn bbox] 2]
 
@@ -289,6 +291,6 @@ namespace eval fm {
             rect m3 [expr {$bx - 0.165}] [expr {$low - 0.165}] [expr {$bx + 0.165}] [expr {$high + 0.165}]
             dict set pins $net [list m3 [expr {$bx - 0.165}] [expr {$low - 0.165}] [expr {$bx + 0.165}] [expr {$high + 0.165}]]
         }
-        return [dict create bbox [list $x0 $y0 [expr {$x0 + $width}] $top] pins $pins]
+        return [dict create bbox [list $x0 $y0 [expr {$x0 + $width}] $top] pins $pins rings $rings]
     }
 }

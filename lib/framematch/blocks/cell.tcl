@@ -1,6 +1,8 @@
 # The 16T NOR TCAM cell: storage half 1 (BL1 side), the compare stacks, and
 # storage half 2 mirrored, with the column wires in metal2 and the matchline
 # in metal3. Metal1 jumpers carry D1, D2, SL1 and SL2 to the stack gates.
+# -dummy 1 draws the edge-row variant: the search-line jumpers stop short of
+# the columns, and the word line, matchline and search-line gates go to VSS.
 
 namespace eval fm {
     proc tcam_cell {args} {
@@ -11,9 +13,10 @@ namespace eval fm {
             pd_w $size(latch_pd_w) pd_l $size(latch_pd_l) \
             pg_w $size(latch_pg_w) pg_l $size(latch_pg_l) \
             sl_w $size(stack_sl_w) sl_l $size(stack_sl_l) \
-            d_w $size(stack_d_w) d_l $size(stack_d_l)] $args]
+            d_w $size(stack_d_w) d_l $size(stack_d_l) dummy 0] $args]
         dict with opt {}
         check_point $caller origin $origin
+        check_flag $caller dummy $dummy
         if {abs($sl_w - $pd_w) > 1e-9} {
             error "$caller: sl_w ($sl_w) and pd_w ($pd_w) must be equal, because the stacks and latches share the nfet row"
         }
@@ -64,8 +67,24 @@ namespace eval fm {
             set from [expr {[lindex $columns [lsearch $names $name]] - $x0}]
             set to [expr {[lindex [dict get $ps $name] 0] - $x0}]
             m1_jumper $from $to $y 1
-            cut via1 $from $y 0.26
-            rect m2 [expr {$from - 0.13}] [expr {$y - 0.16}] [expr {$from + 0.13}] [expr {$y + 0.16}]
+            if {!$dummy} {
+                cut via1 $from $y 0.26
+                rect m2 [expr {$from - 0.13}] [expr {$y - 0.16}] [expr {$from + 0.13}] [expr {$y + 0.16}]
+            }
+        }
+
+        # DUMMY TIES
+        # The matchline contact is strapped in li under the word line to the
+        # VSS rail, and a metal1 riser joins both search-line jumpers to the
+        # matchline pad above it. A metal1 bridge between the rail and the
+        # word line ties the word line.
+        if {$dummy} {
+            lassign [dict get $ps ML] mx1 my1 mx2 my2
+            set ml [expr {($mx1 + $mx2) / 2.0 - $x0}]
+            set yc [expr {($my1 + $my2) / 2.0 - $y0}]
+            rail_tap $ml $yc $plan VSS
+            rect m1 [expr {$ml - 0.07}] $yc [expr {$ml + 0.07}] [dict get $plan level_s2]
+            rect m1 [expr {$ml - 0.16}] [dict get $plan rail] [expr {$ml + 0.16}] [dict get $plan wl_bottom]
         }
 
         set width [expr {$x3 - $x0}]

@@ -69,18 +69,37 @@ namespace eval fm {
         lassign $origin x0 y0
 
         # SOURCE MIRROR
-        # tap strips at both ends and between the mirror and the logic keep
-        # every diffusion within the latch-up distance of a tap
+        # The mirror is drawn in two halves around a tap strip of its own, so
+        # that no finger lies more than half a half from an n-tap. The halves'
+        # wells stay a well spacing apart below the strip's p-tap, which the
+        # strip sits in the middle of.
         set left [tap_strip -origin [list $x0 $y0] -wn $unit -wp $unit -wordline 0]
         set strip_width [expr {[lindex [dict get $left bbox] 2] - $x0}]
+        if {$legs % 4} {
+            error "$caller: legs = $legs must be a multiple of 4, two halves of whole pairs"
+        }
         # the mirror's source rail (2.215 um up its frame) becomes the VDDP rail
         set mirror_y [expr {$vddp_top - 2.215}]
-        set mirror [mirror -type p -ref 0 -out $legs -origin [list [expr {$x0 + $strip_width}] [expr {$y0 + $mirror_y}]]]
-        set source_top [lindex [dict get $mirror pins source] 4]
-        if {abs($source_top - ($y0 + $vddp_top)) > 1e-6} {
-            error "$caller: the mirror's source rail ends at [expr {$source_top - $y0}] um, not at the VDDP rail's $vddp_top um"
+        set halves {}
+        set x $strip_width
+        foreach half {0 1} {
+            set drawn [mirror -type p -ref 0 -out [expr {$legs / 2}] -origin [list [expr {$x0 + $x}] [expr {$y0 + $mirror_y}]]]
+            set source_top [lindex [dict get $drawn pins source] 4]
+            if {abs($source_top - ($y0 + $vddp_top)) > 1e-6} {
+                error "$caller: the mirror's source rail ends at [expr {$source_top - $y0}] um, not at the VDDP rail's $vddp_top um"
+            }
+            lappend halves $drawn
+            set half_end [expr {[lindex [dict get $drawn bbox] 2] - $x0}]
+            if {$half == 0} {
+                set first_end $half_end
+                set gap [rule nwell_space]
+                set inner_x [expr {$first_end + ($gap - $strip_width) / 2.0}]
+                set inner [tap_strip -origin [list [expr {$x0 + $inner_x}] $y0] -wn $unit -wp $unit -wordline 0]
+                set x [expr {$first_end + $gap}]
+            }
         }
-        set mirror_end [expr {[lindex [dict get $mirror bbox] 2] - $x0}]
+        lassign $halves mirror second
+        set mirror_end $half_end
         set strip_x $mirror_end
         set strip [tap_strip -origin [list [expr {$x0 + $strip_x}] $y0] -wn $unit -wp $unit]
 
@@ -124,7 +143,9 @@ namespace eval fm {
 
         # WELLS AND RAILS
         rect nwell 0 [expr {$yp0 - [rule nwell_pdiff] - 0.1}] $width $height
-        rect nwell $strip_width [expr {$mirror_y + 0.48 - [rule nwell_pdiff]}] $mirror_end $height
+        set well_bottom [expr {$mirror_y + 0.48 - [rule nwell_pdiff]}]
+        rect nwell $strip_width $well_bottom $first_end $height
+        rect nwell [expr {$first_end + $gap}] $well_bottom $mirror_end $height
         rect m1 0 0 $width $rail
         rect m1 0 [expr {$height - $rail}] $width $height
         rect m3 0 [expr {$ml_y - 0.165}] $width [expr {$ml_y + 0.165}]
@@ -238,21 +259,32 @@ namespace eval fm {
         track [lindex $pg_p 0] [lindex $pg_p end] $t2
         dict set pins PG_EN [control_strap $x_pg [list $t0 $t2] $height]
 
+        # the halves' drain lines and gate pads joined across the strip
+        foreach name {out gate} {
+            lassign [dict get $mirror pins $name] layer ax1 ay1 ax2 ay2
+            lassign [dict get $second pins $name] layer bx1 by1 bx2 by2
+            rect m1 [expr {$ax1 - $x0}] [expr {$ay1 - $y0}] [expr {$bx2 - $x0}] [expr {$ay2 - $y0}]
+        }
         set gate [dict get $mirror pins gate]
         set x_vbp [expr {([lindex $gate 1] + [lindex $gate 3]) / 2.0 - $x0}]
         set y_vbp [expr {([lindex $gate 2] + [lindex $gate 4]) / 2.0 - $y0}]
         dict set pins VBP [control_strap $x_vbp $y_vbp $height]
 
-        set x_vddp [expr {$strip_width + ($mirror_end - $strip_width) / 4.0}]
+        set x_vddp [expr {$strip_width + ($first_end - $strip_width) / 4.0}]
         dict set pins VDDP [control_strap $x_vddp $vddp_y $height]
 
-        tap_strip -origin [list [expr {$x0 + $right_strip_x}] $y0] -wn $unit -wp $unit -wordline 0
+        set right [tap_strip -origin [list [expr {$x0 + $right_strip_x}] $y0] -wn $unit -wp $unit -wordline 0]
         place $x0 $y0 0 0
 
         dict set pins ML [list m3 0 [expr {$ml_y - 0.165}] $width [expr {$ml_y + 0.165}]]
         dict set pins MLSO [list m1 [expr {$width - 0.3}] [expr {$t1 - 0.115}] $width [expr {$t1 + 0.115}]]
         dict set pins VSS [list m1 0 0 $width $rail]
         dict set pins VDD [list m1 0 [expr {$height - $rail}] $width $height]
-        return [dict create bbox [list $x0 $y0 [expr {$x0 + $width}] [expr {$y0 + $height}]] pins $pins plan $plan]
+        set strips {}
+        foreach {name drawn} [list left $left mirror $inner middle $strip right $right] {
+            lappend strips [list strip $name {*}[dict get $drawn bbox]]
+        }
+        return [dict create bbox [list $x0 $y0 [expr {$x0 + $width}] [expr {$y0 + $height}]] pins $pins plan $plan \
+            strips $strips]
     }
 }

@@ -239,6 +239,7 @@ namespace eval fm {
         set margin [ring_margin $type $width $space $metal]
         set bbox [map_rect [expr {$bx1 - $margin}] [expr {$by1 - $margin}] \
             [expr {$bx2 + $margin}] [expr {$by2 + $margin}]]
-        return [dict create bbox $bbox pins $pins]
+        set ring [list $type {*}[map_rect $x1 $y1 $x2 $y2] $width]
+        return [dict create bbox $bbox pins $pins ring $ring]
     }
 }

@@ -95,6 +95,7 @@ namespace eval fm {
             }
             dict set inner bbox [dict get $drawn bbox]
             dict set inner ring [dict get $drawn pins]
+            dict set inner guard [dict get $drawn ring]
             return $inner
         }
 

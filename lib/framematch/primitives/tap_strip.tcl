@@ -48,7 +48,10 @@ namespace eval fm {
         set pins [dict create \
             VSS [map_rect 0 0 $width [dict get $plan rail]] \
             VDD [map_rect 0 [expr {$height - [dict get $plan rail]}] $width $height]]
+        set taps [dict create \
+            p [map_rect [expr {$xp - 0.085}] [expr {$yp - 0.085}] [expr {$xp + 0.085}] [expr {$yp + 0.085}]] \
+            n [map_rect [expr {$xn - 0.085}] [expr {$yq - 0.085}] [expr {$xn + 0.085}] [expr {$yq + 0.085}]]]
         return [dict create bbox [list $x0 $y0 [expr {$x0 + $width}] [expr {$y0 + $height}]] \
-            pins $pins plan $plan]
+            pins $pins plan $plan taps $taps]
     }
 }
