@@ -84,7 +84,7 @@ tools/check_taps.tcl runs under Magic. It flattens the block, reads the flat lay
 Results
 -------
 
-From ``make check-taps`` on the work tree of this change on top of commit 0a9ee3e, against our 10 um pitch. Every block passes.
+From ``make check-taps`` on the work tree of commit ff724f8, against our 10 um pitch. Every block passes.
 
 .. list-table::
    :header-rows: 1

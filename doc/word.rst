@@ -159,7 +159,7 @@ lib/framematch/blocks/sense.tcl draws fm_ml_sense at the word's pitch (3.04 um),
 
 cells/fm_word.tcl places eight pairs of a tap strip and two cells, bit 15 first, and then the amplifier, whose first strip closes the last pair. The word is 176.2 x 3.04 um. Until commit 0a9ee3e the word had four groups of four cells and was 168.5 um long with a 49.2 um amplifier, and the word results below were measured on that layout unless they name a later commit.
 
-In the fm_cells run of the work tree of this change on top of commit 0a9ee3e, fm_ml_sense (163.66 um2) and fm_word (536.24 um2) pass DRC, in Magic's full rules and the KLayout deck, and LVS, as do fm_mirror_tile (the mirror with a guard ring, 51.15 um2) and fm_ring_tile (13.01 um2). In the run of commit f859ec1, before the strips of the tap pitch, the two were 143.66 and 505.78 um2.
+In the fm_cells run of the work tree of commit ff724f8, fm_ml_sense (163.66 um2) and fm_word (536.24 um2) pass DRC, in Magic's full rules and the KLayout deck, and LVS, as do fm_mirror_tile (the mirror with a guard ring, 51.15 um2) and fm_ring_tile (13.01 um2). In the run of commit f859ec1, before the strips of the tap pitch, the two were 143.66 and 505.78 um2.
 
 Ports
 -----
