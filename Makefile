@@ -8,9 +8,9 @@ SIGNOFF_FULL_JOBS ?= 4
 LIB := $(wildcard lib/framematch/*.tcl lib/framematch/primitives/*.tcl lib/framematch/blocks/*.tcl)
 CELL_SCRIPTS := $(wildcard cells/*.tcl)
 
-.PHONY: all layout netlist sizing bias-schematic array-schematic figures test unit sim signoff signoff-full clean
+.PHONY: all layout netlist sizing bias-schematic array-schematic mloff-schematic figures test unit sim signoff signoff-full clean
 
-all: layout netlist sizing bias-schematic array-schematic
+all: layout netlist sizing bias-schematic array-schematic mloff-schematic
 
 # LAYOUT
 layout: build/mag/.stamp
@@ -18,7 +18,8 @@ layout: build/mag/.stamp
 # Magic ends with status 0 even when cells/build.tcl stops on an error, so
 # every cell's layout is looked for before the stamp.
 LAYOUT_CELLS := fm_tap_strip fm_tcam_cell fm_half_tile fm_stack_tile fm_ring_tile fm_mirror_tile fm_ml_sense \
-    fm_tcam_tile fm_tcam_dummy fm_test_array fm_word fm_bias
+    fm_tcam_tile fm_tcam_dummy fm_test_array fm_word fm_bias fm_mloff_gate \
+    fm_tcam_replica fm_replica_sense fm_replica_word fm_mloff_line
 
 build/mag/.stamp: $(LIB) $(CELL_SCRIPTS)
 	mkdir -p build/mag
@@ -49,6 +50,14 @@ array-schematic: build/xschem/fm_test_array.sch
 build/xschem/fm_test_array.sch: tools/array_schematic.tcl
 	mkdir -p build/xschem
 	tclsh tools/array_schematic.tcl $@
+
+# MLOFF LINE SCHEMATIC
+# written the same way, with the delay line's cell count from sense_sizes.tcl
+mloff-schematic: build/xschem/fm_mloff_line.sch
+
+build/xschem/fm_mloff_line.sch: tools/mloff_schematic.tcl lib/framematch/sense_sizes.tcl
+	mkdir -p build/xschem
+	tclsh tools/mloff_schematic.tcl $@
 
 # SIZING
 # make builds the generated files into build/sizing, and signoff's rebuilt
@@ -97,7 +106,7 @@ sim: all build/extracted/fm_tcam_tile.spice build/extracted/fm_ml_sense.spice bu
 # every block that make builds with tap strips or guard rings, each against
 # the floorplan that its generator wrote; every block is checked even when
 # one fails
-TAP_CELLS := fm_half_tile fm_stack_tile fm_tcam_tile fm_ml_sense fm_word fm_mirror_tile fm_ring_tile fm_test_array fm_bias
+TAP_CELLS := fm_half_tile fm_stack_tile fm_tcam_tile fm_ml_sense fm_word fm_mirror_tile fm_ring_tile fm_test_array fm_bias fm_mloff_gate fm_replica_sense fm_replica_word fm_mloff_line
 
 .PHONY: check-taps
 check-taps: layout

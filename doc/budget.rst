@@ -39,7 +39,7 @@ CI wall time
      - make, 301 unit tests, the second simulation, fm_cells with eight cells and the word, bias, bias_dc and bias_step benches (spec 679 s, SIGNOFF OPEN on the listed misses) and its two planted faults (226 s), fm_tcam16x16_ci (SIGNOFF OPEN)
    * - ff724f8
      - 2 cores of the same machine (``taskset -c 0,1``), three other sessions building and simulating on the machine, unpinned
-     - 20 min 15 s (33 min 50 s CPU)
+     - 20 min 15 s (33 min 49 s CPU)
      - make, 390 unit tests, the second simulation, the taps check, fm_cells with nine cells and the four benches (spec 759 s, SIGNOFF OPEN on the listed misses) and its three planted faults (287 s), fm_tcam16x16_ci (SIGNOFF OPEN)
 
 Sign-off run costs
@@ -145,6 +145,11 @@ Taps check and test array
 ``make check-taps`` checks nine blocks one after the other, one Magic each, and took 22 s of wall time and 21 s of CPU on the work tree of commit ff724f8 (8-core machine, other runs going). fm_bias is 11 s of it, fm_test_array 2.6 s and fm_word 2.0 s. The Magic unit tests of the tiler and the check add about 5 s to ``make unit``.
 
 fm_test_array adds one cell to the drc, lvs and pex checks of fm_cells and no bench. DRC and LVS of all nine cells took 13 s and 6 s of wall time at ``-j 4`` on the same work tree. The fault tap_strip_deleted rebuilds the layouts in its copy and runs ``make check-taps``. With the clean run of the same command that signoff makes first, it took 46 s of wall time in the faults check at ``-j 4``, on the work tree of commit ff724f8.
+
+Replica bench
+-------------
+
+The replica bench draws two extracted words, the replica word, the delay line and the gate on fm_bias, with 14 sense amplifiers of load, over 11.5 ns. ``signoff sim`` of it took 2 min 31 s at tt_nom on one core, and 7 min 46 s of wall time (10 min 57 s of CPU) for ss_1v62_m40c and sf_1v62_125c together at ``-j 2``, on the work tree that follows commit 79e37be, on the 8-core machine with other runs going. At the three CI corners it adds about 13 CPU-minutes to fm_cells. It has no planted fault yet.
 
 Sizing and second simulation
 ----------------------------

@@ -137,3 +137,8 @@ The mended hand model (sizing notes) takes the source current after the kick fro
      - against 3 fJ/bit: not met
 
 The levers of the attempts above take the mended model too; their records stand at commit 7d0c641 and were not run again.
+
+Measured window
+---------------
+
+The replica bench gives the first measured EN_B window, from MLEN to MLOFF, on the drawn replica word, delay line and gate (word notes, Replica word and MLOFF). tools/size_ml.tcl on the work tree that follows commit 79e37be predicts 1.049 ns at tt_nom for the sizes it now takes (20 legs, a 40-leg replica, a delay line of six cells), and a matchline term of 1439 fJ in a total of 10.67 fJ/bit. The bench measured 1.991 ns at tt_nom. With that window the matchline term is 1.8 V x (16 x 42.33 + 84.66) uA x 1.991 ns = 2731 fJ, 5.0 fJ/bit more, and the total 15.7 fJ/bit. The whole difference is the MLOFF chain's delay, 1.53 ns measured against 0.80 ns predicted, so the chain is the first thing to mend on the way to the 3 fJ/bit row.

@@ -54,9 +54,10 @@ The line is modelled from the figures of one corner (device figure notes), with 
 - V_1mm, the highest level of a 1-bit-mismatch line: from V_0 at 0.2 ns, C_ML dV/dt = I(V, t) - I_pair(V) up to 4 ns, the time EN_B stays low in the word bench, in steps of 20 ps (Heun's method), with I_pair the drawn cell's pair (pairx_ua). Once the current only falls, a line that falls has passed its peak. v_balance, the level where the pair carries the current after the kick, is printed beside it.
 - margin = V_trip - V_1mm. The chosen design keeps 150 mV plus three sigmas of the trip and of V_1mm (from the source mismatch), so that the Monte Carlo row holds too.
 - The replica is the same line with k times the legs: lead = t_ml - t_ml of the replica, and spread = 3 t_ml x the combined relative sigma of both sources and of both trips.
-- MLOFF delay = the replica's sense delay to MLSO_INT at its own slope + one gate (EN_B) + the chain. It must exceed lead + spread at every corner, and the chain is sized for 1.2 times that.
+- The MLOFF delay line is a short row of always-matched cells (D1 and D2 on VSS, SL1 gates on VDD, SL2 gates on VSS) on a copy of the word's sense amplifier with the word's legs. Its EN_B follows the replica's DMLSO through an inverter, and its MLSO is MLOFF, which raises every word's EN_B through an inverter and the NAND with MLEN. Its capacitance C_D is mloff_cells x cml_match_ff plus the same sense gate and drains as C_ML, and it steps and ramps to its trip as a word's line does.
+- MLOFF delay = the replica's sense delay to MLSO_INT at its own slope + three gates (the inverter to the line's EN_B, the inverter after MLOFF and the NAND), each one t_inv, + the line's rise to its trip + its sense delay to MLSO_INT at its own slope. The first two parts do not depend on the cell count. The delay must exceed lead + spread at every corner, and the line takes the fewest cells, 1 to 16, that give 1.2 times that.
 
-The design is chosen as follows. For each of the 16 sense candidates and each even leg count (fm::mirror draws the legs in pairs that share a drain), it must meet the search time with a 10% guard (2.7 ns) and the guarded margin at every corner. The replica takes the weakest even leg count from 1.5 to 2 times the word's that leads by more than its own sense and gate delay at every corner, else the strongest. Of the designs left, the one with the least energy at tt_nom is taken.
+The design is chosen as follows. For each of the 16 sense candidates and each even leg count (fm::mirror draws the legs in pairs that share a drain), it must meet the search time with a 10% guard (2.7 ns) and the guarded margin at every corner. The replica takes the weakest even leg count from 1.5 to 2 times the word's that leads by more than the fixed part of the MLOFF delay at every corner, else the strongest. Of the designs left, the one with the least energy at tt_nom is taken.
 
 Chosen sizes
 ------------
@@ -73,17 +74,25 @@ These sizes are in lib/framematch/sense_sizes.tcl, which tools/size_ml.tcl write
    * - MKEEP
      - 0.42 / 0.5 um
    * - Source legs per word
-     - 20 units (mirror ratio 10 to the 2-unit reference)
+     - 20 units (mirror ratio 10 to the 2-unit reference), held (see below)
    * - Replica legs
-     - 36 units (k = 1.8)
-   * - MLOFF chain
-     - 10 stages
+     - 40 units (k = 2.0)
+   * - MLOFF delay line
+     - 6 cells (C_D 21.1 fF at tt_nom)
    * - C_VBP
      - 0.095 pF to VSS
    * - v1mm_ratio row
      - the margin bench's V_1mm over this model's, 0.75 to 1.25 at every corner
 
-At every corner the search time and margin hold with their guards. The worst margin is 335.3 mV at sf_1v98_125c, and the longest search is 1.816 ns at ss_1v62_m40c. The replica leads by more than its own sense and gate delay at every corner, so the chain sets MLOFF everywhere. The model of the last step chose MKEEP 0.42 / 2 um and a 40-leg replica; with the mended model that design still meets time and margin, but its replica no longer leads by its own sense delay at every corner, and the chooser moved to the 0.5 um keeper, whose sense delay is shorter, and a 36-leg replica. The energy at tt_nom is 10.88 fJ/bit, against 11.07 for the earlier sizes on the same figures.
+These sizes, and the tables below, come from ``tclsh tools/size_ml.tcl`` on the work tree that follows commit ff724f8, with the devices.tsv of doc/figures (unchanged since f642a9c).
+
+At every corner the search time and margin hold with their guards. The worst margin is 335.3 mV at sf_1v98_125c, and the longest search is 1.816 ns at ss_1v62_m40c. The fixed part of the MLOFF delay (the replica's sense, the line's sense and three gates) is two gates longer than it was with the inverter chain, and no replica from 1.5 to 2 times the word's legs leads by more than it at every corner, so the strongest replica is taken (size_ml prints a note saying so).
+
+The chooser now holds the word at the 20 legs with which the word and fm_bias were signed off (target word_legs). Left free, it takes 24 legs and a 48-leg replica for 10.56 fJ/bit against 10.67, but 24 legs raise every leg current of the bias rows by a fifth and put the 1-bit-mismatch line of ss_lowrc_1v62_125c past its trip (V_1mm 0.909 V). A new leg count belongs with the reference's second form, which sizes the bias again.
+
+The line is short, so the source node's step lifts it most of the way at once (to 0.48 V of a 0.78 V trip at tt_nom), and most of the predicted delay is the two sense delays and the three gates. The crossings stay out of the choice. At ff_highrc_1v98_125c the predicted delay (0.581 ns) falls 1 ps short of lead + spread.
+
+The replica bench measures a delay of 1.53 ns at tt_nom against the 0.80 ns predicted here (word notes, Replica word and MLOFF). The model takes each gate as one t_inv of a lightly loaded inverter and the replica's sense to MLSO_INT, while the drawn chain starts from the loaded DMLSO, and its NAND drives the EN_B of 17 words.
 
 C_VBP is a first value for the wake bench (step 9), which sizes it at ss_1v62_m40c. It lets the diode settle VBP to 1% in 20 ns at the least reference current (2.18 uA at ss_1v62_m40c), with the diode's gm taken as 10 times its current.
 
@@ -562,7 +571,7 @@ Faults on paper
 
 - Stack L doubled: the doubled stack is taken as the schematic's doubled-L curve plus the drawn cell's own drop at each current (the difference of pairx_ua and pair_ua), and its line rises as a clean one does. Its level is 1.15 to 1.84 times the clean prediction of the same corner, so the v1mm_ratio row (above 1.25) catches it at 20 of 21 corners, the three of the short form among them (1.53 at tt_nom, 1.36 at ss_1v62_m40c, 1.83 at sf_1v62_125c); it escapes at ff_1v98_m40c (1.15). The margin falls below 150 mV at 3 corners, ff_1v62_125c, sf_1v62_125c (148 mV) and fs_1v62_125c, so the margin entry is predicted to be caught in both forms, by 2 mV in the short one.
 - Mirror ratio quadrupled: the 1-bit-mismatch line passes the trip at all 21 corners, so the margin entry is predicted to be caught in both forms. The energy entry cannot be judged while the energy row fails without it.
-- Replica delay shortened to no chain: matched lines stop below the trip at all 21 corners, so search_correct is predicted to catch it in both forms.
+- Replica delay shortened, the delay line cut to one cell, the fewest that can be drawn: on the run of the chosen sizes above, matched lines pass the trip before MLOFF at all 21 corners (they would stop at 0.82 to 1.05 V), so search_correct is not predicted to catch it in either form. One cell's delay, mostly the fixed part, already covers lead + spread without the guard. The fault needs another form before it is planted.
 
 The prediction for the stack fault leaves out the larger gate and junction capacitance of the longer devices.
 

@@ -961,6 +961,105 @@ The decks that signoff wrote for these runs were run again with plain ngspice-45
 
 The extracted fm_word holds 302 devices, 4137 capacitors and 1904 resistors. ``signoff sim`` of the three extracted corners took 5.3 s of wall time on 8 cores, extraction included.
 
+Replica word and MLOFF
+----------------------
+
+The replica word, fm_replica_word, is a row of sixteen replica cells on a sense amplifier with 40 source legs, twice a word's (k = 2). A replica cell is fm::tcam_cell drawn with -replica 1. Its word line is tied to VSS, and the VSS contacts of the compare stacks reach up to the D1 and D2 gate pads, so both storage nodes sit at VSS, both stacks stay off and the cell matches every key. Every device is drawn as in a data cell, and the search-line gates stay on the column wires. Its output DMLSO carries the same 25 fF load as every MLSO.
+
+The MLOFF delay is built from the same bias as the lines. fm_mloff_line is a short line of six replica cells, with every SL1 column tied to VDD and every SL2 and bit-line column to VSS, so that each cell loads the line like a cell of a matched word, on one fm_ml_sense with the word's 20 legs. fm_mloff_gate holds an inverter from DMLSO to the line's enable (DEN_B), an inverter after MLOFF and the NAND of MLEN and MLOFF_B that drives EN_B to every word, its nfets and pfets 1.68 um each. When the replica trips, DMLSO rises and the line starts to charge, and when the line trips, MLOFF rises and EN_B turns every source off. The cell count is mloff_cells in lib/framematch/sense_sizes.tcl, and tools/mloff_schematic.tcl writes the line's schematic from it, so layout and schematic follow the one number.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+   * - fm_replica_word
+     - 202.0 x 3.04
+   * - fm_mloff_line (6 cells)
+     - 99.8 x 3.04
+   * - fm_mloff_gate
+     - 13.29 x 3.04
+
+The replica's sense amplifier carries an n-tap over the middle drain of each half of its mirror, added in cells/fm_replica_sense.tcl, because a half of 20 fingers reaches past our 10 um tap pitch. fm::ml_sense should place a strip for every so many legs instead.
+
+Replica bench
+~~~~~~~~~~~~~
+
+benches/replica.sp drives the replica, the delay line and gate, and two data words that share every search line, on fm_bias with the VBP load of the other 14 words (benches/replica_load.spi). It runs two searches back to back at the rated 5 ns cycle, MLRST high for 1.5 ns and MLEN for 3.5 ns. Word 1 matches the first key and word 2 misses it at bit 15, the far end, and the second key changes bit 15 alone, so the roles swap. The figures are the matched line's time over its trip before EN_B rises (t_over_ps), the matched word's MLSO, the highest 1-bit-mismatch line against the trip (margin_off_mv) and search_correct, with the lead, the delay from the replica's trip to EN_B rising, and the EN_B window as notes.
+
+From ``signoff sim signoff/fm_cells.toml replica`` on the work tree that follows commit 79e37be, extracted netlists with "rc" parasitics:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_nom
+     - ss_1v62_m40c
+     - sf_1v62_125c
+     - Row
+   * - search_correct
+     - 1
+     - 1
+     - 1
+     - at least 1
+   * - t_search (ns)
+     - 1.604
+     - 2.298
+     - 1.610
+     - at most 3.0
+   * - t_over (ps)
+     - 1145
+     - 1939
+     - 1448
+     - at least 150
+   * - margin_off (mV)
+     - 515
+     - 661
+     - 345
+     - at least 150
+   * - lead (ps)
+     - 381
+     - 496
+     - 262
+     -
+   * - delay (ps)
+     - 1531
+     - 2456
+     - 1712
+     -
+   * - delay / lead
+     - 4.02
+     - 4.96
+     - 6.54
+     -
+   * - EN_B window (ns)
+     - 1.991
+     - 3.305
+     - 2.193
+     -
+
+The searches read right, but the chain is far too slow. At tt_nom the measured lead, 381 ps, is 0.83 of the 0.458 ns that tools/size_ml.tcl predicts, while the delay is 1.53 ns against 0.80 ns predicted. Probing the tt_nom run gave these steps after the replica's trip at 2.189 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time (ps)
+   * - replica's SN to DMLSO rising, through the output stage and its 25 fF
+     - 424
+   * - DMLSO to DEN_B falling
+     - 107
+   * - DEN_B to the line's trip (the line stood at 0 V and tripped at 0.862 V)
+     - 244
+   * - line's trip to MLOFF rising
+     - 327
+   * - MLOFF to EN_B rising, through the inverter and the NAND with the 17 MEN gates
+     - 428
+
+The part that does not depend on the line is about 1.29 ns, over three times the lead, so the delay cannot track the lead, and a line cut to one cell still lets every matched line trip. The ratio of delay to lead spans 4.02 to 6.54 over the three corners, 1.63 times, against the 1.3 asked. The overrun costs energy on every mismatched line: with the measured window of 1.991 ns at tt_nom, the matchline term of the budget is 1.8 V x (16 x 42.33 + 84.66) uA x 1.991 ns = 2731 fJ, against 1439 fJ with the predicted 1.049 ns, 5.0 fJ/bit more (15.7 fJ/bit in all against 10.67). The chain must start from the replica's MLSO_INT rather than the loaded DMLSO, take MLOFF_B from inside the line's sense, and drive EN_B from a stronger gate, and the model must carry the drawn gates' delays before the replica-delay fault can be planted.
+
+The bench took 2 min 31 s at tt_nom with one core, and 7 min 46 s for ss_1v62_m40c and sf_1v62_125c together at ``-j 2``, on the 8-core machine with other runs going.
+
 Open points
 -----------
 

@@ -70,9 +70,10 @@ puts "  MSNS           W [f %.2f $sense_w] um, L $sizing::fixed(sns_l) um"
 puts "  MKEEP          W $sizing::fixed(keep_w) um, L [f %.2f $keeper_l] um"
 puts "  source legs    $legs units of $sizing::fixed(src_w)/$sizing::fixed(src_l) um per word, $sizing::target(ref_legs) in the reference (ratio [expr {double($legs) / $sizing::target(ref_legs)}])"
 puts "  replica legs   $replica_legs units (k = [f %.3f [expr {double($replica_legs) / $legs}]])"
-puts "  MLOFF chain    $stages stages"
+set nominal_row [sizing::predict $table $nominal $design]
+puts "  MLOFF line     $mloff_cells matched cells on a copy of the word's sense, C_D [f %.1f [dict get $nominal_row c_delay_ff]] fF at tt_nom"
 if {![sizing::chain_timed $rows]} {
-    puts "  note: even the strongest replica leads by less than its own sense and gate delay at some corner"
+    puts "  note: even the strongest replica leads by less than its own sense and the three gates at some corner"
 }
 puts "  C_VBP          [f %.3f $c_vbp] pF to VSS (iref [f %.2f [lindex $slow 1]] uA at [lindex $slow 0])"
 puts "  v1mm row       the margin bench's V_1mm over this prediction, $sizing::target(v1mm_ratio_min) to $sizing::target(v1mm_ratio_max) at every corner"
@@ -131,7 +132,7 @@ proc fault_cells {fault} {
 
 puts "Planted faults on paper"
 set format "%-14s %10s %6s %8s %10s %8s %10s %8s %10s %8s"
-puts [format $format corner L2:v1mm ratio row L2:margin row x4:margin row delay0:stop row]
+puts [format $format corner L2:v1mm ratio row L2:margin row x4:margin row cells1:stop row]
 set caught {stack_l_v1mm 0 stack_l_margin 0 mirror 0 replica 0}
 foreach fault $faults {
     lassign $fault name stack mirror replica
@@ -167,7 +168,7 @@ foreach key [lsort [array names sizing::fixed]] {
 foreach {key value} [concat [list \
     sns_w $sense_w sns_l $sizing::fixed(sns_l) keep_w $sizing::fixed(keep_w) keep_l $keeper_l \
     src_w $sizing::fixed(src_w) src_l $sizing::fixed(src_l) src_legs $legs ref_legs $sizing::target(ref_legs) \
-    replica_legs $replica_legs mloff_stages $stages c_vbp_pf [f %.3f $c_vbp] \
+    replica_legs $replica_legs mloff_cells $mloff_cells c_vbp_pf [f %.3f $c_vbp] \
     load_ff $sizing::target(load_ff)] $fixed_sizes] {
     puts $channel [format "        %-14s %s" $key $value]
 }
@@ -229,5 +230,5 @@ list_table $channel {Term {Energy (fJ)} {fJ/bit} {Capacitance or current used}} 
 puts $channel "Planted faults"
 puts $channel "~~~~~~~~~~~~~~"
 puts $channel ""
-list_table $channel {Corner {Stack L doubled: V_1mm (V)} {over the clean prediction} {v1mm_ratio row} {Stack L doubled: margin (V)} {margin row} {Mirror x4: margin (V)} {margin row} {No delay chain: line stops at (V)} {search_correct row}} [lmap fault $faults {fault_cells $fault}]
+list_table $channel {Corner {Stack L doubled: V_1mm (V)} {over the clean prediction} {v1mm_ratio row} {Stack L doubled: margin (V)} {margin row} {Mirror x4: margin (V)} {margin row} {Delay line of one cell: line stops at (V)} {search_correct row}} [lmap fault $faults {fault_cells $fault}]
 close $channel

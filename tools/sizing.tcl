@@ -35,6 +35,7 @@ namespace eval sizing {
         v1mm_ratio_min   0.75
         v1mm_ratio_max   1.25
         leg_step         2
+        word_legs        20
         t_step_ns        0.2
         t_early_ns       0.6
         t_late_ns        3.5
@@ -43,6 +44,10 @@ namespace eval sizing {
     }
     # leg_step: fm::mirror draws source legs in pairs that share a drain, so a
     # word's and the replica's leg counts are multiples of it.
+    # word_legs holds the word's legs at the 20 that the word and the
+    # reference were signed off with; 0 lets the chooser take any count. The
+    # free choice is 24 legs for 0.1 fJ/bit less, and it moves every bias
+    # row and the 1-bit-mismatch level at the crossings with it.
     # t_step, t_early and t_late follow the ramp deck: the step is the charge
     # of the first 0.2 ns after EN_B falls, and the currents are the means over
     # 0.2 to 1.0 ns and 3.0 to 4.0 ns. t_window is how long EN_B stays low in
@@ -125,13 +130,13 @@ namespace eval sizing {
             error "sizing: cannot read $path: $sizes"
         }
         array set sense $sizes
-        foreach key {sns_w keep_l src_legs replica_legs mloff_stages} {
+        foreach key {sns_w keep_l src_legs replica_legs mloff_cells} {
             if {![info exists sense($key)]} {
                 error "sizing: $path has no $key"
             }
         }
         dict create sense_w $sense(sns_w) keeper_l $sense(keep_l) legs $sense(src_legs) \
-            replica_legs $sense(replica_legs) stages $sense(mloff_stages)
+            replica_legs $sense(replica_legs) mloff_cells $sense(mloff_cells)
     }
 
     proc figure {table corner name} {
@@ -467,12 +472,21 @@ namespace eval sizing {
 
     proc c_ml_ff {table corner sense_w} {
         variable target
+        c_line_ff $table $corner $sense_w $target(words)
+    }
+
+    # a line of matched cells on one sense amplifier: a word's, or the
+    # MLOFF delay line's
+    proc c_line_ff {table corner sense_w cells} {
         variable fixed
+        if {![string is integer -strict $cells] || $cells < 1} {
+            error "sizing: a line needs a whole number of cells from 1 up, not '$cells'"
+        }
         set cell [figure $table $corner cml_match_ff]
         set gate [expr {[figure $table $corner cg_n_ff_um] * $sense_w}]
         set drains [expr {[figure $table $corner cd_p_ff_um] * $fixed(men_w)
             + [figure $table $corner cd_n_ff_um] * ($fixed(mrst_w) + $fixed(mclamp_w))}]
-        expr {$target(words) * $cell + $gate + $drains}
+        expr {$cells * $cell + $gate + $drains}
     }
 
     # One line of legs source units at a corner: the source current after
@@ -480,34 +494,45 @@ namespace eval sizing {
     # ramp deck's leg count. A matched line steps up on that charge when MEN
     # turns on, then ramps on the current to the trip read during the ramp;
     # a 1-bit-mismatch line rises from the step against the drawn cell's pair
-    # (peak_v). Kept in the memo while choose runs.
-    proc line {table c tag legs c_ml vdd} {
+    # (peak_v). Kept in the memo while choose runs. The MLOFF delay line
+    # and the replica have no mismatch level, and pass level 0 to skip it.
+    proc line {table c tag legs c_ml vdd {level 1}} {
         variable memo
         variable memo_on
         set key $c|$tag|$legs|$c_ml
         if {$memo_on && [dict exists $memo $key]} {
-            return [dict get $memo $key]
+            set result [dict get $memo $key]
+            if {!$level || [dict get $result v_1mm] ne {}} {
+                return $result
+            }
+        } else {
+            set per_leg [expr {double($legs) / [figure $table $c ramp_legs]}]
+            set curve [scale_curve [iml_curve $table $c] $per_leg]
+            set late [scale_curve [late_curve $table $c] $per_leg]
+            set q_curve [scale_curve [qstep_curve $table $c] $per_leg]
+            lassign [rise $table $c $tag $curve $q_curve $c_ml $vdd] v_step t_ml v_trip slope
+            set result [dict create curve $curve late $late v_step $v_step t_ml $t_ml v_trip $v_trip slope $slope \
+                i_ml [curve_at $curve [expr {($v_step + $v_trip) / 2.0}]] v_balance {} v_1mm {}]
         }
-        set per_leg [expr {double($legs) / [figure $table $c ramp_legs]}]
-        set curve [scale_curve [iml_curve $table $c] $per_leg]
-        set late [scale_curve [late_curve $table $c] $per_leg]
-        set q_curve [scale_curve [qstep_curve $table $c] $per_leg]
-        lassign [rise $table $c $tag $curve $q_curve $c_ml $vdd] v_step t_ml v_trip slope
+
         # the level does not depend on the sense's trip, so candidates that
         # differ only in the keeper share it
-        set level_key $c|$legs|$c_ml|level
-        if {$memo_on && [dict exists $memo $level_key]} {
-            lassign [dict get $memo $level_key] v_balance v_1mm
-        } else {
-            set pair [pair_curve $table $c pairx_ua]
-            set v_balance [balance_v $pair $curve]
-            set v_1mm [peak_v $curve $late $pair $c_ml $v_step]
-            if {$memo_on} {
-                dict set memo $level_key [list $v_balance $v_1mm]
+        if {$level} {
+            set level_key $c|$legs|$c_ml|level
+            if {$memo_on && [dict exists $memo $level_key]} {
+                lassign [dict get $memo $level_key] v_balance v_1mm
+            } else {
+                set curve [dict get $result curve]
+                set pair [pair_curve $table $c pairx_ua]
+                set v_balance [balance_v $pair $curve]
+                set v_1mm [peak_v $curve [dict get $result late] $pair $c_ml [dict get $result v_step]]
+                if {$memo_on} {
+                    dict set memo $level_key [list $v_balance $v_1mm]
+                }
             }
+            dict set result v_balance $v_balance
+            dict set result v_1mm $v_1mm
         }
-        set result [dict create curve $curve late $late v_step $v_step t_ml $t_ml v_trip $v_trip slope $slope \
-            i_ml [curve_at $curve [expr {($v_step + $v_trip) / 2.0}]] v_balance $v_balance v_1mm $v_1mm]
         if {$memo_on} {
             dict set memo $key $result
         }
@@ -527,7 +552,7 @@ namespace eval sizing {
 
         set word [line $table $c $tag $legs $c_ml $vdd]
         dict with word {}
-        set replica [line $table $c $tag $replica_legs $c_ml $vdd]
+        set replica [line $table $c $tag $replica_legs $c_ml $vdd 0]
         set t_rep [dict get $replica t_ml]
         set v_step_rep [dict get $replica v_step]
         set slope_rep [dict get $replica slope]
@@ -548,19 +573,30 @@ namespace eval sizing {
         # the margin must hold in every mismatch sample, so it keeps a guard
         # of the trip's and the mismatch level's sigmas
         set margin_need [expr {$target(margin_v) + $target(sigmas) * hypot($sigma_trip, $v_1mm * $sigma_word)}]
-        # MLOFF starts from the replica's MLSO_INT, not from the loaded DMLSO;
-        # then the chain and the gate that raises EN_B
-        set t_intrinsic [expr {$t_replica_sense + $t_inv}]
-        set t_delay [expr {$t_intrinsic + $stages * $t_inv}]
+
+        # MLOFF delay line
+        set c_delay [c_line_ff $table $c $sense_w $mloff_cells]
+        set delay_line [line $table $c $tag $legs $c_delay $vdd 0]
+        set t_line [dict get $delay_line t_ml]
+        set t_line_sense [sense_delay_ns $table $c $tag tsai [dict get $delay_line slope]]
+
+        # The replica's sense is read to MLSO_INT, as before; its NAND and
+        # driver to DMLSO are left out, so the drawn delay runs a little
+        # longer than this. Then an inverter to the line's EN_B, and an
+        # inverter and the NAND with MLEN from MLOFF to every EN_B.
+        set t_intrinsic [expr {$t_replica_sense + 3.0 * $t_inv}]
+        set t_delay [expr {$t_intrinsic + $t_line + $t_line_sense}]
         set t_off [expr {$t_en + $t_rep + $t_delay}]
 
         return [dict create corner $c vdd $vdd c_ml_ff $c_ml v_step $v_step v_trip $v_trip \
             v_trip_static $v_static v_balance $v_balance t_rep_ns $t_rep v_step_rep $v_step_rep \
             iml_curve $curve late_curve $late \
             i_ml_ua $i_ml i_rep_ua $i_rep t_en_ns $t_en t_ml_ns $t_ml slope_v_ns $slope t_sa_ns $t_sa \
-            t_search_ns $t_search v_1mm $v_1mm margin_v $margin margin_need_v $margin_need k_replica $k \
+            slope_rep_v_ns $slope_rep t_search_ns $t_search v_1mm $v_1mm margin_v $margin margin_need_v $margin_need k_replica $k \
             t_lead_ns $t_lead spread_ns $spread t_intrinsic_ns $t_intrinsic t_delay_ns $t_delay t_off_ns $t_off \
-            delay_ok [delay_met $t_delay $t_lead $spread]]
+            mloff_cells $mloff_cells c_delay_ff $c_delay v_step_delay [dict get $delay_line v_step] t_line_ns $t_line \
+            v_trip_delay [dict get $delay_line v_trip] i_delay_ua [dict get $delay_line i_ml] \
+            t_line_sense_ns $t_line_sense delay_ok [delay_met $t_delay $t_lead $spread]]
     }
 
     proc predict_all {table corners design} {
@@ -581,9 +617,9 @@ namespace eval sizing {
         return 1
     }
 
-    # The replica must lead by more than its own sense and gate delay at every
-    # corner, so that MLOFF is timed by the delay chain; the weakest replica in
-    # the allowed range that does so is taken, else the strongest.
+    # The replica must lead by more than its own sense and the three gates at
+    # every corner, so that MLOFF is timed by the delay line; the weakest
+    # replica in the allowed range that does so is taken, else the strongest.
     proc replica_legs {table corners design} {
         variable target
         set legs [dict get $design legs]
@@ -606,19 +642,24 @@ namespace eval sizing {
         return 1
     }
 
-    # fewest delay stages that cover lead plus spread, with a guard, everywhere
-    proc stages_needed {table corners design} {
+    # fewest delay-line cells that cover lead plus spread, with a guard,
+    # everywhere
+    proc cells_needed {table corners design} {
         variable target
-        for {set stages 0} {$stages <= 40} {incr stages 2} {
-            dict set design stages $stages
+        for {set cells 1} {$cells <= $target(words)} {incr cells} {
+            dict set design mloff_cells $cells
             set covered 1
-            foreach row [predict_all $table $corners $design] {
+            foreach corner $corners {
+                set row [predict $table $corner $design]
                 set need [expr {$target(delay_guard) * ([dict get $row t_lead_ns] + [dict get $row spread_ns])}]
-                if {[dict get $row t_delay_ns] <= $need} { set covered 0 }
+                if {[dict get $row t_delay_ns] <= $need} {
+                    set covered 0
+                    break
+                }
             }
-            if {$covered} { return $stages }
+            if {$covered} { return $cells }
         }
-        error "sizing: no delay chain of up to 40 stages covers the replica's lead and spread"
+        error "sizing: no delay line of up to $target(words) cells covers the replica's lead and spread"
     }
 
     proc choose {table corners {only {}}} {
@@ -642,12 +683,14 @@ namespace eval sizing {
         foreach candidate [candidates $table $corners] {
             lassign $candidate sense keeper
             if {$only ne {} && "${sense}_$keeper" ne $only} continue
-            for {set legs $target(leg_step)} {$legs <= 40} {incr legs $target(leg_step)} {
-                set design [dict create sense_w $sense keeper_l $keeper legs $legs replica_legs $legs stages 0]
+            set first [expr {$target(word_legs) ? $target(word_legs) : $target(leg_step)}]
+            set last [expr {$target(word_legs) ? $target(word_legs) : 40}]
+            for {set legs $first} {$legs <= $last} {incr legs $target(leg_step)} {
+                set design [dict create sense_w $sense keeper_l $keeper legs $legs replica_legs $legs mloff_cells 1]
                 set rows [predict_all $table $corners $design]
                 if {![feasible $rows]} continue
                 dict set design replica_legs [replica_legs $table $corners $design]
-                dict set design stages [stages_needed $table $corners $design]
+                dict set design mloff_cells [cells_needed $table $corners $design]
                 set energy [dict get [energy $table $nominal $design] total_fj_bit]
                 if {$best eq {} || $energy < [lindex $best 1] - 1e-9} {
                     set best [list $design $energy]
@@ -705,11 +748,9 @@ namespace eval sizing {
         set c_rst [expr {$rows * $cg_n * $fixed(mrst_w) + $wire}]
         set c_rst_b [expr {$rows * $cg_p * $fixed(mpre_w) + $wire}]
         set c_en_b [expr {$rows * $cg_p * $fixed(men_w) + $wire}]
-        set c_stage [expr {($cg_n + $cd_n) * $fixed(inv_n_w) + ($cg_p + $cd_p) * $fixed(inv_p_w)}]
-        set c_chain [expr {($stages + 1) * $c_stage}]
-        set c_control [expr {$c_rst + $c_rst_b + $c_en_b + $c_chain}]
+        set c_control [expr {$c_rst + $c_rst_b + $c_en_b}]
         lappend terms [list control_nets [expr {$c_control * $vdd * $vdd}] \
-            "MLRST [format %.1f $c_rst] + MLRST_B [format %.1f $c_rst_b] + EN_B [format %.1f $c_en_b] fF (gates from cg figures, wire 17 x 3.04 um x $target(wire_ff_um) fF/um), MLOFF chain [format %.1f $c_chain] fF"]
+            "MLRST [format %.1f $c_rst] + MLRST_B [format %.1f $c_rst_b] + EN_B [format %.1f $c_en_b] fF (gates from cg figures, wire 17 x 3.04 um x $target(wire_ff_um) fF/um)"]
 
         # sense node, MLSO_INT and the loaded output of each matched word and the replica
         set c_sn [expr {$cd_n * $sense_w + $cd_p * ($fixed(keep_w) + $fixed(mpre_w)) + $cg_n * $fixed(inv_n_w) + $cg_p * $fixed(inv_p_w)}]
@@ -718,6 +759,22 @@ namespace eval sizing {
         set switching [expr {$target(n_match) + 1}]
         lappend terms [list sense_outputs [expr {$switching * ($c_sn + $c_int + $c_out) * $vdd * $vdd}] \
             "one matched word and the replica, SN [format %.1f $c_sn] + MLSO_INT [format %.1f $c_int] + output [format %.1f $c_out] fF with a $target(load_ff) fF load"]
+
+        # MLOFF delay line
+        # The line's source is not stopped by MLOFF: it runs on until MLRST,
+        # lifting the line past the trip. Only the charge to the trip is
+        # counted, the step from the source node and the ramp.
+        set c_delay [dict get $row c_delay_ff]
+        set q_line [expr {$c_delay * [dict get $row v_step_delay] + [dict get $row i_delay_ua] * [dict get $row t_line_ns]}]
+        set c_inverter [expr {$cd_n * $fixed(inv_n_w) + $cd_p * $fixed(inv_p_w)}]
+        set c_line_en [expr {$c_inverter + $cg_p * $fixed(men_w)}]
+        set c_mloff [expr {$cd_n * $fixed(out_n_w) + $cd_p * $fixed(out_p_w) + $cg_n * $fixed(inv_n_w) + $cg_p * $fixed(inv_p_w)}]
+        set c_mloff_b [expr {$c_inverter + $cg_n * $fixed(nand_n_w) + $cg_p * $fixed(nand_p_w)}]
+        # EN_B itself is a control net; the NAND adds its drains
+        set c_nand [expr {$cd_n * $fixed(nand_n_w) + 2.0 * $cd_p * $fixed(nand_p_w)}]
+        set c_switched [expr {$c_line_en + $c_sn + $c_int + $c_mloff + $c_mloff_b + $c_nand}]
+        lappend terms [list mloff_line [expr {$vdd * $q_line + $c_switched * $vdd * $vdd}] \
+            "$mloff_cells cells, C_D [format %.1f $c_delay] fF: step to [format %.3f [dict get $row v_step_delay]] V and [format %.2f [dict get $row i_delay_ua]] uA for [format %.3f [dict get $row t_line_ns]] ns to the trip; line EN_B [format %.1f $c_line_en] + SN, MLSO_INT [format %.1f [expr {$c_sn + $c_int}]] + MLOFF [format %.1f $c_mloff] + MLOFF_B [format %.1f $c_mloff_b] + NAND drains [format %.1f $c_nand] fF"]
 
         set i_ref [figure $table $c ibias_ua]
         lappend terms [list bias [expr {$i_ref * $vdd * $target(cycle_ns)}] \
@@ -807,9 +864,10 @@ namespace eval sizing {
             caught_margin [expr {![margin_met [dict get $row margin_v] $target(margin_v)]}]
     }
 
-    # with the delay chain gone, matched lines stop where MLOFF finds them
+    # The delay line cut to one cell, the fewest drawable: MLOFF comes early,
+    # and a matched line stops where it finds it.
     proc fault_replica {table corner design} {
-        dict set design stages 0
+        dict set design mloff_cells 1
         set row [predict $table $corner $design]
         set t_stop [expr {[dict get $row t_rep_ns] + [dict get $row t_delay_ns]}]
         set v_step [dict get $row v_step]

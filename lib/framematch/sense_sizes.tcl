@@ -11,8 +11,8 @@ namespace eval fm {
         src_l          1.0
         src_legs       20
         ref_legs       2
-        replica_legs   36
-        mloff_stages   10
+        replica_legs   40
+        mloff_cells    6
         c_vbp_pf       0.095
         load_ff        25.0
         drv_n_w        0.84

@@ -178,7 +178,7 @@ test peak-5 {a late current that is not positive fails} -body {
 } -returnCodes error -result {sizing: imllate_ua@1.0 at tt_nom is not a positive current}
 
 test level-1 {the level is the step where the step is higher, in both orders} -body {
-    set design {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15 stages 6}
+    set design {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15 mloff_cells 4}
     set corner [lindex $corners 0]
     set low [sizing::predict $three $corner $design]
     set high $three
@@ -190,8 +190,13 @@ test level-1 {the level is the step where the step is higher, in both orders} -b
         [expr {[dict get $stepped v_1mm] == [dict get $stepped v_step] && [dict get $stepped v_step] > [dict get $stepped v_balance]}]
 } -result {1 1}
 
-test memo-1 {choose leaves no memo behind, and predict gives the same row with or without it} -body {
-    set design {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15 stages 6}
+test memo-1 {choose leaves no memo behind, and predict gives the same row with or without it} -setup {
+    set held_legs $sizing::target(word_legs)
+    set sizing::target(word_legs) 0
+} -cleanup {
+    set sizing::target(word_legs) $held_legs
+} -body {
+    set design {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15 mloff_cells 4}
     set corner [lindex $corners 1]
     set before [sizing::predict $three $corner $design]
     sizing::choose $three $corners
@@ -212,8 +217,8 @@ test drawn-2 {a current beyond the pair curves fails} -body {
 
 test lead-1 {a replica of the word's own legs leads by nothing, a stronger one by the word's rise less its own} -body {
     set corner [lindex $corners 0]
-    set same [sizing::predict $three $corner {sense_w 0.84 keeper_l 2 legs 10 replica_legs 10 stages 6}]
-    set strong [sizing::predict $three $corner {sense_w 0.84 keeper_l 2 legs 10 replica_legs 16 stages 6}]
+    set same [sizing::predict $three $corner {sense_w 0.84 keeper_l 2 legs 10 replica_legs 10 mloff_cells 4}]
+    set strong [sizing::predict $three $corner {sense_w 0.84 keeper_l 2 legs 10 replica_legs 16 mloff_cells 4}]
     list [dict get $same t_lead_ns] [expr {abs([dict get $strong t_lead_ns] - ([dict get $strong t_ml_ns] - [dict get $strong t_rep_ns])) < 1e-12}] \
         [expr {[dict get $strong t_lead_ns] > 0}]
 } -result {0.0 1 1}
@@ -241,6 +246,84 @@ test sense-2 {a faster slope keeps the fast figure} -body {
 test sense-3 {a slower slope extends the line} -body {
     round3 [sizing::sense_delay_ns $three tt_nom 0.84_2 tsa 0.2]
 } -result 0.480
+
+# THE MLOFF DELAY LINE
+# 4 x 1.7 + 1.6 x 0.84 + 0.9 x 2.52 + 0.8 x (0.42 + 0.42) = 11.084 fF
+test cline-1 {the delay line is a word's line with fewer cells} -body {
+    list [round3 [sizing::c_line_ff $three tt_nom 0.84 4]] \
+        [expr {[sizing::c_line_ff $three tt_nom 0.84 16] == [sizing::c_ml_ff $three tt_nom 0.84]}]
+} -result {11.084 1}
+
+test cline-2 {no cells, or a count that is no whole number, fails} -body {
+    list [catch {sizing::c_line_ff $three tt_nom 0.84 0} zero] $zero [catch {sizing::c_line_ff $three tt_nom 0.84 2.5} half] $half
+} -result {1 {sizing: a line needs a whole number of cells from 1 up, not '0'} 1 {sizing: a line needs a whole number of cells from 1 up, not '2.5'}}
+
+# Ten legs give 20 uA and q = 3 - V fC below 0.5 V, so the line steps to
+# 3 / 12.084 = 0.248 V. It then ramps on 12.084 fF to 0.5 V in 0.152 ns and
+# on 14.084 fF, 20 uA falling by 2 uA/V, to the fast trip of 0.72 V in
+# 14.084 / 2 x ln(20 / 19.56) = 0.157 ns; its sense takes the fast 90 ps.
+test mloff-1 {the delay line's rise and sense by hand at tt_nom} -body {
+    set row [sizing::predict $three [lindex $corners 0] {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15 mloff_cells 4}]
+    lmap key {c_delay_ff v_step_delay v_trip_delay t_line_ns t_line_sense_ns} { round3 [dict get $row $key] }
+} -result {11.084 0.248 0.720 0.309 0.090}
+
+test mloff-2 {MLOFF: the replica's sense, three gates, the line and its sense} -body {
+    set row [sizing::predict $three [lindex $corners 0] {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15 mloff_cells 4}]
+    set replica_sense [sizing::sense_delay_ns $three tt_nom 0.84_2 tsai [dict get $row slope_rep_v_ns]]
+    list [expr {abs([dict get $row t_intrinsic_ns] - ($replica_sense + 3 * 0.040)) < 1e-12}] \
+        [expr {abs([dict get $row t_delay_ns] - ([dict get $row t_intrinsic_ns] + [dict get $row t_line_ns] \
+            + [dict get $row t_line_sense_ns])) < 1e-12}]
+} -result {1 1}
+
+test mloff-3 {more cells lengthen the delay, and leave the fixed part alone} -body {
+    set design {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15}
+    set short [sizing::predict $three [lindex $corners 0] [dict replace $design mloff_cells 2]]
+    set long [sizing::predict $three [lindex $corners 0] [dict replace $design mloff_cells 12]]
+    list [expr {[dict get $long t_delay_ns] > [dict get $short t_delay_ns]}] \
+        [expr {[dict get $long t_intrinsic_ns] == [dict get $short t_intrinsic_ns]}]
+} -result {1 1}
+
+test mloff-4 {a design without a cell count fails} -body {
+    sizing::predict $three [lindex $corners 0] {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15}
+} -returnCodes error -result {can't read "mloff_cells": no such variable}
+
+# For 10 legs and an 18-leg replica, tt_nom needs 5 cells, ss_1v62_m40c 3
+# and sf_1v62_125c 1.
+set timed {sense_w 0.84 keeper_l 2 legs 10 replica_legs 18 mloff_cells 1}
+test cells-1 {each corner's own count} -body {
+    lmap corner $corners { sizing::cells_needed $three [list $corner] $timed }
+} -result {5 3 1}
+
+test cells-2 {the greatest count over the corners, in either order} -body {
+    lassign $corners tt ss sf
+    list [sizing::cells_needed $three [list $tt $ss] $timed] [sizing::cells_needed $three [list $ss $tt] $timed] \
+        [sizing::cells_needed $three [list $ss $sf] $timed] [sizing::cells_needed $three [list $sf $ss] $timed]
+} -result {5 5 3 3}
+
+test cells-3 {a need just under five cells' delay takes five, one just at it takes six} -setup {
+    set guard $sizing::target(delay_guard)
+} -body {
+    set corner [lindex $corners 0]
+    set row [sizing::predict $three $corner [dict replace $timed mloff_cells 5]]
+    set exact [expr {[dict get $row t_delay_ns] / ([dict get $row t_lead_ns] + [dict get $row spread_ns])}]
+    set counts {}
+    foreach factor {0.999999 1.000001} {
+        set sizing::target(delay_guard) [expr {$exact * $factor}]
+        lappend counts [sizing::cells_needed $three [list $corner] $timed]
+    }
+    return $counts
+} -cleanup {
+    set sizing::target(delay_guard) $guard
+} -result {5 6}
+
+test cells-4 {a lead that sixteen cells cannot cover fails} -setup {
+    set guard $sizing::target(delay_guard)
+} -body {
+    set sizing::target(delay_guard) 10.0
+    sizing::cells_needed $three $corners $timed
+} -cleanup {
+    set sizing::target(delay_guard) $guard
+} -returnCodes error -result {sizing: no delay line of up to 16 cells covers the replica's lead and spread}
 
 # LIMITS
 test margin-1 {149.9 mV misses the 150 mV margin} -body {
@@ -280,18 +363,37 @@ test worst-4 {nothing to pick from} -body {
 # C_SL = 17 x 1.0 + 0.8 x (0.84 + 0.84) + 0.9 x 1.68 = 19.856 fF;
 # 8 x 19.856 fF x 1.8^2 / 2 = 257.33 fJ
 test energy-1 {search-line term of the synthetic table at tt_nom} -body {
-    set design {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15 stages 6}
+    set design {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15 mloff_cells 4}
     set terms [dict get [sizing::energy $three [lindex $corners 0] $design] terms]
     format %.2f [lindex [lsearch -inline -index 0 $terms search_lines] 1]
 } -result 257.33
 
 test energy-2 {matchline term is VDD x charge drawn until MLOFF} -body {
-    set design {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15 stages 6}
+    set design {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15 mloff_cells 4}
     set row [sizing::predict $three [lindex $corners 0] $design]
     set expected [expr {1.8 * (16 * 20.0 + 30.0) * ([dict get $row t_off_ns] - [dict get $row t_en_ns])}]
     set terms [dict get [sizing::energy $three [lindex $corners 0] $design] terms]
     expr {abs([lindex [lsearch -inline -index 0 $terms matchlines] 1] - $expected) < 1e-6}
 } -result 1
+
+# The delay line's switched nodes at tt_nom: its EN_B 1.092 + 3.78, SN 3.36,
+# MLSO_INT 4.326, MLOFF 4.116, MLOFF_B 3.696 and the NAND's drains 2.184,
+# 22.554 fF; the line takes 20 uA.
+test energy-3 {delay-line term: its charge to the trip and its switched nodes} -body {
+    set design {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15 mloff_cells 4}
+    set row [sizing::predict $three [lindex $corners 0] $design]
+    set expected [expr {1.8 * (11.084 * [dict get $row v_step_delay] + 20.0 * [dict get $row t_line_ns]) + 22.554 * 1.8 * 1.8}]
+    set terms [dict get [sizing::energy $three [lindex $corners 0] $design] terms]
+    list [format %.2f $expected] [expr {abs([lindex [lsearch -inline -index 0 $terms mloff_line] 1] - $expected) < 1e-6}]
+} -result {89.15 1}
+
+test energy-4 {the cell count moves the delay-line term, not the control nets} -body {
+    set design {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15}
+    set short [dict get [sizing::energy $three [lindex $corners 0] [dict replace $design mloff_cells 2]] terms]
+    set long [dict get [sizing::energy $three [lindex $corners 0] [dict replace $design mloff_cells 12]] terms]
+    list [expr {[lindex [lsearch -inline -index 0 $long control_nets] 1] == [lindex [lsearch -inline -index 0 $short control_nets] 1]}] \
+        [expr {[lindex [lsearch -inline -index 0 $long mloff_line] 1] > [lindex [lsearch -inline -index 0 $short mloff_line] 1]}]
+} -result {1 1}
 
 # FAULTS ON PAPER
 # The row v1mm_ratio holds the margin bench's level to 0.75 to 1.25 times
@@ -305,7 +407,7 @@ test ratio-2 {a ratio just past either bound is caught} -body {
 } -result {1 1}
 
 test ratio-3 {the stack-L fault's ratio is its level over the clean one at the same corner} -body {
-    set design {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15 stages 6}
+    set design {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15 mloff_cells 4}
     set corner [lindex $corners 0]
     set clean [dict get [sizing::predict $three $corner $design] v_1mm]
     set fault [sizing::fault_stack_l $three $corner $design]
@@ -314,7 +416,7 @@ test ratio-3 {the stack-L fault's ratio is its level over the clean one at the s
 } -result {1 1}
 
 test ratio-4 {a pair that carries almost nothing still gives a level, held to the window} -body {
-    set design {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15 stages 6}
+    set design {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15 mloff_cells 4}
     set corner [lindex $corners 0]
     set weak $three
     dict for {name value} [dict get $three tt_nom] {
@@ -328,22 +430,77 @@ test ratio-4 {a pair that carries almost nothing still gives a level, held to th
         [expr {[dict get $fault v_1mm] >= [dict get $row v_1mm]}]
 } -result {1 Inf 1}
 
+# The replica-delay fault cuts the delay line to one cell.
+test fault-replica-1 {the fault ignores the design's cell count and stops the line where one cell's MLOFF finds it} -body {
+    set design {sense_w 0.84 keeper_l 2 legs 10 replica_legs 20 mloff_cells 4}
+    set corner [lindex $corners 0]
+    set row [sizing::predict $three $corner [dict replace $design mloff_cells 1]]
+    set v_step [dict get $row v_step]
+    set v_stop [expr {$v_step + ([dict get $row v_trip] - $v_step) * ([dict get $row t_rep_ns] + [dict get $row t_delay_ns]) \
+        / [dict get $row t_ml_ns]}]
+    set fault [sizing::fault_replica $three $corner $design]
+    list [expr {$fault eq [sizing::fault_replica $three $corner [dict replace $design mloff_cells 12]]}] \
+        [expr {abs([dict get $fault v_stop] - $v_stop) < 1e-12}]
+} -result {1 1}
+
+# a replica of the word's legs leads by nothing, so one cell stops nothing
+# short; one of twice the legs leads by more than one cell's delay
+test fault-replica-2 {caught when the line stops below the trip, escaped when past it} -body {
+    set corner [lindex $corners 0]
+    lmap replica {10 20} {
+        set row [sizing::predict $three $corner [list sense_w 0.84 keeper_l 2 legs 10 replica_legs $replica mloff_cells 1]]
+        set fault [sizing::fault_replica $three $corner [list sense_w 0.84 keeper_l 2 legs 10 replica_legs $replica mloff_cells 4]]
+        list [dict get $fault caught] [expr {[dict get $fault v_stop] < [dict get $row v_trip]}]
+    }
+} -result {{0 0} {1 1}}
+
 # CHOICE
-test choose-1 {every corner of the chosen design meets time and margin with their guards} -body {
+test choose-1 {every corner of the chosen design meets time and margin with their guards} -setup {
+    set held_legs $sizing::target(word_legs)
+    set sizing::target(word_legs) 0
+} -cleanup {
+    set sizing::target(word_legs) $held_legs
+} -body {
     set design [sizing::choose $three $corners]
     sizing::feasible [sizing::predict_all $three $corners $design]
 } -result 1
 
-test choose-2 {the replica is 1.5 to 2 times a word's source} -body {
+test choose-2 {the replica is 1.5 to 2 times a word's source} -setup {
+    set held_legs $sizing::target(word_legs)
+    set sizing::target(word_legs) 0
+} -cleanup {
+    set sizing::target(word_legs) $held_legs
+} -body {
     set design [sizing::choose $three $corners]
     set k [expr {double([dict get $design replica_legs]) / [dict get $design legs]}]
     expr {$k >= 1.5 && $k <= 2.0}
 } -result 1
 
-test choose-3 {the chain covers lead plus spread everywhere} -body {
+test choose-3 {the delay line covers lead plus spread everywhere} -setup {
+    set held_legs $sizing::target(word_legs)
+    set sizing::target(word_legs) 0
+} -cleanup {
+    set sizing::target(word_legs) $held_legs
+} -body {
     set design [sizing::choose $three $corners]
     lsort -unique [lmap row [sizing::predict_all $three $corners $design] { dict get $row delay_ok }]
 } -result 1
+
+# the project holds the word's legs; a held count that the corners refuse
+# is an error, not a quiet fall back to the free choice
+test choose-4 {a held leg count is kept, and one that no corner allows fails} -setup {
+    set held_legs $sizing::target(word_legs)
+} -body {
+    set sizing::target(word_legs) 0
+    set free [sizing::choose $three $corners]
+    set sizing::target(word_legs) [dict get $free legs]
+    set kept [sizing::choose $three $corners]
+    set sizing::target(word_legs) 2
+    set status [catch {sizing::choose $three $corners} message]
+    list [expr {$kept eq $free}] $status [string match "*no candidate*" $message]
+} -cleanup {
+    set sizing::target(word_legs) $held_legs
+} -result {1 1 1}
 
 # COMMAND
 test command-1 {size_ml.tcl fails on a missing table} -body {
@@ -406,7 +563,7 @@ test corner-named-2 {a corner that the limits do not hold} -body {
 
 test design-1 {the committed sizes give a design} -body {
     lsort [dict keys [sizing::read_design [file join $root lib framematch sense_sizes.tcl]]]
-} -result {keeper_l legs replica_legs sense_w stages}
+} -result {keeper_l legs mloff_cells replica_legs sense_w}
 
 test design-2 {a sizes file without the source legs} -body {
     sizing::read_design [file join $cases sense_sizes_short.tcl]
@@ -415,5 +572,18 @@ test design-2 {a sizes file without the source legs} -body {
 test design-3 {no sizes file} -body {
     sizing::read_design [file join $cases no_such.tcl]
 } -returnCodes error -match glob -result {sizing: no sense sizes at *no_such.tcl}
+
+test design-4 {a sizes file that still gives an inverter chain} -setup {
+    set sizes [makeFile {
+        namespace eval fm {
+            variable sense
+            array set sense {sns_w 1.26 keep_l 0.5 src_legs 20 replica_legs 36 mloff_stages 10}
+        }
+    } stages_sizes.tcl]
+} -body {
+    sizing::read_design $sizes
+} -cleanup {
+    removeFile stages_sizes.tcl
+} -returnCodes error -match glob -result {sizing: *stages_sizes.tcl has no mloff_cells}
 
 cleanupTests

@@ -142,7 +142,7 @@ test ratio-2 {the near mismatch higher} -body {
 test ratio-3 {the prediction is given in mV} -body {
     set three [sizing::read_table [file join $cases devices_three.tsv]]
     set corner [lindex [sizing::read_corners [file join $cases limits_three.toml]] 0]
-    set design {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15 stages 6}
+    set design {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15 mloff_cells 4}
     set row [sizing::predict $three $corner $design]
     set mv [word::predicted $three $corner $design]
     list [expr {[dict get $mv trip_mv] == 1000.0 * [dict get $row v_trip]}] \
@@ -154,7 +154,7 @@ test ratio-3 {the prediction is given in mV} -body {
 test ratio-4 {the lead is predicted for the bench's stand-in replica, not the design's} -body {
     set three [sizing::read_table [file join $cases devices_three.tsv]]
     set corner [lindex [sizing::read_corners [file join $cases limits_three.toml]] 0]
-    set design {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15 stages 6}
+    set design {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15 mloff_cells 4}
     set stand_in [sizing::predict $three $corner [dict replace $design replica_legs 20]]
     set mv [word::predicted $three $corner $design]
     expr {[dict get $mv lead_ps] == 1000.0 * [dict get $stand_in t_lead_ns]}

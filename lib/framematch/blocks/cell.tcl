@@ -3,6 +3,9 @@
 # in metal3. Metal1 jumpers carry D1, D2, SL1 and SL2 to the stack gates.
 # -dummy 1 draws the edge-row variant: the search-line jumpers stop short of
 # the columns, and the word line, matchline and search-line gates go to VSS.
+# -replica 1 draws the always-matching cell of the replica words: both data
+# gates and storage nodes and the word line go to VSS, and the rest is drawn
+# as in a data cell.
 
 namespace eval fm {
     proc tcam_cell {args} {
@@ -13,10 +16,14 @@ namespace eval fm {
             pd_w $size(latch_pd_w) pd_l $size(latch_pd_l) \
             pg_w $size(latch_pg_w) pg_l $size(latch_pg_l) \
             sl_w $size(stack_sl_w) sl_l $size(stack_sl_l) \
-            d_w $size(stack_d_w) d_l $size(stack_d_l) dummy 0] $args]
+            d_w $size(stack_d_w) d_l $size(stack_d_l) dummy 0 replica 0] $args]
         dict with opt {}
         check_point $caller origin $origin
         check_flag $caller dummy $dummy
+        check_flag $caller replica $replica
+        if {$dummy && $replica} {
+            error "$caller: dummy and replica exclude each other; a dummy's matchline is tied to VSS"
+        }
         if {abs($sl_w - $pd_w) > 1e-9} {
             error "$caller: sl_w ($sl_w) and pd_w ($pd_w) must be equal, because the stacks and latches share the nfet row"
         }
@@ -76,19 +83,40 @@ namespace eval fm {
         # DUMMY TIES
         # The matchline contact is strapped in li under the word line to the
         # VSS rail, and a metal1 riser joins both search-line jumpers to the
-        # matchline pad above it. A metal1 bridge between the rail and the
-        # word line ties the word line.
+        # matchline pad above it.
         if {$dummy} {
             lassign [dict get $ps ML] mx1 my1 mx2 my2
             set ml [expr {($mx1 + $mx2) / 2.0 - $x0}]
             set yc [expr {($my1 + $my2) / 2.0 - $y0}]
             rail_tap $ml $yc $plan VSS
             rect m1 [expr {$ml - 0.07}] $yc [expr {$ml + 0.07}] [dict get $plan level_s2]
+        }
+
+        # REPLICA TIES
+        # The li of each outer stack contact, on VSS, rises to the pad of the
+        # data gate beside it, so that the data jumpers hold D1 and D2 at VSS.
+        # The contacts stand 0.14 um outside the data gates.
+        if {$replica} {
+            set yc [expr {([dict get $plan yn0] + [dict get $plan yn1]) / 2.0}]
+            set reach [expr {$d_l / 2.0 + 0.14}]
+            foreach gate {D1 D2} side {-1 1} {
+                set x [expr {[lindex [dict get $ps $gate] 0] - $x0 + $side * $reach}]
+                rect li [expr {$x - 0.085}] $yc [expr {$x + 0.085}] [expr {$level_d + 0.085}]
+            }
+        }
+
+        # WORD-LINE TIE
+        # a metal1 bridge from the VSS rail to the word line
+        if {$dummy || $replica} {
+            lassign [dict get $ps ML] mx1 my1 mx2 my2
+            set ml [expr {($mx1 + $mx2) / 2.0 - $x0}]
             rect m1 [expr {$ml - 0.16}] [dict get $plan rail] [expr {$ml + 0.16}] [dict get $plan wl_bottom]
         }
 
         set width [expr {$x3 - $x0}]
-        dict set pins WL [list m1 0 [dict get $plan wl_bottom] $width [dict get $plan wl_top]]
+        if {!$replica} {
+            dict set pins WL [list m1 0 [dict get $plan wl_bottom] $width [dict get $plan wl_top]]
+        }
         dict set pins ML [list m3 0 [expr {$ml_y - 0.165}] $width [expr {$ml_y + 0.165}]]
         dict set pins VSS [list m1 0 0 $width [dict get $plan rail]]
         dict set pins VDD [list m1 0 [expr {$height - [dict get $plan rail]}] $width $height]

@@ -28,6 +28,19 @@ namespace eval fm {
         list m2 [expr {$x - 0.07}] 0 [expr {$x + 0.07}] $height
     }
 
+    # metal1 track levels and device rows of the periphery logic at the
+    # word's pitch, shared by the sense amplifier and the MLOFF gate
+    proc logic_levels {unit} {
+        set plan [row_plan $unit $unit]
+        set t0 0.57
+        set yn0 [expr {$t0 + 0.085 + [rule pc_diff]}]
+        set yc_n [expr {$yn0 + $unit / 2.0}]
+        set t2 [expr {$yn0 + $unit + [rule pc_diff] + 0.085}]
+        set yp0 [dict get $plan yp0]
+        dict create plan $plan unit $unit t0 $t0 t1 $yc_n t2 $t2 t3 [expr {$t2 + 0.385}] \
+            yn0 $yn0 yc_n $yc_n yp0 $yp0 yc_p [expr {$yp0 + $unit / 2.0}] vddp_y 2.365
+    }
+
     proc ml_sense {args} {
         variable sense
         set caller fm::ml_sense
@@ -49,17 +62,10 @@ namespace eval fm {
         }
 
         # HEIGHTS
-        set plan [row_plan $unit $unit]
+        set level [logic_levels $unit]
+        dict with level {}
         set height [dict get $plan height]
         set rail [dict get $plan rail]
-        set t0 0.57
-        set yn0 [expr {$t0 + 0.085 + [rule pc_diff]}]
-        set yc_n [expr {$yn0 + $unit / 2.0}]
-        set t1 $yc_n
-        set t2 [expr {$yn0 + $unit + [rule pc_diff] + 0.085}]
-        set t3 [expr {$t2 + 0.385}]
-        set yp0 [dict get $plan yp0]
-        set yc_p [expr {$yp0 + $unit / 2.0}]
         set p_pc [expr {$yp0 - [rule pc_pdiff] - 0.085}]
         set vddp_bottom 2.215
         set vddp_top 2.515
