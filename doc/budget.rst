@@ -41,6 +41,10 @@ CI wall time
      - 2 cores of the same machine (``taskset -c 0,1``), three other sessions building and simulating on the machine, unpinned
      - 20 min 15 s (33 min 49 s CPU)
      - make, 390 unit tests, the second simulation, the taps check, fm_cells with nine cells and the four benches (spec 759 s, SIGNOFF OPEN on the listed misses) and its three planted faults (287 s), fm_tcam16x16_ci (SIGNOFF OPEN)
+   * - e79cfd7
+     - 2 cores of the same machine (``taskset -c 0,1``), the replica bench's 29-corner run on the other six
+     - 25 min 16 s (44 min 33 s CPU)
+     - make, 421 unit tests, the second simulation, the taps check, fm_cells with twelve cells and five benches (spec 1098 s, SIGNOFF OPEN on the listed misses) and its three planted faults (294 s), fm_tcam16x16_ci (SIGNOFF OPEN)
 
 Sign-off run costs
 ------------------
@@ -149,7 +153,7 @@ fm_test_array adds one cell to the drc, lvs and pex checks of fm_cells and no be
 Replica bench
 -------------
 
-The replica bench draws two extracted words, the replica word, the delay line and the gate on fm_bias, with 14 sense amplifiers of load, over 11.5 ns. ``signoff sim`` of it took 2 min 31 s at tt_nom on one core, and 7 min 46 s of wall time (10 min 57 s of CPU) for ss_1v62_m40c and sf_1v62_125c together at ``-j 2``, on the work tree that follows commit 79e37be, on the 8-core machine with other runs going. At the three CI corners it adds about 13 CPU-minutes to fm_cells. It has no planted fault yet.
+The replica bench draws two extracted words, the replica word, the delay line and the gate on fm_bias, with 14 sense amplifiers of load, over 11.5 ns. ``signoff sim`` of it took 2 min 31 s at tt_nom on one core, and 7 min 46 s of wall time (10 min 57 s of CPU) for ss_1v62_m40c and sf_1v62_125c together at ``-j 2``, on the work tree that follows commit 79e37be, on the 8-core machine with other runs going. At the three CI corners it adds about 13 CPU-minutes to fm_cells. It has no planted fault yet. The run at the 21 corners and the eight crossings took 16 min of wall time at ``-j 6`` on commit e79cfd7 (six cores, with .ci/run on the other two).
 
 Sizing and second simulation
 ----------------------------

@@ -127,7 +127,7 @@ The findings are those of "Design review of the revised plan", made after the ex
      - With a flat reference the replica's lead follows only C_ML and the trip, while ten plain inverters span 2.84 times over the corners. Sized at ff_1v98 such a chain overruns by about 1.4 times the lead at tt (about 1.3 fJ/bit). Sized at tt it stops matched lines below the trip at ff_1v98.
      - medium
      - The MLOFF delay is built from the same bias: a current-starved chain fed from VBP, or a capacitor charged by a VBP leg up to a copy of MSNS.
-     - The replica bench of fm_cells (benches/replica.sp), run at the three CI corners so far. The delay line is drawn from the same bias, but the fixed part of the chain is over three times the lead, so delay over lead spans 4.0 to 6.5 and the finding is not yet covered. The own pending rows fm_replica_bench:tracking and fm_replica_bench:corners hold it (word notes, Replica word and MLOFF).
+     - The replica bench of fm_cells (benches/replica.sp), run in CI at three corners and once at the 21 corners and the crossings. The delay line is drawn from the same bias, but the fixed part of the chain is over three times the lead, so delay over lead spans 3.0 to 7.2 over the 21 corners and the finding is not yet covered. The own pending rows fm_replica_bench:tracking and fm_replica_bench:prediction hold it (word notes, Replica word and MLOFF).
 
 The review found no serious fault in the headroom change (a wider MEN or a moved enable) or in the crossing corners. We widened MEN from 0.42 to 1.26 um, which adds about 0.6 fF to C_ML, where moving the enable above the legs would put the drains of all 20 legs on the matchline, and later to 2.52 um, when the word biased from fm_bias left its legs out of saturation at two 1.62 V, -40 C corners. The legs' drain-source voltage at the trip is the word bench's figure vds_trip_mv, held by the row word_headroom, and its margin over the kit model's vdsat is sat_margin_mv, held by the row word_saturation.
 

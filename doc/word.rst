@@ -1058,6 +1058,284 @@ The searches read right, but the chain is far too slow. At tt_nom the measured l
 
 The part that does not depend on the line is about 1.29 ns, over three times the lead, so the delay cannot track the lead, and a line cut to one cell still lets every matched line trip. The ratio of delay to lead spans 4.02 to 6.54 over the three corners, 1.63 times, against the 1.3 asked. The overrun costs energy on every mismatched line: with the measured window of 1.991 ns at tt_nom, the matchline term of the budget is 1.8 V x (16 x 42.33 + 84.66) uA x 1.991 ns = 2731 fJ, against 1439 fJ with the predicted 1.049 ns, 5.0 fJ/bit more (15.7 fJ/bit in all against 10.67). The chain must start from the replica's MLSO_INT rather than the loaded DMLSO, take MLOFF_B from inside the line's sense, and drive EN_B from a stronger gate, and the model must carry the drawn gates' delays before the replica-delay fault can be planted.
 
+At the 21 corners and the eight crossings (``signoff sim signoff/fm_word_corners.toml replica`` on commit e79cfd7) every row holds: the searches read right, t_over is 758 to 2085 ps, margin_off 320 to 671 mV and the search 1.08 to 2.30 ns. Next to the predictions of ``tclsh tools/size_ml.tcl`` on the same commit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lead (ps)
+     - Predicted (ps)
+     - Ratio
+     - Delay (ps)
+     - Predicted (ps)
+     - Delay / lead
+     - t_over (ps)
+     - Window (ns)
+   * - tt_nom
+     - 381
+     - 458
+     - 0.83
+     - 1530
+     - 799
+     - 4.02
+     - 1145
+     - 1.991
+   * - tt_1v62_m40c
+     - 396
+     - 467
+     - 0.85
+     - 1914
+     - 923
+     - 4.83
+     - 1511
+     - 2.540
+   * - tt_1v62_125c
+     - 342
+     - 450
+     - 0.76
+     - 1669
+     - 846
+     - 4.88
+     - 1318
+     - 2.153
+   * - tt_1v98_m40c
+     - 394
+     - 456
+     - 0.86
+     - 1376
+     - 739
+     - 3.49
+     - 977
+     - 1.791
+   * - tt_1v98_125c
+     - 315
+     - 450
+     - 0.70
+     - 1308
+     - 691
+     - 4.15
+     - 993
+     - 1.646
+   * - ss_1v62_m40c
+     - 496
+     - 580
+     - 0.85
+     - 2456
+     - 1139
+     - 4.96
+     - 1939
+     - 3.305
+   * - ss_1v62_125c
+     - 470
+     - 555
+     - 0.85
+     - 2207
+     - 1087
+     - 4.69
+     - 1666
+     - 2.885
+   * - ss_1v98_m40c
+     - 533
+     - 567
+     - 0.94
+     - 1742
+     - 898
+     - 3.27
+     - 1207
+     - 2.305
+   * - ss_1v98_125c
+     - 452
+     - 555
+     - 0.81
+     - 1705
+     - 882
+     - 3.77
+     - 1237
+     - 2.175
+   * - ff_1v62_m40c
+     - 290
+     - 365
+     - 0.80
+     - 1459
+     - 746
+     - 5.02
+     - 1161
+     - 1.914
+   * - ff_1v62_125c
+     - 227
+     - 350
+     - 0.65
+     - 1290
+     - 679
+     - 5.69
+     - 1063
+     - 1.635
+   * - ff_1v98_m40c
+     - 273
+     - 356
+     - 0.77
+     - 1071
+     - 601
+     - 3.92
+     - 796
+     - 1.374
+   * - ff_1v98_125c
+     - 202
+     - 381
+     - 0.53
+     - 1026
+     - 581
+     - 5.07
+     - 824
+     - 1.267
+   * - sf_1v62_m40c
+     - 320
+     - 414
+     - 0.77
+     - 2289
+     - 1008
+     - 7.15
+     - 1962
+     - 2.981
+   * - sf_1v62_125c
+     - 262
+     - 386
+     - 0.68
+     - 1712
+     - 840
+     - 6.54
+     - 1448
+     - 2.193
+   * - sf_1v98_m40c
+     - 326
+     - 400
+     - 0.82
+     - 1480
+     - 757
+     - 4.54
+     - 1151
+     - 1.893
+   * - sf_1v98_125c
+     - 230
+     - 385
+     - 0.60
+     - 1300
+     - 667
+     - 5.65
+     - 1070
+     - 1.623
+   * - fs_1v62_m40c
+     - 430
+     - 515
+     - 0.83
+     - 1835
+     - 928
+     - 4.27
+     - 1396
+     - 2.430
+   * - fs_1v62_125c
+     - 428
+     - 510
+     - 0.84
+     - 1740
+     - 924
+     - 4.07
+     - 1280
+     - 2.231
+   * - fs_1v98_m40c
+     - 457
+     - 508
+     - 0.90
+     - 1373
+     - 763
+     - 3.01
+     - 913
+     - 1.803
+   * - fs_1v98_125c
+     - 418
+     - 511
+     - 0.82
+     - 1392
+     - 763
+     - 3.33
+     - 969
+     - 1.754
+   * - ss_lowrc_1v62_m40c
+     - 309
+     - 455
+     - 0.68
+     - 2412
+     - 1073
+     - 7.81
+     - 2085
+     - 3.221
+   * - ss_lowrc_1v62_125c
+     - 298
+     - 432
+     - 0.69
+     - 2094
+     - 1027
+     - 7.04
+     - 1739
+     - 2.738
+   * - ss_lowrc_1v98_m40c
+     - 369
+     - 440
+     - 0.84
+     - 1627
+     - 848
+     - 4.41
+     - 1251
+     - 2.130
+   * - ss_lowrc_1v98_125c
+     - 305
+     - 432
+     - 0.71
+     - 1593
+     - 855
+     - 5.23
+     - 1273
+     - 2.025
+   * - ff_highrc_1v62_m40c
+     - 429
+     - 470
+     - 0.91
+     - 1551
+     - 785
+     - 3.61
+     - 1116
+     - 2.049
+   * - ff_highrc_1v62_125c
+     - 337
+     - 451
+     - 0.75
+     - 1373
+     - 705
+     - 4.07
+     - 1035
+     - 1.743
+   * - ff_highrc_1v98_m40c
+     - 390
+     - 458
+     - 0.85
+     - 1148
+     - 618
+     - 2.94
+     - 758
+     - 1.485
+   * - ff_highrc_1v98_125c
+     - 288
+     - 487
+     - 0.59
+     - 1084
+     - 581
+     - 3.76
+     - 796
+     - 1.346
+
+The lead is within 15% of the prediction at only 6 of 29 corners; it is 0.53 to 0.94 of it, lowest at the crossings. The delay is 1.77 to 2.27 times the prediction everywhere. Delay over lead spans 3.01 to 7.15 over the 21 corners, 2.38 times, and 2.94 to 7.81 with the crossings, against the 1.3 asked.
+
 The bench took 2 min 31 s at tt_nom with one core, and 7 min 46 s for ss_1v62_m40c and sf_1v62_125c together at ``-j 2``, on the 8-core machine with other runs going.
 
 Open points
