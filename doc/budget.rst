@@ -45,6 +45,10 @@ CI wall time
      - 2 cores of the same machine (``taskset -c 0,1``), the replica bench's 29-corner run on the other six
      - 25 min 16 s (44 min 33 s CPU)
      - make, 421 unit tests, the second simulation, the taps check, fm_cells with twelve cells and five benches (spec 1098 s, SIGNOFF OPEN on the listed misses) and its three planted faults (294 s), fm_tcam16x16_ci (SIGNOFF OPEN)
+   * - da0f5be
+     - 2 cores of the same machine (``taskset -c 0,1``), nothing else running
+     - 24 min 20 s (42 min 26 s CPU)
+     - the same as e79cfd7 (spec 1030 s, faults 310 s); the replica bench is most of the growth since ff724f8
 
 Sign-off run costs
 ------------------
