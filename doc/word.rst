@@ -980,7 +980,7 @@ The MLOFF delay is built from the same bias as the lines. fm_mloff_line is a sho
    * - fm_mloff_gate
      - 13.29 x 3.04
 
-The replica's sense amplifier carries an n-tap over the middle drain of each half of its mirror, added in cells/fm_replica_sense.tcl, because a half of 20 fingers reaches past our 10 um tap pitch. fm::ml_sense should place a strip for every so many legs instead.
+fm::ml_sense draws an n-tap over the gate contact of each mirror half, in the well under VDD, because a half of 20 fingers (the replica's) reaches past our 10 um tap pitch with strips at its ends alone. Every sense amplifier carries them, the word's too.
 
 Replica bench
 ~~~~~~~~~~~~~

@@ -157,6 +157,20 @@ namespace eval fm {
         rect m3 0 [expr {$ml_y - 0.165}] $width [expr {$ml_y + 0.165}]
         rect m1 0 $vddp_bottom [dict get $p2 x_end] $vddp_top
 
+        # MIRROR N-TAPS
+        # The strips stand only at the ends of each mirror half, so an n-tap
+        # over each half's gate contact, in the well under VDD, keeps the
+        # middle of a long half (the replica's) within the tap pitch.
+        set y_tap [expr {$height - 0.515}]
+        foreach half [list $mirror $second] {
+            lassign [dict get $half pins gate] layer gx1 gy1 gx2 gy2
+            set x [expr {($gx1 + $gx2) / 2.0 - $x0}]
+            rect nsd [expr {$x - 0.205}] [expr {$y_tap - 0.205}] [expr {$x + 0.205}] [expr {$y_tap + 0.205}]
+            cut nsc $x $y_tap 0.17
+            rect li [expr {$x - 0.085}] [expr {$y_tap - 0.165}] [expr {$x + 0.085}] [expr {$height - 0.095}]
+            cut mcon $x [expr {$height - 0.18}] 0.17
+        }
+
         # SUPPLY CONTACTS
         foreach island [list $n1 $n2a $n2b $n2c] {
             foreach x [contact_x $island VSS all] {
