@@ -10,7 +10,7 @@ CELL_SCRIPTS := $(wildcard cells/*.tcl)
 
 .PHONY: all layout netlist sizing bias-schematic array-schematic mloff-schematic figures test unit sim signoff signoff-full clean
 
-all: layout netlist sizing bias-schematic array-schematic mloff-schematic
+all: layout netlist sizing bias-schematic array-schematic mloff-schematic sense-schematics
 
 # LAYOUT
 layout: build/mag/.stamp
@@ -19,7 +19,7 @@ layout: build/mag/.stamp
 # every cell's layout is looked for before the stamp.
 LAYOUT_CELLS := fm_tap_strip fm_tcam_cell fm_half_tile fm_stack_tile fm_ring_tile fm_mirror_tile fm_ml_sense \
     fm_tcam_tile fm_tcam_dummy fm_test_array fm_word fm_bias fm_mloff_gate \
-    fm_tcam_replica fm_replica_sense fm_replica_word fm_mloff_line
+    fm_tcam_replica fm_replica_sense fm_replica_word fm_line_sense fm_mloff_line
 
 build/mag/.stamp: $(LIB) $(CELL_SCRIPTS)
 	mkdir -p build/mag
@@ -58,6 +58,15 @@ mloff-schematic: build/xschem/fm_mloff_line.sch
 build/xschem/fm_mloff_line.sch: tools/mloff_schematic.tcl lib/framematch/sense_sizes.tcl
 	mkdir -p build/xschem
 	tclsh tools/mloff_schematic.tcl $@
+
+# SENSE SCHEMATICS OF THE MLOFF CHAIN
+# the replica's and the delay line's amplifiers, written from the word's
+# xschem/fm_ml_sense.sch with the sense node out as a port
+sense-schematics: build/xschem/fm_replica_sense.sch build/xschem/fm_line_sense.sch
+
+build/xschem/fm_%_sense.sch: tools/sense_schematic.tcl xschem/fm_ml_sense.sch
+	mkdir -p build/xschem
+	tclsh tools/sense_schematic.tcl $* $@
 
 # SIZING
 # make builds the generated files into build/sizing, and signoff's rebuilt
@@ -106,7 +115,7 @@ sim: all build/extracted/fm_tcam_tile.spice build/extracted/fm_ml_sense.spice bu
 # every block that make builds with tap strips or guard rings, each against
 # the floorplan that its generator wrote; every block is checked even when
 # one fails
-TAP_CELLS := fm_half_tile fm_stack_tile fm_tcam_tile fm_ml_sense fm_word fm_mirror_tile fm_ring_tile fm_test_array fm_bias fm_mloff_gate fm_replica_sense fm_replica_word fm_mloff_line
+TAP_CELLS := fm_half_tile fm_stack_tile fm_tcam_tile fm_ml_sense fm_word fm_mirror_tile fm_ring_tile fm_test_array fm_bias fm_mloff_gate fm_replica_sense fm_replica_word fm_line_sense fm_mloff_line
 
 .PHONY: check-taps
 check-taps: layout

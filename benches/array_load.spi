@@ -1,14 +1,17 @@
 * The VBP load that the rest of the macro puts on a word: 15 other words'
-* sense amplifiers and the replica's two, each with the drawn 20 source legs and
+* sense amplifiers and the replica's four, each with the drawn 20 source legs and
 * MEN on VBP, switching with MLEN into matchline loads. C_ML (47 fF) is the
 * 16 cells' share of a matchline. Odd words have a single mismatch, two
 * series stack nfets with their gates on the always-on rail.
 
 * REPLICA
-* Two amplifiers on one matched line stand for the replica: 40 legs, against
-* the 36 that tools/size_ml.tcl now gives it, 4 more of the 358 on VBP.
+* Four amplifiers on one matched line stand for the replica: the 80 legs that
+* tools/size_ml.tcl gives it, of the 402 on VBP, with four MEN where the
+* drawn replica has one.
 xreplica1 ml_replica mlrst mlrst_b en_b vbp pg_en dmlso vddp vdd_rail 0 fm_ml_sense
 xreplica2 ml_replica mlrst mlrst_b en_b vbp pg_en dmlso_2 vddp vdd_rail 0 fm_ml_sense
+xreplica3 ml_replica mlrst mlrst_b en_b vbp pg_en dmlso_3 vddp vdd_rail 0 fm_ml_sense
+xreplica4 ml_replica mlrst mlrst_b en_b vbp pg_en dmlso_4 vddp vdd_rail 0 fm_ml_sense
 cml_replica ml_replica 0 47f
 cdmlso dmlso 0 25f
 

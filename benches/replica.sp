@@ -29,15 +29,17 @@ cload_w1 mlso_w1 0 25f
 cload_w2 mlso_w2 0 25f
 
 * REPLICA AND MLOFF CHAIN
+* The replica's sense node DSN turns the delay line's source on, and the
+* line's sense node MLOFF_B, through the NAND with MLEN, raises EN_B.
 xrep ml_rep mlrst mlrst_b en_b vbp vdd_rail dmlso
 + 0 sl1_0 0 0 sl2_0 0  0 sl1_1 0 0 sl2_1 0  0 sl1_2 0 0 sl2_2 0  0 sl1_3 0 0 sl2_3 0
 + 0 sl1_4 0 0 sl2_4 0  0 sl1_5 0 0 sl2_5 0  0 sl1_6 0 0 sl2_6 0  0 sl1_7 0 0 sl2_7 0
 + 0 sl1_8 0 0 sl2_8 0  0 sl1_9 0 0 sl2_9 0  0 sl1_10 0 0 sl2_10 0  0 sl1_11 0 0 sl2_11 0
 + 0 sl1_12 0 0 sl2_12 0  0 sl1_13 0 0 sl2_13 0  0 sl1_14 0 0 sl2_14 0  0 sl1_15 0 0 sl2_15 0
-+ vddp vdd_rail 0 fm_replica_word
++ vddp vdd_rail 0 dsn fm_replica_word
 cload_rep dmlso 0 25f
-xline ml_line mlrst mlrst_b den_b vbp vdd_rail mloff vddp vdd_rail 0 fm_mloff_line
-xgate dmlso den_b mloff mlen en_b vddp vdd_rail 0 fm_mloff_gate
+xline ml_line mlrst mlrst_b dsn vbp vdd_rail mloff vddp vdd_rail 0 mloff_b fm_mloff_line
+xgate mloff_b mlen vddp vdd_rail 0 en_b fm_mloff_gate
 
 * SUPPLIES
 * The always-on rail is not called vdd. On a subcircuit call of about 100 nodes or more,
@@ -144,8 +146,9 @@ vsl2_15 sl2_15 0 pwl(0 {vdd} {t_key2} {vdd} {t_key2+edge} 0)
 .meas tran en_rise1 when v(en_b)={vdd/2} rise=1
 .meas tran en_fall2 when v(en_b)={vdd/2} fall=2
 .meas tran en_rise2 when v(en_b)={vdd/2} rise=2
-.meas tran rep_trip1 when v(xrep.xsense.sn)={0.9*vdd} fall=1
-.meas tran rep_trip2 when v(xrep.xsense.sn)={0.9*vdd} fall=2
+.meas tran rep_trip1 when v(dsn)={0.9*vdd} fall=1
+.meas tran rep_trip2 when v(dsn)={0.9*vdd} fall=2
+.meas tran line_trip1 when v(mloff_b)={0.9*vdd} fall=1
 .meas tran w1_trip1 when v(xw1.xsense.sn)={0.9*vdd} fall=1
 .meas tran w2_trip2 when v(xw2.xsense.sn)={0.9*vdd} fall=1
 .meas tran trip_v1 find v(ml_w1) when v(xw1.xsense.sn)={0.9*vdd} fall=1
@@ -161,9 +164,20 @@ vsl2_15 sl2_15 0 pwl(0 {vdd} {t_key2} {vdd} {t_key2+edge} 0)
 * LEAD AND DELAY
 * The lead is the matched word's trip after the replica's; the delay runs
 * from the replica's trip to EN_B rising, through the line and the gate.
+* Its parts, in the first search: the replica's SN from 90% to 50% of vdd,
+* on to the line's first 50 mV, the line's charge to its own trip, the
+* line's SN from 90% to 50%, and EN_B from there through half of vdd.
 .meas tran lead_ps param='(w1_trip1-rep_trip1)*1e12'
 .meas tran delay_ps param='(en_rise1-rep_trip1)*1e12'
 .meas tran delay_ratio param='delay_ps/lead_ps'
+.meas tran rep_half1 when v(dsn)={0.5*vdd} fall=1
+.meas tran line_start1 when v(ml_line)=0.05 rise=1
+.meas tran line_half1 when v(mloff_b)={0.5*vdd} fall=1
+.meas tran step_rep_sn_ps param='(rep_half1-rep_trip1)*1e12'
+.meas tran step_line_on_ps param='(line_start1-rep_half1)*1e12'
+.meas tran step_line_ps param='(line_trip1-line_start1)*1e12'
+.meas tran step_line_sn_ps param='(line_half1-line_trip1)*1e12'
+.meas tran step_en_ps param='(en_rise1-line_half1)*1e12'
 .meas tran window_ns param='(en_rise1-en_fall1)*1e9'
 
 * MISMATCHED LINES

@@ -118,8 +118,8 @@ vsl2_15 sl2_15 0 pwl(0 {vdd} {t_key3} {vdd} {t_key3+edge} 0)
 .meas tran t_search_ns param='(mlso_rise1-mlrst_fall1)*1e9'
 
 * REPLICA LEAD
-* The replica of benches/array_load.spi, two amplifiers on one matched line
-* with twice this word's legs, trips before this word on the matched search.
+* The replica of benches/array_load.spi, four amplifiers on one matched line
+* with four times this word's legs, trips before this word on the matched search.
 .meas tran rep_fall1 when v(xreplica1.sn)={0.9*vdd} fall=1
 .meas tran lead_ps param='(sn_fall1-rep_fall1)*1e12'
 * OUTPUT RESET

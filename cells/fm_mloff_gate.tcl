@@ -1,7 +1,7 @@
 fm::new_cell fm_mloff_gate
 set fm::built(fm_mloff_gate) [fm::mloff_gate]
 fm::place 0 0 0 0
-foreach name {DMLSO DEN_B MLOFF MLEN EN_B VDDP VDD VSS} {
+foreach name {MLOFF_B MLEN EN_B VDDP VDD VSS} {
     fm::port_label $name {*}[dict get $fm::built(fm_mloff_gate) pins $name]
 }
 fm::save_cell fm_mloff_gate $fm::out

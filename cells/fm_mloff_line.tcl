@@ -1,10 +1,10 @@
 # Delay line of the MLOFF chain: replica cells on the word's own sense
-# amplifier. The columns are tied off inside the line, so that each cell
-# loads the matchline as a matched cell of a searched word does: SL1 high,
-# SL2 and the bit lines low.
+# amplifier, drawn with its sense node out as MLOFF_B. The columns are tied
+# off inside the line, so that each cell loads the matchline as a matched
+# cell of a searched word does: SL1 high, SL2 and the bit lines low.
 
-set row [fm::word_row -name fm_mloff_line -cell fm_tcam_replica -sense fm_ml_sense \
-    -cells $fm::sense(mloff_cells) -word_line 0 -columns 0 -output MLOFF \
+set row [fm::word_row -name fm_mloff_line -cell fm_tcam_replica -sense fm_line_sense \
+    -cells $fm::sense(mloff_cells) -word_line 0 -columns 0 -output MLOFF -sn_port MLOFF_B \
     -ties {BL1 VSS SL1 VDD BL1B VSS BL2B VSS SL2 VSS BL2 VSS}]
 fm::save_cell fm_mloff_line $fm::out
 

@@ -1,7 +1,7 @@
 fm::new_cell fm_replica_sense
-set fm::built(fm_replica_sense) [fm::ml_sense -legs $fm::sense(replica_legs)]
+set fm::built(fm_replica_sense) [fm::ml_sense -legs $fm::sense(replica_legs) -sn_out 1]
 set sense $fm::built(fm_replica_sense)
-foreach name {ML MLRST MLRST_B EN_B VBP PG_EN MLSO VDDP VDD VSS} {
+foreach name {ML MLRST MLRST_B EN_B VBP PG_EN MLSO SN VDDP VDD VSS} {
     fm::port_label $name {*}[dict get $sense pins $name]
 }
 fm::save_cell fm_replica_sense $fm::out

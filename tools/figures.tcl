@@ -426,7 +426,8 @@ proc figures::wanted {deck lists} {
             foreach item [dict get $lists candidate] {
                 set tag [dict get $item N]_[dict get $item K]
                 foreach slope {0.4 1.2} {
-                    lappend names tsa_ps@$tag@$slope tsai_ps@$tag@$slope tripdyn_v@$tag@$slope
+                    lappend names tsa_ps@$tag@$slope tsai_ps@$tag@$slope tripdyn_v@$tag@$slope \
+                        tsnr_ps@$tag@$slope tenl_ps@$tag@$slope
                 }
             }
             return $names

@@ -73,7 +73,7 @@ puts "  replica legs   $replica_legs units (k = [f %.3f [expr {double($replica_l
 set nominal_row [sizing::predict $table $nominal $design]
 puts "  MLOFF line     $mloff_cells matched cells on a copy of the word's sense, C_D [f %.1f [dict get $nominal_row c_delay_ff]] fF at tt_nom"
 if {![sizing::chain_timed $rows]} {
-    puts "  note: even the strongest replica leads by less than its own sense and the three gates at some corner"
+    puts "  note: even the strongest replica leads by less than its own sense and the MLOFF gate at some corner"
 }
 puts "  C_VBP          [f %.3f $c_vbp] pF to VSS (iref [f %.2f [lindex $slow 1]] uA at [lindex $slow 0])"
 puts "  v1mm row       the margin bench's V_1mm over this prediction, $sizing::target(v1mm_ratio_min) to $sizing::target(v1mm_ratio_max) at every corner"

@@ -15,8 +15,8 @@ namespace eval sizing {
         t_search_guard   0.9
         margin_v         0.150
         k_replica_min    1.5
-        k_replica_max    2.0
-        delay_guard      1.2
+        k_replica_max    4.0
+        t_over_ns        0.15
         sigmas           3.0
         cycle_ns         5.0
         words            16
@@ -35,6 +35,7 @@ namespace eval sizing {
         v1mm_ratio_min   0.75
         v1mm_ratio_max   1.25
         leg_step         2
+        line_cells       4
         word_legs        20
         t_step_ns        0.2
         t_early_ns       0.6
@@ -43,7 +44,21 @@ namespace eval sizing {
         dt_ns            0.02
     }
     # leg_step: fm::mirror draws source legs in pairs that share a drain, so a
-    # word's and the replica's leg counts are multiples of it.
+    # word's leg count is a multiple of it. fm::ml_sense draws a mirror in two
+    # parts up to 40 legs and two more for each further 40, each of whole
+    # pairs, and the replica's count must fit that too.
+    # line_cells holds the delay line at the 4 cells that the replica bench
+    # needs at the 29 corners (replica_t_over at tt_1v98_m40c and
+    # ff_1v98_m40c); 0 lets cells_needed choose. The model's own count is
+    # 10, because it puts the 80-leg replica's lead 1.3 to 1.4 times over
+    # the bench's. The hold is applied after the choice, so that the sense
+    # and the legs are chosen on the model's own line.
+    # k_replica_max: the replica's own sense and the MLOFF gate take about
+    # half a nanosecond at tt, more than the lead of a replica of twice a
+    # word's legs, so a stronger replica is needed for the line to time
+    # MLOFF.
+    # t_over_ns is the replica bench's row replica_t_over: a matched word must
+    # stay over its trip this long before EN_B rises.
     # word_legs holds the word's legs at the 20 that the word and the
     # reference were signed off with; 0 lets the chooser take any count. The
     # free choice is 24 legs for 0.1 fJ/bit less, and it moves every bias
@@ -70,6 +85,7 @@ namespace eval sizing {
         src_w 0.84    src_l 1.0
         keep_w 0.42   sns_l 0.15
         drv_n_w 0.84  drv_p_w 1.68  eq_w 0.84
+        en_nand_w 5.04
     }
 
     # INPUT
@@ -459,8 +475,13 @@ namespace eval sizing {
 
     # Sense delay at a matchline slope in V/ns, from the delays measured at
     # 0.4 and 1.2 V/ns, linear in 1/slope; a faster slope keeps the 1.2 V/ns
-    # figure. kind is tsa (to the loaded MLSO) or tsai (to MLSO_INT).
+    # figure. kind is tsa (to the loaded MLSO), tsai (to MLSO_INT), tsnr (SN
+    # to half of vdd under the delay line's MEN gate) or tenl (through the
+    # MLOFF gate to EN_B).
     proc sense_delay_ns {table corner tag kind slope} {
+        if {$kind ni {tsa tsai tsnr tenl}} {
+            error "sizing: no sense delay of kind '$kind'"
+        }
         set slow [figure $table $corner ${kind}_ps@$tag@0.4]
         set fast [figure $table $corner ${kind}_ps@$tag@1.2]
         if {$slope >= 1.2} {
@@ -560,7 +581,7 @@ namespace eval sizing {
 
         set t_en [expr {2.0 * $t_inv}]
         set t_sa [sense_delay_ns $table $c $tag tsa $slope]
-        set t_replica_sense [sense_delay_ns $table $c $tag tsai $slope_rep]
+        set t_replica_sense [sense_delay_ns $table $c $tag tsnr $slope_rep]
         set t_search [expr {$t_en + $t_ml + $t_sa}]
         set margin [expr {$v_trip - $v_1mm}]
 
@@ -578,14 +599,16 @@ namespace eval sizing {
         set c_delay [c_line_ff $table $c $sense_w $mloff_cells]
         set delay_line [line $table $c $tag $legs $c_delay $vdd 0]
         set t_line [dict get $delay_line t_ml]
-        set t_line_sense [sense_delay_ns $table $c $tag tsai [dict get $delay_line slope]]
+        set t_line_sense [sense_delay_ns $table $c $tag tenl [dict get $delay_line slope]]
 
-        # The replica's sense is read to MLSO_INT, as before; its NAND and
-        # driver to DMLSO are left out, so the drawn delay runs a little
-        # longer than this. Then an inverter to the line's EN_B, and an
-        # inverter and the NAND with MLEN from MLOFF to every EN_B.
-        set t_intrinsic [expr {$t_replica_sense + 3.0 * $t_inv}]
-        set t_delay [expr {$t_intrinsic + $t_line + $t_line_sense}]
+        # The replica's SN turns the line's MEN on directly, and is counted
+        # to half of vdd. The line's SN drives the NAND with MLEN, whose
+        # output is EN_B. Note that both figures start at the static trip,
+        # while t_rep and t_line end at the trip read during the ramp, so
+        # the time from one trip to the other is counted twice, on the
+        # replica and on the line.
+        set t_intrinsic [expr {$t_replica_sense + $t_line_sense}]
+        set t_delay [expr {$t_intrinsic + $t_line}]
         set t_off [expr {$t_en + $t_rep + $t_delay}]
 
         return [dict create corner $c vdd $vdd c_ml_ff $c_ml v_step $v_step v_trip $v_trip \
@@ -596,7 +619,8 @@ namespace eval sizing {
             t_lead_ns $t_lead spread_ns $spread t_intrinsic_ns $t_intrinsic t_delay_ns $t_delay t_off_ns $t_off \
             mloff_cells $mloff_cells c_delay_ff $c_delay v_step_delay [dict get $delay_line v_step] t_line_ns $t_line \
             v_trip_delay [dict get $delay_line v_trip] i_delay_ua [dict get $delay_line i_ml] \
-            t_line_sense_ns $t_line_sense delay_ok [delay_met $t_delay $t_lead $spread]]
+            t_replica_sense_ns $t_replica_sense t_line_sense_ns $t_line_sense \
+            delay_ok [delay_met $t_delay $t_lead $spread]]
     }
 
     proc predict_all {table corners design} {
@@ -617,22 +641,42 @@ namespace eval sizing {
         return 1
     }
 
-    # The replica must lead by more than its own sense and the three gates at
+    # The replica must lead by more than its own sense and the MLOFF gate at
     # every corner, so that MLOFF is timed by the delay line; the weakest
     # replica in the allowed range that does so is taken, else the strongest.
     proc replica_legs {table corners design} {
-        variable target
-        set legs [dict get $design legs]
-        set step $target(leg_step)
-        set first [expr {$step * int(ceil($target(k_replica_min) * $legs / $step - 1e-9))}]
-        set last [expr {$step * int(floor($target(k_replica_max) * $legs / $step + 1e-9))}]
-        for {set replica $first} {$replica <= $last} {incr replica $step} {
+        set choices [replica_choices [dict get $design legs]]
+        foreach replica $choices {
             dict set design replica_legs $replica
             if {[chain_timed [predict_all $table $corners $design]]} {
                 return $replica
             }
         }
-        return $last
+        lindex $choices end
+    }
+
+    # replica leg counts that the layout can draw in the allowed range of k
+    proc replica_choices {legs} {
+        variable target
+        set step $target(leg_step)
+        set first [expr {$step * int(ceil($target(k_replica_min) * $legs / $step - 1e-9))}]
+        set last [expr {$step * int(floor($target(k_replica_max) * $legs / $step + 1e-9))}]
+        set choices {}
+        for {set replica $first} {$replica <= $last} {incr replica $step} {
+            if {[drawable_legs $replica]} {
+                lappend choices $replica
+            }
+        }
+        if {$choices eq {}} {
+            error "sizing: no replica of $target(k_replica_min) to $target(k_replica_max) times $legs legs can be drawn in whole pairs"
+        }
+        return $choices
+    }
+
+    # the rule of fm::ml_sense: 2 parts up to 40 legs, 2 more per further 40
+    proc drawable_legs {legs} {
+        set parts [expr {2 * (($legs + 39) / 40)}]
+        expr {$legs > 0 && $legs % (2 * $parts) == 0}
     }
 
     proc chain_timed {rows} {
@@ -642,8 +686,10 @@ namespace eval sizing {
         return 1
     }
 
-    # fewest delay-line cells that cover lead plus spread, with a guard,
-    # everywhere
+    # Fewest delay-line cells whose delay covers lead and spread and then
+    # keeps the slowest matched word over its trip for t_over, everywhere.
+    # The need is that of the replica bench's row, an added time rather than
+    # a factor on the lead, because the row is held in ps.
     proc cells_needed {table corners design} {
         variable target
         for {set cells 1} {$cells <= $target(words)} {incr cells} {
@@ -651,7 +697,7 @@ namespace eval sizing {
             set covered 1
             foreach corner $corners {
                 set row [predict $table $corner $design]
-                set need [expr {$target(delay_guard) * ([dict get $row t_lead_ns] + [dict get $row spread_ns])}]
+                set need [expr {[dict get $row t_lead_ns] + [dict get $row spread_ns] + $target(t_over_ns)}]
                 if {[dict get $row t_delay_ns] <= $need} {
                     set covered 0
                     break
@@ -659,7 +705,7 @@ namespace eval sizing {
             }
             if {$covered} { return $cells }
         }
-        error "sizing: no delay line of up to $target(words) cells covers the replica's lead and spread"
+        error "sizing: no delay line of up to $target(words) cells covers the replica's lead, spread and t_over"
     }
 
     proc choose {table corners {only {}}} {
@@ -700,7 +746,12 @@ namespace eval sizing {
         if {$best eq {}} {
             error "sizing: no candidate meets search time and margin at every corner"
         }
-        return [lindex $best 0]
+        # the held line replaces the model's count once the choice is made
+        set design [lindex $best 0]
+        if {$target(line_cells)} {
+            dict set design mloff_cells $target(line_cells)
+        }
+        return $design
     }
 
     # ENERGY
@@ -766,15 +817,16 @@ namespace eval sizing {
         # counted, the step from the source node and the ramp.
         set c_delay [dict get $row c_delay_ff]
         set q_line [expr {$c_delay * [dict get $row v_step_delay] + [dict get $row i_delay_ua] * [dict get $row t_line_ns]}]
-        set c_inverter [expr {$cd_n * $fixed(inv_n_w) + $cd_p * $fixed(inv_p_w)}]
-        set c_line_en [expr {$c_inverter + $cg_p * $fixed(men_w)}]
-        set c_mloff [expr {$cd_n * $fixed(out_n_w) + $cd_p * $fixed(out_p_w) + $cg_n * $fixed(inv_n_w) + $cg_p * $fixed(inv_p_w)}]
-        set c_mloff_b [expr {$c_inverter + $cg_n * $fixed(nand_n_w) + $cg_p * $fixed(nand_p_w)}]
+        # DEN_B is the replica's own SN, counted with the sense outputs; the
+        # line's MEN gate adds to it
+        set c_den_b [expr {$cg_p * $fixed(men_w)}]
+        set c_mloff_b [expr {$c_sn + ($cg_n + $cg_p) * $fixed(en_nand_w)}]
+        set c_mloff [expr {$cd_n * $fixed(out_n_w) + $cd_p * $fixed(out_p_w)}]
         # EN_B itself is a control net; the NAND adds its drains
-        set c_nand [expr {$cd_n * $fixed(nand_n_w) + 2.0 * $cd_p * $fixed(nand_p_w)}]
-        set c_switched [expr {$c_line_en + $c_sn + $c_int + $c_mloff + $c_mloff_b + $c_nand}]
+        set c_nand [expr {($cd_n + 2.0 * $cd_p) * $fixed(en_nand_w)}]
+        set c_switched [expr {$c_den_b + $c_mloff_b + $c_int + $c_mloff + $c_nand}]
         lappend terms [list mloff_line [expr {$vdd * $q_line + $c_switched * $vdd * $vdd}] \
-            "$mloff_cells cells, C_D [format %.1f $c_delay] fF: step to [format %.3f [dict get $row v_step_delay]] V and [format %.2f [dict get $row i_delay_ua]] uA for [format %.3f [dict get $row t_line_ns]] ns to the trip; line EN_B [format %.1f $c_line_en] + SN, MLSO_INT [format %.1f [expr {$c_sn + $c_int}]] + MLOFF [format %.1f $c_mloff] + MLOFF_B [format %.1f $c_mloff_b] + NAND drains [format %.1f $c_nand] fF"]
+            "$mloff_cells cells, C_D [format %.1f $c_delay] fF: step to [format %.3f [dict get $row v_step_delay]] V and [format %.2f [dict get $row i_delay_ua]] uA for [format %.3f [dict get $row t_line_ns]] ns to the trip; MEN gate on DEN_B [format %.1f $c_den_b] + MLOFF_B [format %.1f $c_mloff_b] + MLSO_INT [format %.1f $c_int] + MLOFF [format %.1f $c_mloff] + NAND drains [format %.1f $c_nand] fF"]
 
         set i_ref [figure $table $c ibias_ua]
         lappend terms [list bias [expr {$i_ref * $vdd * $target(cycle_ns)}] \

@@ -4,91 +4,17 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -600 0 1 {name=p1 lab=DMLSO}
-C {iopin.sym} -400 -580 0 1 {name=p2 lab=DEN_B}
-C {iopin.sym} -400 -560 0 1 {name=p3 lab=MLOFF}
-C {iopin.sym} -400 -540 0 1 {name=p4 lab=MLEN}
-C {iopin.sym} -400 -520 0 1 {name=p5 lab=EN_B}
-C {iopin.sym} -400 -500 0 1 {name=p6 lab=VDDP}
-C {iopin.sym} -400 -480 0 1 {name=p7 lab=VDD}
-C {iopin.sym} -400 -460 0 1 {name=p8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mden_n
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=DEN_B}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=DMLSO}
-C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=Mden_p
-W=0.42
-L=0.15
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 320 -30 0 1 {name=l5 sig_type=std_logic lab=VDDP}
-C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=DMLSO}
-C {lab_pin.sym} 320 30 0 1 {name=l7 sig_type=std_logic lab=DEN_B}
-C {lab_pin.sym} 320 0 0 1 {name=l8 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=Moff_n
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 620 -30 0 1 {name=l9 sig_type=std_logic lab=MLOFF_B}
-C {lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=MLOFF}
-C {lab_pin.sym} 620 30 0 1 {name=l11 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=Moff_p
-W=0.42
-L=0.15
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 920 -30 0 1 {name=l13 sig_type=std_logic lab=VDDP}
-C {lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=MLOFF}
-C {lab_pin.sym} 920 30 0 1 {name=l15 sig_type=std_logic lab=MLOFF_B}
-C {lab_pin.sym} 920 0 0 1 {name=l16 sig_type=std_logic lab=VDD}
+C {iopin.sym} -400 -600 0 1 {name=p1 lab=MLOFF_B}
+C {iopin.sym} -400 -580 0 1 {name=p2 lab=MLEN}
+C {iopin.sym} -400 -560 0 1 {name=p3 lab=EN_B}
+C {iopin.sym} -400 -540 0 1 {name=p4 lab=VDDP}
+C {iopin.sym} -400 -520 0 1 {name=p5 lab=VDD}
+C {iopin.sym} -400 -500 0 1 {name=p6 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Mnand_n1
 W=0.42
 L=0.15
 nf=1
-mult=4
+mult="tcleval([expr round($fm::sense(en_nand_w) / 0.42)])"
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -106,7 +32,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=Mnand_n2
 W=0.42
 L=0.15
 nf=1
-mult=4
+mult="tcleval([expr round($fm::sense(en_nand_w) / 0.42)])"
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -124,7 +50,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=Mnand_p1
 W=0.42
 L=0.15
 nf=1
-mult=4
+mult="tcleval([expr round($fm::sense(en_nand_w) / 0.42)])"
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -142,7 +68,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=Mnand_p2
 W=0.42
 L=0.15
 nf=1
-mult=4
+mult="tcleval([expr round($fm::sense(en_nand_w) / 0.42)])"
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

@@ -11,29 +11,23 @@ L 4 -110 -90 110 -90 {}
 L 4 -110 90 110 90 {}
 L 4 -110 -90 -110 90 {}
 L 4 110 -90 110 90 {}
-B 5 -132.5 -72.5 -127.5 -67.5 {name=DMLSO dir=inout}
+B 5 -132.5 -72.5 -127.5 -67.5 {name=MLOFF_B dir=inout}
 L 4 -130 -70 -110 -70 {}
-T {DMLSO} -105 -76 0 0 0.2 0.2 {}
-B 5 127.5 -72.5 132.5 -67.5 {name=DEN_B dir=inout}
-L 4 110 -70 130 -70 {}
-T {DEN_B} 105 -76 0 1 0.2 0.2 {}
-B 5 -132.5 -52.5 -127.5 -47.5 {name=MLOFF dir=inout}
+T {MLOFF_B} -105 -76 0 0 0.2 0.2 {}
+B 5 -132.5 -52.5 -127.5 -47.5 {name=MLEN dir=inout}
 L 4 -130 -50 -110 -50 {}
-T {MLOFF} -105 -56 0 0 0.2 0.2 {}
-B 5 -132.5 -32.5 -127.5 -27.5 {name=MLEN dir=inout}
+T {MLEN} -105 -56 0 0 0.2 0.2 {}
+B 5 -132.5 -32.5 -127.5 -27.5 {name=VDDP dir=inout}
 L 4 -130 -30 -110 -30 {}
-T {MLEN} -105 -36 0 0 0.2 0.2 {}
-B 5 127.5 -52.5 132.5 -47.5 {name=EN_B dir=inout}
-L 4 110 -50 130 -50 {}
-T {EN_B} 105 -56 0 1 0.2 0.2 {}
-B 5 -132.5 7.5 -127.5 12.5 {name=VDDP dir=inout}
+T {VDDP} -105 -36 0 0 0.2 0.2 {}
+B 5 -132.5 -12.5 -127.5 -7.5 {name=VDD dir=inout}
+L 4 -130 -10 -110 -10 {}
+T {VDD} -105 -16 0 0 0.2 0.2 {}
+B 5 -132.5 7.5 -127.5 12.5 {name=VSS dir=inout}
 L 4 -130 10 -110 10 {}
-T {VDDP} -105 4 0 0 0.2 0.2 {}
-B 5 -132.5 27.5 -127.5 32.5 {name=VDD dir=inout}
-L 4 -130 30 -110 30 {}
-T {VDD} -105 24 0 0 0.2 0.2 {}
-B 5 -132.5 47.5 -127.5 52.5 {name=VSS dir=inout}
-L 4 -130 50 -110 50 {}
-T {VSS} -105 44 0 0 0.2 0.2 {}
+T {VSS} -105 4 0 0 0.2 0.2 {}
+B 5 127.5 -72.5 132.5 -67.5 {name=EN_B dir=inout}
+L 4 110 -70 130 -70 {}
+T {EN_B} 105 -76 0 1 0.2 0.2 {}
 T {@symname} -100 95 0 0 0.3 0.3 {}
 T {@name} -110 -115 0 0 0.2 0.2 {}

@@ -41,5 +41,8 @@ T {VDD} -105 44 0 0 0.2 0.2 {}
 B 5 -132.5 67.5 -127.5 72.5 {name=VSS dir=inout}
 L 4 -130 70 -110 70 {}
 T {VSS} -105 64 0 0 0.2 0.2 {}
+B 5 127.5 -32.5 132.5 -27.5 {name=MLOFF_B dir=inout}
+L 4 110 -30 130 -30 {}
+T {MLOFF_B} 105 -36 0 1 0.2 0.2 {}
 T {@symname} -100 95 0 0 0.3 0.3 {}
 T {@name} -110 -115 0 0 0.2 0.2 {}

@@ -110,6 +110,7 @@ C {iopin.sym} -1000 860 0 1 {name=p103 lab=BL2_15}
 C {iopin.sym} -1000 880 0 1 {name=p104 lab=VDDP}
 C {iopin.sym} -1000 900 0 1 {name=p105 lab=VDD}
 C {iopin.sym} -1000 920 0 1 {name=p106 lab=VSS}
+C {iopin.sym} -1000 940 0 1 {name=p107 lab=DSN}
 C {fm_replica_sense.sym} -500 0 0 0 {name=xsense}
 C {lab_pin.sym} -370 -70 0 1 {name=l1 sig_type=std_logic lab=ML}
 C {lab_pin.sym} -630 -70 0 0 {name=l2 sig_type=std_logic lab=MLRST}
@@ -118,6 +119,7 @@ C {lab_pin.sym} -630 -30 0 0 {name=l4 sig_type=std_logic lab=EN_B}
 C {lab_pin.sym} -630 -10 0 0 {name=l5 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} -630 10 0 0 {name=l6 sig_type=std_logic lab=PG_EN}
 C {lab_pin.sym} -370 -50 0 1 {name=l7 sig_type=std_logic lab=DMLSO}
+C {lab_pin.sym} -370 -30 0 1 {name=l7b sig_type=std_logic lab=DSN}
 C {lab_pin.sym} -630 30 0 0 {name=l8 sig_type=std_logic lab=VDDP}
 C {lab_pin.sym} -630 50 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -630 70 0 0 {name=l10 sig_type=std_logic lab=VSS}

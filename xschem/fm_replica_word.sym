@@ -329,5 +329,8 @@ T {VDD} -105 -806 0 0 0.2 0.2 {}
 B 5 -132.5 -782.5 -127.5 -777.5 {name=VSS dir=inout}
 L 4 -130 -780 -110 -780 {}
 T {VSS} -105 -786 0 0 0.2 0.2 {}
+B 5 -132.5 -762.5 -127.5 -757.5 {name=DSN dir=inout}
+L 4 -130 -760 -110 -760 {}
+T {DSN} -105 -766 0 0 0.2 0.2 {}
 T {@symname} -100 985 0 0 0.3 0.3 {}
 T {@name} -110 -1005 0 0 0.2 0.2 {}

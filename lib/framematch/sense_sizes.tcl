@@ -11,12 +11,13 @@ namespace eval fm {
         src_l          1.0
         src_legs       20
         ref_legs       2
-        replica_legs   40
-        mloff_cells    6
+        replica_legs   80
+        mloff_cells    4
         c_vbp_pf       0.095
         load_ff        25.0
         drv_n_w        0.84
         drv_p_w        1.68
+        en_nand_w      5.04
         eq_w           0.84
         inv_l          0.15
         inv_n_w        0.42

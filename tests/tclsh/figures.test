@@ -211,7 +211,7 @@ test wanted-2 {the trip deck asks for each of 16 candidates} -body {
 test wanted-3 {the delay deck runs only the candidates that trip} -body {
     set lists [figures::lists tsa {trip_v@0.84_2 0.67 notrip_sn_v@0.42_4 1.7 trip_v@1.68_0.5 0.69}]
     list [figures::wanted tsa $lists] [lmap item [dict get $lists candidate] {dict get $item TRIP}]
-} -result {{tsa_ps@0.84_2@0.4 tsai_ps@0.84_2@0.4 tripdyn_v@0.84_2@0.4 tsa_ps@0.84_2@1.2 tsai_ps@0.84_2@1.2 tripdyn_v@0.84_2@1.2 tsa_ps@1.68_0.5@0.4 tsai_ps@1.68_0.5@0.4 tripdyn_v@1.68_0.5@0.4 tsa_ps@1.68_0.5@1.2 tsai_ps@1.68_0.5@1.2 tripdyn_v@1.68_0.5@1.2} {0.67 0.69}}
+} -result {{tsa_ps@0.84_2@0.4 tsai_ps@0.84_2@0.4 tripdyn_v@0.84_2@0.4 tsnr_ps@0.84_2@0.4 tenl_ps@0.84_2@0.4 tsa_ps@0.84_2@1.2 tsai_ps@0.84_2@1.2 tripdyn_v@0.84_2@1.2 tsnr_ps@0.84_2@1.2 tenl_ps@0.84_2@1.2 tsa_ps@1.68_0.5@0.4 tsai_ps@1.68_0.5@0.4 tripdyn_v@1.68_0.5@0.4 tsnr_ps@1.68_0.5@0.4 tenl_ps@1.68_0.5@0.4 tsa_ps@1.68_0.5@1.2 tsai_ps@1.68_0.5@1.2 tripdyn_v@1.68_0.5@1.2 tsnr_ps@1.68_0.5@1.2 tenl_ps@1.68_0.5@1.2} {0.67 0.69}}
 
 test wanted-6 {the ramp deck measures nine lines from 0 to 1.0 V and holds nine more} -body {
     set lists [figures::lists ramp]
@@ -241,6 +241,19 @@ test wanted-9 {the drawn-pair deck's template leaves no token unfilled} -body {
     set text [figures::expand $template [figures::tokens] [figures::lists cellpair]]
     list [regexp -all {pairx_ua@} $text] [regexp {%[A-Z_]+%} $text]
 } -result {16 0}
+
+# Six copies of the sense per candidate: bare, under the replica's load and
+# under the delay line's, on each ramp. Every figure is printed once.
+test wanted-10 {the delay deck's template builds six senses per candidate and prints every figure} -body {
+    set channel [open [file join $figures::decks_dir tsa.sp]]
+    set template [read $channel]
+    close $channel
+    set lists [figures::lists tsa {trip_v@0.84_2 0.67 trip_v@1.68_0.5 0.69}]
+    set text [figures::expand $template [figures::tokens] $lists]
+    set printed [lmap name [figures::wanted tsa $lists] {regexp -all "echo \"$name = " $text}]
+    list [regexp -all {\nxsns_} $text] [regexp -all {\nxmen_} $text] [regexp -all {\nxen_p2_} $text] \
+        [lsort -unique $printed] [llength $printed] [regexp {%[A-Z_]+%} $text]
+} -result {12 8 4 1 20 0}
 
 # FINGERS
 test fingers-1 {a width of whole fingers, and the candidates' counts} -body {

@@ -247,6 +247,17 @@ test sense-3 {a slower slope extends the line} -body {
     round3 [sizing::sense_delay_ns $three tt_nom 0.84_2 tsa 0.2]
 } -result 0.480
 
+# at 0.8 V/ns, a quarter of the way: 80 + 0.25 x 40 = 90 ps to SN at half
+# of vdd and 180 + 0.25 x 120 = 210 ps to EN_B
+test sense-4 {the MLOFF chain's figures read like the others} -body {
+    list [round3 [sizing::sense_delay_ns $three tt_nom 0.84_2 tsnr 0.8]] \
+        [round3 [sizing::sense_delay_ns $three tt_nom 0.84_2 tenl 0.8]]
+} -result {0.090 0.210}
+
+test sense-5 {a kind of delay that the decks do not measure fails} -body {
+    sizing::sense_delay_ns $three tt_nom 0.84_2 tmloff 0.8
+} -returnCodes error -result {sizing: no sense delay of kind 'tmloff'}
+
 # THE MLOFF DELAY LINE
 # 4 x 1.7 + 1.6 x 0.84 + 0.9 x 2.52 + 0.8 x (0.42 + 0.42) = 11.084 fF
 test cline-1 {the delay line is a word's line with fewer cells} -body {
@@ -261,38 +272,120 @@ test cline-2 {no cells, or a count that is no whole number, fails} -body {
 # Ten legs give 20 uA and q = 3 - V fC below 0.5 V, so the line steps to
 # 3 / 12.084 = 0.248 V. It then ramps on 12.084 fF to 0.5 V in 0.152 ns and
 # on 14.084 fF, 20 uA falling by 2 uA/V, to the fast trip of 0.72 V in
-# 14.084 / 2 x ln(20 / 19.56) = 0.157 ns; its sense takes the fast 90 ps.
-test mloff-1 {the delay line's rise and sense by hand at tt_nom} -body {
+# 14.084 / 2 x ln(20 / 19.56) = 0.157 ns, at 19.56 / 14.084 = 1.39 V/ns,
+# so its SN and the MLOFF gate take the fast 180 ps to EN_B.
+test mloff-1 {the delay line's rise and its gate by hand at tt_nom} -body {
     set row [sizing::predict $three [lindex $corners 0] {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15 mloff_cells 4}]
     lmap key {c_delay_ff v_step_delay v_trip_delay t_line_ns t_line_sense_ns} { round3 [dict get $row $key] }
-} -result {11.084 0.248 0.720 0.309 0.090}
+} -result {11.084 0.248 0.720 0.309 0.180}
 
-test mloff-2 {MLOFF: the replica's sense, three gates, the line and its sense} -body {
+# A 24-leg replica meets its trip at over 1.2 V/ns, so its SN takes the
+# fast 80 ps; with the line's 0.309 ns and the gate's 180 ps the delay is
+# 0.080 + 0.180 + 0.309 = 0.569 ns.
+test mloff-2 {MLOFF: the replica's SN, the line and the line's SN through the gate, by hand} -body {
+    set row [sizing::predict $three [lindex $corners 0] {sense_w 0.84 keeper_l 2 legs 10 replica_legs 24 mloff_cells 4}]
+    list [expr {[dict get $row slope_rep_v_ns] >= 1.2}] \
+        {*}[lmap key {t_replica_sense_ns t_line_sense_ns t_intrinsic_ns t_delay_ns} { round3 [dict get $row $key] }]
+} -result {1 0.080 0.180 0.260 0.569}
+
+test mloff-3 {the replica's SN is read at the replica's slope, between the measured ones} -body {
     set row [sizing::predict $three [lindex $corners 0] {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15 mloff_cells 4}]
-    set replica_sense [sizing::sense_delay_ns $three tt_nom 0.84_2 tsai [dict get $row slope_rep_v_ns]]
-    list [expr {abs([dict get $row t_intrinsic_ns] - ($replica_sense + 3 * 0.040)) < 1e-12}] \
-        [expr {abs([dict get $row t_delay_ns] - ([dict get $row t_intrinsic_ns] + [dict get $row t_line_ns] \
-            + [dict get $row t_line_sense_ns])) < 1e-12}]
-} -result {1 1}
+    set replica_sense [sizing::sense_delay_ns $three tt_nom 0.84_2 tsnr [dict get $row slope_rep_v_ns]]
+    list [expr {[dict get $row slope_rep_v_ns] < 1.2}] [expr {$replica_sense > 0.080 && $replica_sense < 0.120}] \
+        [expr {abs([dict get $row t_intrinsic_ns] - ($replica_sense + [dict get $row t_line_sense_ns])) < 1e-12}] \
+        [expr {abs([dict get $row t_delay_ns] - ([dict get $row t_intrinsic_ns] + [dict get $row t_line_ns])) < 1e-12}]
+} -result {1 1 1 1}
 
-test mloff-3 {more cells lengthen the delay, and leave the fixed part alone} -body {
+# Two and four cells both rise faster than 1.2 V/ns and keep the fast gate
+# figure; twelve rise slower, so the gate takes longer too.
+test mloff-4 {more cells lengthen the delay, and leave the replica's part alone} -body {
     set design {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15}
-    set short [sizing::predict $three [lindex $corners 0] [dict replace $design mloff_cells 2]]
-    set long [sizing::predict $three [lindex $corners 0] [dict replace $design mloff_cells 12]]
-    list [expr {[dict get $long t_delay_ns] > [dict get $short t_delay_ns]}] \
-        [expr {[dict get $long t_intrinsic_ns] == [dict get $short t_intrinsic_ns]}]
-} -result {1 1}
+    lassign [lmap cells {2 4 12} {sizing::predict $three [lindex $corners 0] [dict replace $design mloff_cells $cells]}] short middle long
+    list [expr {[dict get $long t_delay_ns] > [dict get $middle t_delay_ns] && [dict get $middle t_delay_ns] > [dict get $short t_delay_ns]}] \
+        [expr {[dict get $middle t_intrinsic_ns] == [dict get $short t_intrinsic_ns]}] \
+        [expr {[dict get $long t_replica_sense_ns] == [dict get $short t_replica_sense_ns]}] \
+        [expr {[dict get $long t_line_sense_ns] > [dict get $short t_line_sense_ns]}]
+} -result {1 1 1 1}
 
-test mloff-4 {a design without a cell count fails} -body {
+test mloff-5 {a design without a cell count fails} -body {
     sizing::predict $three [lindex $corners 0] {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15}
 } -returnCodes error -result {can't read "mloff_cells": no such variable}
 
-# For 10 legs and an 18-leg replica, tt_nom needs 5 cells, ss_1v62_m40c 3
-# and sf_1v62_125c 1.
-set timed {sense_w 0.84 keeper_l 2 legs 10 replica_legs 18 mloff_cells 1}
+test mloff-6 {a table without either figure of the chain fails} -body {
+    set design {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15 mloff_cells 4}
+    set corner [lindex $corners 1]
+    set messages {}
+    foreach name {tsnr_ps@0.84_2@1.2 tenl_ps@0.84_2@0.4} {
+        set short $three
+        dict unset short ss_1v62_m40c $name
+        catch {sizing::predict $short $corner $design} message
+        lappend messages $message
+    }
+    return $messages
+} -result {{sizing: the table has no tsnr_ps@0.84_2@1.2 at ss_1v62_m40c} {sizing: the table has no tenl_ps@0.84_2@0.4 at ss_1v62_m40c}}
+
+# THE REPLICA
+# 1.5 x 10 = 15 legs rounds up to 16 and 4 x 10 = 40 is kept; 1.5 x 8 = 12
+# and 4 x 20 = 80 can be drawn themselves.
+test replica-1 {the chooser offers only replicas that the mirror can draw, 1.5 to 4 times the word's} -body {
+    list [sizing::replica_choices 10] [sizing::replica_choices 8] [lindex [sizing::replica_choices 20] 0] \
+        [lindex [sizing::replica_choices 20] end]
+} -result {{16 20 24 28 32 36 40} {12 16 20 24 28 32} 32 80}
+
+# up to 1.6 x 10 = 16 legs holds the 16; up to 1.55 x 10 = 15.5 holds none
+test replica-2 {a range of k that holds no drawable replica fails} -setup {
+    set held $sizing::target(k_replica_max)
+} -body {
+    set sizing::target(k_replica_max) 1.6
+    set one [sizing::replica_choices 10]
+    set sizing::target(k_replica_max) 1.55
+    list $one [catch {sizing::replica_choices 10} message] $message
+} -cleanup {
+    set sizing::target(k_replica_max) $held
+} -result {16 1 {sizing: no replica of 1.5 to 1.55 times 10 legs can be drawn in whole pairs}}
+
+# Past 40 legs the mirror is four parts, so 44 and 52 are no whole pairs a
+# part while 48 and 56 are; 20 legs are two parts of 10, 22 two of 11.
+test replica-5 {the mirror's rule on the replica's legs, either side of 40} -body {
+    list [lmap legs {20 22 40 44 48 52 56 80} { sizing::drawable_legs $legs }] \
+        [lsearch -all -inline [sizing::replica_choices 20] 4*]
+} -result {{1 0 1 0 1 0 1 1} {40 48}}
+
+# With 16 legs the chain's own part (0.342 ns) outlasts the lead (0.281 ns)
+# at sf_1v62_125c alone; with 20 legs it is 0.340 against 0.381 ns.
+test replica-3 {the weakest drawable replica that leads the chain's own part at every corner} -body {
+    set design {sense_w 0.84 keeper_l 2 legs 10 replica_legs 10 mloff_cells 4}
+    lassign $corners tt ss sf
+    list [sizing::replica_legs $three [list $tt $sf] $design] [sizing::replica_legs $three [list $sf $tt] $design] \
+        [sizing::replica_legs $three [list $tt $ss] $design]
+} -result {20 20 16}
+
+test replica-4 {a chain that no replica in range can time takes the strongest} -body {
+    set slow $three
+    foreach slope {0.4 1.2} {
+        dict set slow sf_1v62_125c tenl_ps@0.84_2@$slope 2000
+    }
+    set design {sense_w 0.84 keeper_l 2 legs 10 replica_legs 10 mloff_cells 4}
+    set legs [sizing::replica_legs $slow $corners $design]
+    list $legs [sizing::chain_timed [sizing::predict_all $slow $corners [dict replace $design replica_legs $legs]]]
+} -result {40 0}
+
+test chain-1 {a lead equal to the chain's own part is not enough, in either order} -body {
+    set equal {t_intrinsic_ns 0.3 t_lead_ns 0.3}
+    set over {t_intrinsic_ns 0.3 t_lead_ns 0.301}
+    list [sizing::chain_timed [list $equal $over]] [sizing::chain_timed [list $over $equal]] \
+        [sizing::chain_timed [list $over $over]]
+} -result {0 0 1}
+
+# For 10 legs and a 15-leg replica, lead, spread and the 0.15 ns over the
+# trip need 0.586, 0.896 and 0.474 ns at tt_nom, ss_1v62_m40c and
+# sf_1v62_125c. Four cells give 0.578 ns at tt_nom and five 0.640 ns, one
+# cell 0.817 ns at ss_1v62_m40c and two 0.937 ns, two cells 0.466 ns at
+# sf_1v62_125c and three 0.510 ns.
+set timed {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15 mloff_cells 1}
 test cells-1 {each corner's own count} -body {
     lmap corner $corners { sizing::cells_needed $three [list $corner] $timed }
-} -result {5 3 1}
+} -result {5 2 3}
 
 test cells-2 {the greatest count over the corners, in either order} -body {
     lassign $corners tt ss sf
@@ -300,30 +393,30 @@ test cells-2 {the greatest count over the corners, in either order} -body {
         [sizing::cells_needed $three [list $ss $sf] $timed] [sizing::cells_needed $three [list $sf $ss] $timed]
 } -result {5 5 3 3}
 
-test cells-3 {a need just under five cells' delay takes five, one just at it takes six} -setup {
-    set guard $sizing::target(delay_guard)
+test cells-3 {a need just under five cells' delay takes five, one just over it takes six} -setup {
+    set over $sizing::target(t_over_ns)
 } -body {
     set corner [lindex $corners 0]
     set row [sizing::predict $three $corner [dict replace $timed mloff_cells 5]]
-    set exact [expr {[dict get $row t_delay_ns] / ([dict get $row t_lead_ns] + [dict get $row spread_ns])}]
+    set exact [expr {[dict get $row t_delay_ns] - [dict get $row t_lead_ns] - [dict get $row spread_ns]}]
     set counts {}
-    foreach factor {0.999999 1.000001} {
-        set sizing::target(delay_guard) [expr {$exact * $factor}]
+    foreach shift {-1e-9 1e-9} {
+        set sizing::target(t_over_ns) [expr {$exact + $shift}]
         lappend counts [sizing::cells_needed $three [list $corner] $timed]
     }
     return $counts
 } -cleanup {
-    set sizing::target(delay_guard) $guard
+    set sizing::target(t_over_ns) $over
 } -result {5 6}
 
-test cells-4 {a lead that sixteen cells cannot cover fails} -setup {
-    set guard $sizing::target(delay_guard)
+test cells-4 {a time over the trip that sixteen cells cannot cover fails} -setup {
+    set over $sizing::target(t_over_ns)
 } -body {
-    set sizing::target(delay_guard) 10.0
+    set sizing::target(t_over_ns) 10.0
     sizing::cells_needed $three $corners $timed
 } -cleanup {
-    set sizing::target(delay_guard) $guard
-} -returnCodes error -result {sizing: no delay line of up to 16 cells covers the replica's lead and spread}
+    set sizing::target(t_over_ns) $over
+} -returnCodes error -result {sizing: no delay line of up to 16 cells covers the replica's lead, spread and t_over}
 
 # LIMITS
 test margin-1 {149.9 mV misses the 150 mV margin} -body {
@@ -376,16 +469,16 @@ test energy-2 {matchline term is VDD x charge drawn until MLOFF} -body {
     expr {abs([lindex [lsearch -inline -index 0 $terms matchlines] 1] - $expected) < 1e-6}
 } -result 1
 
-# The delay line's switched nodes at tt_nom: its EN_B 1.092 + 3.78, SN 3.36,
-# MLSO_INT 4.326, MLOFF 4.116, MLOFF_B 3.696 and the NAND's drains 2.184,
-# 22.554 fF; the line takes 20 uA.
-test energy-3 {delay-line term: its charge to the trip and its switched nodes} -body {
+# The chain's switched nodes at tt_nom: the line's MEN gate on DEN_B 3.78,
+# MLOFF_B 3.36 + 3.1 x 5.04 = 18.984, MLSO_INT 4.326, MLOFF 2.184 and the
+# NAND's drains 2.6 x 5.04 = 13.104, 42.378 fF; the line takes 20 uA.
+test energy-3 {delay-line term: its charge to the trip and the chain's switched nodes} -body {
     set design {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15 mloff_cells 4}
     set row [sizing::predict $three [lindex $corners 0] $design]
-    set expected [expr {1.8 * (11.084 * [dict get $row v_step_delay] + 20.0 * [dict get $row t_line_ns]) + 22.554 * 1.8 * 1.8}]
+    set expected [expr {1.8 * (11.084 * [dict get $row v_step_delay] + 20.0 * [dict get $row t_line_ns]) + 42.378 * 1.8 * 1.8}]
     set terms [dict get [sizing::energy $three [lindex $corners 0] $design] terms]
     list [format %.2f $expected] [expr {abs([lindex [lsearch -inline -index 0 $terms mloff_line] 1] - $expected) < 1e-6}]
-} -result {89.15 1}
+} -result {153.38 1}
 
 test energy-4 {the cell count moves the delay-line term, not the control nets} -body {
     set design {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15}
@@ -465,7 +558,7 @@ test choose-1 {every corner of the chosen design meets time and margin with thei
     sizing::feasible [sizing::predict_all $three $corners $design]
 } -result 1
 
-test choose-2 {the replica is 1.5 to 2 times a word's source} -setup {
+test choose-2 {the replica is 1.5 to 4 times a word's source, in legs that the mirror can draw} -setup {
     set held_legs $sizing::target(word_legs)
     set sizing::target(word_legs) 0
 } -cleanup {
@@ -473,14 +566,17 @@ test choose-2 {the replica is 1.5 to 2 times a word's source} -setup {
 } -body {
     set design [sizing::choose $three $corners]
     set k [expr {double([dict get $design replica_legs]) / [dict get $design legs]}]
-    expr {$k >= 1.5 && $k <= 2.0}
-} -result 1
+    list [expr {$k >= 1.5 && $k <= 4.0}] [sizing::drawable_legs [dict get $design replica_legs]]
+} -result {1 1}
 
 test choose-3 {the delay line covers lead plus spread everywhere} -setup {
     set held_legs $sizing::target(word_legs)
+    set held_cells $sizing::target(line_cells)
     set sizing::target(word_legs) 0
+    set sizing::target(line_cells) 0
 } -cleanup {
     set sizing::target(word_legs) $held_legs
+    set sizing::target(line_cells) $held_cells
 } -body {
     set design [sizing::choose $three $corners]
     lsort -unique [lmap row [sizing::predict_all $three $corners $design] { dict get $row delay_ok }]
@@ -488,6 +584,21 @@ test choose-3 {the delay line covers lead plus spread everywhere} -setup {
 
 # the project holds the word's legs; a held count that the corners refuse
 # is an error, not a quiet fall back to the free choice
+test choose-7 {a held line length is taken as it stands, and 0 lets the chooser count} -setup {
+    set held_legs $sizing::target(word_legs)
+    set held_cells $sizing::target(line_cells)
+    set sizing::target(word_legs) 0
+} -cleanup {
+    set sizing::target(word_legs) $held_legs
+    set sizing::target(line_cells) $held_cells
+} -body {
+    set sizing::target(line_cells) 7
+    set held [dict get [sizing::choose $three $corners] mloff_cells]
+    set sizing::target(line_cells) 0
+    set design [sizing::choose $three $corners]
+    list $held [expr {[dict get $design mloff_cells] == [sizing::cells_needed $three $corners $design]}]
+} -result {7 1}
+
 test choose-4 {a held leg count is kept, and one that no corner allows fails} -setup {
     set held_legs $sizing::target(word_legs)
 } -body {

@@ -1,19 +1,12 @@
 # The logic runs from VDDP on a metal1 rail under VDD, while its pfets sit in
 # the n-well that the end strips tie to VDD.
 #
-# Islands are laid out on slots 0.36 um apart, contacts on even slots and
-# gates on odd ones, with the pfet row's slots above the nfet row's, so that
-# a gate line crosses both rows and an output joins its two rows with one li
-# riser.
+# The NAND's islands are laid out on slots 0.36 um apart, contacts on even
+# slots and gates on odd ones, with the pfet row's slots above the nfet
+# row's, so that a gate line crosses both rows and an output joins its two
+# rows with one li riser.
 
 namespace eval fm {
-    variable slot 0.36
-
-    proc slot_x {x0 slot_number} {
-        variable slot
-        expr {$x0 + $slot * $slot_number}
-    }
-
     # li down from each VSS contact to the rail, widened at the contact
     proc ground_contacts {island level} {
         set yc_n [dict get $level yc_n]
@@ -49,47 +42,6 @@ namespace eval fm {
             }
         }
         return $all
-    }
-
-    # INVERTER
-    # nfets from VSS and pfets from VDDP, outputs on slots 2, 6, ...; each
-    # gate line takes one poly contact at t2. Returns the x of its first
-    # gate and of its output via, which lies at least 4 slots from slot 0 so
-    # that the via's pad clears the input's.
-    proc mloff_inverter {x0 n_fingers p_fingers in out level} {
-        dict with level {}
-        set n_items {{c VSS}}
-        for {set k 1} {$k <= $n_fingers} {incr k} {
-            lappend n_items [list g $in 0.15 $t2] [list c [expr {$k % 2 ? $out : "VSS"}]]
-        }
-        set p_items {{c VDDP}}
-        for {set k 1} {$k <= $p_fingers} {incr k} {
-            set contact [expr {$k <= $n_fingers ? 0 : $t2}]
-            lappend p_items [list g $in 0.15 $contact] [list c [expr {$k % 2 ? $out : "VDDP"}]]
-        }
-        set n [island n [expr {$x0 - 0.145}] $yn0 $unit $n_items]
-        set p [island p [expr {$x0 - 0.145}] $yp0 $unit $p_items]
-
-        set shared [expr {min($n_fingers, $p_fingers)}]
-        foreach x [lrange [gate_x $n $in all] 0 [expr {$shared - 1}]] {
-            rect poly [expr {$x - 0.075}] [expr {$yn0 + $unit}] [expr {$x + 0.075}] $yp0
-        }
-
-        ground_contacts $n $level
-        periphery_contacts $p $level
-
-        set gates [gate_x $n $in all]
-        if {$p_fingers > $n_fingers} {
-            set gates [concat $gates [lrange [gate_x $p $in all] $n_fingers end]]
-        }
-        foreach x $gates { drop $x $t2 $t2 }
-        track [lindex $gates 0] [lindex $gates end] $t2
-
-        set gate_count [expr {max($n_fingers, $p_fingers)}]
-        set via_x [slot_x $x0 [expr {max(2 * $gate_count, 4)}]]
-        set outputs [output_contacts $n $p $out $level]
-        track [lindex $outputs 0] $via_x $t3
-        return [dict create in_x [lindex $gates 0] out_x $via_x]
     }
 
     # NAND
@@ -147,15 +99,20 @@ namespace eval fm {
             x_end [dict get $p x_end]]
     }
 
+    # The gate that ends the charging: EN_B = NAND(MLEN, MLOFF_B), where
+    # MLOFF_B is the delay line's sense node. It drives the MEN gates of every
+    # word, the replica's among them. MLOFF_B arrives on metal3 at the left
+    # edge, at the height where fm::ml_sense brings its sense node out, and
+    # also on a metal2 strap, as MLEN and EN_B do.
     proc mloff_gate {args} {
+        variable sense
         set caller fm::mloff_gate
-        set opt [options $caller [dict create origin {0 0} den_n_w 0.42 den_p_w 0.84 \
-            off_n_w 0.42 off_p_w 0.84 nand_n_w 1.68 nand_p_w 1.68] $args]
+        set opt [options $caller [dict create origin {0 0} nand_n_w $sense(en_nand_w) nand_p_w $sense(en_nand_w)] $args]
         dict with opt {}
         check_point $caller origin $origin
         set unit 0.42
         set fingers [dict create]
-        foreach name {den_n_w den_p_w off_n_w off_p_w nand_n_w nand_p_w} {
+        foreach name {nand_n_w nand_p_w} {
             set width [set $name]
             check_width $caller $name $width
             dict set fingers $name [fingers $caller $name $width $unit]
@@ -180,20 +137,14 @@ namespace eval fm {
         set left [tap_strip -origin [list $x0 $y0] -wn $unit -wp $unit -wordline 0]
         set strip_width [expr {[lindex [dict get $left bbox] 2] - $x0}]
         place $x0 $y0 0 0
-        set den_x [expr {$strip_width + 0.6 + 0.145}]
-        set den [mloff_inverter $den_x [dict get $fingers den_n_w] [dict get $fingers den_p_w] DMLSO DEN_B $level]
-        set off_x [expr {[dict get $den out_x] + 0.72}]
-        set off [mloff_inverter $off_x [dict get $fingers off_n_w] [dict get $fingers off_p_w] MLOFF MLOFF_B $level]
-        set link_x [dict get $off out_x]
-        set nand [mloff_nand [expr {$link_x + 0.72}] [dict get $fingers nand_n_w] MLEN MLOFF_B EN_B $level]
+        set nand [mloff_nand [expr {$strip_width + 0.6 + 0.145}] [dict get $fingers nand_n_w] MLEN MLOFF_B EN_B $level]
         set right_x [expr {[dict get $nand x_end] + 0.6}]
         set width [up [expr {$right_x + $strip_width}]]
 
-        # MLOFF_B from the inverter's output track down to the NAND's B gates
-        via1_on $link_x $t3
-        via1_on $link_x $t0
-        rect m2 [expr {$link_x - 0.07}] $t0 [expr {$link_x + 0.07}] $t3
-        track $link_x [lindex [dict get $nand b_x] end] $t0
+        # MLOFF_B's gates joined at t0
+        set b_x [dict get $nand b_x]
+        track [lindex $b_x 0] [lindex $b_x end] $t0
+        set x_b [lindex $b_x 0]
 
         # WELL AND RAILS
         rect nwell 0 [dict get $plan nwell] $width $height
@@ -203,9 +154,16 @@ namespace eval fm {
 
         # STRAPS
         set pins [dict create]
-        dict set pins DMLSO [control_strap [dict get $den in_x] $t2 $height]
-        dict set pins DEN_B [control_strap [dict get $den out_x] $t3 $height]
-        dict set pins MLOFF [control_strap [dict get $off in_x] $t2 $height]
+        dict set pins MLOFF_B [control_strap $x_b $t0 $height]
+        # the metal3 input from the left edge, at the height of the line's
+        # SN, then down to t1, where its via reaches the strap clear of EN_B's
+        # via at t3; painted after the strap, so that the strap's metal2 does
+        # not cut into the via
+        set t1 [dict get $level t1]
+        rect m2 [expr {$x_b - 0.14}] [expr {$t1 - 0.185}] [expr {$x_b + 0.14}] [expr {$t1 + 0.185}]
+        cut via2 $x_b $t1 0.28
+        rect m3 0 [expr {$t3 - 0.15}] [expr {$x_b + 0.165}] [expr {$t3 + 0.15}]
+        rect m3 [expr {$x_b - 0.165}] [expr {$t1 - 0.165}] [expr {$x_b + 0.165}] [expr {$t3 + 0.15}]
         dict set pins MLEN [control_strap [dict get $nand a_x] $t2 $height]
         dict set pins EN_B [control_strap [dict get $nand out_x] $t3 $height]
 

@@ -44,9 +44,10 @@ namespace eval fm {
     proc ml_sense {args} {
         variable sense
         set caller fm::ml_sense
-        set opt [options $caller [dict create origin {0 0} legs $sense(src_legs)] $args]
+        set opt [options $caller [dict create origin {0 0} legs $sense(src_legs) sn_out 0] $args]
         dict with opt {}
         check_point $caller origin $origin
+        check_flag $caller sn_out $sn_out
         set unit 0.42
         foreach {name count} {inv_n_w 1 inv_p_w 2 nand_n_w 2 nand_p_w 2 out_n_w 2 out_p_w 4 mrst_w 1 mpre_w 1 keep_w 1} {
             if {[fingers $caller $name $sense($name) $unit] != $count} {
@@ -75,36 +76,45 @@ namespace eval fm {
         lassign $origin x0 y0
 
         # SOURCE MIRROR
-        # The mirror is drawn in two halves around a tap strip of its own, so
-        # that no finger lies more than half a half from an n-tap. The halves'
-        # wells stay a well spacing apart below the strip's p-tap, which the
-        # strip sits in the middle of.
+        # The mirror is drawn in parts around tap strips of its own, two for
+        # up to 40 legs and one more pair for each further 40, so that no
+        # finger lies farther from an n-tap than the middle of a part of at
+        # most 20 legs, which carries an n-tap over its gate contact. The
+        # parts' wells stay a well spacing apart below each inner strip's
+        # p-tap, which the strip sits in the middle of.
         set left [tap_strip -origin [list $x0 $y0] -wn $unit -wp $unit -wordline 0]
         set strip_width [expr {[lindex [dict get $left bbox] 2] - $x0}]
-        if {$legs % 4} {
-            error "$caller: legs = $legs must be a multiple of 4, two halves of whole pairs"
+        set parts [expr {2 * (($legs + 39) / 40)}]
+        if {$legs % (2 * $parts)} {
+            error "$caller: legs = $legs must be a multiple of [expr {2 * $parts}], $parts parts of whole pairs"
         }
         # the mirror's source rail (2.215 um up its frame) becomes the VDDP rail
         set mirror_y [expr {$vddp_top - 2.215}]
         set halves {}
+        set inners {}
+        set wells {}
+        set gap [rule nwell_space]
         set x $strip_width
-        foreach half {0 1} {
-            set drawn [mirror -type p -ref 0 -out [expr {$legs / 2}] -origin [list [expr {$x0 + $x}] [expr {$y0 + $mirror_y}]]]
+        for {set part 0} {$part < $parts} {incr part} {
+            set drawn [mirror -type p -ref 0 -out [expr {$legs / $parts}] -origin [list [expr {$x0 + $x}] [expr {$y0 + $mirror_y}]]]
             set source_top [lindex [dict get $drawn pins source] 4]
             if {abs($source_top - ($y0 + $vddp_top)) > 1e-6} {
                 error "$caller: the mirror's source rail ends at [expr {$source_top - $y0}] um, not at the VDDP rail's $vddp_top um"
             }
             lappend halves $drawn
             set half_end [expr {[lindex [dict get $drawn bbox] 2] - $x0}]
-            if {$half == 0} {
+            lappend wells [list $x $half_end]
+            if {$part == 0} {
                 set first_end $half_end
-                set gap [rule nwell_space]
-                set inner_x [expr {$first_end + ($gap - $strip_width) / 2.0}]
-                set inner [tap_strip -origin [list [expr {$x0 + $inner_x}] $y0] -wn $unit -wp $unit -wordline 0]
-                set x [expr {$first_end + $gap}]
+            }
+            if {$part < $parts - 1} {
+                set inner_x [expr {$half_end + ($gap - $strip_width) / 2.0}]
+                lappend inners [tap_strip -origin [list [expr {$x0 + $inner_x}] $y0] -wn $unit -wp $unit -wordline 0]
+                set x [expr {$half_end + $gap}]
             }
         }
-        lassign $halves mirror second
+        set mirror [lindex $halves 0]
+        set second [lindex $halves end]
         set mirror_end $half_end
         set strip_x $mirror_end
         set strip [tap_strip -origin [list [expr {$x0 + $strip_x}] $y0] -wn $unit -wp $unit]
@@ -150,19 +160,20 @@ namespace eval fm {
         # WELLS AND RAILS
         rect nwell 0 [expr {$yp0 - [rule nwell_pdiff] - 0.1}] $width $height
         set well_bottom [expr {$mirror_y + 0.48 - [rule nwell_pdiff]}]
-        rect nwell $strip_width $well_bottom $first_end $height
-        rect nwell [expr {$first_end + $gap}] $well_bottom $mirror_end $height
+        foreach well $wells {
+            rect nwell [lindex $well 0] $well_bottom [lindex $well 1] $height
+        }
         rect m1 0 0 $width $rail
         rect m1 0 [expr {$height - $rail}] $width $height
         rect m3 0 [expr {$ml_y - 0.165}] $width [expr {$ml_y + 0.165}]
         rect m1 0 $vddp_bottom [dict get $p2 x_end] $vddp_top
 
         # MIRROR N-TAPS
-        # The strips stand only at the ends of each mirror half, so an n-tap
-        # over each half's gate contact, in the well under VDD, keeps the
-        # middle of a long half (the replica's) within the tap pitch.
+        # The strips stand only at the ends of each mirror part, so an n-tap
+        # over each part's gate contact, in the well under VDD, keeps the
+        # middle of a long part (the replica's) within the tap pitch.
         set y_tap [expr {$height - 0.515}]
-        foreach half [list $mirror $second] {
+        foreach half $halves {
             lassign [dict get $half pins gate] layer gx1 gy1 gx2 gy2
             set x [expr {($gx1 + $gx2) / 2.0 - $x0}]
             rect nsd [expr {$x - 0.205}] [expr {$y_tap - 0.205}] [expr {$x + 0.205}] [expr {$y_tap + 0.205}]
@@ -220,6 +231,19 @@ namespace eval fm {
         foreach x [lrange [gate_x $p2 SN all] 1 end] { drop $x $p_pc $t3 ; lappend sn_points $x }
         lappend sn_points $x_last_sn
         track [lindex $sn_points 0] [tcl::mathfunc::max {*}$sn_points] $t3
+
+        # SENSE NODE OUT
+        # Where asked, SN leaves on metal3 at its own track's height for the
+        # right edge: the replica's SN turns the delay line's source on, and
+        # the line's SN turns every word's source off. The stack stands on
+        # the first SN contact, clear of the metal2 straps.
+        if {$sn_out} {
+            set x_tap [lindex [contact_x $n1 SN all] 0]
+            via1_on $x_tap $t3
+            rect m2 [expr {$x_tap - 0.14}] [expr {$t3 - 0.185}] [expr {$x_tap + 0.14}] [expr {$t3 + 0.185}]
+            cut via2 $x_tap $t3 0.28
+            rect m3 [expr {$x_tap - 0.165}] [expr {$t3 - 0.165}] [expr {$x_tap + 0.165}] [expr {$t3 + 0.165}]
+        }
 
         # MLSO_INT
         set x_int [contact_x $n2a INT]
@@ -279,7 +303,7 @@ namespace eval fm {
         track [lindex $pg_p 0] [lindex $pg_p end] $t2
         dict set pins PG_EN [control_strap $x_pg [list $t0 $t2] $height]
 
-        # the halves' drain lines and gate pads joined across the strip
+        # the parts' drain lines and gate pads joined across the strips
         foreach name {out gate} {
             lassign [dict get $mirror pins $name] layer ax1 ay1 ax2 ay2
             lassign [dict get $second pins $name] layer bx1 by1 bx2 by2
@@ -298,10 +322,18 @@ namespace eval fm {
 
         dict set pins ML [list m3 0 [expr {$ml_y - 0.165}] $width [expr {$ml_y + 0.165}]]
         dict set pins MLSO [list m1 [expr {$width - 0.3}] [expr {$t1 - 0.115}] $width [expr {$t1 + 0.115}]]
+        if {$sn_out} {
+            rect m3 [expr {$x_tap - 0.165}] [expr {$t3 - 0.15}] $width [expr {$t3 + 0.15}]
+            dict set pins SN [list m3 [expr {$width - 0.3}] [expr {$t3 - 0.15}] $width [expr {$t3 + 0.15}]]
+        }
         dict set pins VSS [list m1 0 0 $width $rail]
         dict set pins VDD [list m1 0 [expr {$height - $rail}] $width $height]
         set strips {}
-        foreach {name drawn} [list left $left mirror $inner middle $strip right $right] {
+        set named [list left $left]
+        foreach inner $inners {
+            lappend named [expr {[llength $named] == 2 ? "mirror" : "mirror[expr {[llength $named] / 2 - 1}]"}] $inner
+        }
+        foreach {name drawn} [concat $named [list middle $strip right $right]] {
             lappend strips [list strip $name {*}[dict get $drawn bbox]]
         }
         return [dict create bbox [list $x0 $y0 [expr {$x0 + $width}] [expr {$y0 + $height}]] pins $pins plan $plan \

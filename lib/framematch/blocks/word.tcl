@@ -2,13 +2,15 @@
 # saved sense amplifier, whose own first strip closes the last pair. Cell k
 # counts from the far end, so bit count - 1 - k sits at x of cell k. The
 # words, the replica word and the MLOFF delay line are all drawn by it.
+# sn_port names a port on the amplifier's sense node, for an amplifier drawn
+# with its SN out.
 
 namespace eval fm {
     proc word_row {args} {
         variable built
         set caller fm::word_row
         set opt [options $caller [dict create name "" cell "" sense "" cells 16 output MLSO \
-            word_line 1 columns 1 ties {}] $args]
+            word_line 1 columns 1 ties {} sn_port ""] $args]
         dict with opt {}
         if {![string is integer -strict $cells] || $cells < 1} {
             error "$caller: cells = '$cells' must be a whole number of at least 1"
@@ -20,6 +22,9 @@ namespace eval fm {
             if {![info exists built($saved)]} {
                 error "$caller: unknown cell '$saved'; its script has not built it"
             }
+        }
+        if {$sn_port ne "" && ![dict exists $built($sense) pins SN]} {
+            error "$caller: $sense draws no SN pin; its script must call fm::ml_sense with -sn_out 1"
         }
 
         set drawn $built($cell)
@@ -71,6 +76,10 @@ namespace eval fm {
         }
         lassign [dict get $amplifier pins MLSO] layer x1 y1 x2 y2
         port_pad $output $layer [expr {$sense_x + $x1}] $y1 [expr {$sense_x + $x2}] $y2
+        if {$sn_port ne ""} {
+            lassign [dict get $amplifier pins SN] layer x1 y1 x2 y2
+            port_pad $sn_port $layer [expr {$sense_x + $x1}] $y1 [expr {$sense_x + $x2}] $y2
+        }
         if {$columns} {
             set yn0 [dict get $plan yn0]
             for {set bit 0} {$bit < $cells} {incr bit} {
