@@ -19,7 +19,7 @@ layout: build/mag/.stamp
 # every cell's layout is looked for before the stamp.
 LAYOUT_CELLS := fm_tap_strip fm_tcam_cell fm_half_tile fm_stack_tile fm_ring_tile fm_mirror_tile fm_ml_sense \
     fm_tcam_tile fm_tcam_dummy fm_test_array fm_word fm_bias fm_mloff_gate \
-    fm_tcam_replica fm_replica_sense fm_replica_word fm_line_sense fm_mloff_line
+    fm_tcam_replica fm_replica_sense fm_replica_word fm_line_sense fm_mloff_line fm_mloff_delay
 
 build/mag/.stamp: $(LIB) $(CELL_SCRIPTS)
 	mkdir -p build/mag
@@ -115,7 +115,7 @@ sim: all build/extracted/fm_tcam_tile.spice build/extracted/fm_ml_sense.spice bu
 # every block that make builds with tap strips or guard rings, each against
 # the floorplan that its generator wrote; every block is checked even when
 # one fails
-TAP_CELLS := fm_half_tile fm_stack_tile fm_tcam_tile fm_ml_sense fm_word fm_mirror_tile fm_ring_tile fm_test_array fm_bias fm_mloff_gate fm_replica_sense fm_replica_word fm_line_sense fm_mloff_line
+TAP_CELLS := fm_half_tile fm_stack_tile fm_tcam_tile fm_ml_sense fm_word fm_mirror_tile fm_ring_tile fm_test_array fm_bias fm_mloff_gate fm_replica_sense fm_replica_word fm_line_sense fm_mloff_line fm_mloff_delay
 
 .PHONY: check-taps
 check-taps: layout

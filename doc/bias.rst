@@ -1,7 +1,7 @@
 Bias reference
 ==============
 
-fm_bias makes VBP, the gate voltage of the 358 source legs of the macro (16 words of 20, the replica's 36 and its own 2; 362 with the 40-leg replica of the sizing before commit f642a9c, which the benches' array load still stands for). It is a threshold-over-resistor reference whose diode is VBP itself, so that I_ML does not follow the supply, with a sleep clamp, a boost for the first nanoseconds after wake-up and a weak start-up. It sits on VDDP behind the header, and its timing logic is on the always-on VDD.
+fm_bias makes VBP, the gate voltage of the 402 source legs of the macro (16 words of 20, the replica's 80 and its own 2). The benches' array load stands for all of them since commit 8e21785, and for 362, with a 40-leg replica, before it. It is a threshold-over-resistor reference whose diode is VBP itself, so that I_ML does not follow the supply, with a sleep clamp, a boost for the first nanoseconds after wake-up and a weak start-up. It sits on VDDP behind the header, and its timing logic is on the always-on VDD.
 
 Circuit
 -------

@@ -54,10 +54,10 @@ The line is modelled from the figures of one corner (device figure notes), with 
 - V_1mm, the highest level of a 1-bit-mismatch line: from V_0 at 0.2 ns, C_ML dV/dt = I(V, t) - I_pair(V) up to 4 ns, the time EN_B stays low in the word bench, in steps of 20 ps (Heun's method), with I_pair the drawn cell's pair (pairx_ua). Once the current only falls, a line that falls has passed its peak. v_balance, the level where the pair carries the current after the kick, is printed beside it.
 - margin = V_trip - V_1mm. The chosen design keeps 150 mV plus three sigmas of the trip and of V_1mm (from the source mismatch), so that the Monte Carlo row holds too.
 - The replica is the same line with k times the legs: lead = t_ml - t_ml of the replica, and spread = 3 t_ml x the combined relative sigma of both sources and of both trips.
-- The MLOFF delay line is a short row of always-matched cells (D1 and D2 on VSS, SL1 gates on VDD, SL2 gates on VSS) on a copy of the word's sense amplifier with the word's legs. Its EN_B follows the replica's DMLSO through an inverter, and its MLSO is MLOFF, which raises every word's EN_B through an inverter and the NAND with MLEN. Its capacitance C_D is mloff_cells x cml_match_ff plus the same sense gate and drains as C_ML, and it steps and ramps to its trip as a word's line does.
-- MLOFF delay = the replica's sense delay to MLSO_INT at its own slope + three gates (the inverter to the line's EN_B, the inverter after MLOFF and the NAND), each one t_inv, + the line's rise to its trip + its sense delay to MLSO_INT at its own slope. The first two parts do not depend on the cell count. The delay must exceed lead + spread at every corner, and the line takes the fewest cells, 1 to 16, that give 1.2 times that.
+- The MLOFF delay line is a short row of always-matched cells (D1 and D2 on VSS, SL1 gates on VDD, SL2 gates on VSS) on a copy of the word's sense amplifier with the word's legs. Its MEN gate is the replica's sense node, and its own sense node drives one input of the NAND with MLEN whose output is every word's EN_B. Its capacitance C_D is mloff_cells x cml_match_ff plus the same sense gate and drains as C_ML, and it steps and ramps to its trip as a word's line does.
+- MLOFF delay = tsnr, the replica's SN from the static trip to vdd/2 under the line's MEN gate, at the replica's slope + the line's rise to its trip + tenl, the line's SN from the static trip through the NAND to EN_B at vdd/2 under 17 MEN gates and 7.75 fF of wire, at the line's slope. tsnr and tenl come from the tsa deck. They start at the static trip while the rises end at the trip read during the ramp, so the time between the two trips (about 50 ps at 1.2 V/ns) is counted on both. The first and last parts do not depend on the cell count. The delay must cover lead + spread + 0.15 ns (the replica bench's t_over row) at every corner, and the line takes the fewest cells, 1 to 16, that do so, unless the count is held.
 
-The design is chosen as follows. For each of the 16 sense candidates and each even leg count (fm::mirror draws the legs in pairs that share a drain), it must meet the search time with a 10% guard (2.7 ns) and the guarded margin at every corner. The replica takes the weakest even leg count from 1.5 to 2 times the word's that leads by more than the fixed part of the MLOFF delay at every corner, else the strongest. Of the designs left, the one with the least energy at tt_nom is taken.
+The design is chosen as follows. For each of the 16 sense candidates and each even leg count (fm::mirror draws the legs in pairs that share a drain), it must meet the search time with a 10% guard (2.7 ns) and the guarded margin at every corner. The replica takes the weakest leg count from 1.5 to 4 times the word's that leads by more than the fixed part of the MLOFF delay at every corner, else the strongest, and only counts that fm::ml_sense can draw (two mirror parts of whole pairs up to 40 legs, four up to 80). Of the designs left, the one with the least energy at tt_nom is taken.
 
 Chosen sizes
 ------------
@@ -76,23 +76,23 @@ These sizes are in lib/framematch/sense_sizes.tcl, which tools/size_ml.tcl write
    * - Source legs per word
      - 20 units (mirror ratio 10 to the 2-unit reference), held (see below)
    * - Replica legs
-     - 40 units (k = 2.0)
+     - 80 units (k = 4.0)
    * - MLOFF delay line
-     - 6 cells (C_D 21.1 fF at tt_nom)
+     - 4 cells (C_D 15.2 fF at tt_nom), held (see below)
+   * - MLOFF gate
+     - NAND2 of 5.04 um nfets and pfets
    * - C_VBP
      - 0.095 pF to VSS
    * - v1mm_ratio row
      - the margin bench's V_1mm over this model's, 0.75 to 1.25 at every corner
 
-These sizes, and the tables below, come from ``tclsh tools/size_ml.tcl`` on the work tree that follows commit ff724f8, with the devices.tsv of doc/figures (unchanged since f642a9c).
+These sizes, and the tables below, come from ``tclsh tools/size_ml.tcl`` on the work tree that became commit 8e21785, with the devices.tsv of doc/figures written on that tree.
 
-At every corner the search time and margin hold with their guards. The worst margin is 335.3 mV at sf_1v98_125c, and the longest search is 1.816 ns at ss_1v62_m40c. The fixed part of the MLOFF delay (the replica's sense, the line's sense and three gates) is two gates longer than it was with the inverter chain, and no replica from 1.5 to 2 times the word's legs leads by more than it at every corner, so the strongest replica is taken (size_ml prints a note saying so).
+At every corner the search time and margin hold with their guards. The fixed part of the MLOFF delay (tsnr and tenl) is 0.65 ns at tt_nom, and no replica from 1.5 to 4 times the word's legs leads by more than it at every corner, so the strongest, 80 legs, is taken (size_ml prints a note saying so). The range was 1.5 to 2 until the drawn chain showed that the two sense nodes and the gate alone take longer than a 2x replica's lead.
 
-The chooser now holds the word at the 20 legs with which the word and fm_bias were signed off (target word_legs). Left free, it takes 24 legs and a 48-leg replica for 10.56 fJ/bit against 10.67, but 24 legs raise every leg current of the bias rows by a fifth and put the 1-bit-mismatch line of ss_lowrc_1v62_125c past its trip (V_1mm 0.909 V). A new leg count belongs with the reference's second form, which sizes the bias again.
+The chooser holds the word at the 20 legs with which the word and fm_bias were signed off (target word_legs). Left free, it takes 24 legs, but 24 legs raise every leg current of the bias rows by a fifth and put the 1-bit-mismatch line of ss_lowrc_1v62_125c past its trip. A new leg count belongs with the reference's second form, which sizes the bias again.
 
-The line is short, so the source node's step lifts it most of the way at once (to 0.48 V of a 0.78 V trip at tt_nom), and most of the predicted delay is the two sense delays and the three gates. The crossings stay out of the choice. At ff_highrc_1v98_125c the predicted delay (0.581 ns) falls 1 ps short of lead + spread.
-
-The replica bench measures a delay of 1.53 ns at tt_nom against the 0.80 ns predicted here (word notes, Replica word and MLOFF). The model takes each gate as one t_inv of a lightly loaded inverter and the replica's sense to MLSO_INT, while the drawn chain starts from the loaded DMLSO, and its NAND drives the EN_B of 17 words.
+The chooser also holds the delay line at 4 cells (target line_cells), the count with which the replica bench keeps every matched word at least 150 ps over its trip at the 29 corners (word notes, Replica word and MLOFF). Its own count is 10, because it puts the 80-leg replica's lead 1.3 to 1.5 times over the bench's: with 80 legs the source node's step alone passes the trip in the model, while the drawn replica's legs reach its line through one MEN of 2.52 um and it trips 0.34 ns after EN_B falls at tt_nom. The hold is applied after the choice, so the sense and the legs are chosen on the model's own line. With 4 cells the model marks most corners as not covered (ok NO below), for the same reason.
 
 C_VBP is a first value for the wake bench (step 9), which sizes it at ss_1v62_m40c. It lets the diode settle VBP to 1% in 20 ns at the least reference current (2.18 uA at ss_1v62_m40c), with the diode's gm taken as 10 times its current.
 

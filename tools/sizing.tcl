@@ -35,7 +35,7 @@ namespace eval sizing {
         v1mm_ratio_min   0.75
         v1mm_ratio_max   1.25
         leg_step         2
-        line_cells       4
+        line_cells       6
         word_legs        20
         t_step_ns        0.2
         t_early_ns       0.6
@@ -47,12 +47,13 @@ namespace eval sizing {
     # word's leg count is a multiple of it. fm::ml_sense draws a mirror in two
     # parts up to 40 legs and two more for each further 40, each of whole
     # pairs, and the replica's count must fit that too.
-    # line_cells holds the delay line at the 4 cells that the replica bench
-    # needs at the 29 corners (replica_t_over at tt_1v98_m40c and
-    # ff_1v98_m40c); 0 lets cells_needed choose. The model's own count is
-    # 10, because it puts the 80-leg replica's lead 1.3 to 1.4 times over
-    # the bench's. The hold is applied after the choice, so that the sense
-    # and the legs are chosen on the model's own line.
+    # line_cells holds the delay line at the 6 cells with which the replica
+    # bench keeps a matched word about 200 ps over its trip at fs_1v98_m40c,
+    # the least of the 29 corners (117 ps with 4 cells); 0 lets cells_needed
+    # choose. The model's own count is 10, because it puts the 80-leg
+    # replica's lead 1.3 to 1.9 times over the bench's. The hold is applied
+    # after the choice, so that the sense and the legs are chosen on the
+    # model's own line.
     # k_replica_max: the replica's own sense and the MLOFF gate take about
     # half a nanosecond at tt, more than the lead of a replica of twice a
     # word's legs, so a stronger replica is needed for the line to time

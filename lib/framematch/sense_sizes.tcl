@@ -12,7 +12,7 @@ namespace eval fm {
         src_legs       20
         ref_legs       2
         replica_legs   80
-        mloff_cells    4
+        mloff_cells    6
         c_vbp_pf       0.095
         load_ff        25.0
         drv_n_w        0.84
