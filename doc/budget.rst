@@ -157,7 +157,9 @@ fm_test_array adds one cell to the drc, lvs and pex checks of fm_cells and no be
 Replica bench
 -------------
 
-The replica bench draws two extracted words, the replica word, the delay line and the gate on fm_bias, with 14 sense amplifiers of load, over 11.5 ns. ``signoff sim`` of it took 2 min 31 s at tt_nom on one core, and 7 min 46 s of wall time (10 min 57 s of CPU) for ss_1v62_m40c and sf_1v62_125c together at ``-j 2``, on the work tree that follows commit 79e37be, on the 8-core machine with other runs going. At the three CI corners it adds about 13 CPU-minutes to fm_cells. It has no planted fault yet. The run at the 21 corners and the eight crossings took 16 min of wall time at ``-j 6`` on commit e79cfd7 (six cores, with .ci/run on the other two).
+The replica bench draws two extracted words, the replica word, the delay line and the gate on fm_bias, with 14 sense amplifiers of load, over 11.5 ns. With the 80-leg replica and the six-cell line of commit 6260685 its tt_nom run took 207 s of ngspice time (195 s of analysis) and about 1.8 GB, one of seven runs on the 8-core machine. Ten replica runs and six word and bias runs at once ran the machine out of its 23 GB, and the kernel killed six of them, so the corner sweep is held to seven replica runs at a time. At the three CI corners the bench adds about 9 CPU-minutes to fm_cells (207, 153 and 182 s of ngspice at tt_nom, ss_1v62_m40c and sf_1v62_125c in the same sweep), and each of its two planted faults (replica_delay_short and replica_delay_short_margin) about the same again, since a fault re-runs its row at every corner: about 27 CPU-minutes in all.
+
+The run at the 21 corners and the eight crossings (``signoff sim signoff/fm_word_corners.toml replica --corner X``, one call per corner, seven at a time) took 34 minutes of wall time on commit 6260685, with the 29 runs of the fault's copy sharing the seven slots.
 
 Sizing and second simulation
 ----------------------------

@@ -38,7 +38,7 @@ The findings are those of "Design review of the first plan".
      - The shortened replica-delay fault could not fail. A replica equal to a data word trips together with every matched word, so even a zero delay leaves matched lines near 0.9 V against a 0.65 V trip and search_correct stays 1.
      - high
      - The replica's source leg is 1.5 to 2 times I_ML, so it trips early by design. The MLOFF delay covers the replica's lead plus the spread to the slowest matched word, which tools/size_ml.tcl checks at all 21 corners.
-     - Corner check in tools/size_ml.tcl (step 2). Fault replica_delay_short on spec:search_correct (step 5).
+     - Corner check in tools/size_ml.tcl (step 2). The replica bench of fm_cells, with the planted faults replica_delay_short on replica_search_correct and replica_delay_short_margin on replica_t_over (step 6). The drawn chain's two sense nodes and its gate outlast the lead of a replica of twice a word's legs, so the replica has four times (80 legs). Even a one-cell line leaves matched words 119 to 366 ps over their trip at the three CI corners, so the entry on search_correct escapes there and stays listed in signoff/pending, and the margin entry catches the patch at tt_nom (word notes, Replica word and MLOFF).
    * - 5
      - The doubled compare-stack L escaped the margin row. Two series W=0.42 nfets at twice the length raise the 1-bit-mismatch line only from 0.12 to 0.15 V to 0.2 to 0.29 V, while the trip is 0.55 to 0.76 V. The margin row would catch it only with I_ML of 34 uA or more, which is a weaker design.
      - high
@@ -127,7 +127,7 @@ The findings are those of "Design review of the revised plan", made after the ex
      - With a flat reference the replica's lead follows only C_ML and the trip, while ten plain inverters span 2.84 times over the corners. Sized at ff_1v98 such a chain overruns by about 1.4 times the lead at tt (about 1.3 fJ/bit). Sized at tt it stops matched lines below the trip at ff_1v98.
      - medium
      - The MLOFF delay is built from the same bias: a current-starved chain fed from VBP, or a capacitor charged by a VBP leg up to a copy of MSNS.
-     - The replica bench of fm_cells (benches/replica.sp), run in CI at three corners and once at the 21 corners and the crossings. The delay line is drawn from the same bias, but the fixed part of the chain is over three times the lead, so delay over lead spans 3.0 to 7.2 over the 21 corners and the finding is not yet covered. The own pending rows fm_replica_bench:tracking and fm_replica_bench:prediction hold it (word notes, Replica word and MLOFF).
+     - The replica bench of fm_cells (benches/replica.sp), run in CI at three corners and once at the 21 corners and the crossings on commit 6260685. The delay is a line of replica cells on the word's legs and sense, started by the replica's sense node, and the one gate left drives EN_B. The two sense nodes and that gate still take 590 to 790 ps at the CI corners and follow the nfets and the supply, so delay over lead spans 1.45 to 3.15 over the 21 corners (2.17 times, 2.38 with the first chain) and the finding is not yet covered. The own pending row fm_replica_bench:tracking holds it, with its cost of 1.2 fJ/bit at tt_nom (word notes, Replica word and MLOFF).
 
 The review found no serious fault in the headroom change (a wider MEN or a moved enable) or in the crossing corners. We widened MEN from 0.42 to 1.26 um, which adds about 0.6 fF to C_ML, where moving the enable above the legs would put the drains of all 20 legs on the matchline, and later to 2.52 um, when the word biased from fm_bias left its legs out of saturation at two 1.62 V, -40 C corners. The legs' drain-source voltage at the trip is the word bench's figure vds_trip_mv, held by the row word_headroom, and its margin over the kit model's vdsat is sat_margin_mv, held by the row word_saturation.
 

@@ -141,4 +141,6 @@ The levers of the attempts above take the mended model too; their records stand 
 Measured window
 ---------------
 
-The replica bench gives the first measured EN_B window, from MLEN to MLOFF, on the drawn replica word, delay line and gate (word notes, Replica word and MLOFF). tools/size_ml.tcl on the work tree that follows commit 79e37be predicts 1.049 ns at tt_nom for the sizes it now takes (20 legs, a 40-leg replica, a delay line of six cells), and a matchline term of 1439 fJ in a total of 10.67 fJ/bit. The bench measured 1.991 ns at tt_nom. With that window the matchline term is 1.8 V x (16 x 42.33 + 84.66) uA x 1.991 ns = 2731 fJ, 5.0 fJ/bit more, and the total 15.7 fJ/bit. The whole difference is the MLOFF chain's delay, 1.53 ns measured against 0.80 ns predicted, so the chain is the first thing to mend on the way to the 3 fJ/bit row.
+The replica bench gives the measured EN_B window, from MLEN to MLOFF, on the drawn replica word, delay line and gate (word notes, Replica word and MLOFF). tools/size_ml.tcl on commit 6260685 predicts 0.813 ns at tt_nom for the sizes it takes (20 legs, an 80-leg replica, a delay line of six cells), a matchline term of 1209.6 fJ and a total of 9.95 fJ/bit. The bench measured 1.231 ns at tt_nom on the same commit. With that window the matchline term is 1.8 V x (16 x 41.33 + 165.3) uA x 1.231 ns = 1832 fJ, 2.4 fJ/bit more, and the total 12.4 fJ/bit.
+
+The first chain (commit e79cfd7) measured 1.991 ns and a matchline term of 2731 fJ (15.7 fJ/bit in all), so taking the chain from the two sense nodes and dropping its inverters and output stages took 899 fJ (3.5 fJ/bit) off the matchline term, with a replica twice as strong. The term still counts the replica's source (165.3 uA, four times I_ML) over the whole window, as the plan's budget does. The replica is a matched line, so its legs stop drawing current once it nears VDDP, and this part of the term (1.4 fJ/bit at 1.231 ns) overstates what it spends.

@@ -53,6 +53,9 @@ Decks
    * - tsa (same runs)
      - tripdyn_v@N_K@S (V)
      - ML on the ramp when SN falls through 0.9 vdd: the trip as read during a search, above trip_v because SN lags the ramp.
+   * - tsa (two more copies)
+     - tsnr_ps@N_K@S, tenl_ps@N_K@S (ps)
+     - the MLOFF chain's sense delays, on the same ramps. tsnr runs from ML crossing trip_v@N_K to SN falling through vdd/2 with the delay line's MEN gate (2.52 / 0.15 um) on SN, as on the replica. tenl runs to EN_B rising through vdd/2 with SN driving the NAND2 of fm_mloff_gate (5.04 um nfets and pfets, MLEN high) into 17 MEN gates and 7.75 fF of wire, as on the delay line.
    * - ramp
      - ibias_ua (uA), vbp_bias_v (V), kick_mv (mV), ramp_legs, iml_ua@V, imllate_ua@V (uA), qstep_fc@V (fC)
      - the schematic fm_bias (build/spice/fm_bias.spice, written by make from xschem/fm_bias.sch) biasing 18 drawn sense amplifiers (signoff's extraction of fm_ml_sense, with the legs and MEN of lib/framematch/sense_sizes.tcl: 20 legs of 0.84 / 1.0, MEN 2.52 / 0.15), the 16 words and the replica's two. MLRST is low and MLRST_B high. EN_B falls at 0.5 ns and every path turns on at once, as in a search. Nine paths drive matchlines held at V = 0.0 to 1.0 V in steps of 0.125 V, nine more hold theirs at 0.3 V; ramp_legs is the paths' leg count. iml_ua@V is the current into the line at V, mean over 0.2 to 1.0 ns after EN_B, and imllate_ua@V the mean over 3.0 to 4.0 ns, as VBP recovers. qstep_fc@V is the charge into the line in the first 0.2 ns beyond iml_ua@V times 0.2 ns: what the source node gives up as it falls from vdd to where MEN carries the legs' current. ibias_ua is fm_bias's own current before the search, vbp_bias_v its VBP, and kick_mv the fall of VBP in the first ns of the search.
@@ -99,7 +102,7 @@ Each tile run also checks that the stored data are still in place at its end, an
 Results
 -------
 
-The committed table was written by ``make figures`` (``tclsh tools/figures.tcl``, -j 8) on the work tree that became commit f642a9c, with ngspice-45, after the layout of that commit (MKEEP 0.42 / 0.5 um) had been drawn and extracted. Against the table before it (written on top of commit ab01b66), 1453 of the 4919 earlier figures are equal and 3466 changed: the trip, tsa and mismatch decks' figures of the 12 candidates with more than one finger (those of MSNS 0.42 um are equal), every ramp deck figure, and t_inv_ps. The 986 new figures are pairx_ua, qstep_fc and imllate_ua. The static trips moved by 0.89 to 1.14 times; sigma_trip_mv@1.26_0.5 doubled, from 15.0 to 29.7 mV, because the kit gives a 0.42 um finger more mismatch than a 1.26 um device of the same area. A selection, the full set is in the table:
+The committed table was written again by ``make figures`` on the work tree that became commit 8e21785, when the tsa deck gained tsnr and tenl, on the 8-core machine with other simulations running (752 s wall). It re-extracted the sense amplifier and the tile, which carry the mirror n-taps since commit 23ae786. Against the table of f642a9c the ramp deck's currents moved by up to 2.4% at tt_nom and 3.2% elsewhere, qstep_fc by up to 7.7% at tt_nom and 34% at ss_lowrc_1v62_m40c, and the tsa and tsai figures by 0.014% or less. The trips, the pair and mismatch figures, t_inv and the tile's figures are unchanged. The ramp deck still biases two amplifiers for the replica (40 legs) where the drawn replica has 80. The table before it was written by ``make figures`` (``tclsh tools/figures.tcl``, -j 8) on the work tree that became commit f642a9c, with ngspice-45, after the layout of that commit (MKEEP 0.42 / 0.5 um) had been drawn and extracted. Against the table before it (written on top of commit ab01b66), 1453 of the 4919 earlier figures are equal and 3466 changed: the trip, tsa and mismatch decks' figures of the 12 candidates with more than one finger (those of MSNS 0.42 um are equal), every ramp deck figure, and t_inv_ps. The 986 new figures are pairx_ua, qstep_fc and imllate_ua. The static trips moved by 0.89 to 1.14 times; sigma_trip_mv@1.26_0.5 doubled, from 15.0 to 29.7 mV, because the kit gives a 0.42 um finger more mismatch than a 1.26 um device of the same area. A selection, the full set is in the table:
 
 .. list-table::
    :header-rows: 1

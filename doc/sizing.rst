@@ -78,7 +78,7 @@ These sizes are in lib/framematch/sense_sizes.tcl, which tools/size_ml.tcl write
    * - Replica legs
      - 80 units (k = 4.0)
    * - MLOFF delay line
-     - 4 cells (C_D 15.2 fF at tt_nom), held (see below)
+     - 6 cells (C_D 21.1 fF at tt_nom), held (see below)
    * - MLOFF gate
      - NAND2 of 5.04 um nfets and pfets
    * - C_VBP
@@ -86,13 +86,13 @@ These sizes are in lib/framematch/sense_sizes.tcl, which tools/size_ml.tcl write
    * - v1mm_ratio row
      - the margin bench's V_1mm over this model's, 0.75 to 1.25 at every corner
 
-These sizes, and the tables below, come from ``tclsh tools/size_ml.tcl`` on the work tree that became commit 8e21785, with the devices.tsv of doc/figures written on that tree.
+These sizes, and the tables below, come from ``tclsh tools/size_ml.tcl`` on commit 6260685, with the devices.tsv of doc/figures written on the work tree that became commit 8e21785.
 
 At every corner the search time and margin hold with their guards. The fixed part of the MLOFF delay (tsnr and tenl) is 0.65 ns at tt_nom, and no replica from 1.5 to 4 times the word's legs leads by more than it at every corner, so the strongest, 80 legs, is taken (size_ml prints a note saying so). The range was 1.5 to 2 until the drawn chain showed that the two sense nodes and the gate alone take longer than a 2x replica's lead.
 
 The chooser holds the word at the 20 legs with which the word and fm_bias were signed off (target word_legs). Left free, it takes 24 legs, but 24 legs raise every leg current of the bias rows by a fifth and put the 1-bit-mismatch line of ss_lowrc_1v62_125c past its trip. A new leg count belongs with the reference's second form, which sizes the bias again.
 
-The chooser also holds the delay line at 4 cells (target line_cells), the count with which the replica bench keeps every matched word at least 150 ps over its trip at the 29 corners (word notes, Replica word and MLOFF). Its own count is 10, because it puts the 80-leg replica's lead 1.3 to 1.5 times over the bench's: with 80 legs the source node's step alone passes the trip in the model, while the drawn replica's legs reach its line through one MEN of 2.52 um and it trips 0.34 ns after EN_B falls at tt_nom. The hold is applied after the choice, so the sense and the legs are chosen on the model's own line. With 4 cells the model marks most corners as not covered (ok NO below), for the same reason.
+The chooser also holds the delay line at 6 cells (target line_cells), the count with which the replica bench keeps every matched word at least 252 ps over its trip at the 29 corners, where 4 cells left 117 ps at fs_1v98_m40c (word notes, Replica word and MLOFF). Its own count is 10, because it puts the 80-leg replica's lead 1.3 to 1.9 times over the bench's: with 80 legs the source node's step alone passes the trip in the model, while the drawn replica's legs reach its line through one MEN of 2.52 um and it trips 0.34 ns after EN_B falls at tt_nom. The hold is applied after the choice, so the sense and the legs are chosen on the model's own line. With 6 cells the model marks most corners as not covered (ok NO below), for the same reason.
 
 C_VBP is a first value for the wake bench (step 9), which sizes it at ss_1v62_m40c. It lets the diode settle VBP to 1% in 20 ns at the least reference current (2.18 uA at ss_1v62_m40c), with the diode's gm taken as 10 times its current.
 

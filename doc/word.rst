@@ -964,9 +964,9 @@ The extracted fm_word holds 302 devices, 4137 capacitors and 1904 resistors. ``s
 Replica word and MLOFF
 ----------------------
 
-The replica word, fm_replica_word, is a row of sixteen replica cells on a sense amplifier with 40 source legs, twice a word's (k = 2). A replica cell is fm::tcam_cell drawn with -replica 1. Its word line is tied to VSS, and the VSS contacts of the compare stacks reach up to the D1 and D2 gate pads, so both storage nodes sit at VSS, both stacks stay off and the cell matches every key. Every device is drawn as in a data cell, and the search-line gates stay on the column wires. Its output DMLSO carries the same 25 fF load as every MLSO.
+The replica word, fm_replica_word, is a row of sixteen replica cells on a sense amplifier with 80 source legs, four times a word's (k = 4), behind the word's single MEN of 2.52 um. A replica cell is fm::tcam_cell drawn with -replica 1. Its word line is tied to VSS, and the VSS contacts of the compare stacks reach up to the D1 and D2 gate pads, so both storage nodes sit at VSS, both stacks stay off and the cell matches every key. Every device is drawn as in a data cell, and the search-line gates stay on the column wires. Its output DMLSO carries the same 25 fF load as every MLSO, and its sense node leaves the amplifier on metal3 as DSN.
 
-The MLOFF delay is built from the same bias as the lines. fm_mloff_line is a short line of six replica cells, with every SL1 column tied to VDD and every SL2 and bit-line column to VSS, so that each cell loads the line like a cell of a matched word, on one fm_ml_sense with the word's 20 legs. fm_mloff_gate holds an inverter from DMLSO to the line's enable (DEN_B), an inverter after MLOFF and the NAND of MLEN and MLOFF_B that drives EN_B to every word, its nfets and pfets 1.68 um each. When the replica trips, DMLSO rises and the line starts to charge, and when the line trips, MLOFF rises and EN_B turns every source off. The cell count is mloff_cells in lib/framematch/sense_sizes.tcl, and tools/mloff_schematic.tcl writes the line's schematic from it, so layout and schematic follow the one number.
+The MLOFF chain runs from sense node to sense node. fm_mloff_line is a line of six replica cells, with every SL1 column tied to VDD and every SL2 and bit-line column to VSS, so that each cell loads the line like a cell of a matched word, on fm_line_sense, the word's amplifier with its sense node brought out as MLOFF_B. DSN is the line's MEN gate, so the line starts to charge on the word's 20 legs as soon as the replica trips. When the line trips, MLOFF_B falls, and fm_mloff_gate, one NAND2 of MLEN and MLOFF_B with 5.04 um nfets and pfets, raises EN_B and turns every source off. The delay therefore comes from the same bias, cell capacitance and trip as the lead, and the one gate left drives the 17 MEN gates. fm_mloff_delay places the gate on the line's amplifier, the gate's left tap strip on the amplifier's right one, and the line's sense node meets the gate's input on metal3. The cell count is mloff_cells in lib/framematch/sense_sizes.tcl, and tools/mloff_schematic.tcl writes the line's schematic from it, so layout and schematic follow the one number.
 
 .. list-table::
    :header-rows: 1
@@ -974,20 +974,90 @@ The MLOFF delay is built from the same bias as the lines. fm_mloff_line is a sho
    * - Cell
      - Size (um)
    * - fm_replica_word
-     - 202.0 x 3.04
+     - 262.2 x 3.04
    * - fm_mloff_line (6 cells)
      - 99.8 x 3.04
    * - fm_mloff_gate
-     - 13.29 x 3.04
+     - 20.5 x 3.04
+   * - fm_mloff_delay
+     - 119.3 x 3.04
 
-fm::ml_sense draws an n-tap over the gate contact of each mirror half, in the well under VDD, because a half of 20 fingers (the replica's) reaches past our 10 um tap pitch with strips at its ends alone. Every sense amplifier carries them, the word's too.
+fm::ml_sense draws the source mirror in parts between tap strips, two up to 40 legs and two more for each further 40, and an n-tap over each part's gate contact in the well under VDD. The replica's 80 legs are four parts of 20. In two parts of 40 our taps check found p diffusion 14.5 um from an n-tap.
+
+The replica row is 86 um longer than a word. The floorplan has to fold its mirror or place it beside the array when the core is assembled (step 8).
+
+The first chain
+~~~~~~~~~~~~~~~
+
+The chain of commit e79cfd7 took DMLSO through an inverter to the line's enable, and the line's loaded MLSO through an inverter and a 1.68 um NAND to EN_B, with a 40-leg replica and six cells. It took 1.53 ns from the replica's trip to EN_B at tt_nom against a lead of 0.38 ns: 424 ps in the replica's output stage and its 25 fF, 107 ps in the inverter, 244 ps on the line, 327 ps in the line's sense and 428 ps in the gate with its 17 MEN gates. The present chain starts from the sense nodes, drops the inverters and the output stages, and drives EN_B from one NAND of three times the width. The sense nodes fall more slowly than an output stage switches, because each SN waits for its matchline to pass the trip against the keeper, so the replica was made stronger (k = 4) to lead by more of the chain's own part. We tried these forms at tt_nom on the extracted cells of the first chain (the work tree that became commit e79cfd7) and, in the last rows, of the drawn chain, with the gates as plain devices:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Chain at tt_nom
+     - Delay (ps)
+     - Lead (ps)
+     - t_over (ps)
+     - Window (ns)
+   * - the first chain, drawn (commit e79cfd7, k = 2, six cells)
+     - 1531
+     - 381
+     - 1145
+     - 1.991
+   * - inverters from the two MLSO_INT, NAND of 2.52 um (k = 2, six cells)
+     - not read
+     - not read
+     - 626
+     - 1.436
+   * - the two amplifiers' own NAND nodes, NAND of 2.52 um
+     - not read
+     - not read
+     - 715
+     - 1.526
+   * - the replica's NAND node and the line's SN, NAND of 2.52 um
+     - not read
+     - not read
+     - 586
+     - 1.395
+   * - both sense nodes, NAND of 5.04 um
+     - 807
+     - 389
+     - 418
+     - 1.207
+   * - inverters from both MLSO_INT, NAND of 5.04 um
+     - 974
+     - 415
+     - 559
+     - 1.349
+   * - both sense nodes, NAND of 5.04 um, k = 4 from two more amplifiers on the replica's line, the line on a copy of the word's amplifier with 6 x 2.94 fF
+     - 806
+     - 535
+     - 271
+     - 1.054
+   * - the same with 3 x 2.94 fF
+     - 624
+     - 543
+     - 77, and the matched word read as a miss
+     - 0.872
+   * - drawn, k = 4 behind one MEN, six cells (commit 6260685)
+     - 890
+     - 468
+     - 418
+     - 1.231
+   * - the same cells with a skewed inverter (0.42 / 1.68 um), an inverter (1.26 / 2.52 um) and the NAND as plain devices
+     - 768
+     - 478
+     - 289
+     - 1.088
+
+"Not read" marks runs whose replica trip measure did not fire in our trial deck. The plain NAND on the same drawn cells gave 796 ps, so the skewed inverters would save about 30 ps at tt_nom, a third of the 94 ps between that plain NAND and the extracted gate. We kept the single NAND. The trials ran in plain ngspice-45 on decks that signoff wrote, edited by hand, and are not kept.
 
 Replica bench
 ~~~~~~~~~~~~~
 
-benches/replica.sp drives the replica, the delay line and gate, and two data words that share every search line, on fm_bias with the VBP load of the other 14 words (benches/replica_load.spi). It runs two searches back to back at the rated 5 ns cycle, MLRST high for 1.5 ns and MLEN for 3.5 ns. Word 1 matches the first key and word 2 misses it at bit 15, the far end, and the second key changes bit 15 alone, so the roles swap. The figures are the matched line's time over its trip before EN_B rises (t_over_ps), the matched word's MLSO, the highest 1-bit-mismatch line against the trip (margin_off_mv) and search_correct, with the lead, the delay from the replica's trip to EN_B rising, and the EN_B window as notes.
+benches/replica.sp drives the replica, the delay line and gate, and two data words that share every search line, on fm_bias with the VBP load of the other 14 words (benches/replica_load.spi). It runs two searches back to back at the rated 5 ns cycle, MLRST high for 1.5 ns and MLEN for 3.5 ns. Word 1 matches the first key and word 2 misses it at bit 15, the far end, and the second key changes bit 15 alone, so the roles swap. The figures are the matched line's time over its trip before EN_B rises (t_over_ps), the matched word's MLSO, the highest 1-bit-mismatch line against the trip (margin_off_mv) and search_correct, with the lead, the delay from the replica's trip to EN_B rising, its five steps and the EN_B window as notes. The bench takes the line and the gate as two cells, connected in the deck where fm_mloff_delay joins them by abutment.
 
-From ``signoff sim signoff/fm_cells.toml replica`` on the work tree that follows commit 79e37be, extracted netlists with "rc" parasitics:
+From ``signoff sim signoff/fm_word_corners.toml replica`` on commit 6260685, extracted netlists with "rc" parasitics:
 
 .. list-table::
    :header-rows: 1
@@ -1003,62 +1073,74 @@ From ``signoff sim signoff/fm_cells.toml replica`` on the work tree that follows
      - 1
      - at least 1
    * - t_search (ns)
-     - 1.604
-     - 2.298
-     - 1.610
+     - 1.454
+     - 2.044
+     - 1.434
      - at most 3.0
    * - t_over (ps)
-     - 1145
-     - 1939
-     - 1448
+     - 418
+     - 663
+     - 629
      - at least 150
    * - margin_off (mV)
-     - 515
-     - 661
-     - 345
+     - 526
+     - 667
+     - 349
      - at least 150
    * - lead (ps)
-     - 381
-     - 496
-     - 262
+     - 468
+     - 597
+     - 308
      -
    * - delay (ps)
-     - 1531
-     - 2456
-     - 1712
+     - 890
+     - 1304
+     - 946
      -
    * - delay / lead
-     - 4.02
-     - 4.96
-     - 6.54
+     - 1.90
+     - 2.18
+     - 3.07
      -
    * - EN_B window (ns)
-     - 1.991
-     - 3.305
-     - 2.193
+     - 1.231
+     - 1.947
+     - 1.328
      -
 
-The searches read right, but the chain is far too slow. At tt_nom the measured lead, 381 ps, is 0.83 of the 0.458 ns that tools/size_ml.tcl predicts, while the delay is 1.53 ns against 0.80 ns predicted. Probing the tt_nom run gave these steps after the replica's trip at 2.189 ns:
+The delay's five steps, from the bench's step figures:
 
 .. list-table::
    :header-rows: 1
 
-   * - Step
-     - Time (ps)
-   * - replica's SN to DMLSO rising, through the output stage and its 25 fF
-     - 424
-   * - DMLSO to DEN_B falling
+   * - Step (ps)
+     - tt_nom
+     - ss_1v62_m40c
+     - sf_1v62_125c
+   * - the replica's SN from 90% to 50% of vdd
+     - 89
+     - 108
      - 107
-   * - DEN_B to the line's trip (the line stood at 0 V and tripped at 0.862 V)
+   * - on to the line's first 50 mV
+     - 48
+     - 96
+     - 63
+   * - the line to its trip
+     - 300
+     - 516
+     - 276
+   * - the line's SN from 90% to 50%
+     - 209
+     - 200
+     - 203
+   * - on to EN_B at half of vdd
      - 244
-   * - line's trip to MLOFF rising
-     - 327
-   * - MLOFF to EN_B rising, through the inverter and the NAND with the 17 MEN gates
-     - 428
+     - 383
+     - 297
 
-The part that does not depend on the line is about 1.29 ns, over three times the lead, so the delay cannot track the lead, and a line cut to one cell still lets every matched line trip. The ratio of delay to lead spans 4.02 to 6.54 over the three corners, 1.63 times, against the 1.3 asked. The overrun costs energy on every mismatched line: with the measured window of 1.991 ns at tt_nom, the matchline term of the budget is 1.8 V x (16 x 42.33 + 84.66) uA x 1.991 ns = 2731 fJ, against 1439 fJ with the predicted 1.049 ns, 5.0 fJ/bit more (15.7 fJ/bit in all against 10.67). The chain must start from the replica's MLSO_INT rather than the loaded DMLSO, take MLOFF_B from inside the line's sense, and drive EN_B from a stronger gate, and the model must carry the drawn gates' delays before the replica-delay fault can be planted.
+The line, the part that follows the bias, is 276 to 516 ps of the delay. The two sense nodes and the gate, 590 to 790 ps, follow the nfets and the supply, and at sf_1v62_125c, where slow nfets meet the hot corner's strong legs, they alone take twice the lead.
 
-At the 21 corners and the eight crossings (``signoff sim signoff/fm_word_corners.toml replica`` on commit e79cfd7) every row holds: the searches read right, t_over is 758 to 2085 ps, margin_off 320 to 671 mV and the search 1.08 to 2.30 ns. Next to the predictions of ``tclsh tools/size_ml.tcl`` on the same commit:
+At the 21 corners and the eight crossings (the same command on commit 6260685) every search reads right and every row holds: t_over is 252 ps (ff_highrc_1v98_m40c) to 762 ps, margin_off 330 to 681 mV and the search 0.98 to 2.04 ns. With four cells instead of six, fs_1v98_m40c kept only 117 ps and tt_1v98_m40c 142 ps with three (the same bench on commit 8e21785, and on a copy of its work tree with three cells), so the line holds six. Next to the predictions of ``tclsh tools/size_ml.tcl`` on the same commit:
 
 .. list-table::
    :header-rows: 1
@@ -1069,277 +1151,455 @@ At the 21 corners and the eight crossings (``signoff sim signoff/fm_word_corners
      - Ratio
      - Delay (ps)
      - Predicted (ps)
+     - Ratio
      - Delay / lead
      - t_over (ps)
      - Window (ns)
    * - tt_nom
-     - 381
-     - 458
-     - 0.83
-     - 1530
-     - 799
-     - 4.02
-     - 1145
-     - 1.991
-   * - tt_1v62_m40c
-     - 396
-     - 467
-     - 0.85
-     - 1914
-     - 923
-     - 4.83
-     - 1511
-     - 2.540
-   * - tt_1v62_125c
-     - 342
-     - 450
-     - 0.76
-     - 1669
-     - 846
-     - 4.88
-     - 1318
-     - 2.153
-   * - tt_1v98_m40c
-     - 394
-     - 456
-     - 0.86
-     - 1376
-     - 739
-     - 3.49
-     - 977
-     - 1.791
-   * - tt_1v98_125c
-     - 315
-     - 450
-     - 0.70
-     - 1308
-     - 691
-     - 4.15
-     - 993
-     - 1.646
-   * - ss_1v62_m40c
-     - 496
-     - 580
-     - 0.85
-     - 2456
-     - 1139
-     - 4.96
-     - 1939
-     - 3.305
-   * - ss_1v62_125c
-     - 470
-     - 555
-     - 0.85
-     - 2207
-     - 1087
-     - 4.69
-     - 1666
-     - 2.885
-   * - ss_1v98_m40c
-     - 533
-     - 567
-     - 0.94
-     - 1742
-     - 898
-     - 3.27
-     - 1207
-     - 2.305
-   * - ss_1v98_125c
-     - 452
-     - 555
-     - 0.81
-     - 1705
-     - 882
-     - 3.77
-     - 1237
-     - 2.175
-   * - ff_1v62_m40c
-     - 290
-     - 365
-     - 0.80
-     - 1459
-     - 746
-     - 5.02
-     - 1161
-     - 1.914
-   * - ff_1v62_125c
-     - 227
-     - 350
-     - 0.65
-     - 1290
-     - 679
-     - 5.69
-     - 1063
-     - 1.635
-   * - ff_1v98_m40c
-     - 273
-     - 356
-     - 0.77
-     - 1071
-     - 601
-     - 3.92
-     - 796
-     - 1.374
-   * - ff_1v98_125c
-     - 202
-     - 381
-     - 0.53
-     - 1026
-     - 581
-     - 5.07
-     - 824
-     - 1.267
-   * - sf_1v62_m40c
-     - 320
-     - 414
-     - 0.77
-     - 2289
-     - 1008
-     - 7.15
-     - 1962
-     - 2.981
-   * - sf_1v62_125c
-     - 262
-     - 386
-     - 0.68
-     - 1712
-     - 840
-     - 6.54
-     - 1448
-     - 2.193
-   * - sf_1v98_m40c
-     - 326
-     - 400
-     - 0.82
-     - 1480
-     - 757
-     - 4.54
-     - 1151
-     - 1.893
-   * - sf_1v98_125c
-     - 230
-     - 385
-     - 0.60
-     - 1300
-     - 667
-     - 5.65
-     - 1070
-     - 1.623
-   * - fs_1v62_m40c
-     - 430
-     - 515
-     - 0.83
-     - 1835
-     - 928
-     - 4.27
-     - 1396
-     - 2.430
-   * - fs_1v62_125c
-     - 428
-     - 510
-     - 0.84
-     - 1740
-     - 924
-     - 4.07
-     - 1280
-     - 2.231
-   * - fs_1v98_m40c
-     - 457
-     - 508
-     - 0.90
-     - 1373
-     - 763
-     - 3.01
-     - 913
-     - 1.803
-   * - fs_1v98_125c
+     - 468
+     - 709
+     - 0.66
+     - 890
+     - 813
+     - 1.10
+     - 1.90
      - 418
-     - 511
-     - 0.82
-     - 1392
-     - 763
-     - 3.33
-     - 969
-     - 1.754
-   * - ss_lowrc_1v62_m40c
-     - 309
-     - 455
-     - 0.68
-     - 2412
-     - 1073
-     - 7.81
-     - 2085
-     - 3.221
-   * - ss_lowrc_1v62_125c
-     - 298
-     - 432
+     - 1.231
+   * - tt_1v62_m40c
+     - 476
+     - 722
+     - 0.66
+     - 1013
+     - 908
+     - 1.12
+     - 2.13
+     - 523
+     - 1.492
+   * - tt_1v62_125c
+     - 422
+     - 689
+     - 0.61
+     - 952
+     - 849
+     - 1.12
+     - 2.26
+     - 520
+     - 1.329
+   * - tt_1v98_m40c
+     - 483
+     - 699
      - 0.69
-     - 2094
-     - 1027
-     - 7.04
-     - 1739
-     - 2.738
-   * - ss_lowrc_1v98_m40c
-     - 369
-     - 440
-     - 0.84
-     - 1627
-     - 848
-     - 4.41
-     - 1251
-     - 2.130
-   * - ss_lowrc_1v98_125c
-     - 305
-     - 432
-     - 0.71
-     - 1593
-     - 855
-     - 5.23
-     - 1273
-     - 2.025
-   * - ff_highrc_1v62_m40c
-     - 429
-     - 470
-     - 0.91
-     - 1551
-     - 785
-     - 3.61
-     - 1116
-     - 2.049
-   * - ff_highrc_1v62_125c
-     - 337
-     - 451
-     - 0.75
-     - 1373
-     - 705
-     - 4.07
-     - 1035
-     - 1.743
-   * - ff_highrc_1v98_m40c
+     - 814
+     - 759
+     - 1.07
+     - 1.69
+     - 328
+     - 1.112
+   * - tt_1v98_125c
      - 390
-     - 458
-     - 0.85
-     - 1148
-     - 618
-     - 2.94
-     - 758
-     - 1.485
-   * - ff_highrc_1v98_125c
-     - 288
+     - 565
+     - 0.69
+     - 808
+     - 700
+     - 1.15
+     - 2.07
+     - 418
+     - 1.068
+   * - ss_1v62_m40c
+     - 597
+     - 904
+     - 0.66
+     - 1304
+     - 1090
+     - 1.20
+     - 2.18
+     - 663
+     - 1.947
+   * - ss_1v62_125c
+     - 586
+     - 871
+     - 0.67
+     - 1243
+     - 1044
+     - 1.19
+     - 2.12
+     - 594
+     - 1.752
+   * - ss_1v98_m40c
+     - 661
+     - 877
+     - 0.75
+     - 1029
+     - 900
+     - 1.14
+     - 1.56
+     - 358
+     - 1.416
+   * - ss_1v98_125c
+     - 562
+     - 794
+     - 0.71
+     - 1051
+     - 896
+     - 1.17
+     - 1.87
      - 487
-     - 0.59
-     - 1084
+     - 1.396
+   * - ff_1v62_m40c
+     - 350
+     - 560
+     - 0.62
+     - 781
+     - 753
+     - 1.04
+     - 2.23
+     - 425
+     - 1.134
+   * - ff_1v62_125c
+     - 277
+     - 474
+     - 0.58
+     - 736
+     - 706
+     - 1.04
+     - 2.66
+     - 459
+     - 1.016
+   * - ff_1v98_m40c
+     - 335
+     - 498
+     - 0.67
+     - 633
+     - 634
+     - 1.00
+     - 1.89
+     - 296
+     - 0.859
+   * - ff_1v98_125c
+     - 245
+     - 369
+     - 0.66
+     - 624
+     - 649
+     - 0.96
+     - 2.55
+     - 379
+     - 0.820
+   * - sf_1v62_m40c
+     - 368
+     - 643
+     - 0.57
+     - 1159
+     - 970
+     - 1.20
+     - 3.15
+     - 762
+     - 1.720
+   * - sf_1v62_125c
+     - 308
+     - 571
+     - 0.54
+     - 946
+     - 833
+     - 1.14
+     - 3.07
+     - 629
+     - 1.328
+   * - sf_1v98_m40c
+     - 389
+     - 610
+     - 0.64
+     - 843
+     - 758
+     - 1.11
+     - 2.17
+     - 451
+     - 1.158
+   * - sf_1v98_125c
+     - 272
+     - 433
+     - 0.63
+     - 766
+     - 712
+     - 1.08
+     - 2.82
+     - 494
+     - 1.023
+   * - fs_1v62_m40c
+     - 537
+     - 794
+     - 0.68
+     - 1013
+     - 914
+     - 1.11
+     - 1.89
+     - 460
+     - 1.451
+   * - fs_1v62_125c
+     - 546
+     - 794
+     - 0.69
+     - 1011
+     - 916
+     - 1.10
+     - 1.85
+     - 438
+     - 1.391
+   * - fs_1v98_m40c
      - 581
-     - 3.76
-     - 796
-     - 1.346
+     - 776
+     - 0.75
+     - 844
+     - 795
+     - 1.06
+     - 1.45
+     - 258
+     - 1.135
+   * - fs_1v98_125c
+     - 528
+     - 726
+     - 0.73
+     - 878
+     - 806
+     - 1.09
+     - 1.66
+     - 350
+     - 1.149
+   * - ss_lowrc_1v62_m40c
+     - 364
+     - 702
+     - 0.52
+     - 1163
+     - 1024
+     - 1.14
+     - 3.19
+     - 758
+     - 1.794
+   * - ss_lowrc_1v62_125c
+     - 367
+     - 672
+     - 0.55
+     - 1088
+     - 1001
+     - 1.09
+     - 2.96
+     - 655
+     - 1.590
+   * - ss_lowrc_1v98_m40c
+     - 446
+     - 675
+     - 0.66
+     - 890
+     - 854
+     - 1.04
+     - 2.00
+     - 435
+     - 1.268
+   * - ss_lowrc_1v98_125c
+     - 375
+     - 623
+     - 0.60
+     - 909
+     - 877
+     - 1.04
+     - 2.43
+     - 518
+     - 1.248
+   * - ff_highrc_1v62_m40c
+     - 526
+     - 727
+     - 0.72
+     - 896
+     - 788
+     - 1.14
+     - 1.70
+     - 366
+     - 1.257
+   * - ff_highrc_1v62_125c
+     - 419
+     - 598
+     - 0.70
+     - 848
+     - 713
+     - 1.19
+     - 2.03
+     - 430
+     - 1.133
+   * - ff_highrc_1v98_m40c
+     - 478
+     - 633
+     - 0.75
+     - 730
+     - 646
+     - 1.13
+     - 1.53
+     - 252
+     - 0.963
+   * - ff_highrc_1v98_125c
+     - 356
+     - 467
+     - 0.76
+     - 712
+     - 649
+     - 1.10
+     - 2.00
+     - 357
+     - 0.914
 
-The lead is within 15% of the prediction at only 6 of 29 corners; it is 0.53 to 0.94 of it, lowest at the crossings. The delay is 1.77 to 2.27 times the prediction everywhere. Delay over lead spans 3.01 to 7.15 over the 21 corners, 2.38 times, and 2.94 to 7.81 with the crossings, against the 1.3 asked.
+- The lead is 0.52 to 0.76 of the prediction, within 15% at none of the 29 corners. The model lets the source node of 80 legs lift the replica past its trip at once, while the drawn replica draws four times I_ML through the word's single MEN and trips 0.34 ns after EN_B falls at tt_nom.
+- The delay is 0.96 to 1.20 times the prediction, within 15% at 23 of 29. It is above at tt_1v98_125c (1.15), ss_1v62_m40c (1.20), ss_1v62_125c (1.19), ss_1v98_125c (1.17), sf_1v62_m40c (1.20) and ff_highrc_1v62_125c (1.19). The model's parts are not the bench's, though: it puts 0.65 ns at tt_nom in the two sense nodes and the gate and 0.16 ns on the line, where the bench has 0.54 and 0.35 ns.
+- The spread, the replica's lead against the slowest word under mismatch, is only predicted (0.07 to 0.16 ns). The bench runs without mismatch, and ``make replica-spread`` has not been run on the 80-leg replica.
+- Delay over lead spans 1.45 (fs_1v98_m40c) to 3.15 (sf_1v62_m40c) over the 21 corners, 2.17 times, and reaches 3.19 at ss_lowrc_1v62_m40c with the crossings, against the 1.3 asked (2.38 times with the first chain). The sense nodes and the gate take most of the delay and follow the nfets and the supply rather than the bias. A chain that tracked the lead exactly, at the least ratio of 1.45, would raise EN_B 679 ps after the replica's trip at tt_nom instead of 890. The miss costs those 211 ps of window on every line that the budget counts, 1.8 V x 826.6 uA x 0.211 ns = 314 fJ or 1.2 fJ/bit at tt_nom (the plan put the overrun of a plain inverter chain at 1.3 fJ/bit).
 
-The bench took 2 min 31 s at tt_nom with one core, and 7 min 46 s for ss_1v62_m40c and sf_1v62_125c together at ``-j 2``, on the 8-core machine with other runs going.
+The sweep ran on commit 6260685 at 29 corners, one ``signoff sim`` per corner, seven at a time (budget notes, Replica bench).
+
+Hand calculation at tt_nom
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At tt_nom the delay splits into the replica's sense node, the line and the gate. We take the bench's trip (0.796 V, ML when the matched word's SN passes 90% of vdd), the line's capacitance of tools/size_ml.tcl (C_D = 6 x 2.94 + 3.46 = 21.1 fF, from the extracted tile and sense) and its I_ML after the kick (41.33 uA):
+
+- The line from 0 V: C_D x V_trip / I_ML = 21.1 fF x 0.796 V / 41.33 uA = 406 ps. With the source node's whole charge delivered at once, as the model takes it, the line starts at 0.507 V and needs 21.1 fF x 0.289 V / 41.33 uA = 148 ps. The bench gives 348 ps from DSN at half of vdd to the line's trip, because MEN opens as slowly as DSN falls and passes the source node's charge over about 100 ps.
+- The gate: EN_B carries 17 x 2.52 um x 1.06 fF/um of MEN gates, 7.75 fF of wire and 8.5 fF of NAND drains, 61.7 fF. Scaled from the FO4 inverter of the device figures (51.6 ps, a 0.84 um pfet into 6.4 fF), the 5.04 um pfet raises it in 51.6 ps x (61.7 / 5.04) / (6.4 / 0.84) = 83 ps on a sharp input. The bench gives 453 ps from the line's SN at 90% of vdd to EN_B at half of vdd, because SN falls only as fast as MSNS pulls it down against the keeper with the NAND's 10 um of gate on it, and the pfet conducts well only once SN is far below VDD - |V_tp|. The tsa deck's tenl, 450 ps at 1.2 V/ns, holds this.
+- The replica's SN: the tsa deck's tsnr, 202 ps at 1.2 V/ns from the static trip to half of vdd. The bench gives 89 ps from 90% to half of vdd, and the first part of tsnr lies before the bench's start.
+
+By hand the delay is 202 + 406 + 450 = 1058 ps without the step and 202 + 148 + 450 = 800 ps with it, against 890 ps on the bench and 813 ps from tools/size_ml.tcl, which takes the step. The two bracket the bench within 19% and 10%, so neither a factor of two nor a lost step would pass unseen. The line, the part that tracks the lead, is 348 ps of the 890.
+
+Replica-delay fault
+~~~~~~~~~~~~~~~~~~~
+
+tests/faults/replica_delay_short.patch keeps one cell of the line's six in lib/framematch/sense_sizes.tcl, and its build writes the line's layout and schematic from that count. fm_cells plants it twice, against replica_search_correct (entry replica_delay_short) and against our replica_t_over (entry replica_delay_short_margin). With one cell the chain still leaves the matched word 119, 285 and 366 ps over its trip at tt_nom, ss_1v62_m40c and sf_1v62_125c, so both searches read right and the entry on search_correct escapes at the three CI corners. It stays in signoff/pending. Our t_over row catches the patch at tt_nom. We ran the patched copy (commit 8e21785 with the patch, whose one-cell line is that of 6260685) at the 29 corners, one ``signoff sim`` per corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - search_correct
+     - t_over (ps)
+     - Clean t_over (ps)
+   * - tt_nom
+     - 1
+     - 119
+     - 418
+   * - tt_1v62_m40c
+     - 1
+     - 222
+     - 523
+   * - tt_1v62_125c
+     - 1
+     - 221
+     - 520
+   * - tt_1v98_m40c
+     - 0
+     - read as a miss
+     - 328
+   * - tt_1v98_125c
+     - 1
+     - 147
+     - 418
+   * - ss_1v62_m40c
+     - 1
+     - 285
+     - 663
+   * - ss_1v62_125c
+     - 1
+     - 214
+     - 594
+   * - ss_1v98_m40c
+     - 0
+     - read as a miss
+     - 358
+   * - ss_1v98_125c
+     - 0
+     - read as a miss
+     - 487
+   * - ff_1v62_m40c
+     - 1
+     - 197
+     - 425
+   * - ff_1v62_125c
+     - 1
+     - 238
+     - 459
+   * - ff_1v98_m40c
+     - 1
+     - 86
+     - 296
+   * - ff_1v98_125c
+     - 1
+     - 185
+     - 379
+   * - sf_1v62_m40c
+     - 1
+     - 462
+     - 762
+   * - sf_1v62_125c
+     - 1
+     - 366
+     - 629
+   * - sf_1v98_m40c
+     - 1
+     - 187
+     - 451
+   * - sf_1v98_125c
+     - 1
+     - 268
+     - 494
+   * - fs_1v62_m40c
+     - 1
+     - 139
+     - 460
+   * - fs_1v62_125c
+     - 1
+     - 107
+     - 438
+   * - fs_1v98_m40c
+     - 0
+     - read as a miss
+     - 258
+   * - fs_1v98_125c
+     - 0
+     - read as a miss
+     - 350
+   * - ss_lowrc_1v62_m40c
+     - 1
+     - 473
+     - 758
+   * - ss_lowrc_1v62_125c
+     - 1
+     - 380
+     - 655
+   * - ss_lowrc_1v98_m40c
+     - 1
+     - 156
+     - 435
+   * - ss_lowrc_1v98_125c
+     - 1
+     - 241
+     - 518
+   * - ff_highrc_1v62_m40c
+     - 0
+     - read as a miss
+     - 366
+   * - ff_highrc_1v62_125c
+     - 1
+     - 138
+     - 430
+   * - ff_highrc_1v98_m40c
+     - 0
+     - read as a miss
+     - 252
+   * - ff_highrc_1v98_125c
+     - 0
+     - read as a miss
+     - 357
+
+The patched copy reads a matched word as a miss at five of the 21 corners (tt_1v98_m40c, ss_1v98_m40c, ss_1v98_125c, fs_1v98_m40c and fs_1v98_125c) and at three crossings (ff_highrc_1v62_m40c, ff_highrc_1v98_m40c and ff_highrc_1v98_125c), the 1.98 V and high-RC corners, where the sense nodes and the gate are fast against a long lead. It escapes search_correct at the other 21 corners, the three CI corners among them, and leaves t_over under 150 ps at 14 of the 29. To catch it at the CI corners the chain's own part must be shorter than the lead everywhere. At sf_1v62_125c the two sense nodes and the gate take 670 ps against a lead of 308 ps, more than even a replica that tripped at once would lead by, so this needs a faster reading of the trip than the word's sense node gives.
 
 Open points
 -----------
 
 - The ratio rows and word_headroom miss as signoff/pending lists. The hand model of tools/size_ml.tcl is mended against this bench in the next step.
 - The bench starts awake, so it does not see the wake-up of fm_bias. The bias bench does (see the bias notes).
+- The hand model overpredicts the 80-leg replica's lead by 1.3 to 1.9 times, because it takes the source node's step without the single MEN's resistance, so tools/size_ml.tcl holds the line at the bench's six cells. The ramp deck of the device figures still biases a 40-leg replica.
+- The chain's own part, two sense nodes and a gate, outlasts the lead at most corners, so delay over lead misses its 1.3 and the replica-delay fault escapes search_correct at the CI corners. A faster reading of the trip on the replica and the line is the next lever.
+- The replica row is 86 um longer than a word, which the array core has to place.

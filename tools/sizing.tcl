@@ -48,8 +48,8 @@ namespace eval sizing {
     # parts up to 40 legs and two more for each further 40, each of whole
     # pairs, and the replica's count must fit that too.
     # line_cells holds the delay line at the 6 cells with which the replica
-    # bench keeps a matched word about 200 ps over its trip at fs_1v98_m40c,
-    # the least of the 29 corners (117 ps with 4 cells); 0 lets cells_needed
+    # bench keeps every matched word at least 252 ps over its trip at the 29
+    # corners (4 cells left 117 ps at fs_1v98_m40c); 0 lets cells_needed
     # choose. The model's own count is 10, because it puts the 80-leg
     # replica's lead 1.3 to 1.9 times over the bench's. The hold is applied
     # after the choice, so that the sense and the legs are chosen on the

@@ -24,6 +24,7 @@ The following must be on PATH:
 | `make` | builds every layout (Magic .mag) and schematic netlist that exists in the sources, and writes build/xschem/fm_bias.sch from the bias generator's rows and build/xschem/fm_test_array.sch from the test array's rows and columns |
 | `tclsh tools/array_schematic.tcl xschem/fm_test_array.sch` | renews the committed schematic of the tiled test array after its rows or columns change |
 | `tclsh tools/mloff_schematic.tcl xschem/fm_mloff_line.sch` | renews the committed schematic of the MLOFF delay line after mloff_cells changes in the sizing |
+| `tclsh tools/sense_schematic.tcl replica xschem/fm_replica_sense.sch`, `... line xschem/fm_line_sense.sch` | renews the committed schematics of the replica's and the delay line's sense amplifiers after xschem/fm_ml_sense.sch changes |
 | `make check-taps` | runs tools/check_taps.tcl under Magic on every block with tap strips or guard rings, against the floorplan that its generator wrote to build/mag; it prints one line per finding and fails on any (array and taps notes) |
 | `tclsh tools/bias_schematic.tcl xschem/fm_bias.sch` | renews the committed schematic of fm_bias after its rows or sizes change (signoff's rebuilt check compares it with what make writes) |
 | `make test` | runs the unit tests (tcltest under tclsh and under Magic), the second simulation of the sizing predictions, the taps check, then `signoff run` on signoff/fm_cells.toml and signoff/fm_tcam16x16_ci.toml; it fails when any of them fails |
@@ -51,7 +52,7 @@ Until the macro is drawn its layout is empty and its benches are missing, so the
 |---|---|
 | lib/framematch | the Tcl package loaded into Magic: the kit rules (rules.tcl), the floorplan records of tap strips and guard rings (floorplan.tcl), the shared sizes (sizes.tcl, and sense_sizes.tcl from the sizing), painting and option checks (draw.tcl), the drawing helpers that several generators share (helpers.tcl: contacts, vias, wires, device islands) and the row plan of the array (plan.tcl) |
 | lib/framematch/primitives | the primitives: fm::storage_half, fm::compare_stack, fm::tap_strip, fm::guard_ring, fm::mirror and the array tiler fm::tile |
-| lib/framematch/blocks | the block generators built from the primitives: fm::tcam_cell with its dummy and replica forms (cell.tcl), fm::ml_sense (sense.tcl), fm::bias (bias.tcl), fm::word_row for the words, the replica word and the MLOFF delay line (word.tcl), and fm::mloff_gate (mloff_gate.tcl) |
+| lib/framematch/blocks | the block generators built from the primitives: fm::tcam_cell with its dummy and replica forms (cell.tcl), fm::ml_sense (sense.tcl), fm::bias (bias.tcl), fm::word_row for the words, the replica word and the MLOFF delay line (word.tcl), and fm::mloff_gate, the NAND that drives EN_B (mloff_gate.tcl); cells/fm_mloff_delay.tcl places the gate on the delay line |
 | cells | cell and tile generators in Tcl, one per cell |
 | xschem | schematics and symbols of every cell and tile |
 | benches | ngspice testbench decks, and array_load.spi, the VBP load of the rest of the array that the word and bias benches include |
