@@ -49,6 +49,10 @@ CI wall time
      - 2 cores of the same machine (``taskset -c 0,1``), nothing else running
      - 24 min 20 s (42 min 26 s CPU)
      - the same as e79cfd7 (spec 1030 s, faults 310 s); the replica bench is most of the growth since ff724f8
+   * - 5d59008
+     - 2 cores of the same machine (``taskset -c 0,1``), a whole signoff run of fm_cells and make replica-spread on the other six
+     - 38 min 53 s (69 min 8 s CPU)
+     - make, 447 unit tests, the second simulation, the taps check, fm_cells with thirteen cells and five benches (spec 1386 s, SIGNOFF OPEN on the listed misses) and its five planted faults (767 s, the escape of replica_delay_short listed), fm_tcam16x16_ci with fm_mloff_delay (SIGNOFF OPEN)
 
 Sign-off run costs
 ------------------

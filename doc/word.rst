@@ -1448,7 +1448,7 @@ At the 21 corners and the eight crossings (the same command on commit 6260685) e
 
 - The lead is 0.52 to 0.76 of the prediction, within 15% at none of the 29 corners. The model lets the source node of 80 legs lift the replica past its trip at once, while the drawn replica draws four times I_ML through the word's single MEN and trips 0.34 ns after EN_B falls at tt_nom.
 - The delay is 0.96 to 1.20 times the prediction, within 15% at 23 of 29. It is above at tt_1v98_125c (1.15), ss_1v62_m40c (1.20), ss_1v62_125c (1.19), ss_1v98_125c (1.17), sf_1v62_m40c (1.20) and ff_highrc_1v62_125c (1.19). The model's parts are not the bench's, though: it puts 0.65 ns at tt_nom in the two sense nodes and the gate and 0.16 ns on the line, where the bench has 0.54 and 0.35 ns.
-- The spread, the replica's lead against the slowest word under mismatch, is only predicted (0.07 to 0.16 ns). The bench runs without mismatch, and ``make replica-spread`` has not been run on the 80-leg replica.
+- The spread, the replica's lead against the slowest word under mismatch, is predicted at 0.07 to 0.16 ns. The bench runs without mismatch. ``make replica-spread`` on commit 5d59008 (the word bench's stand-in replica, four amplifiers and 80 legs on one line, 20 mismatch samples a corner) gave a sigma of 57.7, 58.0 and 46.9 ps at tt_nom, ss_1v62_m40c and ff_1v98_125c, three sigma 173, 174 and 141 ps against the model's 117, 161 and 71 ps. Three sigma taken from the least nominal t_over (252 ps) leaves about 80 ps, near the 77 ps at which a trial read a matched word as a miss, so the six cells hold mismatch with little to spare.
 - Delay over lead spans 1.45 (fs_1v98_m40c) to 3.15 (sf_1v62_m40c) over the 21 corners, 2.17 times, and reaches 3.19 at ss_lowrc_1v62_m40c with the crossings, against the 1.3 asked (2.38 times with the first chain). The sense nodes and the gate take most of the delay and follow the nfets and the supply rather than the bias. A chain that tracked the lead exactly, at the least ratio of 1.45, would raise EN_B 679 ps after the replica's trip at tt_nom instead of 890. The miss costs those 211 ps of window on every line that the budget counts, 1.8 V x 826.6 uA x 0.211 ns = 314 fJ or 1.2 fJ/bit at tt_nom (the plan put the overrun of a plain inverter chain at 1.3 fJ/bit).
 
 The sweep ran on commit 6260685 at 29 corners, one ``signoff sim`` per corner, seven at a time (budget notes, Replica bench).
@@ -1459,7 +1459,7 @@ Hand calculation at tt_nom
 At tt_nom the delay splits into the replica's sense node, the line and the gate. We take the bench's trip (0.796 V, ML when the matched word's SN passes 90% of vdd), the line's capacitance of tools/size_ml.tcl (C_D = 6 x 2.94 + 3.46 = 21.1 fF, from the extracted tile and sense) and its I_ML after the kick (41.33 uA):
 
 - The line from 0 V: C_D x V_trip / I_ML = 21.1 fF x 0.796 V / 41.33 uA = 406 ps. With the source node's whole charge delivered at once, as the model takes it, the line starts at 0.507 V and needs 21.1 fF x 0.289 V / 41.33 uA = 148 ps. The bench gives 348 ps from DSN at half of vdd to the line's trip, because MEN opens as slowly as DSN falls and passes the source node's charge over about 100 ps.
-- The gate: EN_B carries 17 x 2.52 um x 1.06 fF/um of MEN gates, 7.75 fF of wire and 8.5 fF of NAND drains, 61.7 fF. Scaled from the FO4 inverter of the device figures (51.6 ps, a 0.84 um pfet into 6.4 fF), the 5.04 um pfet raises it in 51.6 ps x (61.7 / 5.04) / (6.4 / 0.84) = 83 ps on a sharp input. The bench gives 453 ps from the line's SN at 90% of vdd to EN_B at half of vdd, because SN falls only as fast as MSNS pulls it down against the keeper with the NAND's 10 um of gate on it, and the pfet conducts well only once SN is far below VDD - |V_tp|. The tsa deck's tenl, 450 ps at 1.2 V/ns, holds this.
+- The gate: EN_B carries 17 x 2.52 um x 1.06 fF/um of MEN gates, 7.75 fF of wire and 8.5 fF of NAND drains, 61.7 fF. Scaled from the FO4 inverter of the device figures (51.6 ps, a 0.84 um pfet into 6.4 fF), the 5.04 um pfet raises it in 51.6 ps x (61.7 / 5.04) / (6.4 / 0.84) = 83 ps on a sharp input. The bench gives 453 ps from the line's SN at 90% of vdd to EN_B at half of vdd, because SN falls only as fast as MSNS pulls it down against the keeper with the NAND's 10 um of gate on it, and the pfet conducts well only once SN is far below VDD less its threshold. The tsa deck's tenl, 450 ps at 1.2 V/ns, holds this.
 - The replica's SN: the tsa deck's tsnr, 202 ps at 1.2 V/ns from the static trip to half of vdd. The bench gives 89 ps from 90% to half of vdd, and the first part of tsnr lies before the bench's start.
 
 By hand the delay is 202 + 406 + 450 = 1058 ps without the step and 202 + 148 + 450 = 800 ps with it, against 890 ps on the bench and 813 ps from tools/size_ml.tcl, which takes the step. The two bracket the bench within 19% and 10%, so neither a factor of two nor a lost step would pass unseen. The line, the part that tracks the lead, is 348 ps of the 890.
