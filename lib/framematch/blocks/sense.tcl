@@ -339,4 +339,25 @@ namespace eval fm {
         return [dict create bbox [list $x0 $y0 [expr {$x0 + $width}] [expr {$y0 + $height}]] pins $pins plan $plan \
             strips $strips]
     }
+
+    # a saved amplifier cell with its ports and floorplan, from the options
+    # of ml_sense
+    proc sense_cell {name args} {
+        variable built
+        variable out
+        new_cell $name
+        set built($name) [ml_sense {*}$args]
+        set sense $built($name)
+        place 0 0 0 0
+        foreach pin {ML MLRST MLRST_B EN_B VBP PG_EN MLSO SN VDDP VDD VSS} {
+            if {[dict exists $sense pins $pin]} {
+                port_label $pin {*}[dict get $sense pins $pin]
+            }
+        }
+        save_cell $name $out
+
+        floorplan_start $name [rule tap_distance]
+        floorplan_merge "" [dict get $sense strips] 0 0
+        floorplan_write $out
+    }
 }
