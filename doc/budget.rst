@@ -53,6 +53,14 @@ CI wall time
      - 2 cores of the same machine (``taskset -c 0,1``), a whole signoff run of fm_cells and make replica-spread on the other six
      - 38 min 53 s (69 min 8 s CPU)
      - make, 447 unit tests, the second simulation, the taps check, fm_cells with thirteen cells and five benches (spec 1386 s, SIGNOFF OPEN on the listed misses) and its five planted faults (767 s, the escape of replica_delay_short listed), fm_tcam16x16_ci with fm_mloff_delay (SIGNOFF OPEN)
+   * - b27cb5a
+     - 2 cores of the same machine (``taskset -c 0,1``), nothing else running
+     - 34 min 42 s
+     - the same as 5d59008
+   * - f7a8801
+     - 8 cores of the same machine, unpinned, nothing else running
+     - 17 min 59 s
+     - the same as 5d59008
 
 Sign-off run costs
 ------------------

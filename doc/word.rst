@@ -1595,6 +1595,30 @@ tests/faults/replica_delay_short.patch keeps one cell of the line's six in lib/f
 
 The patched copy reads a matched word as a miss at five of the 21 corners (tt_1v98_m40c, ss_1v98_m40c, ss_1v98_125c, fs_1v98_m40c and fs_1v98_125c) and at three crossings (ff_highrc_1v62_m40c, ff_highrc_1v98_m40c and ff_highrc_1v98_125c), the 1.98 V and high-RC corners, where the sense nodes and the gate are fast against a long lead. It escapes search_correct at the other 21 corners, the three CI corners among them, and leaves t_over under 150 ps at 14 of the 29. To catch it at the CI corners the chain's own part must be shorter than the lead everywhere. At sf_1v62_125c the two sense nodes and the gate take 670 ps against a lead of 308 ps, more than even a replica that tripped at once would lead by, so this needs a faster reading of the trip than the word's sense node gives.
 
+A shorter line cannot close this. We took the line out altogether in a study on the work tree of commit f7a8801, with the bench edited by hand so that the replica's DSN drives the gate's MLOFF_B directly and the line hangs on DSN unused (``signoff sim`` of a copy of fm_word_corners.toml, extracted cells, not kept):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Delay, no line (ps)
+     - Lead (ps)
+     - Matched word
+   * - tt_nom
+     - 359
+     - 468 (clean bench)
+     - stopped below its trip
+   * - ss_1v62_m40c
+     - 537
+     - 597 (clean bench)
+     - stopped below its trip
+   * - sf_1v62_125c
+     - 440
+     - 265
+     - 145 ps over its trip, read right
+
+Even with no line, the replica's sense node and the gate alone take 440 ps at sf_1v62_125c, where the slow nfets meet the hot corner's strong legs, against a lead of 265 ps. No patch of the line's size can therefore make the fault show on search_correct at all three CI corners. It needs a chain whose fixed part is shorter than the lead at sf_1v62_125c, which is the same lever as the tracking row.
+
 Open points
 -----------
 
