@@ -58,7 +58,7 @@ CI wall time
      - 34 min 42 s
      - the same as 5d59008
    * - f7a8801
-     - 8 cores of the same machine, unpinned, nothing else running
+     - 8 cores of the same machine, unpinned
      - 17 min 59 s
      - the same as 5d59008
 
