@@ -19,7 +19,7 @@ layout: build/mag/.stamp
 # every cell's layout is looked for before the stamp.
 LAYOUT_CELLS := fm_tap_strip fm_tcam_cell fm_half_tile fm_stack_tile fm_ring_tile fm_mirror_tile fm_ml_sense \
     fm_tcam_tile fm_tcam_dummy fm_test_array fm_word fm_bias fm_mloff_gate \
-    fm_tcam_replica fm_replica_sense fm_replica_word fm_line_sense fm_mloff_line fm_mloff_delay
+    fm_tcam_replica fm_replica_sense fm_replica_word fm_line_sense fm_mloff_line fm_mloff_delay fm_sl_driver fm_sl_column
 
 build/mag/.stamp: $(LIB) $(CELL_SCRIPTS)
 	mkdir -p build/mag
@@ -43,13 +43,14 @@ build/xschem/fm_bias.sch: tools/bias_schematic.tcl lib/framematch/sizes.tcl lib/
 	mkdir -p build/xschem
 	tclsh tools/bias_schematic.tcl $@
 
-# ARRAY SCHEMATIC
-# written the same way, from the rows and columns of the tiled test array
-array-schematic: build/xschem/fm_test_array.sch
+# ARRAY SCHEMATICS
+# written the same way, from the rows and columns of the tiled test array and
+# of the search-line column
+array-schematic: build/xschem/fm_test_array.sch build/xschem/fm_sl_column.sch
 
-build/xschem/fm_test_array.sch: tools/array_schematic.tcl
+build/xschem/fm_test_array.sch build/xschem/fm_sl_column.sch: build/xschem/%.sch: tools/array_schematic.tcl
 	mkdir -p build/xschem
-	tclsh tools/array_schematic.tcl $@
+	tclsh tools/array_schematic.tcl $* $@
 
 # MLOFF LINE SCHEMATIC
 # written the same way, with the delay line's cell count from sense_sizes.tcl
@@ -115,7 +116,7 @@ sim: all build/extracted/fm_tcam_tile.spice build/extracted/fm_ml_sense.spice bu
 # every block that make builds with tap strips or guard rings, each against
 # the floorplan that its generator wrote; every block is checked even when
 # one fails
-TAP_CELLS := fm_half_tile fm_stack_tile fm_tcam_tile fm_ml_sense fm_word fm_mirror_tile fm_ring_tile fm_test_array fm_bias fm_mloff_gate fm_replica_sense fm_replica_word fm_line_sense fm_mloff_line fm_mloff_delay
+TAP_CELLS := fm_half_tile fm_stack_tile fm_tcam_tile fm_ml_sense fm_word fm_mirror_tile fm_ring_tile fm_test_array fm_bias fm_mloff_gate fm_replica_sense fm_replica_word fm_line_sense fm_mloff_line fm_mloff_delay fm_sl_driver fm_sl_column
 
 .PHONY: check-taps
 check-taps: layout

@@ -112,6 +112,9 @@ CPU-minutes per corner of each bench:
    * - bias_step (the same netlist, commit 52d2d36)
      - an operating point and 100 ns
      - 79.7 s of CPU, 80.5 s wall, 1.19 GB at tt_nom (ngspice alone on one core, its deck and netlist from the corner sweep)
+   * - sl_driver (fm_cells, three extracted fm_sl_driver and three extracted fm_sl_column, work tree of commit 4721627)
+     - 33 ns
+     - 303, 309 and 298 s of CPU and 1.14 GB at tt_nom, ss_1v62_m40c and sf_1v62_125c (``signoff sim``, the three corners at once on the 8-core machine); about 15 CPU-minutes for fm_cells
    * - search
      - 20 ns
      - not measured yet
@@ -172,6 +175,11 @@ Replica bench
 The replica bench draws two extracted words, the replica word, the delay line and the gate on fm_bias, with 14 sense amplifiers of load, over 11.5 ns. With the 80-leg replica and the six-cell line of commit 6260685 its tt_nom run took 207 s of ngspice time (195 s of analysis) and about 1.8 GB, one of seven runs on the 8-core machine. Ten replica runs and six word and bias runs at once ran the machine out of its 23 GB, and the kernel killed six of them, so the corner sweep is held to seven replica runs at a time. At the three CI corners the bench adds about 9 CPU-minutes to fm_cells (207, 153 and 182 s of ngspice at tt_nom, ss_1v62_m40c and sf_1v62_125c in the same sweep), and each of its two planted faults (replica_delay_short and replica_delay_short_margin) about the same again, since a fault re-runs its row at every corner: about 27 CPU-minutes in all.
 
 The run at the 21 corners and the eight crossings (``signoff sim signoff/fm_word_corners.toml replica --corner X``, one call per corner, seven at a time) took 34 minutes of wall time on commit 6260685, with the 29 runs of the fault's copy sharing the seven slots.
+
+Search-line driver bench
+------------------------
+
+The bench's first tt_nom run on the extracted cells did not end within signoff's 30 minutes. Each driver's VDDP and each line of column C were then read through a 0 V meter in series with a source, and with the columns' storage set by .ic ngspice took about 25 Newton iterations a time step, about 1 s each. Reading every current at its own source brought the run to 5 minutes (3 iterations a step on a copy of the deck with the columns alone). The bench has no planted fault, so it adds only its three corners to fm_cells.
 
 Sizing and second simulation
 ----------------------------

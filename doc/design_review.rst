@@ -207,3 +207,8 @@ Faults that no review named, found while building. Each changed the design, and 
      - medium
      - Strips every two columns in the array and the word, and a strip inside the source mirror, which is drawn in two halves around it.
      - make check-taps on every tiled block and block with guard rings, in make test (array and taps notes), and the planted fault tap_strip_deleted.
+   * - 22
+     - The first drawn fm_sl_driver (output pfets 1.68 um, output nfets and equaliser 0.84 um, decision precharge 0.42 um) settled its new value 1.8 ns after MLRST at ss_1v62_m40c on the extracted column, against the 1.5 ns of MLRST, and its equaliser was on for only about 0.35 ns, so an equalised flip cost 1.78 times C_SL vdd^2 / 2. The schematic with ideal lines had settled in 1.13 ns. The column is 36 fF, the driver's own wiring adds about 25 fF of switched load to its logic nodes, and the decision waited for a key 0.2 ns into MLRST.
+     - medium
+     - Output pfets 3.36 um, output nfets 1.68 um, equaliser 2.52 um, precharge 1.26 um, a stronger first key inverter and EQL inverter, chosen on a schematic copy with the extracted wiring and column at ss_1v62_m40c (search-line driver notes, Sizing), and the key 50 ps into MLRST with EQ rising at MLRST.
+     - Rows sl_settle, sl_energy_ratio and sl_eq_hand of the driver bench in fm_cells (search-line driver notes).

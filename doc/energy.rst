@@ -144,3 +144,56 @@ Measured window
 The replica bench gives the measured EN_B window, from MLEN to MLOFF, on the drawn replica word, delay line and gate (word notes, Replica word and MLOFF). tools/size_ml.tcl on commit 6260685 predicts 0.813 ns at tt_nom for the sizes it takes (20 legs, an 80-leg replica, a delay line of six cells), a matchline term of 1209.6 fJ and a total of 9.95 fJ/bit. The bench measured 1.231 ns at tt_nom on the same commit. With that window the matchline term is 1.8 V x (16 x 41.33 + 165.3) uA x 1.231 ns = 1832 fJ, 2.4 fJ/bit more, and the total 12.4 fJ/bit.
 
 The first chain (commit e79cfd7) measured 1.991 ns and a matchline term of 2731 fJ (15.7 fJ/bit in all), so taking the chain from the two sense nodes and dropping its inverters and output stages took 899 fJ (3.5 fJ/bit) off the matchline term, with a replica twice as strong. The term still counts the replica's source (165.3 uA, four times I_ML) over the whole window, as the plan's budget does. The replica is a matched line, so its legs stop drawing current once it nears VDDP, and this part of the term (1.4 fJ/bit at 1.231 ns) overstates what it spends.
+
+Search-line driver
+------------------
+
+The drawn fm_sl_driver and its bench replace two assumptions of the budget (search-line driver notes). The driver hangs more on each line than its output drains, and its own logic costs far more than the 4 fF a flip that the plan assumed.
+
+- C_SL now counts the drains of the output pair, the equaliser and the clamp, the gate of the decision nfet, and the gate of the output pfet, which the pfet that turns on charges from VDDP. With the resized driver (output pfets 3.36 um, output nfets 1.68 um, equaliser 2.52 um) that is 9.6 fF at tt_nom, and C_SL is 44.2 fF. The second simulation's flip of a two-row tile on such a driver reads 0.98 of the model with the pfet's gate and 0.75 without it (``make sim`` on the work tree of commit 4721627).
+- The column alone is 36.5 fF on the bench (sl_csl at tt_nom), against 34.6 fF from 17 times the tile's csl_ff.
+- An equalised flip costs the driver itself 243 fJ at tt_nom, 190 fJ at ss_1v62_m40c and 197 fJ at sf_1v62_125c (sl_energy_driver, the twin without a column, ``signoff sim signoff/fm_cells.toml sl_driver`` on the work tree of commit 4721627). That is 75 fF at 1.8 V. Of it, 3.2 fF is the equaliser's gate and 4.8 fF half of what the driver hangs on its lines, which the budget counts in their own terms, so tools/sizing.tcl takes driver_internal_ff = 67 fF.
+
+``tclsh tools/size_ml.tcl`` on the same work tree gives 16.93 fJ/bit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - fJ
+     - fJ/bit
+     - What changed
+   * - search lines
+     - 572.2
+     - 2.24
+     - C_SL 44.2 fF with the driver's part
+   * - matchlines
+     - 1209.6
+     - 4.72
+     - nothing in this step
+   * - control nets
+     - 276.7
+     - 1.08
+     - nothing in this step
+   * - sense and outputs
+     - 209.2
+     - 0.82
+     - nothing
+   * - MLOFF line
+     - 129.2
+     - 0.50
+     - nothing in this step
+   * - bias
+     - 87.9
+     - 0.34
+     - nothing
+   * - drivers and pins
+     - 1849.2
+     - 7.22
+     - 67 fF of driver logic a flip, from the bench
+   * - total
+     - 4334.0
+     - 16.93
+     - against 3 fJ/bit: not met
+
+The driver is now the largest term. On the schematic with ideal wiring at tt_nom, with the first sizes and the VDDP of each group read apart, an equalised flip cost 20 to 27 fJ in the key chain, 34 fJ in the decision node and EQL, 30 to 34 fJ in the predrivers and 10 to 14 fJ in the output stage. A rising flip without equalisation cost 58 fJ in the output stage, because the pull-up turns on two stages before the pull-down turns off. The 57 fF of wiring in the first layout raised the twin's equalised flip from 101 to 181 fJ. Equalisation still pays for itself on the drawn column: at tt_nom an equalised flip costs the column 62 fJ and one without 112 fJ, and the driver 243 against 231 fJ. A leaner driver is the lever. Both output stages could be held off by EQ itself, so that the key chain that now wins the race against the drive is not needed, and a more compact layout would shed much of the wiring. Neither has been drawn or simulated.

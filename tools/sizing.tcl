@@ -27,7 +27,7 @@ namespace eval sizing {
         wire_ff_um       0.15
         cell_height_um   3.04
         ref_legs         2
-        driver_internal_ff 4.0
+        driver_internal_ff 67.0
         pin_ff           1.5
         gm_over_id       10.0
         vbp_settle_ns    20.0
@@ -43,6 +43,12 @@ namespace eval sizing {
         t_window_ns      4.0
         dt_ns            0.02
     }
+    # driver_internal_ff is fm_sl_driver's own switched capacitance in one
+    # equalised flip, less its equaliser's gate and half of what it hangs on
+    # its lines, both of which the budget counts apart: the driver bench's
+    # sl_energy_driver of 243.2 fJ at tt_nom is 75.1 fF at 1.8 V, less 3.2
+    # and 4.8 fF (signoff sim of fm_cells on the work tree of commit 4721627
+    # with the resized driver). The plan had assumed 4 fF.
     # leg_step: fm::mirror draws source legs in pairs that share a drain, so a
     # word's leg count is a multiple of it. fm::ml_sense draws a mirror in two
     # parts up to 40 legs and two more for each further 40, each of whole
@@ -85,7 +91,8 @@ namespace eval sizing {
         nand_n_w 0.84 nand_p_w 0.84
         src_w 0.84    src_l 1.0
         keep_w 0.42   sns_l 0.15
-        drv_n_w 0.84  drv_p_w 1.68  eq_w 0.84
+        drv_n_w 1.68  drv_p_w 3.36  eq_w 2.52
+        sl_clamp_w 0.42 sl_decide_w 0.84
         en_nand_w 5.04
     }
 
@@ -757,13 +764,20 @@ namespace eval sizing {
 
     # ENERGY
     # Search-line capacitance of a column over the given number of rows, with
-    # the driver's drains, and the supply energy of one flip: C VDD^2, or half
-    # of it when the two lines are first equalised.
-    proc c_sl_ff {table corner rows} {
+    # what fm_sl_driver hangs on each line: the drains of its output pair, the
+    # equaliser and the clamp, and the gate of its decision nfet. The output
+    # pfet's own gate counts too, because the pfet that turns on charges it
+    # from VDDP through its source and drain. The supply energy of one flip is
+    # C VDD^2, or half of it when the two lines are first equalised.
+    proc c_sl_driver_ff {table corner} {
         variable fixed
-        set c_driver [expr {[figure $table $corner cd_n_ff_um] * ($fixed(drv_n_w) + $fixed(eq_w))
-            + [figure $table $corner cd_p_ff_um] * $fixed(drv_p_w)}]
-        expr {$rows * [figure $table $corner csl_ff] + $c_driver}
+        expr {[figure $table $corner cd_n_ff_um] * ($fixed(drv_n_w) + $fixed(eq_w) + $fixed(sl_clamp_w))
+            + ([figure $table $corner cd_p_ff_um] + [figure $table $corner cg_p_ff_um]) * $fixed(drv_p_w)
+            + [figure $table $corner cg_n_ff_um] * $fixed(sl_decide_w)}
+    }
+
+    proc c_sl_ff {table corner rows} {
+        expr {$rows * [figure $table $corner csl_ff] + [c_sl_driver_ff $table $corner]}
     }
 
     proc flip_fj {c_ff vdd equalised} {
@@ -788,7 +802,7 @@ namespace eval sizing {
 
         set c_sl [c_sl_ff $table $c $rows]
         lappend terms [list search_lines [expr {$target(n_flip) * [flip_fj $c_sl $vdd 1]}] \
-            "C_SL = 17 x csl_ff (extracted tile) + driver drains = [format %.1f $c_sl] fF, 8 flips"]
+            "C_SL = 17 x csl_ff (extracted tile) + the driver's part = [format %.1f $c_sl] fF, 8 flips"]
 
         # matchlines draw their source current until MLOFF
         set charge [expr {([dict get $row i_ml_ua] * $target(words) + [dict get $row i_rep_ua]) \

@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] sizing.tcl]
+source [file join [file dirname [file normalize [info script]]] deck_log.tcl]
 
 namespace eval word {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -6,34 +7,8 @@ namespace eval word {
 }
 
 # DECK FIGURES
-# The deck's measures come out in run.log as "name = value", some followed by
-# "at= time". A measure that failed prints "failed" in place of its value.
 proc word::read_figures {path names} {
-    if {[catch {open $path} channel]} {
-        error "word_check: cannot read the deck's log $path"
-    }
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set found [dict create]
-    foreach line $lines {
-        if {![regexp {^\s*([A-Za-z0-9_]+)\s*=\s*(\S+)} $line -> name value]} continue
-        if {$name ni $names} continue
-        if {[dict exists $found $name]} {
-            error "word_check: $path gives $name twice"
-        }
-        if {![string is double -strict $value] || [string match -nocase *nan* $value]
-                || [string match -nocase *inf* $value]} {
-            error "word_check: $path gives $name as '$value', not a number"
-        }
-        dict set found $name $value
-    }
-    foreach name $names {
-        if {![dict exists $found $name]} {
-            error "word_check: $path does not give $name"
-        }
-    }
-    return $found
+    deck_log::read word_check $path $names
 }
 
 # CORNER

@@ -3,7 +3,7 @@ PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 SCHEMATIC_CELLS := fm_storage_half fm_compare_stack fm_tcam_cell fm_half_tile fm_stack_tile fm_tcam_tile \
   fm_ml_sense fm_word fm_ring_tile fm_mirror_tile fm_bias fm_test_array fm_mloff_gate fm_tcam_replica \
-  fm_replica_sense fm_replica_word fm_line_sense fm_mloff_line fm_mloff_delay
+  fm_replica_sense fm_replica_word fm_line_sense fm_mloff_line fm_mloff_delay fm_sl_driver fm_sl_column
 SCHEMATIC_NETLISTS := $(SCHEMATIC_CELLS:%=build/spice/%.spice)
 
 # Sizes come from sizes.tcl and sense_sizes.tcl, sourced before netlisting, and reach

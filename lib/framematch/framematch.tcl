@@ -13,7 +13,7 @@ foreach part {storage_half compare_stack tap_strip guard_ring mirror tile} {
 }
 
 # BLOCK GENERATORS
-foreach part {sense cell bias mloff_gate word} {
+foreach part {sense cell bias mloff_gate word sl_driver} {
     source [file join $fm::home blocks $part.tcl]
 }
 

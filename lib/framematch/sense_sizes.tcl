@@ -15,10 +15,10 @@ namespace eval fm {
         mloff_cells    6
         c_vbp_pf       0.095
         load_ff        25.0
-        drv_n_w        0.84
-        drv_p_w        1.68
+        drv_n_w        1.68
+        drv_p_w        3.36
         en_nand_w      5.04
-        eq_w           0.84
+        eq_w           2.52
         inv_l          0.15
         inv_n_w        0.42
         inv_p_w        0.84
@@ -34,5 +34,7 @@ namespace eval fm {
         nand_p_w       0.84
         out_n_w        0.84
         out_p_w        1.68
+        sl_clamp_w     0.42
+        sl_decide_w    0.84
     }
 }

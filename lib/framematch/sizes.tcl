@@ -60,3 +60,27 @@ namespace eval fm {
         rc2_segments     2
     }
 }
+
+# Sizes of the search-line driver fm_sl_driver, in um. The output devices and
+# the equaliser take drv_p_w, drv_n_w and eq_w from sense_sizes.tcl. Wide
+# devices are drawn as parallel fingers, but no node of a series stack is
+# split between fingers.
+namespace eval fm {
+    variable driver
+    array set driver {
+        l            0.15
+        inv_n_w      0.42
+        inv_p_w      0.42
+        kb_n_w       0.84
+        kb_p_w       0.84
+        eqd_n_w      0.84
+        eqd_p_w      1.26
+        eql_n_w      0.84
+        eql_p_w      1.68
+        pu_n_w       0.84
+        pu_p_w       0.42
+        pd_n_w       0.42
+        pd_p_w       0.84
+        clamp_w      0.42
+    }
+}

@@ -23,9 +23,17 @@ xtml 0 0 ml_tml 0  0 vdd 0 0 0 0  0 0 0 0 vdd 0  vdd 0 fm_tcam_tile
 
 * SEARCH-LINE FLIP: SL1 OF COLUMN 0 DRIVEN HIGH BY A DRIVER ON ITS OWN SUPPLY
 vdrive drive_supply 0 {vdd}
-vin sl_in 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
-xdrive_n sl_column sl_in 0 0 nfet w=%DRV_N% l=0.15
-xdrive_p sl_column sl_in drive_supply vdd pfet w=%DRV_P% l=0.15
+* The nfet is turned off before the pfet turns on, so that no current runs
+* through both and the supply's charge is the line's alone.
+vin_n sl_in_n 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
+vin_p sl_in_p 0 pwl(0 {vdd} 0.6n {vdd} 0.65n 0)
+xdrive_n sl_column sl_in_n 0 0 nfet w=%DRV_N% l=0.15
+xdrive_p sl_column sl_in_p drive_supply vdd pfet w=%DRV_P% l=0.15
+* the rest of what fm_sl_driver hangs on the line: the equaliser's and the
+* clamp's drains, both off, and the gate of the decision nfet
+xdrive_eq sl_column 0 0 0 nfet w=%EQ_W% l=0.15
+xdrive_clamp sl_column 0 0 0 nfet w=%CLAMP_W% l=0.15
+xdrive_decide 0 sl_column 0 0 nfet w=%DECIDE_W% l=0.15
 xsl 0 0 0 0  0 sl_column 0 0 0 0  0 0 0 0 0 0  vdd 0 fm_tcam_tile
 
 * SENSE TRIP ON A SLOW RAMP

@@ -131,11 +131,23 @@ test tap-2 {the strip follows the row pitch} -setup scratch -body {
     fmt [dict get [fm::tap_strip -wn 0.84] bbox]
 } -result {0.000 0.000 0.860 3.460}
 
+# the p-tap sits under the word line and the n-tap under VDD, so a flipped
+# strip swaps their heights about the middle of the row
+test tap-3 {a flipped strip mirrors its taps top to bottom} -setup scratch -body {
+    set result {}
+    foreach flip {0 1} {
+        set taps [dict get [fm::tap_strip -origin {0 1} -flip $flip] taps]
+        lappend result [centre [dict get $taps p]] [centre [dict get $taps n]]
+    }
+    set result
+} -result {{0.470 1.555} {0.430 3.525} {0.470 3.485} {0.430 1.515}}
+
 foreach {number option value message} {
     1 -wn 0.41 {wn = 0.41 um is below the kit's minimum of 0.42 um}
     2 -wp 100.01 {wp = 100.01 um is above the kit's maximum of 100 um}
     3 -wp x {wp = 'x' is not a number}
     4 -wn {} {wn is missing}
+    5 -flip 2 {flip = '2' must be 0 or 1}
 } {
     test tap-refuse-$number "tap_strip refuses $option $value" -setup scratch -body {
         fm::tap_strip $option $value

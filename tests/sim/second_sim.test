@@ -76,7 +76,8 @@ set output [run_deck second_sim [dict create TILE $extracted(fm_tcam_tile) I_EAR
     T_EARLY [expr {$sizing::target(t_early_ns) - $t0}] T_LATE [expr {$sizing::target(t_late_ns) - $t0}] \
     T_WINDOW [expr {$sizing::target(t_window_ns) - $t0}] C_REST $c_rest V_STEP [dict get $row v_step] I_TILE $i_tile \
     V_TRIP $v_trip SNS_W [dict get $design sense_w] SNS_NF [figures::fingers [dict get $design sense_w]] \
-    KEEP_L [dict get $design keeper_l] DRV_N $sizing::fixed(drv_n_w) DRV_P $sizing::fixed(drv_p_w)]]
+    KEEP_L [dict get $design keeper_l] DRV_N $sizing::fixed(drv_n_w) DRV_P $sizing::fixed(drv_p_w) \
+    EQ_W $sizing::fixed(eq_w) CLAMP_W $sizing::fixed(sl_clamp_w) DECIDE_W $sizing::fixed(sl_decide_w)]]
 set simulated [figures::parse $output {v1mm_v t_ml_ns e_flip_fj trip_v}]
 set output [run_deck second_sim_kick [dict create BIAS $extracted(fm_bias) SENSE $extracted(fm_ml_sense) \
     ARRAY_LOAD [file join $root benches array_load.spi] V $v_kick]]

@@ -453,13 +453,25 @@ test worst-4 {nothing to pick from} -body {
 } -returnCodes error -result {sizing: no value to pick the worst of}
 
 # ENERGY
-# C_SL = 17 x 1.0 + 0.8 x (0.84 + 0.84) + 0.9 x 1.68 = 19.856 fF;
-# 8 x 19.856 fF x 1.8^2 / 2 = 257.33 fJ
+# C_SL = 17 x 1.0 + 0.8 x (1.68 + 2.52 + 0.42) + (0.9 + 1.5) x 3.36 + 1.6 x 0.84
+# = 30.104 fF; 8 x 30.104 fF x 1.8^2 / 2 = 390.15 fJ
 test energy-1 {search-line term of the synthetic table at tt_nom} -body {
     set design {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15 mloff_cells 4}
     set terms [dict get [sizing::energy $three [lindex $corners 0] $design] terms]
     format %.2f [lindex [lsearch -inline -index 0 $terms search_lines] 1]
-} -result 257.33
+} -result 390.15
+
+# The widths that the model hangs on a line are those that fm_sl_driver draws.
+test energy-driver-1 {the driver's widths in the model follow the size files} -body {
+    namespace eval ::fm {}
+    source [file join $root lib framematch sizes.tcl]
+    source [file join $root lib framematch sense_sizes.tcl]
+    list [expr {$sizing::fixed(sl_clamp_w) == $fm::driver(clamp_w)}] \
+        [expr {$sizing::fixed(sl_decide_w) == $fm::driver(eqd_n_w)}] \
+        [expr {$sizing::fixed(drv_n_w) == $fm::sense(drv_n_w)}] \
+        [expr {$sizing::fixed(drv_p_w) == $fm::sense(drv_p_w)}] \
+        [expr {$sizing::fixed(eq_w) == $fm::sense(eq_w)}]
+} -result {1 1 1 1 1}
 
 test energy-2 {matchline term is VDD x charge drawn until MLOFF} -body {
     set design {sense_w 0.84 keeper_l 2 legs 10 replica_legs 15 mloff_cells 4}

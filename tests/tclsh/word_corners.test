@@ -87,9 +87,9 @@ test bench-1 {fm_cells takes the word and bias benches from the file that the sw
     dict get [lindex [entries $cells top] 0] include
 } -result {["signoff/fm_word_benches.toml"]}
 
-test bench-2 {the shared file holds the five benches and no corner of its own} -body {
+test bench-2 {the shared file holds the six benches and no corner of its own} -body {
     list [lmap bench [entries $shared bench] { dict get $bench name }] [llength [entries $shared corner]]
-} -result {{word bias bias_dc bias_step replica} 0}
+} -result {{word bias bias_dc bias_step replica sl_driver} 0}
 
 test bench-3 {neither configuration has a bench of its own} -body {
     list [llength [entries $cells bench]] [llength [entries $sweep bench]]

@@ -7,18 +7,20 @@ namespace eval fm {
         variable size
         set caller fm::tap_strip
         set opt [options $caller [dict create origin {0 0} \
-            wn $size(latch_pd_w) wp $size(latch_pu_w) wordline 1] $args]
+            wn $size(latch_pd_w) wp $size(latch_pu_w) wordline 1 flip 0] $args]
         dict with opt {}
         check_width $caller wn $wn
         check_width $caller wp $wp
         check_point $caller origin $origin
         check_flag $caller wordline $wordline
+        check_flag $caller flip $flip
 
         set plan [row_plan $wn $wp]
         set height [dict get $plan height]
         set width 0.86
         lassign $origin x0 y0
-        place $x0 $y0 $width 0
+        # -flip 1 mirrors the strip top to bottom, for a mirrored row
+        place $x0 $y0 $width 0 $height $flip
         row_common $width $plan $wordline
         set ml_y [dict get $plan ml_y]
         rect m3 0 [expr {$ml_y - 0.165}] $width [expr {$ml_y + 0.165}]

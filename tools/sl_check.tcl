@@ -1,0 +1,105 @@
+source [file join [file dirname [file normalize [info script]]] deck_log.tcl]
+
+namespace eval sl {
+    variable searches 5
+    variable lines {sl1_a sl2_a sl1_b sl2_b}
+}
+
+# DECK FIGURES
+# benches/sl_driver.sp prints each search's settling time and each driver's
+# energy per cycle; this script picks the worst and forms the ratios.
+# Searches: 1 is the first after the wake, 2 and 3 equalise, 4 and 5 do not.
+proc sl::deck_figures {} {
+    variable searches
+    variable lines
+    set names {vdd_v kept_sl1_mv kept_sl2_mv csl1_ff csl2_ff}
+    for {set n 1} {$n <= $searches} {incr n} {
+        lappend names settle_ns_$n e_a_fj_$n e_twin_fj_$n e_b_fj_$n
+    }
+    foreach line $lines {
+        lappend names clamp_mv_$line tclamp_ns_$line
+    }
+    return $names
+}
+
+proc sl::greatest {values} {
+    set best [lindex $values 0]
+    foreach value [lrange $values 1 end] {
+        if {$value > $best} { set best $value }
+    }
+    return $best
+}
+
+proc sl::mean {values} {
+    expr {[::tcl::mathop::+ {*}$values] / double([llength $values])}
+}
+
+# FIGURES
+# The column's part of a flip is driver A on its column less its twin
+# without one. C_SL is the mean of the two lines' capacitance.
+proc sl::figures {deck} {
+    variable lines
+    set get [list apply {{deck name} {dict get $deck $name}} $deck]
+
+    set vdd [{*}$get vdd_v]
+    if {$vdd <= 0} {
+        error "sl_check: vdd_v = $vdd, not a supply"
+    }
+    set column {}
+    foreach n {1 2 3 4 5} {
+        dict set column $n [expr {[{*}$get e_a_fj_$n] - [{*}$get e_twin_fj_$n]}]
+    }
+    set csl [mean [list [{*}$get csl1_ff] [{*}$get csl2_ff]]]
+    if {$csl <= 0} {
+        error "sl_check: C_SL = $csl fF, not a capacitance"
+    }
+    set e_eq [mean [list [dict get $column 2] [dict get $column 3]]]
+    set e_noeq [mean [list [dict get $column 4] [dict get $column 5]]]
+    if {$e_noeq <= 0} {
+        error "sl_check: a flip without equalisation takes $e_noeq fJ, not an energy"
+    }
+
+    set result [dict create]
+    dict set result settle_ns [greatest [lmap n {1 2 3 4 5} {{*}$get settle_ns_$n}]]
+    dict set result settle_first_ns [{*}$get settle_ns_1]
+    dict set result settle_eq_ns [greatest [list [{*}$get settle_ns_2] [{*}$get settle_ns_3]]]
+    dict set result settle_noeq_ns [greatest [list [{*}$get settle_ns_4] [{*}$get settle_ns_5]]]
+    dict set result e_first_fj [dict get $column 1]
+    dict set result e_eq_fj $e_eq
+    dict set result e_noeq_fj $e_noeq
+    dict set result e_ratio [expr {$e_eq / $e_noeq}]
+    dict set result e_driver_eq_fj [mean [list [{*}$get e_twin_fj_2] [{*}$get e_twin_fj_3]]]
+    dict set result e_driver_noeq_fj [mean [list [{*}$get e_twin_fj_4] [{*}$get e_twin_fj_5]]]
+    dict set result e_kept_fj [mean [list [{*}$get e_b_fj_2] [{*}$get e_b_fj_3]]]
+    dict set result kept_mv [greatest [list [{*}$get kept_sl1_mv] [{*}$get kept_sl2_mv]]]
+    dict set result clamp_mv [greatest [lmap line $lines {{*}$get clamp_mv_$line}]]
+    dict set result t_clamp_ns [greatest [lmap line $lines {{*}$get tclamp_ns_$line}]]
+    dict set result csl_ff $csl
+    dict set result eq_hand_ratio [expr {$e_eq / ($csl * $vdd * $vdd / 2.0)}]
+    dict set result noeq_hand_ratio [expr {$e_noeq / ($csl * $vdd * $vdd)}]
+    return $result
+}
+
+proc sl::report {result} {
+    set lines {}
+    dict for {name value} $result {
+        lappend lines [format "%s = %.6g" $name $value]
+    }
+    join $lines \n
+}
+
+proc sl::main {} {
+    global env
+    if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
+        error "sl_check: SIGNOFF_DIR is not set"
+    }
+    set deck [deck_log::read sl_check [file join $env(SIGNOFF_DIR) run.log] [deck_figures]]
+    puts [report [figures $deck]]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {sl::main} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

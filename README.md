@@ -21,8 +21,8 @@ The following must be on PATH:
 
 | command | what it does |
 |---|---|
-| `make` | builds every layout (Magic .mag) and schematic netlist that exists in the sources, and writes build/xschem/fm_bias.sch from the bias generator's rows and build/xschem/fm_test_array.sch from the test array's rows and columns |
-| `tclsh tools/array_schematic.tcl xschem/fm_test_array.sch` | renews the committed schematic of the tiled test array after its rows or columns change |
+| `make` | builds every layout (Magic .mag) and schematic netlist that exists in the sources, and writes build/xschem/fm_bias.sch from the bias generator's rows and build/xschem/fm_test_array.sch and build/xschem/fm_sl_column.sch from the rows and columns of the test array and of the search-line column |
+| `tclsh tools/array_schematic.tcl xschem/fm_test_array.sch`, `... fm_sl_column xschem/fm_sl_column.sch` | renews the committed schematic of the tiled test array or of the search-line column after its rows or columns change |
 | `tclsh tools/mloff_schematic.tcl xschem/fm_mloff_line.sch` | renews the committed schematic of the MLOFF delay line after mloff_cells changes in the sizing |
 | `tclsh tools/sense_schematic.tcl replica xschem/fm_replica_sense.sch`, `... line xschem/fm_line_sense.sch` | renews the committed schematics of the replica's and the delay line's sense amplifiers after xschem/fm_ml_sense.sch changes |
 | `make check-taps` | runs tools/check_taps.tcl under Magic on every block with tap strips or guard rings, against the floorplan that its generator wrote to build/mag; it prints one line per finding and fails on any (array and taps notes) |
@@ -32,7 +32,7 @@ The following must be on PATH:
 | `tclsh tools/size_ml.tcl` | sizes the matchline from those figures over the 21 corners, prints the per-corner predictions (the crossings too) and the energy budget, and renews lib/framematch/sense_sizes.tcl, doc/sizing_tables.rst and signoff/fm_v1mm.toml |
 | `make signoff-full` | runs `signoff run` on signoff/fm_tcam16x16.toml, the whole form with every corner and the 40-sample Monte Carlo |
 | `make replica-spread` | runs the word bench with the kit's mismatch on, 20 samples, at tt_nom, ss_1v62_m40c and ff_1v98_125c (`signoff sim`, into build/signoff/replica_spread), for the spread of the replica's lead; outside make test |
-| `make word-corners` | runs the benches of signoff/fm_word_corners.toml (the word bench) through `signoff run --only spec -j $(WORD_CORNERS_JOBS)` (default 4) at the 21 corners and the eight crossings, outside make test, and writes nothing but signoff's report in build/signoff/fm_word_corners; it holds the word bench and the three bias benches of signoff/fm_word_benches.toml (bias, bias_dc and bias_step), and runs the word bench's 20 mismatch samples at tt_nom |
+| `make word-corners` | runs the benches of signoff/fm_word_corners.toml (the word bench) through `signoff run --only spec -j $(WORD_CORNERS_JOBS)` (default 4) at the 21 corners and the eight crossings, outside make test, and writes nothing but signoff's report in build/signoff/fm_word_corners; it holds the word bench, the three bias benches (bias, bias_dc and bias_step), the replica bench and the search-line driver bench of signoff/fm_word_benches.toml, and runs the word bench's 20 mismatch samples at tt_nom |
 
 `make test` passes `-j $(SIGNOFF_JOBS)` to signoff (default 2). One ngspice run of the macro needs about 4.5 GB, so the job count should not exceed free memory divided by 5 GB. The whole form takes hours and is run in the background before a release, never in CI.
 
@@ -52,14 +52,14 @@ Until the macro is drawn its layout is empty and its benches are missing, so the
 |---|---|
 | lib/framematch | the Tcl package loaded into Magic: the kit rules (rules.tcl), the floorplan records of tap strips and guard rings (floorplan.tcl), the shared sizes (sizes.tcl, and sense_sizes.tcl from the sizing), painting and option checks (draw.tcl), the drawing helpers that several generators share (helpers.tcl: contacts, vias, wires, device islands) and the row plan of the array (plan.tcl) |
 | lib/framematch/primitives | the primitives: fm::storage_half, fm::compare_stack, fm::tap_strip, fm::guard_ring, fm::mirror and the array tiler fm::tile |
-| lib/framematch/blocks | the block generators built from the primitives: fm::tcam_cell with its dummy and replica forms (cell.tcl), fm::ml_sense (sense.tcl), fm::bias (bias.tcl), fm::word_row for the words, the replica word and the MLOFF delay line (word.tcl), and fm::mloff_gate, the NAND that drives EN_B (mloff_gate.tcl); cells/fm_mloff_delay.tcl places the gate on the delay line |
+| lib/framematch/blocks | the block generators built from the primitives: fm::tcam_cell with its dummy and replica forms (cell.tcl), fm::ml_sense (sense.tcl), fm::bias (bias.tcl), fm::word_row for the words, the replica word and the MLOFF delay line (word.tcl), fm::mloff_gate, the NAND that drives EN_B (mloff_gate.tcl), and fm::sl_driver, a column's search-line driver (sl_driver.tcl); cells/fm_mloff_delay.tcl places the gate on the delay line |
 | cells | cell and tile generators in Tcl, one per cell |
 | xschem | schematics and symbols of every cell and tile |
 | benches | ngspice testbench decks, and array_load.spi, the VBP load of the rest of the array that the word and bias benches include |
 | signoff | configurations, the locked limits copies, pending |
 | tests | tcltest suites (tclsh and Magic), cases (our own inputs), fixtures (files from elsewhere), faults |
 | doc | design notes, the review table and the run-time budget, in reStructuredText |
-| tools | the device-figure runner and its decks, the matchline sizing, the writers of the bias, test-array and delay-line schematics, the taps and guard rings check (check_taps.tcl) |
+| tools | the device-figure runner and its decks, the matchline sizing, the writers of the bias, array and delay-line schematics, the taps and guard rings check (check_taps.tcl), and the post scripts of the word and search-line driver benches (word_check.tcl, sl_check.tcl) |
 
 The pattern generator and Liberty characteriser join tools/ with the steps that need them, and cace/ and views/ are added likewise.
 
