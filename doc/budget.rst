@@ -181,6 +181,8 @@ Search-line driver bench
 
 The bench's first tt_nom run on the extracted cells did not end within signoff's 30 minutes. Each driver's VDDP and each line of column C were then read through a 0 V meter in series with a source, and with the columns' storage set by .ic ngspice took about 25 Newton iterations a time step, about 1 s each. Reading every current at its own source brought the run to 5 minutes (3 iterations a step on a copy of the deck with the columns alone). The bench has no planted fault, so it adds only its three corners to fm_cells.
 
+``signoff sim signoff/fm_word_corners.toml sl_driver -j 6`` at the 29 corners took 24 minutes of wall time on commit bb005be, pinned to six cores of the 8-core machine while .ci/run ran on the other two.
+
 Sizing and second simulation
 ----------------------------
 

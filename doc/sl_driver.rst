@@ -347,4 +347,250 @@ As a hand check at tt_nom: C_SL = 36.5 fF, so C_SL vdd^2 = 118.2 fJ and half of 
 The 21 corners and the crossings
 --------------------------------
 
-Not run yet.
+``signoff sim signoff/fm_word_corners.toml sl_driver -j 6`` ran the bench alone at the 21 corners of the whole form and the eight crossings on commit bb005be (the configuration that ``make word-corners`` runs, outside make test). Every row holds at all 29 corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sl_settle (ns)
+     - sl_energy_ratio
+     - sl_eq_hand
+     - sl_noeq_hand
+     - sl_kept (mV)
+     - sl_clamp (mV)
+     - twin's flip (fJ)
+   * - tt_nom
+     - 1.10
+     - 0.555
+     - 1.050
+     - 0.946
+     - 7.6
+     - 0.76
+     - 243
+   * - tt_1v62_m40c
+     - 1.21
+     - 0.582
+     - 1.158
+     - 0.995
+     - 6.7
+     - 0.10
+     - 190
+   * - tt_1v62_125c
+     - 1.18
+     - 0.609
+     - 1.131
+     - 0.928
+     - 7.3
+     - 0.63
+     - 200
+   * - tt_1v98_m40c
+     - 1.04
+     - 0.532
+     - 1.013
+     - 0.952
+     - 8.2
+     - 0.87
+     - 293
+   * - tt_1v98_125c
+     - 1.06
+     - 0.566
+     - 1.003
+     - 0.886
+     - 8.5
+     - 0.89
+     - 308
+   * - ss_1v62_m40c
+     - 1.34
+     - 0.617
+     - 1.227
+     - 0.995
+     - 6.7
+     - 0.10
+     - 190
+   * - ss_1v62_125c
+     - 1.29
+     - 0.655
+     - 1.192
+     - 0.910
+     - 7.6
+     - 1.25
+     - 201
+   * - ss_1v98_m40c
+     - 1.10
+     - 0.541
+     - 1.030
+     - 0.952
+     - 8.3
+     - 0.81
+     - 296
+   * - ss_1v98_125c
+     - 1.12
+     - 0.584
+     - 1.017
+     - 0.872
+     - 8.6
+     - 0.84
+     - 310
+   * - ff_1v62_m40c
+     - 1.12
+     - 0.560
+     - 1.116
+     - 0.996
+     - 6.7
+     - 0.62
+     - 188
+   * - ff_1v62_125c
+     - 1.10
+     - 0.586
+     - 1.093
+     - 0.932
+     - 7.1
+     - 0.66
+     - 201
+   * - ff_1v98_m40c
+     - 0.99
+     - 0.523
+     - 1.000
+     - 0.956
+     - 8.2
+     - 0.92
+     - 289
+   * - ff_1v98_125c
+     - 1.00
+     - 0.560
+     - 0.997
+     - 0.889
+     - 8.4
+     - 0.92
+     - 313
+   * - sf_1v62_m40c
+     - 1.27
+     - 0.541
+     - 1.095
+     - 1.013
+     - 7.1
+     - 0.07
+     - 187
+   * - sf_1v62_125c
+     - 1.19
+     - 0.570
+     - 1.071
+     - 0.941
+     - 7.4
+     - 0.77
+     - 197
+   * - sf_1v98_m40c
+     - 1.06
+     - 0.510
+     - 0.984
+     - 0.966
+     - 8.7
+     - 0.97
+     - 291
+   * - sf_1v98_125c
+     - 1.06
+     - 0.547
+     - 0.980
+     - 0.896
+     - 9.0
+     - 1.04
+     - 303
+   * - fs_1v62_m40c
+     - 1.19
+     - 0.641
+     - 1.240
+     - 0.967
+     - 6.3
+     - 0.39
+     - 192
+   * - fs_1v62_125c
+     - 1.20
+     - 0.669
+     - 1.215
+     - 0.908
+     - 7.4
+     - 0.86
+     - 205
+   * - fs_1v98_m40c
+     - 1.03
+     - 0.563
+     - 1.050
+     - 0.932
+     - 7.8
+     - 0.72
+     - 296
+   * - fs_1v98_125c
+     - 1.06
+     - 0.595
+     - 1.039
+     - 0.873
+     - 8.4
+     - 0.72
+     - 316
+   * - ss_lowrc_1v62_m40c
+     - 1.34
+     - 0.617
+     - 1.227
+     - 0.995
+     - 6.7
+     - 0.10
+     - 190
+   * - ss_lowrc_1v62_125c
+     - 1.29
+     - 0.655
+     - 1.192
+     - 0.910
+     - 7.6
+     - 1.25
+     - 201
+   * - ss_lowrc_1v98_m40c
+     - 1.10
+     - 0.541
+     - 1.030
+     - 0.952
+     - 8.3
+     - 0.81
+     - 296
+   * - ss_lowrc_1v98_125c
+     - 1.12
+     - 0.584
+     - 1.017
+     - 0.872
+     - 8.6
+     - 0.84
+     - 310
+   * - ff_highrc_1v62_m40c
+     - 1.12
+     - 0.560
+     - 1.116
+     - 0.996
+     - 6.7
+     - 0.62
+     - 188
+   * - ff_highrc_1v62_125c
+     - 1.10
+     - 0.586
+     - 1.093
+     - 0.932
+     - 7.1
+     - 0.66
+     - 201
+   * - ff_highrc_1v98_m40c
+     - 0.99
+     - 0.523
+     - 1.000
+     - 0.956
+     - 8.2
+     - 0.92
+     - 289
+   * - ff_highrc_1v98_125c
+     - 1.00
+     - 0.560
+     - 0.997
+     - 0.889
+     - 8.4
+     - 0.92
+     - 313
+
+The slowest corner is ss at 1.62 V and -40 C, 0.16 ns inside MLRST. The equalised flip comes closest to its bound at fs_1v62_m40c (1.240 against 1.25), which leaves little room for a slower equaliser. Each crossing reads the same as the locked corner beside it, because the bench holds no kit resistor or capacitor. The kept driver's own energy in a search (sl_energy_kept) is below 1 fJ at every corner at -40 C and up to 10.8 fJ at 125 C (ff_1v98_125c). It follows the temperature as leakage does, but we did not separate it.

@@ -151,4 +151,32 @@ namespace eval fm {
         }
         return [list [expr {$y + $y1}] [expr {$y + $y2}]]
     }
+
+    # PORTS OF A TILED BLOCK
+    # A word line and matchline pad over the left strip for every real row
+    proc tile_row_ports {tile} {
+        variable built
+        set x_strip [expr {[lindex [dict get $built(fm_tap_strip) bbox] 2] / 2.0}]
+        set r 0
+        foreach row [dict get $tile rows] {
+            foreach name {WL ML} {
+                lassign [dict get $row $name] layer x1 y1 x2 y2
+                port_pad $name$r $layer [expr {$x_strip - 0.15}] $y1 [expr {$x_strip + 0.15}] $y2
+            }
+            incr r
+        }
+    }
+
+    # the rails' ports, the saved cell and its floorplan
+    proc tile_finish {name tile plan} {
+        variable built
+        variable out
+        set strip_width [lindex [dict get $built(fm_tap_strip) bbox] 2]
+        set rail [dict get $plan rail]
+        rail_ports [expr {$strip_width + 0.6}] $plan [expr {[dict get $plan height] + $rail}]
+        save_cell $name $out
+        floorplan_start $name [rule tap_distance]
+        floorplan_merge "" [dict get $tile strips] 0 0
+        floorplan_write $out
+    }
 }
