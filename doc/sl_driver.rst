@@ -39,7 +39,7 @@ Circuit
 
 The driver decides from the new key and the lines as they stand. A precharged node EQL_B is held high by a pfet while EQ is low. When EQ rises, two nfet paths, SL1 and KB in series and SL2 and K in series, pull it low if the line that is high now must fall. EQL = not EQL_B then turns on the equaliser and holds both output stages off: PU1_B = NAND3(KD, MB, EQL_B) and PU2_B = NAND3(KBD, MB, EQL_B) drive the output pfets, and PD1 = AOI21(KDD, MB, EQL) and PD2 = AOI21(KBD, MB, EQL) the output nfets. EQL_B has no keeper, so the equaliser stays on until EQ falls, even when the shorted lines reach vdd / 2 and the decision paths turn weak. When EQ falls, EQL_B is precharged again and the output stages drive the new value.
 
-The output stages take the key through an inverter chain (KB, KD, KBD, KDD), while the decision takes K and KB directly, so that EQL wins the race against the new drive and no glitch reaches the lines. The key must therefore change only while EQ is high, and EQ must stay high for as long as the lines take to equalise.
+The output stages take the key through an inverter chain (KB, KD, KBD, KDD), while the decision takes K and KB directly, so that EQL wins the race against the new drive and no glitch reaches the lines. The key must therefore change only while EQ is high, and EQ must stay high for as long as the lines take to equalise. With EQ held low, a rising flip of SL1 turns its pull-up on two stages before its pull-down turns off, which costs about 40 fJ of current through both on the schematic at tt_nom. Equalised flips hold both stages off while EQ is high, so they do not see it.
 
 After a wake-up both lines sit at 0 V, held there by the clamps in sleep. Neither decision path conducts, so the first search does not equalise, and the driver charges one line from 0 V, which costs C_SL vdd^2, as an unequalised flip does. The same holds for a column whose mask has just fallen. A column that is masked while one of its lines is high has that line pulled low without equalising.
 
