@@ -569,7 +569,7 @@ word_lead_spread (at most 100 ps, stretch) is met at the three. The model reads 
 Faults on paper
 ---------------
 
-- Stack L doubled: the doubled stack is taken as the schematic's doubled-L curve plus the drawn cell's own drop at each current (the difference of pairx_ua and pair_ua), and its line rises as a clean one does. Its level is 1.15 to 1.84 times the clean prediction of the same corner, so the v1mm_ratio row (above 1.25) catches it at 20 of 21 corners, the three of the short form among them (1.53 at tt_nom, 1.36 at ss_1v62_m40c, 1.83 at sf_1v62_125c); it escapes at ff_1v98_m40c (1.15). The margin falls below 150 mV at 3 corners, ff_1v62_125c, sf_1v62_125c (148 mV) and fs_1v62_125c, so the margin entry is predicted to be caught in both forms, by 2 mV in the short one.
+- Stack L doubled: the doubled stack is taken as the schematic's doubled-L curve plus the drawn cell's own drop at each current (the difference of pairx_ua and pair_ua), and its line rises as a clean one does. Its level is 1.15 to 1.84 times the clean prediction of the same corner, so the v1mm_ratio row (above 1.25) catches it at 20 of 21 corners, the three of the short form among them (1.53 at tt_nom, 1.36 at ss_1v62_m40c, 1.83 at sf_1v62_125c); it escapes at ff_1v98_m40c (1.15). The margin falls below 150 mV at 3 corners, ff_1v62_125c, sf_1v62_125c (148 mV) and fs_1v62_125c, so the margin entry is predicted to be caught in both forms, by 2 mV in the short one. With the model as it stands on commit 69a91be (``tclsh tools/size_ml.tcl``, the sizing tables, Planted faults) the v1mm entry is caught at 16 of 21 corners, the three of the short form still among them, and escapes at tt_1v98_m40c, ff_1v98_m40c, ff_1v98_125c, sf_1v98_m40c and sf_1v98_125c (1.10 to 1.24). The margin entry is caught only at ff_1v62_125c and fs_1v62_125c, so it is no longer predicted to be caught in the short form.
 - Mirror ratio quadrupled: the 1-bit-mismatch line passes the trip at all 21 corners, so the margin entry is predicted to be caught in both forms. The energy entry cannot be judged while the energy row fails without it.
 - Replica delay shortened, the delay line cut to one cell, the fewest that can be drawn: on the run of the chosen sizes above, matched lines pass the trip before MLOFF at all 21 corners (they would stop at 0.82 to 1.05 V), so search_correct is not predicted to catch it in either form. One cell's delay, mostly the fixed part, already covers lead + spread without the guard. The fault needs another form before it is planted.
 
