@@ -196,4 +196,4 @@ The drawn fm_sl_driver and its bench replace two assumptions of the budget (sear
      - 16.93
      - against 3 fJ/bit: not met
 
-The driver is now the largest term. On the schematic with ideal wiring at tt_nom, with the first sizes and the VDDP of each group read apart, an equalised flip cost 20 to 27 fJ in the key chain, 34 fJ in the decision node and EQL, 30 to 34 fJ in the predrivers and 10 to 14 fJ in the output stage. A rising flip without equalisation cost 58 fJ in the output stage, because the pull-up turns on two stages before the pull-down turns off. The 57 fF of wiring in the first layout raised the twin's equalised flip from 101 to 181 fJ. Equalisation still pays for itself on the drawn column: at tt_nom an equalised flip costs the column 62 fJ and one without 112 fJ, and the driver 243 against 231 fJ. A leaner driver is the lever. Both output stages could be held off by EQ itself, so that the key chain that now wins the race against the drive is not needed, and a more compact layout would shed much of the wiring. Neither has been drawn or simulated.
+The driver is now the largest term. On the schematic with ideal wiring at tt_nom, with the first sizes and the VDDP of each group read apart, an equalised flip cost 20 to 27 fJ in the key chain, 34 fJ in the decision node and EQL, 30 to 34 fJ in the predrivers and 10 to 14 fJ in the output stage. A rising flip without equalisation cost 58 fJ in the output stage, because the pull-up turns on two stages before the pull-down turns off. The 57 fF of wiring in the first layout raised the twin's equalised flip from 101 to 181 fJ. Equalisation still pays for itself on the drawn column: at tt_nom an equalised flip costs the column 62 fJ and one without 112 fJ, and the driver 243 against 231 fJ. The layout is the first lever, since its wiring nearly doubled the twin's energy, and a more compact driver row would shed much of it. Holding both output stages off with EQ itself, in place of the key chain that now wins the race against the drive, looks no better on paper: EQ would then switch an inverter and four gate inputs in all 16 columns in every search, roughly 9 fF a column or 470 fJ a search at 1.8 V, against roughly 280 fJ that the chain costs in 8 flips. Neither has been drawn or simulated.
