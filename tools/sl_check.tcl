@@ -22,14 +22,6 @@ proc sl::deck_figures {} {
     return $names
 }
 
-proc sl::greatest {values} {
-    set best [lindex $values 0]
-    foreach value [lrange $values 1 end] {
-        if {$value > $best} { set best $value }
-    }
-    return $best
-}
-
 proc sl::mean {values} {
     expr {[::tcl::mathop::+ {*}$values] / double([llength $values])}
 }
@@ -39,17 +31,15 @@ proc sl::mean {values} {
 # without one. C_SL is the mean of the two lines' capacitance.
 proc sl::figures {deck} {
     variable lines
-    set get [list apply {{deck name} {dict get $deck $name}} $deck]
-
-    set vdd [{*}$get vdd_v]
+    set vdd [dict get $deck vdd_v]
     if {$vdd <= 0} {
         error "sl_check: vdd_v = $vdd, not a supply"
     }
     set column {}
     foreach n {1 2 3 4 5} {
-        dict set column $n [expr {[{*}$get e_a_fj_$n] - [{*}$get e_twin_fj_$n]}]
+        dict set column $n [expr {[dict get $deck e_a_fj_$n] - [dict get $deck e_twin_fj_$n]}]
     }
-    set csl [mean [list [{*}$get csl1_ff] [{*}$get csl2_ff]]]
+    set csl [mean [list [dict get $deck csl1_ff] [dict get $deck csl2_ff]]]
     if {$csl <= 0} {
         error "sl_check: C_SL = $csl fF, not a capacitance"
     }
@@ -60,20 +50,20 @@ proc sl::figures {deck} {
     }
 
     set result [dict create]
-    dict set result settle_ns [greatest [lmap n {1 2 3 4 5} {{*}$get settle_ns_$n}]]
-    dict set result settle_first_ns [{*}$get settle_ns_1]
-    dict set result settle_eq_ns [greatest [list [{*}$get settle_ns_2] [{*}$get settle_ns_3]]]
-    dict set result settle_noeq_ns [greatest [list [{*}$get settle_ns_4] [{*}$get settle_ns_5]]]
+    dict set result settle_ns [tcl::mathfunc::max {*}[lmap n {1 2 3 4 5} {dict get $deck settle_ns_$n}]]
+    dict set result settle_first_ns [dict get $deck settle_ns_1]
+    dict set result settle_eq_ns [tcl::mathfunc::max [dict get $deck settle_ns_2] [dict get $deck settle_ns_3]]
+    dict set result settle_noeq_ns [tcl::mathfunc::max [dict get $deck settle_ns_4] [dict get $deck settle_ns_5]]
     dict set result e_first_fj [dict get $column 1]
     dict set result e_eq_fj $e_eq
     dict set result e_noeq_fj $e_noeq
     dict set result e_ratio [expr {$e_eq / $e_noeq}]
-    dict set result e_driver_eq_fj [mean [list [{*}$get e_twin_fj_2] [{*}$get e_twin_fj_3]]]
-    dict set result e_driver_noeq_fj [mean [list [{*}$get e_twin_fj_4] [{*}$get e_twin_fj_5]]]
-    dict set result e_kept_fj [mean [list [{*}$get e_b_fj_2] [{*}$get e_b_fj_3]]]
-    dict set result kept_mv [greatest [list [{*}$get kept_sl1_mv] [{*}$get kept_sl2_mv]]]
-    dict set result clamp_mv [greatest [lmap line $lines {{*}$get clamp_mv_$line}]]
-    dict set result t_clamp_ns [greatest [lmap line $lines {{*}$get tclamp_ns_$line}]]
+    dict set result e_driver_eq_fj [mean [list [dict get $deck e_twin_fj_2] [dict get $deck e_twin_fj_3]]]
+    dict set result e_driver_noeq_fj [mean [list [dict get $deck e_twin_fj_4] [dict get $deck e_twin_fj_5]]]
+    dict set result e_kept_fj [mean [list [dict get $deck e_b_fj_2] [dict get $deck e_b_fj_3]]]
+    dict set result kept_mv [tcl::mathfunc::max [dict get $deck kept_sl1_mv] [dict get $deck kept_sl2_mv]]
+    dict set result clamp_mv [tcl::mathfunc::max {*}[lmap line $lines {dict get $deck clamp_mv_$line}]]
+    dict set result t_clamp_ns [tcl::mathfunc::max {*}[lmap line $lines {dict get $deck tclamp_ns_$line}]]
     dict set result csl_ff $csl
     dict set result eq_hand_ratio [expr {$e_eq / ($csl * $vdd * $vdd / 2.0)}]
     dict set result noeq_hand_ratio [expr {$e_noeq / ($csl * $vdd * $vdd)}]

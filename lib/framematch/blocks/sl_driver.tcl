@@ -103,12 +103,15 @@ namespace eval fm {
     # in a row's own frame
     proc driver_levels {wn wp n_width} {
         set plan [row_plan $wn $wp]
-        set yn0 0.845
+        # the nfets stand where the periphery's logic rows put them
+        set base [logic_levels 0.42]
+        set t0 [dict get $base t0]
+        set yn0 [dict get $base yn0]
         set n_top [expr {$yn0 + $n_width}]
         set yp0 [dict get $plan yp0]
         set levels [dict create plan $plan yn0 $yn0 yp0 $yp0 yc_n [expr {$yn0 + 0.21}] \
             yc_p [expr {$yp0 + 0.21}] yu_p [expr {$yp0 + 0.63}] vddp_y [expr {$yp0 - 0.02}] \
-            t0 0.57 t1 [expr {$yn0 + 0.21}] t1b [expr {$yn0 + 0.63}]]
+            t0 $t0 t1 [expr {$yn0 + 0.21}] t1b [expr {$yn0 + 0.63}]]
         # the channel's tracks keep a metal1 space below the VDDP rail
         set y [expr {$n_top + 0.275}]
         foreach name {c0 c1 c2} {
@@ -343,6 +346,7 @@ namespace eval fm {
         variable driver_inputs
         variable driver_lanes
         variable driver_drawn
+        variable tap_strip_width
         set caller fm::sl_driver
         set defaults [dict create origin {0 0} pitch "" strips 0 l $driver(l)]
         foreach name {drv_p_w drv_n_w eq_w} {
@@ -399,7 +403,7 @@ namespace eval fm {
 
         # STRIPS AND ROWS
         lassign $origin ox oy
-        set strip_width [expr {$strips ? 0.86 : 0.0}]
+        set strip_width [expr {$strips ? $tap_strip_width : 0.0}]
         set x0 [expr {$ox + $strip_width}]
         set cell_width [expr {$pitch + 2 * $strip_width}]
         set strip_list {}

@@ -3,8 +3,11 @@
 # word line and matchline carried across.
 
 namespace eval fm {
+    variable tap_strip_width 0.86
+
     proc tap_strip {args} {
         variable size
+        variable tap_strip_width
         set caller fm::tap_strip
         set opt [options $caller [dict create origin {0 0} \
             wn $size(latch_pd_w) wp $size(latch_pu_w) wordline 1 flip 0] $args]
@@ -17,7 +20,7 @@ namespace eval fm {
 
         set plan [row_plan $wn $wp]
         set height [dict get $plan height]
-        set width 0.86
+        set width $tap_strip_width
         lassign $origin x0 y0
         # -flip 1 mirrors the strip top to bottom, for a mirrored row
         place $x0 $y0 $width 0 $height $flip
