@@ -55,9 +55,9 @@ Every pfet has its n-well on its source rail (VDDP, VDD or VSS), except the two 
 Sleep and wake-up
 -----------------
 
-While PG_EN is low the header is off, CLAMP holds VBP and NR at VSS, and the reference draws nothing. The design therefore never depends on where VBP would float. When PG_EN rises, VDDP comes up with VBP still held, so every leg starts hard on. CLAMP falls at D1, a few ns later, and BOOST is high from D1 to D2. While it is high, 16 copies of the diode and of MN2 are in parallel with the core's own, at the same ratio, so that VBP is driven to the same level with 17 times the strength. After D2 the core holds VBP alone.
+While PG_EN is low the header is off, CLAMP holds VBP and NR at VSS, and the reference draws nothing. In sleep and through a wake-up the design therefore never depends on where VBP would float. When PG_EN rises, VDDP comes up with VBP still held, so every leg starts hard on. CLAMP falls at D1, a few ns later, and BOOST is high from D1 to D2. While it is high, 16 copies of the diode and of MN2 are in parallel with the core's own, at the same ratio, so that VBP is driven to the same level with 17 times the strength. After D2 the core holds VBP alone.
 
-The start-up is a weak pull-up on X (about 70 pA at 1.62 V and -40 C, up to 79 nA at fs_1v98_125c, on the schematic). Once the core runs, NR holds X low through the release nfet. In the zero-current state NR is at VSS, X rises, and the kick nfet pulls VBP down. At wake-up the clamp starts the core, so the pull-up only matters for a core that has lost its current while awake.
+The start-up is a weak pull-up on X (about 70 pA at 1.62 V and -40 C, up to 79 nA at fs_1v98_125c, on the schematic). Once the core runs, NR holds X low through the release nfet. In the zero-current state NR is at VSS, X rises, and the kick nfet pulls VBP down. At wake-up the clamp starts the core, so the pull-up only matters for a core that has lost its current while awake. PG_EN must be low while VDD comes up, and rise only once VDD is in range, because the clamp and the boost act only on a rising PG_EN. With PG_EN already high during the supply ramp, CLAMP never rises and the reference is left to its weak pull-up.
 
 Loop stability
 --------------
@@ -107,7 +107,7 @@ Ports
    * - VBP
      - gate of the source legs
    * - PG_EN
-     - high turns the periphery on, always-on
+     - high turns the periphery on, always-on, and low while VDD comes up
    * - VDDP
      - switched periphery supply
    * - VDD
@@ -527,6 +527,6 @@ Open points
 
 - bias_settle_low, bias_settle_high and bias_wake_errors miss, as signoff/pending lists, and so does bias_iml_dc at ff_1v98_m40c and four crossings.
 - The block's area and its single column, as above.
-- The start-up's pull-up is only about 70 pA at -40 C, so a core that lost its current while awake would take about 0.1 ms to recover. Every wake-up starts it through the clamp.
+- The start-up's pull-up is only about 70 pA at -40 C, so a core that lost its current while awake would be slow to recover. Every wake-up from sleep starts it through the clamp.
 - size_ml.tcl reads fm_bias through the ramp deck since commit f642a9c: the current after the kick of the whole leg load on 18 drawn sense amplifiers, the current 3 ns later, and fm_bias's own current for the bias term (figures and sizing notes). The second simulation holds the current after the kick to the extracted fm_bias under the array load (1.075 times the figure at tt_nom).
 
